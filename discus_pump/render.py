@@ -1,0 +1,64 @@
+"""Renders the cell netlists and bench decks from the Jinja2 templates."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from .design import Design
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+
+
+def environment() -> jinja2.Environment:
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def _fmt(x: float) -> str:
+    """A size in um as SPICE reads it, without float noise (8.0 -> 8, 0.15 -> 0.15)."""
+    return f"{x:.6g}"
+
+
+def dickson_nodes(n: int) -> list[dict]:
+    """The nodes of each stage: previous output, middle node, stage output."""
+    out = []
+    prev = "VSS"
+    for k in range(1, n + 1):
+        mid = f"m{k}"
+        stage_out = "VOUT" if k == n else f"o{k}"
+        out.append({"k": k, "prev": prev, "mid": mid, "out": stage_out})
+        prev = stage_out
+    return out
+
+
+def dickson_context(design: Design, n: int | None = None) -> dict:
+    d = design.dickson
+    n = design.n if n is None else n
+    stages = []
+    for s in dickson_nodes(n):
+        if d.body_tie == "gate":
+            s = dict(s, body_a=s["prev"], body_b=s["mid"])
+        else:
+            s = dict(s, body_a="VSS", body_b="VSS")
+        stages.append(s)
+    return {
+        "n": n,
+        "stages_list": stages,
+        "body_tie": d.body_tie,
+        "w": _fmt(d.unit_w_um),
+        "l": _fmt(d.l_um),
+        "fingers": d.fingers,
+        "cc_unit": _fmt(d.couple_unit_um),
+        "cc_units": d.couple_units,
+        "cs_unit": _fmt(d.store_unit_um),
+        "cs_units": d.store_units,
+    }
+
+
+def render_dickson(design: Design, n: int | None = None) -> str:
+    return environment().get_template("cells/dickson.spice.j2").render(**dickson_context(design, n))
