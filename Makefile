@@ -1,0 +1,39 @@
+# discus-pump: make run (set up, size, render and lay out the proving design),
+# make test (the test command). KIT=sky130 (the only kit with a layout yet).
+KIT     ?= sky130
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+DESIGN  := designs/frontend_$(KIT).toml
+# The project runs from its root with `python -m`, so the tree's own code is the
+# code that runs (also in the copies that signoff's fault runs make).
+CLI     := $(PY) -m discus_pump.cli
+
+.PHONY: setup run build netlists layout test signoff clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pytest
+	touch $@
+
+run: build
+
+build: setup
+	$(CLI) build $(DESIGN)
+
+netlists: setup
+	$(CLI) build $(DESIGN) --only netlists
+
+layout: setup
+	$(CLI) build $(DESIGN) --only layout
+
+test: setup
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run signoff/frontend_$(KIT).toml
+
+clean:
+	rm -rf build

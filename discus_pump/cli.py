@@ -1,0 +1,99 @@
+"""discus-pump command line.
+
+    python -m discus_pump.cli build DESIGN [--only netlists|layout] [--build-dir build]
+
+A build writes into a temporary folder beside build/KIT/ and renames it to
+build/KIT/ only when every step passed, so a failed run never leaves half a
+design that looks whole. `--only` remakes one part of an existing build (the
+rest is copied from it), with the same all-or-nothing rename.
+
+Exit status: 0 done; 2 a bad design file or bad arguments (one line naming the
+key); 1 a step that failed (one line naming the step).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from . import design as design_mod
+from . import render
+
+PARTS = ("netlists", "layout")
+
+
+class StepError(Exception):
+    """A build step that failed; the message is one line naming the step."""
+
+
+def write_netlists(d: design_mod.Design, out: Path) -> None:
+    # The pump bench deck joins here when its template lands (signoff/pending).
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
+
+
+def write_layout(d: design_mod.Design, out: Path) -> None:
+    # The Magic Tcl generator is not built yet (discus:layout:sky130-magic in
+    # signoff/pending): asking for a layout fails by name, never passes empty.
+    raise StepError(f"layout: no layout generator for kit {d.kit!r} yet")
+
+
+def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Path:
+    """Builds the design into build_root/KIT; returns that folder."""
+    final = build_root / d.kit
+    build_root.mkdir(parents=True, exist_ok=True)
+    if only is not None and not final.is_dir():
+        raise StepError(f"--only {only}: {final} does not exist yet; run a whole build first")
+    tmp = Path(tempfile.mkdtemp(prefix=f".{d.kit}.tmp-", dir=build_root))
+    try:
+        if only is not None:
+            shutil.rmtree(tmp)
+            shutil.copytree(final, tmp, symlinks=True)
+        if only in (None, "netlists"):
+            write_netlists(d, tmp)
+        if only == "layout":
+            write_layout(d, tmp)
+        old = None
+        if final.exists():
+            old = build_root / f".{d.kit}.old-{os.getpid()}"
+            final.rename(old)
+        tmp.rename(final)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    return final
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="discus-pump")
+    sub = p.add_subparsers(dest="command", required=True)
+    b = sub.add_parser("build", help="size, render and lay out a design into build/KIT/")
+    b.add_argument("design")
+    b.add_argument("--only", choices=PARTS)
+    b.add_argument("--build-dir", default="build")
+    args = p.parse_args(argv)
+    try:
+        d = design_mod.load(args.design)
+    except design_mod.DesignError as e:
+        print(f"discus-pump: {args.design}: {e}", file=sys.stderr)
+        return 2
+    try:
+        out = build(d, Path(args.build_dir), args.only)
+    except StepError as e:
+        print(f"discus-pump: {e}", file=sys.stderr)
+        return 1
+    except Exception as e:  # a failed tool run: one line, no half-written build
+        first = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
+        print(f"discus-pump: build failed: {first}", file=sys.stderr)
+        return 1
+    print(f"discus-pump: built {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+"""The design file's checks and the all-or-nothing build folder."""
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from discus_pump import cli, design
+
+ROOT = Path(__file__).resolve().parent.parent
+PROVING = ROOT / "designs" / "frontend_sky130.toml"
+
+
+def proving() -> dict:
+    return tomllib.loads(PROVING.read_text())
+
+
+def test_proving_design_reads():
+    d = design.load(PROVING)
+    assert d.kit == "sky130"
+    assert d.frequency_hz == 900e6
+    assert d.amplitude_v == 0.5
+    assert d.load_a == 2e-6
+    assert d.stages == (5, 5) and d.n == 5
+    assert d.wake_v == 0.8
+    assert d.dickson.w_total_um == pytest.approx(400.0)
+
+
+def _edit(data: dict, dotted: str, value) -> dict:
+    table = data
+    *parents, key = dotted.split(".")
+    for p in parents:
+        table = table[p]
+    if value is KeyError:
+        del table[key]
+    else:
+        table[key] = value
+    return data
+
+
+BAD = [
+    # (key changed, new value or KeyError for a missing key, key named in the message)
+    ("kit", KeyError, "kit"),
+    ("kit", "nokit", "kit"),
+    ("kit", 130, "kit"),
+    ("frequency_hz", KeyError, "frequency_hz"),
+    ("frequency_hz", 0.0, "frequency_hz"),
+    ("frequency_hz", -900e6, "frequency_hz"),
+    ("frequency_hz", "900e6", "frequency_hz"),
+    ("amplitude_v", 0.0, "amplitude_v"),
+    ("amplitude_v", -1e-9, "amplitude_v"),
+    ("amplitude_v", True, "amplitude_v"),
+    ("source_ohm", 0.0, "source_ohm"),
+    ("load_a", -1e-12, "load_a"),
+    ("load_a", KeyError, "load_a"),
+    ("stages", [5, 4], "stages"),
+    ("stages", [0, 0], "stages"),
+    ("stages", [0, 5], "stages"),
+    ("stages", [5], "stages"),
+    ("stages", [5.0, 5.0], "stages"),
+    ("stages", "5", "stages"),
+    ("stages", KeyError, "stages"),
+    ("wake_v", KeyError, "wake_v"),
+    ("dickson", KeyError, "dickson"),
+    ("dickson.fingers", 0, "dickson.fingers"),
+    ("dickson.fingers", 50.5, "dickson.fingers"),
+    ("dickson.unit_w_um", 0.41, "dickson.unit_w_um"),
+    ("dickson.l_um", 0.149, "dickson.l_um"),
+    ("dickson.body_tie", "source", "dickson.body_tie"),
+    ("dickson.couple_unit_um", 30.01, "dickson.couple_unit_um"),
+    ("dickson.store_units", KeyError, "dickson.store_units"),
+]
+
+
+@pytest.mark.parametrize("key,value,named", BAD, ids=[f"{k}={v!r}" for k, v, _ in BAD])
+def test_bad_value_names_its_key(key, value, named):
+    with pytest.raises(design.DesignError) as e:
+        design.parse(_edit(proving(), key, value))
+    msg = str(e.value)
+    assert "\n" not in msg
+    assert msg.startswith(named + ":"), msg
+
+
+def test_limits_just_inside_are_accepted():
+    data = proving()
+    data["load_a"] = 0.0                       # no load is a real case (the noload bench)
+    data["stages"] = [1, 1]
+    data["dickson"]["unit_w_um"] = 0.42
+    data["dickson"]["couple_unit_um"] = 30.0
+    data["dickson"]["store_unit_um"] = 2.0
+    d = design.parse(data)
+    assert d.n == 1 and d.load_a == 0.0
+
+
+def test_unknown_key_is_refused():
+    data = proving()
+    data["frequncy_hz"] = 1e9
+    with pytest.raises(design.DesignError, match=r"^frequncy_hz: unknown key"):
+        design.parse(data)
+
+
+def test_garbled_and_missing_files(tmp_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("kit = 'sky130\nfrequency_hz = \n")
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.load(bad)
+    with pytest.raises(design.DesignError, match="cannot read"):
+        design.load(tmp_path / "missing.toml")
+
+
+def _write(tmp_path: Path, data: dict) -> Path:
+    lines = []
+    tables = {}
+    for k, v in data.items():
+        if isinstance(v, dict):
+            tables[k] = v
+        else:
+            lines.append(f"{k} = {_toml(v)}")
+    for name, t in tables.items():
+        lines.append(f"[{name}]")
+        lines += [f"{k} = {_toml(v)}" for k, v in t.items()]
+    p = tmp_path / "design.toml"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def _toml(v) -> str:
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, str):
+        return f'"{v}"'
+    if isinstance(v, list):
+        return "[" + ", ".join(_toml(x) for x in v) + "]"
+    return repr(v)
+
+
+@pytest.mark.parametrize("key,value,named", BAD[:8], ids=[f"{k}={v!r}" for k, v, _ in BAD[:8]])
+def test_command_line_exit_2_one_line_nothing_written(tmp_path, capsys, key, value, named):
+    path = _write(tmp_path, _edit(proving(), key, value))
+    out = tmp_path / "build"
+    rc = cli.main(["build", str(path), "--build-dir", str(out)])
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert err.count("\n") == 1 and named in err
+    assert not out.exists()
+
+
+def test_failed_step_leaves_no_half_build(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "build"
+    (out / "sky130").mkdir(parents=True)
+    (out / "sky130" / "earlier.txt").write_text("a whole earlier build\n")
+
+    def broken(d, where):
+        (where / "layout").mkdir(parents=True, exist_ok=True)
+        (where / "layout" / "half.tcl").write_text("half\n")
+        raise RuntimeError("magic: exit 1\nmore detail")
+
+    monkeypatch.setattr(cli, "write_netlists", broken)
+    rc = cli.main(["build", str(PROVING), "--build-dir", str(out)])
+    err = capsys.readouterr().err
+    assert rc == 1 and err.count("\n") == 1 and "magic: exit 1" in err
+    assert sorted(p.name for p in out.iterdir()) == ["sky130"]  # no temporary folder left
+    assert [p.name for p in (out / "sky130").iterdir()] == ["earlier.txt"]
+
+
+def test_only_needs_an_earlier_build(tmp_path, capsys):
+    rc = cli.main(["build", str(PROVING), "--build-dir", str(tmp_path / "b"), "--only", "layout"])
+    assert rc == 1
+    assert "run a whole build first" in capsys.readouterr().err
+    assert not (tmp_path / "b" / "sky130").exists()
+
+
+def test_netlists_only_renames_whole(tmp_path, monkeypatch):
+    out = tmp_path / "build"
+    (out / "sky130" / "gds").mkdir(parents=True)
+    (out / "sky130" / "gds" / "dickson.gds").write_bytes(b"kept")
+    rc = cli.main(["build", str(PROVING), "--build-dir", str(out), "--only", "netlists"])
+    assert rc == 0
+    assert (out / "sky130" / "gds" / "dickson.gds").read_bytes() == b"kept"
+    text = (out / "sky130" / "cells" / "dickson.spice").read_text()
+    assert ".subckt dickson RF VOUT VSS" in text
+    assert sorted(p.name for p in out.iterdir()) == ["sky130"]
+
+
+def test_layout_not_built_yet_fails_by_name(tmp_path, capsys):
+    out = tmp_path / "build"
+    assert cli.main(["build", str(PROVING), "--build-dir", str(out)]) == 0
+    rc = cli.main(["build", str(PROVING), "--build-dir", str(out), "--only", "layout"])
+    assert rc == 1 and "no layout generator" in capsys.readouterr().err
+    assert sorted(p.name for p in out.iterdir()) == ["sky130"]
