@@ -29,10 +29,19 @@ class StepError(Exception):
     """A build step that failed; the message is one line naming the step."""
 
 
+# Run length of the pump bench: the first looks' start-up tail is about 16 us,
+# and a 30 us run read vout 4 % short of a 120 us one while its drift was
+# already under 1 % (docs/attempts_sky130.md), so the bench runs 100 us.
+PUMP_TSTOP_US = 100
+
+
 def write_netlists(d: design_mod.Design, out: Path) -> None:
-    # The pump bench deck joins here when its template lands (signoff/pending).
+    from . import benches
+
     (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
+    (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=PUMP_TSTOP_US))
 
 
 def write_layout(d: design_mod.Design, out: Path) -> None:

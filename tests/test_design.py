@@ -180,6 +180,7 @@ def test_netlists_only_renames_whole(tmp_path, monkeypatch):
     assert (out / "sky130" / "gds" / "dickson.gds").read_bytes() == b"kept"
     text = (out / "sky130" / "cells" / "dickson.spice").read_text()
     assert ".subckt dickson RF VOUT VSS" in text
+    assert (out / "sky130" / "benches" / "pump.sp").is_file()
     assert sorted(p.name for p in out.iterdir()) == ["sky130"]
 
 

@@ -1,0 +1,139 @@
+"""Renders the bench decks that signoff runs, reads their figures, and runs a deck
+in ngspice for the tests.
+
+The pump bench (templates/benches/pump.sp.j2) takes its conditions from the
+parameters that signoff gives every bench (.param frf vrf iload cload ...), never
+from the design; its measurements live in templates/benches/pump_measure.j2, which
+the tests render around circuits of known answer.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .design import Design
+from .render import environment
+
+# The figures that the pump bench prints, as "name = number".
+PUMP_FIGURES = ("vout", "drift_pct", "t_settle_us", "eta_pct", "vout_prev", "p_rf_uw", "p_dc_uw")
+
+# The least run: the specification reads drift over the last 2 us of a run of at least 10 us.
+MIN_TSTOP_US = 10.0
+# The most: a run keeps about a dozen vectors of tstop * frf * steps_per_period points.
+MAX_TSTOP_US = 1000.0
+
+
+class NgspiceError(RuntimeError):
+    """ngspice reported an error, or exited with a non-zero status."""
+
+
+def pump_context(design: Design, tstop_us: float = 30, steps_per_period: int = 20,
+                 periods: int = 100, drift_us: float = 2, drift_max: float = 1) -> dict:
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise ValueError(f"periods: must be a whole number of RF periods, at least 1, got {periods!r}")
+    if isinstance(steps_per_period, bool) or not isinstance(steps_per_period, int) or steps_per_period < 8:
+        raise ValueError(f"steps_per_period: must be a whole number of at least 8, got {steps_per_period!r}")
+    if not tstop_us >= MIN_TSTOP_US:
+        raise ValueError(f"tstop_us: {tstop_us} is below {MIN_TSTOP_US}, the least run of the specification")
+    if not tstop_us <= MAX_TSTOP_US:
+        raise ValueError(f"tstop_us: {tstop_us} is above {MAX_TSTOP_US}, more than a run's vectors should hold")
+    if not 0 < drift_us < tstop_us:
+        raise ValueError(f"drift_us: {drift_us} must lie between 0 and tstop_us ({tstop_us})")
+    # The early window must start after the run starts; checked at the design's own
+    # frequency, which signoff's frf is expected to equal.
+    window_us = periods / design.frequency_hz * 1e6
+    if tstop_us - drift_us - window_us <= 0:
+        raise ValueError(f"periods: {periods} periods at {design.frequency_hz:g} Hz do not fit before "
+                         f"tstop_us - drift_us = {tstop_us - drift_us}")
+    return {
+        "n": design.n,
+        "tstop_us": f"{tstop_us:.6g}",
+        "steps_per_period": steps_per_period,
+        "periods": periods,
+        "drift_us": f"{drift_us:.6g}",
+        "drift_max": f"{drift_max:.6g}",
+    }
+
+
+def render_pump(design: Design, tstop_us: float = 30, steps_per_period: int = 20,
+                periods: int = 100, drift_us: float = 2, drift_max: float = 1) -> str:
+    """The pump bench deck: cold start of the multiplier `dickson` at signoff's
+    {frf} {vrf} {iload} {cload}; prints vout, drift_pct, t_settle_us, eta_pct."""
+    ctx = pump_context(design, tstop_us, steps_per_period, periods, drift_us, drift_max)
+    return environment().get_template("benches/pump.sp.j2").render(**ctx)
+
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def parse_figures(text: str | None, names: tuple[str, ...] = PUMP_FIGURES,
+                  required: tuple[str, ...] = ()) -> dict[str, float]:
+    """The figures in ngspice output: each line "name = number" whose name is one
+    of `names`. A line that starts as such a figure but holds no finite number
+    (garbled, nan, a unit stuck on) raises ValueError, as do empty output, output
+    with none of the figures, a figure printed twice with two values, and a
+    missing name of `required`."""
+    if text is None or not text.strip():
+        raise ValueError("no ngspice output")
+    figures: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if not m or m.group(1) not in names:
+            continue
+        name, rest = m.group(1), m.group(2)
+        # ngspice's .meas adds "from= ... to= ..." after the number; print does not.
+        token = rest.split()[0] if rest.split() else ""
+        if not _NUMBER.match(token):
+            raise ValueError(f"garbled figure line: {line.strip()!r}")
+        value = float(token)
+        if not math.isfinite(value):
+            raise ValueError(f"figure is not finite: {line.strip()!r}")
+        if name in figures and figures[name] != value:
+            raise ValueError(f"figure {name} printed twice: {figures[name]!r} and {value!r}")
+        figures[name] = value
+    if not figures:
+        raise ValueError(f"no figure of {', '.join(names)} in the ngspice output")
+    missing = [n for n in required if n not in figures]
+    if missing:
+        raise ValueError(f"missing figure(s): {', '.join(missing)}")
+    return figures
+
+
+# Lines by which ngspice reports a failure without always setting its exit status.
+_ERROR = re.compile(
+    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small"
+    r"|warning from checkvalid|.*no such vector|.*is not available or has zero length)",
+    re.IGNORECASE,
+)
+
+
+def run_ngspice(deck: str, workdir: str | os.PathLike | None = None,
+                timeout: float | None = None) -> str:
+    """Runs a deck with ngspice in batch mode, one thread, in a temporary folder
+    (or `workdir`), and returns stdout and stderr together. Raises NgspiceError on
+    a non-zero exit or an error line, and FileNotFoundError when ngspice is missing."""
+    def _run(folder: Path) -> str:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+        (folder / "deck.sp").write_text(deck)
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+        out = proc.stdout + proc.stderr
+        if proc.returncode != 0:
+            raise NgspiceError(f"ngspice exited with status {proc.returncode}:\n{out[-4000:]}")
+        bad = [line for line in out.splitlines() if _ERROR.match(line)]
+        if bad:
+            raise NgspiceError("ngspice reported: " + " | ".join(bad[:5]) + f"\n{out[-4000:]}")
+        return out
+
+    if workdir is not None:
+        folder = Path(workdir)
+        folder.mkdir(parents=True, exist_ok=True)
+        return _run(folder)
+    with tempfile.TemporaryDirectory(prefix="discus_ngspice_") as tmp:
+        return _run(Path(tmp))
