@@ -1,0 +1,50 @@
+# Attempts on the SKY130 rows
+
+What each attempt changed, the figure it reached, and why it fell short
+(architecture section 2). A row may be called out of reach only after three
+recorded attempts and an analysis; until then it stays in `signoff/pending`.
+
+## Attempt 0: the first sizing, schematic only (no layout yet)
+
+Design: `designs/frontend_sky130.toml` as committed: 5 stages, each diode
+nfet_01v8_lvt of 50 fingers of 8 um at L = 0.15 um (400 um), body tied to the
+anode in an isolated p-well; coupling and storage capacitors each 11 units of
+30 um x 30 um cap_mim_m3_1 (about 20 pF). Bench `pump`, 100 us cold start,
+2 uA and 2 pF at the output.
+
+Run: `make build` then
+`signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic`
+(schematic, kit models, no extraction), one corner after the other on this
+machine.
+
+| corner | vout (V) | drift_pct | t_settle_us | eta_pct | run time |
+|---|---|---|---|---|---|
+| tt | 1.2303 | 0.0076 | 18.80 | 25.8 | 101 s |
+| slow_cold | 0.4707 | 0.0041 | 21.21 | 9.6 | 102 s |
+| fast_hot | 2.5692 | 0.0058 | 13.96 | 47.9 | 96 s |
+
+Rows: vout_dc met at tt and fast_hot, missed at slow_cold (0.47 V against at
+least 1 V); vout_drift met at every corner; settle missed at every corner (14 to
+21 us against at most 5 us); efficiency (stretch) 9.6 % at slow_cold.
+Not a sign-off: no layout, no extraction, and signoff's whole run does not
+simulate this bench yet (the `tool:` rows in `signoff/pending`).
+
+### The run length
+
+With the bench at 30 us, tt read vout = 1.1761 V with drift 0.67 %, under the
+1 % drift bound, while the same design reads 1.2303 V at 100 us: the start-up
+tail has a time constant of about 16 us, so a 30 us run passes the drift row
+4 % short of the final value. The bench therefore runs 100 us
+(`PUMP_TSTOP_US` in `discus_pump/cli.py`). The 30 us figures came from
+`signoff sim ... pump --corner tt --schematic` on a 30 us rendering of the same
+deck, in a scratch copy of the project; that deck is not committed.
+
+### Why settle falls short
+
+The start-up charges every coupling and storage capacitor (about 200 pF in
+all) to its stage voltage from a pump current of a few microamps above the
+2 uA load; at 20 pF a capacitor the tail is about 16 us. Settling within 5 us
+needs far less capacitance, which costs amplitude (V_a' = V_a*C/(C + C_par +
+C_diode)) and output: the first looks of the architecture (section 2) give
+0.81 V at 20 us with 5 pF. The next attempts search C_couple and C_store apart
+and the diode width, as the sizing will.
