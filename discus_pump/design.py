@@ -13,6 +13,7 @@ from pathlib import Path
 
 KITS = ("sky130", "sg13g2")
 BODY_TIES = ("gate", "vss")
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
 
 class DesignError(Exception):
@@ -54,6 +55,11 @@ class Design:
         """The stage count built. Until the tool's sizing picks N in the range,
         the range must hold one value."""
         return self.stages[0]
+
+
+def cell_template(kit: str, cell: str) -> str:
+    """The template of a cell on a kit, relative to templates/."""
+    return f"cells/{kit}/{cell}.spice.j2"
 
 
 def _number(table: dict, key: str, where: str = "") -> float:
@@ -131,6 +137,10 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
         raise DesignError(f"kit: must be a string, got {type(kit).__name__} {kit!r}")
     if kit not in KITS:
         raise DesignError(f"kit: unknown kit {kit!r}; one of {', '.join(KITS)}")
+    if not (TEMPLATES / cell_template(kit, "dickson")).is_file():
+        built = [k for k in KITS if (TEMPLATES / cell_template(k, "dickson")).is_file()]
+        raise DesignError(f"kit: {kit!r} has no cell templates of its own yet "
+                          f"(templates/cells/{kit}/); the kits that can be built are {', '.join(built)}")
     frequency = _number(data, "frequency_hz")
     if frequency <= 0:
         raise DesignError(f"frequency_hz: must be above 0, got {frequency}")

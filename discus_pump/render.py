@@ -1,14 +1,9 @@
 """Renders the cell netlists and bench decks from the Jinja2 templates."""
 from __future__ import annotations
 
-from pathlib import Path
-
 import jinja2
 
-from .design import Design
-
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates"
+from .design import TEMPLATES, Design, cell_template
 
 
 def environment() -> jinja2.Environment:
@@ -61,4 +56,4 @@ def dickson_context(design: Design, n: int | None = None) -> dict:
 
 
 def render_dickson(design: Design, n: int | None = None) -> str:
-    return environment().get_template("cells/dickson.spice.j2").render(**dickson_context(design, n))
+    return environment().get_template(cell_template(design.kit, "dickson")).render(**dickson_context(design, n))

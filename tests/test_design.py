@@ -8,6 +8,8 @@ import pytest
 
 from discus_pump import cli, design
 
+from .listed import listed_miss
+
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
 
@@ -43,6 +45,7 @@ BAD = [
     # (key changed, new value or KeyError for a missing key, key named in the message)
     ("kit", KeyError, "kit"),
     ("kit", "nokit", "kit"),
+    ("kit", "sg13g2", "kit"),                 # a known kit with no cell templates of its own yet
     ("kit", 130, "kit"),
     ("frequency_hz", KeyError, "frequency_hz"),
     ("frequency_hz", 0.0, "frequency_hz"),
@@ -135,7 +138,10 @@ def _toml(v) -> str:
     return repr(v)
 
 
-@pytest.mark.parametrize("key,value,named", BAD[:8], ids=[f"{k}={v!r}" for k, v, _ in BAD[:8]])
+CLI_BAD = [b for b in BAD if b[0] in ("kit", "frequency_hz")]
+
+
+@pytest.mark.parametrize("key,value,named", CLI_BAD, ids=[f"{k}={v!r}" for k, v, _ in CLI_BAD])
 def test_command_line_exit_2_one_line_nothing_written(tmp_path, capsys, key, value, named):
     path = _write(tmp_path, _edit(proving(), key, value))
     out = tmp_path / "build"
@@ -190,3 +196,14 @@ def test_layout_not_built_yet_fails_by_name(tmp_path, capsys):
     rc = cli.main(["build", str(PROVING), "--build-dir", str(out), "--only", "layout"])
     assert rc == 1 and "no layout generator" in capsys.readouterr().err
     assert sorted(p.name for p in out.iterdir()) == ["sky130"]
+
+
+@listed_miss("discus:test:wake-v-range")
+def test_wake_v_outside_the_comparator_range_is_refused(tmp_path, capsys):
+    # The comparator runs at 1.8 V, so a 5 V threshold can never be compared.
+    path = _write(tmp_path, _edit(proving(), "wake_v", 5.0))
+    out = tmp_path / "build"
+    rc = cli.main(["build", str(path), "--build-dir", str(out)])
+    err = capsys.readouterr().err
+    assert rc == 2 and err.count("\n") == 1 and "wake_v" in err
+    assert not out.exists()

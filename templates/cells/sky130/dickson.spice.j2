@@ -1,5 +1,5 @@
 * dickson: {{ n }}-stage Dickson multiplier of diode-connected nfet_01v8_lvt
-* Rendered by discus_pump from templates/cells/dickson.spice.j2; do not edit.
+* Rendered by discus_pump from templates/cells/sky130/dickson.spice.j2; do not edit.
 * Stage k: diode DkA from the previous stage's output (VSS for k = 1) to the
 * middle node mk, diode DkB from mk to the stage output (VOUT for k = {{ n }}),
 * coupling capacitor CCk from RF to mk, storage capacitor CSk from the output to VSS.

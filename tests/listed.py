@@ -1,0 +1,27 @@
+"""Tests that stand as listed misses in signoff/pending."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
+
+def pending_keys(path: Path = PENDING) -> set[str]:
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def listed_miss(row: str):
+    """A test that fails today and stands as `row` in signoff/pending.
+
+    While the row stands, pytest counts the failure as expected and fails the
+    run if the test passes, so a mended miss must drop its row. Without the row
+    the test must pass like any other.
+    """
+    return pytest.mark.xfail(row in pending_keys(), strict=True,
+                             reason=f"listed miss, {row} in signoff/pending")
