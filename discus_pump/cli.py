@@ -1,15 +1,4 @@
-"""discus-pump command line.
-
-    python -m discus_pump.cli build DESIGN [--only netlists|layout] [--build-dir build]
-
-A build writes into a temporary folder beside build/KIT/ and renames it to
-build/KIT/ only when every step passed, so a failed run never leaves half a
-design that looks whole. `--only` remakes one part of an existing build (the
-rest is copied from it), with the same all-or-nothing rename.
-
-Exit status: 0 done; 2 a bad design file or bad arguments (one line naming the
-key); 1 a step that failed (one line naming the step).
-"""
+"""The discus-pump command line: builds a design into build/KIT/."""
 from __future__ import annotations
 
 import argparse
@@ -29,9 +18,8 @@ class StepError(Exception):
     """A build step that failed; the message is one line naming the step."""
 
 
-# Run length of the pump bench: the first looks' start-up tail is about 16 us,
-# and a 30 us run read vout 4 % short of a 120 us one while its drift was
-# already under 1 % (docs/attempts_sky130.md), so the bench runs 100 us.
+# A 30 us run read vout 4 % short of the final value with its drift already
+# under 1 %, because the start-up tail lasts about 16 us, so the bench runs 100 us.
 PUMP_TSTOP_US = 100
 
 

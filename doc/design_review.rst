@@ -1,0 +1,241 @@
+Design review findings
+======================
+
+The plan was reviewed in two rounds before and after the first landing. Each
+finding below gives the case that fails, its severity, the fix the plan took
+and the test or run that covers it in this repository. Where nothing covers a
+finding yet, the entry says so and names the step of the order of work
+(architecture, section 10) that will.
+
+Severity is graded by what the finding lets through.
+
+- **high**: a design that fails on silicon, or a planted fault, could pass sign-off.
+- **medium**: a figure, model or budget would be wrong, and a later check or CI would show it.
+- **low**: the plan's form only, with no figure at stake.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - With no locked pending list, the missing comparator of the first issue
+       fails CI, because only ``tool:`` rows may be added.
+     - medium
+     - The pending list is locked with a row for every specification row,
+       cell, part and fault.
+     - ``signoff run`` in CI compares ``signoff/pending`` with the lock on
+       every run (its lock check). The list is a narrowed copy.
+   * - O2
+     - The bottom-plate parasitic is about 1% of C, so a least-area sizing
+       picks the smallest C, although 20 pF is needed where 5 pF gave 0.81 V.
+     - medium
+     - The integral model's amplitude includes the diode's own and the
+       p-well's capacitance. W and both capacitors are searched together.
+     - Not covered yet. The integral model (step 2) and the sizing (step 9)
+       will cover it.
+   * - O3 / L2
+     - A step of tau = 2.5 us cut at 8 us crosses the 10% band at 4.97 us and
+       passes the settle row, while the true settle is 5.76 us.
+     - high
+     - The locked ``vout_drift`` row, and a settle measure that is refused
+       when the drift bound is broken.
+     - ``tests/test_pump_bench.py`` holds an RC step against tau·ln 10, refuses
+       the same step cut at 2 tau, and puts the drift just past and just
+       inside 1%. The ``vout_drift`` row is judged in every CI run.
+   * - O4
+     - ``make build`` wrote the results table before ``signoff run``, so a clean
+       CI had no report, and a local one mixed two runs.
+     - medium
+     - ``make table`` runs after ``signoff run`` and fails on a missing, older
+       or short report.
+     - Not covered yet. The results table (step 9) will cover it, and
+       ``discus:view:results-table`` stands in ``signoff/pending``.
+   * - O5
+     - The copied eqs. 11, 12 and 15 divide by N·n·V_T where eqs. 1 and 9 give
+       2N·n·V_T. A correct solver would fail that oracle.
+     - medium
+     - The Bessel test uses 2N with one point computed from the closed form,
+       and ``doc/models.md`` records the misprint.
+     - Not covered yet. The integral model's test (step 2) will cover it.
+   * - L1
+     - ``run_lvs.py`` exits 0 on a mismatch, so a target that trusts its exit
+       status passes the shorted diode on SG13G2.
+     - high
+     - ``make lvs-kit`` passes only on a fresh .lvsdb and the deck's match line.
+     - Not covered yet (step 10). ``discus:check:lvs-kit-sg13g2`` stands in
+       ``signoff/pending``.
+   * - L3
+     - With no load the output rises past 3 V and reaches thin-oxide gates,
+       and signoff checks no device voltage.
+     - high
+     - A ``noload`` bench and an own check of terminal voltages against the
+       kit's ratings, met by the choice of input device or network.
+     - Not covered yet (step 6). ``discus:check:noload`` stands in
+       ``signoff/pending`` with the bench's rules in its reason.
+   * - L4
+     - With ±12 mV of hysteresis and a +9 mV sample, the upper trip is at
+       vwake + 21 mV, so vwake + 20 mV never wakes the tag, yet an
+       operating-point start passes.
+     - high
+     - Wake inputs reached by ramps from the far side, the locked mismatch
+       rows over 40 samples, and the hysteresis budgeted with the offset.
+     - Not covered yet (step 4). The four locked wake rows stand in
+       ``signoff/pending``.
+   * - L5 / B5
+     - At 500 nA an ordinary mirror adds as much offset as the pair, so the
+       pair-eighth fault raises sigma only 2.1 times and a 4.5 mV design
+       stays inside 10 mV. A finger under 0.42 um has no model.
+     - medium
+     - A long-L mirror, the fault cut by unit count or L, one dry run with 40
+       printed samples, and a surviving fault listed as a miss.
+     - Not covered yet (step 4). ``discus:fault:input-pair-eighth:sky130``
+       stands in ``signoff/pending``.
+   * - B1
+     - Magic writes one device a finger, and 50 fingers a diode ran 168 s for
+       1 us against 7.9 s merged.
+     - medium
+     - The pump is simulated on a merged extraction given as ``extracted``,
+       with ``minutes`` set from one timed run.
+     - Not covered yet. The layout and its merged extraction are still open
+       in step 1 (``discus:layout:sky130-magic``).
+   * - B2
+     - About 55 CPU-minutes a kit, with two signoff runs each taking every
+       core, do not fit 60 minutes on two cores.
+     - medium
+     - The budget is written as counted runs times measured minutes and
+       checked with ``taskset -c 0,1``.
+     - ``doc/budget.md`` holds the CI time of the current design on eight and
+       on two cores. Only the schematic pump bench runs so far.
+   * - B3
+     - A transient search of C inside the build repeats in every fault build,
+       about 90 CPU-minutes.
+     - medium
+     - The sizing is model-only, and ``make verify`` runs the transients
+       outside CI.
+     - Not covered yet (step 9). ``discus:sizing`` stands in
+       ``signoff/pending``.
+   * - B4
+     - A single step held a comparator, three benches, Monte Carlo, a
+       common-centroid layout and the whole front end.
+     - low
+     - Ten smaller steps, each ending on a green CI.
+     - Nothing to test. The issues follow the order of work a step at a time.
+   * - B6
+     - The pump takes about 15 uW real against milliwatts reactive, and a test
+       on a pure resistor cannot show an average over part of a period.
+     - medium
+     - The P_RF test load has a small known real part beside a reactive part
+       about a hundred times larger.
+     - ``tests/test_pump_bench.py``: P_RF into 8.3 kohm beside 2 pF within 1%
+       of V²/2R, and a window of 100.25 periods shown to miss.
+
+Second round
+------------
+
+S1 to S4 are the cases of issue 7, read from the plan without a simulation.
+Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 12 us no-load run reads 1.19 V (tt) and 2.39 V (fast_hot) while the
+       output is still rising toward about 3.8 V, and the cold corner is not
+       run, so a 2.4 V input device passes.
+     - high
+     - ``noload`` at all three corners, precharged as in R1, with device
+       voltages held against the kit's ratings.
+     - Not covered yet (step 6). The rule stands in the reason of
+       ``discus:check:noload``.
+   * - S2
+     - VOUT and VREF swapped in the ``frontend`` template match in LVS
+       (same source) and pass every row, while WAKE is high with no field.
+     - high
+     - A ``wakeup`` bench on the extracted front end with RF on and off.
+     - Not covered yet (step 7). Its four rows (``wake_quiet``,
+       ``wake_rf_below``, ``wake_rf_above``, ``wake_off``) are written in
+       ``signoff/frontend_sky130.toml`` and stand in ``signoff/pending``.
+   * - S3
+     - A deep n-well on VDD forward-biases the last p-well at fast_hot with no
+       load, and clamps the pump with VDD at 0 V. The four-terminal model holds
+       neither junction.
+     - high
+     - One deep n-well on VOUT and each p-well on its anode. The benches add
+       the kit's pw2dn and ps2dn diodes from the drawn well areas.
+     - Partly. The template ties every p-well to its diode's anode. The
+       layout, which is to put the deep n-well on VOUT, is not built yet.
+       The study in ``studies/dnw_tie/`` adds the junctions to the schematic
+       from estimated well areas (12 us at tt with 2 uA). With the deep n-well
+       on VDD at 0 V the last p-well clamps at 0.68 V and VOUT reads 0.32 V,
+       against 1.02 V without junctions. On VOUT no junction conducts
+       (under 10 nA) and VOUT reads 0.97 V, the loss coming from the junction
+       capacitance. The pump bench does not add the junctions yet
+       (``discus:bench:pump-well-junctions``, step 1).
+   * - S4
+     - With ``wake_v = 1.2`` on SKY130 the pump is sized to 1.1 V and the tag
+       never wakes. ``wake_v = 0.3`` on SG13G2 leaves the pair no headroom.
+     - high
+     - The VOUT target is the larger of 1.0 V and wake_v plus dvwake with a
+       margin, and the comparator is sized from equations that refuse a
+       ``wake_v`` out of range.
+     - Not covered yet (steps 4 and 9). ``tests/test_design.py`` already asks
+       that ``wake_v = 5.0`` be refused. It fails today and is listed as
+       ``discus:test:wake-v-range``.
+   * - R1
+     - Precharged at the model's own value, a no-load run moves 73 uV in 2 us
+       from 3.0 V toward 3.8 V, so any start above about 1.1 V reads the model
+       back and cannot fail.
+     - high
+     - Precharge at the 2N·V_a' bound, require VOUT to fall, and judge the
+       ratings at the largest voltage seen.
+     - Not covered yet (step 6). The rule stands in the reason of
+       ``discus:check:noload``.
+   * - R2
+     - Charge over the average start-up current gives 4.1, 8.1 and 1.5 us for
+       attempt 0, which settled in 19, 21 and 14 us.
+     - medium
+     - The settle estimate from the eq. 12 tail into C_eff, held against
+       attempt 0.
+     - Not covered yet (step 3). Attempt 0's figures are in
+       ``doc/attempts_sky130.md`` with the run that made them.
+   * - R3
+     - At fast_hot 2 uA takes about 53 us to discharge VOUT from 2.57 V to
+       0.78 V, a 9-minute run, and the front-end benches alone need 38
+       core-minutes.
+     - medium
+     - A bench sink of ten times iload after RF stops, the front end on the
+       merged extraction, and every bench's runs times minutes in
+       ``doc/budget.md``.
+     - Not covered yet (steps 6 and 7). ``doc/budget.md`` holds the benches
+       that run today.
+   * - R4
+     - About 20 mV of 900 MHz on VOUT, rectified by a weak-inversion pair,
+       moves the trip to 0.70 V, so a field holding VOUT at 0.75 V wakes the
+       tag while quiet, on and off all pass.
+     - high
+     - A bench clamp holds VOUT at vwake - dvwake and then at vwake + dvwake
+       with RF on, at every corner.
+     - Not covered yet (step 7). ``wake_rf_below`` and ``wake_rf_above`` stand
+       in ``signoff/pending``.
+   * - R5
+     - N = 7 at 0.5 V gives about 5.3 V with no load, and 0.7 V with N = 5
+       gives 5.5 V, both over a 5 V gate, and the tool exits 0.
+     - high
+     - The comparator sizing computes 2N·V_a at the cold corner and refuses,
+       naming the key, an input that no device or network fits.
+     - Not covered yet (step 9). ``discus:sizing`` stands in
+       ``signoff/pending`` with the rule in its reason.

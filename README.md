@@ -2,8 +2,8 @@
 
 Sizes the UHF rectifier (a Dickson multiplier of diode-connected NMOS) and the
 wake-up comparator of a passive tag front end, and proves each sizing in ngspice
-and in layout, on SKY130 and IHP SG13G2. The plan is `docs/` and the project's
-architecture; the locked specification is `signoff/frontend_KIT.limits.toml`.
+and in layout, on SKY130 and IHP SG13G2. The notes are in `doc/`, and the locked
+specification is `signoff/frontend_KIT.limits.toml`.
 
 ## Two commands
 - `make run`: sets up a local venv (`.venv`, numpy scipy jinja2 pytest) if it is
@@ -16,20 +16,36 @@ writes into a temporary folder and renames it to `build/KIT/` only when every
 step passed.
 
 ## What is built now
-- `templates/cells/dickson.spice.j2`: the N-stage multiplier, nfet_01v8_lvt
-  diodes and cap_mim_m3_1 capacitors, no ideal element.
+- `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
+  nfet_01v8_lvt diodes and cap_mim_m3_1 capacitors, no ideal element. A kit
+  without a folder of its own under `templates/cells/` has no cells yet, so a
+  design naming it (SG13G2 today) is refused by `kit`.
+- `templates/benches/pump.sp.j2`: the `pump` bench, a cold start of the
+  multiplier with its measurements in `templates/benches/pump_measure.j2`.
 - Until the tool's own sizing lands, the multiplier's sizes (unit width, L,
   fingers, coupling and storage capacitor units, body tie) come from the
   `[dickson]` table of the design file.
-- Not built yet, each a row of `signoff/pending`: the Magic layout, the pump
-  bench, the comparator, the whole front end, the models, the sizing, the views
-  and the faults.
+- Everything not built yet is a row of `signoff/pending`. This includes the
+  Magic layout, the comparator, the whole front end, the models, the sizing,
+  the views and the faults.
+
+## Notes
+| file | what it holds |
+|---|---|
+| `doc/design_review.rst` | each finding of the design review, its failing case, severity, fix and what covers it |
+| `doc/attempts_sky130.md` | each attempt on the SKY130 rows, with the run that made its figures |
+| `doc/budget.md` | CI and bench times, with the commands that measured them |
+| `studies/dnw_tie/` | the deep n-well tie of the multiplier with its well junctions added (`./run.py`, outside CI) |
 
 ## Sign-off
 The project needs the `signoff` command (on PATH; `signoff help`). CI runs
 `signoff run signoff/frontend_sky130.toml` whole and prints `signoff/pending`.
-Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failing item stands in `signoff/pending` with its reason.
+
+A test that fails today stays in and is marked with the row that lists it in
+`signoff/pending` (`tests/listed.py`). It does not fail CI while the row
+stands, and fails it once it passes, so the row must then be dropped.
 
 Needs: ngspice, Magic, netgen, KLayout and `signoff` on PATH, and the kits in
 `$PDK_ROOT`.

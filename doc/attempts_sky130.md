@@ -26,8 +26,12 @@ machine.
 Rows: vout_dc met at tt and fast_hot, missed at slow_cold (0.47 V against at
 least 1 V); vout_drift met at every corner; settle missed at every corner (14 to
 21 us against at most 5 us); efficiency (stretch) 9.6 % at slow_cold.
-Not a sign-off: no layout, no extraction, and signoff's whole run does not
-simulate this bench yet (the `tool:` rows in `signoff/pending`).
+This is not a sign-off, because there is no layout and no extraction yet. Since
+the lock gave these rows a reason, the whole `signoff run
+signoff/frontend_sky130.toml` of CI simulates the same deck on the schematic
+and gives the same figures (its `spec/values.csv`: 1.2303, 0.4707 and 2.5692 V;
+18.80, 21.21 and 13.96 us), with the three corners in parallel in 180 s on
+eight cores.
 
 ### The run length
 
