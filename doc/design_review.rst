@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The plan was reviewed in two rounds before and after the first landing. Each
-finding below gives the case that fails, its severity, the fix the plan took
-and the test or run that covers it in this repository. Where nothing covers a
-finding yet, the entry says so and names the step of the order of work
-(architecture, section 10) that will.
+The design review of the plan had two rounds, one before any work was filed
+and one on the changes after the first landing. Each finding below gives the
+case that fails, its severity, the fix the plan took and the test or run that
+covers it in this repository. Where nothing covers a finding yet, the entry
+says so and names the step of the order of work (architecture, section 10)
+that will.
 
 Severity is graded by what the finding lets through.
 
