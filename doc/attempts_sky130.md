@@ -1,18 +1,21 @@
 # Attempts on the SKY130 rows
 
-What each attempt changed, the figure it reached, and why it fell short
-(architecture section 2). A row may be called out of reach only after three
-recorded attempts and an analysis; until then it stays in `signoff/pending`.
+The SKY130 multiplier misses the vout_dc row at slow_cold and the settle row at
+every corner. Each attempt on these rows is recorded here with the change it
+made, the figure it reached and why it fell short. A row may be called out of
+reach only after three recorded attempts and an analysis, and until then it
+stays in `signoff/pending`.
 
 ## Attempt 0: the first sizing, schematic only (no layout yet)
 
-Design: `designs/frontend_sky130.toml` as committed: 5 stages, each diode
-nfet_01v8_lvt of 50 fingers of 8 um at L = 0.15 um (400 um), body tied to the
-anode in an isolated p-well; coupling and storage capacitors each 11 units of
-30 um x 30 um cap_mim_m3_1 (about 20 pF). Bench `pump`, 100 us cold start,
-2 uA and 2 pF at the output.
+The design is `designs/frontend_sky130.toml` as committed. It has 5 stages,
+and each diode is an nfet_01v8_lvt of 50 fingers of 8 um at L = 0.15 um
+(400 um), with its body tied to the anode in an isolated p-well. The coupling
+and storage capacitors are each 11 units of 30 um x 30 um cap_mim_m3_1 (about
+20 pF). The `pump` bench runs a 100 us cold start with 2 uA and 2 pF at the
+output.
 
-Run: `make build` then
+The figures below come from `make build` and then
 `signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic`
 (schematic, kit models, no extraction), one corner after the other on this
 machine.
@@ -23,15 +26,17 @@ machine.
 | slow_cold | 0.4707 | 0.0041 | 21.21 | 9.6 | 102 s |
 | fast_hot | 2.5692 | 0.0058 | 13.96 | 47.9 | 96 s |
 
-Rows: vout_dc met at tt and fast_hot, missed at slow_cold (0.47 V against at
-least 1 V); vout_drift met at every corner; settle missed at every corner (14 to
-21 us against at most 5 us); efficiency (stretch) 9.6 % at slow_cold.
+The vout_dc row is met at tt and fast_hot and missed at slow_cold (0.47 V
+against at least 1 V). The vout_drift row is met at every corner. The settle
+row is missed at every corner (14 to 21 us against at most 5 us). The
+efficiency row, a stretch row, reads 9.6 % at slow_cold.
+
 This is not a sign-off, because there is no layout and no extraction yet. Since
 the lock gave these rows a reason, the whole `signoff run
-signoff/frontend_sky130.toml` of CI simulates the same deck on the schematic
-and gives the same figures (its `spec/values.csv`: 1.2303, 0.4707 and 2.5692 V;
-18.80, 21.21 and 13.96 us), with the three corners in parallel in 180 s on
-eight cores.
+signoff/frontend_sky130.toml` of CI simulates the same deck on the schematic.
+In the CI run of commit 010ad19 (`doc/budget.md`) its `spec/values.csv` gave
+the same figures (1.2303, 0.4707 and 2.5692 V, and 18.80, 21.21 and 13.96 us),
+with the three corners in parallel in 170 s on eight cores.
 
 ### The run length
 
