@@ -33,9 +33,15 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
 
 
 def write_layout(d: design_mod.Design, out: Path) -> None:
-    # The Magic Tcl generator is not built yet (discus:layout:sky130-magic in
-    # signoff/pending): asking for a layout fails by name, never passes empty.
-    raise StepError(f"layout: no layout generator for kit {d.kit!r} yet")
+    if d.kit != "sky130":
+        raise StepError(f"layout: no layout generator for kit {d.kit!r} yet")
+    from .layout import sky130_extract, sky130_magic
+
+    tcl = sky130_magic.write_dickson_tcl(d, out)
+    sky130_magic.run_magic(tcl, out)
+    sky130_magic.write_wells(d, out)
+    # Parallel gate fingers merged: signoff simulates this netlist (extracted = ...).
+    sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS)
 
 
 def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Path:
@@ -51,7 +57,7 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
             shutil.copytree(final, tmp, symlinks=True)
         if only in (None, "netlists"):
             write_netlists(d, tmp)
-        if only == "layout":
+        if only in (None, "layout"):
             write_layout(d, tmp)
         old = None
         if final.exists():

@@ -105,8 +105,12 @@ First round
      - medium
      - The pump is simulated on a merged extraction given as ``extracted``,
        with ``minutes`` set from one timed run.
-     - Not covered yet. The layout and its merged extraction are still open
-       in step 1 (``discus:layout:sky130-magic``).
+     - ``signoff/frontend_sky130.toml`` gives signoff the merged extraction of
+       ``discus_pump/layout/sky130_extract.py`` as ``extracted``. signoff's
+       pex check holds it against the schematic and Magic's capacitance in
+       every CI run, and ``tests/test_layout_sky130.py`` checks one device line
+       a diode. An extracted run with the well junctions takes about 3.4
+       minutes for 100 us (``doc/budget.md``), and ``minutes`` is set from it.
    * - B2
      - About 55 CPU-minutes a kit, with two signoff runs each taking every
        core, do not fit 60 minutes on two cores.
@@ -177,15 +181,19 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - high
      - One deep n-well on VOUT and each p-well on its anode. The benches add
        the kit's pw2dn and ps2dn diodes from the drawn well areas.
-     - Partly. The template ties every p-well to its diode's anode. The
-       layout, which is to put the deep n-well on VOUT, is not built yet.
-       The study in ``studies/dnw_tie/`` adds the junctions to the schematic
-       from estimated well areas (12 us at tt with 2 uA). With the deep n-well
-       on VDD at 0 V the last p-well clamps at 0.68 V and VOUT reads 0.32 V,
-       against 1.02 V without junctions. On VOUT no junction conducts
-       (under 10 nA) and VOUT reads 0.97 V, the loss coming from the junction
-       capacitance. The pump bench does not add the junctions yet
-       (``discus:bench:pump-well-junctions``, step 1).
+     - The layout puts every diode's p-well, tied to its anode, in one deep
+       n-well whose taps join VOUT (``discus_pump/layout/sky130_magic.py``),
+       and LVS checks the ties in every CI run. The pump bench adds the kit's
+       pw2dn junction of each drawn p-well and the ps2dn junction of the well's
+       outline to the netlist that signoff simulates
+       (``discus_pump/wellbench.py``). ``tests/test_wellbench.py`` holds one
+       junction's zero-bias capacitance against a hand calculation, and
+       ``tests/test_layout_sky130.py`` holds the wells file against the drawn
+       GDS. The study in ``studies/dnw_tie/`` shows why VOUT is the tie. With
+       the deep n-well on VDD at 0 V the last p-well clamps at 0.68 V and VOUT
+       reads 0.32 V, against 0.97 V on VOUT (schematic, tt, 12 us). The
+       no-load case with VDD at fast_hot belongs to the ``noload`` bench
+       (step 6).
    * - S4
      - With ``wake_v = 1.2`` on SKY130 the pump is sized to 1.1 V and the tag
        never wakes. ``wake_v = 0.3`` on SG13G2 leaves the pair no headroom.

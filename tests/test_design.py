@@ -190,12 +190,11 @@ def test_netlists_only_renames_whole(tmp_path, monkeypatch):
     assert sorted(p.name for p in out.iterdir()) == ["sky130"]
 
 
-def test_layout_not_built_yet_fails_by_name(tmp_path, capsys):
-    out = tmp_path / "build"
-    assert cli.main(["build", str(PROVING), "--build-dir", str(out)]) == 0
-    rc = cli.main(["build", str(PROVING), "--build-dir", str(out), "--only", "layout"])
-    assert rc == 1 and "no layout generator" in capsys.readouterr().err
-    assert sorted(p.name for p in out.iterdir()) == ["sky130"]
+def test_layout_for_a_kit_without_generator_fails_by_name(tmp_path):
+    d = design.load(PROVING)
+    import dataclasses
+    with pytest.raises(cli.StepError, match="no layout generator"):
+        cli.write_layout(dataclasses.replace(d, kit="sg13g2"), tmp_path)
 
 
 @listed_miss("discus:test:wake-v-range")

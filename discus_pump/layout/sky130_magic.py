@@ -1,0 +1,521 @@
+"""Magic Tcl that draws the Dickson multiplier `dickson` on SKY130, and its runner."""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+from pathlib import Path
+
+from ..design import Design
+
+CELL = "dickson"
+PORTS = ("RF", "VOUT", "VSS")
+DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+class LayoutError(Exception):
+    """Magic failed or wrote no layout; the message is one line."""
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def magicrc() -> Path:
+    return pdk_root() / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def _num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def diode_names(n: int) -> list[str]:
+    """The diodes in their order along the row: D1A D1B D2A D2B ..."""
+    return [f"D{k}{s}" for k in range(1, n + 1) for s in "AB"]
+
+
+def dickson_tcl(design: Design, gds: Path) -> str:
+    """The whole Magic script."""
+    d = design.dickson
+    if design.kit != "sky130":
+        raise LayoutError(f"kit: the Magic generator draws sky130 only, not {design.kit!r}")
+    if d.unit_w_um < 1.0:
+        # The diode's anode and cathode bars run along the fingers, one in each half.
+        raise LayoutError(f"dickson.unit_w_um: {d.unit_w_um} is below 1.0, too short for the layout's two bars over each finger")
+    n = design.n
+    head = [
+        f"# Magic script for the cell {CELL}, written by discus_pump.layout.sky130_magic from {design.path}; do not edit.",
+        f"set N {n}",
+        f"set W {_num(d.unit_w_um)}",
+        f"set L {_num(d.l_um)}",
+        f"set NF {d.fingers}",
+        f"set BODY {d.body_tie}",
+        f"set CCU {_num(d.couple_unit_um)}",
+        f"set CCN {d.couple_units}",
+        f"set CSU {_num(d.store_unit_um)}",
+        f"set CSN {d.store_units}",
+        f"set GDS {{{gds}}}",
+        f"set TOP {CELL}",
+    ]
+    body = ["draw_devices", "floorplan", f"load {CELL}", "snap internal"]
+    for j, name in enumerate(diode_names(n), start=1):
+        body += [f"place_diode {name} {j}", f"diode_wires {name} {j}"]
+    for k in range(1, n + 1):
+        body += [f"place_cap CC{k} cc {2 * k - 1}", f"place_cap CS{k} cs {2 * k}"]
+    body += [f"junction {j}" for j in range(0, 2 * n + 1)]
+    body += ["wells", "substrate_tap", "buses", "pins", "net_labels"]
+    body += ["finish"]
+    return "\n".join(head) + "\n" + _LIBRARY + "\n".join(body) + "\n"
+
+
+def write_dickson_tcl(design: Design, out_dir: Path) -> Path:
+    """Writes out_dir/layout/dickson.tcl, which saves out_dir/gds/dickson.gds when Magic runs it."""
+    out_dir = Path(out_dir).resolve()
+    (out_dir / "layout").mkdir(parents=True, exist_ok=True)
+    (out_dir / "gds").mkdir(parents=True, exist_ok=True)
+    tcl = out_dir / "layout" / f"{CELL}.tcl"
+    tcl.write_text(dickson_tcl(design, out_dir / "gds" / f"{CELL}.gds"))
+    return tcl
+
+
+def _expected_output(tcl: Path) -> Path | None:
+    """The file that the script says it writes (its `set GDS {...}` line, or an EXPECT comment)."""
+    for line in tcl.read_text().splitlines():
+        line = line.strip()
+        for key in ("set GDS {", "# EXPECT {"):
+            if line.startswith(key) and line.endswith("}"):
+                return Path(line[len(key):-1])
+    return None
+
+
+def run_magic(tcl: Path, cwd: Path) -> None:
+    """Runs Magic in batch on the script; the log goes beside it (same name, .log).
+    Raises LayoutError with one line when Magic fails or writes no output."""
+    tcl, cwd = Path(tcl).resolve(), Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    log = tcl.with_suffix(".log")
+    expected = _expected_output(tcl)
+    if expected is not None and expected.exists():
+        expected.unlink()
+    argv = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)]
+    try:
+        with open(log, "w") as out:
+            done = subprocess.run(argv, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise LayoutError(f"magic could not start: {e.strerror}") from None
+    text = log.read_text(errors="replace")
+    trouble = [line.strip() for line in text.splitlines()
+               if line.startswith(("Error", "DICKSON ERROR")) or "couldn't read file" in line or "invalid command name" in line]
+    if done.returncode != 0 or trouble:
+        why = trouble[0][:200] if trouble else f"exit status {done.returncode}"
+        raise LayoutError(f"magic failed on {tcl.name}: {why}; see {log}")
+    if expected is not None and (not expected.exists() or expected.stat().st_size == 0):
+        raise LayoutError(f"magic wrote no {expected.name} from {tcl.name}; see {log}")
+
+
+def _box(words: list[str], line: str) -> tuple[float, float]:
+    try:
+        x1, y1, x2, y2 = (float(w) for w in words)
+    except ValueError:
+        raise LayoutError(f"garbled well line in Magic's log: {line.strip()!r}") from None
+    w, h = x2 - x1, y2 - y1
+    if w <= 0 or h <= 0:
+        raise LayoutError(f"empty well box in Magic's log: {line.strip()!r}")
+    return round(w * h, 6), round(2 * (w + h), 6)
+
+
+def read_wells(design: Design, log_text: str) -> dict:
+    """The drawn wells that the benches' junctions are sized from, read from the
+    `DICKSON well NAME x1 y1 x2 y2` lines of Magic's log: each diode's isolated p-well,
+    and the outline of the deep n-well with its ring (on VOUT). Each p-well holds one
+    diode of `fingers` fingers of `device`, whose body net is the p-well's net."""
+    boxes: dict[str, tuple[float, float]] = {}
+    for line in log_text.splitlines():
+        if line.startswith("DICKSON well "):
+            words = line.split()
+            if len(words) != 7:
+                raise LayoutError(f"garbled well line in Magic's log: {line.strip()!r}")
+            if words[2] in boxes:
+                raise LayoutError(f"well {words[2]} drawn twice in Magic's log")
+            boxes[words[2]] = _box(words[3:], line)
+    data = {"cell": CELL, "pwells": []}
+    if design.dickson.body_tie != "gate":
+        if boxes:
+            raise LayoutError(f"body_tie {design.dickson.body_tie!r} draws no well, yet Magic's log has {len(boxes)}")
+        return data
+    names = diode_names(design.n)
+    for name in ["outline", *names]:
+        if name not in boxes:
+            raise LayoutError(f"Magic's log has no well box for {name}")
+    extra = sorted(set(boxes) - set(names) - {"outline"})
+    if extra:
+        raise LayoutError(f"Magic's log has a well box for {extra[0]}, which is no diode of the cell")
+    area, perimeter = boxes["outline"]
+    data.update(well_net="VOUT", substrate="VSS", device=DEVICE, fingers=design.dickson.fingers,
+                outline={"area_um2": area, "perimeter_um": perimeter})
+    data["pwells"] = [{"diode": name, "area_um2": boxes[name][0], "perimeter_um": boxes[name][1]} for name in names]
+    return data
+
+
+def write_wells(design: Design, out_dir: Path) -> Path:
+    """Writes out_dir/layout/dickson_wells.json from Magic's log of the layout run."""
+    layout = Path(out_dir) / "layout"
+    data = read_wells(design, (layout / f"{CELL}.log").read_text(errors="replace"))
+    data["written_by"] = "discus_pump.layout.sky130_magic from the well boxes that the layout script drew"
+    path = layout / f"{CELL}_wells.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return path
+
+
+# The Tcl that does the drawing. Lengths in um; the top cell's origin is the centre
+# of the first diode.
+_LIBRARY = r"""
+# ---------------------------------------------------------------- helpers
+proc fail {msg} { puts "DICKSON ERROR: $msg"; quit -noprompt }
+proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc um {v} { return "[format %.3f [q $v]]um" }
+proc setbox {x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+proc rect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; paint $layer }
+proc unrect {layer x1 y1 x2 y2} { setbox $x1 $y1 $x2 $y2; erase $layer }
+# A named wire, so that later steps can find it.
+proc wire {name key layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    set ::WIRE($name.$key) [list $layer $x1 $y1 $x2 $y2]
+}
+# Bounding boxes (um, cell coordinates) of some layers of the cell being edited.
+proc measure {types} {
+    set found [dict create]
+    foreach t $types {
+        select top cell
+        select clear
+        select area $t
+        set bb [select bbox]
+        select clear
+        if {[llength $bb] != 4} { fail "the generator drew no $t in [cellname list self]" }
+        dict set found $t [lmap v $bb {expr {double($v) / $::U}}]
+    }
+    return $found
+}
+proc bb {dict type i} { return [lindex [dict get $dict $type] $i] }
+
+# ---------------------------------------------------------------- devices
+proc draw_devices {} {
+    global G
+    snap internal
+    box values 0 0 0 0
+    box size 1um 1um
+    set ::U [lindex [box values] 2]
+    # One diode: W x NF fingers, with the generator's p-tap ring (metal on its top and bottom sides).
+    load dickson_nfet
+    snap internal
+    box values 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
+        [list w $::W l $::L nf $::NF m 1 guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 \
+              topc 1 botc 1 viagt 100 viagb 100 viagl 0 viagr 0]]
+    sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
+    snap internal
+    set G(nfet) [measure {ndiff m1 psd}]
+    # The two capacitors: one column of units each.
+    foreach {kind unit count} [list cc $::CCU $::CCN cs $::CSU $::CSN] {
+        load dickson_$kind
+        snap internal
+        box values 0 0 0 0
+        set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit nx 1 ny $count]]
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+        snap internal
+        set G($kind) [measure {m3 m4 mimcap}]
+    }
+}
+
+# ---------------------------------------------------------------- floorplan
+# Rows from the top: the RF bus (met3) over the coupling columns; one column of
+# MIM units a capacitor (CC1 CS1 CC2 CS2 ...); the VSS bus with the substrate tap
+# under it; the diodes in a row (D1A D1B D2A D2B ...). Diode j runs from junction
+# j-1 (its anode) to junction j (its cathode): junction 0 is VSS, 2k-1 is mk and
+# 2k is ok (VOUT for the last). Column j brings its top plate down to junction j
+# in met4. The generators' devices are measured, and every pitch follows from them.
+proc floorplan {} {
+    global G
+    set rs $sky130::ruleset
+    set nf $G(nfet)
+    set G(cont) [dict get $rs contact_size]
+    # Finger pitch: the diffusion spans NF pitches plus one contact and its surround.
+    set G(dx) [expr {(([bb $nf ndiff 2] - [bb $nf ndiff 0]) - $G(cont) - 2 * [dict get $rs diff_surround]) / $::NF}]
+    set G(hs) [bb $nf ndiff 3]                ;# the source/drain strips run from -hs to hs
+    set G(sw) [expr {[dict get $rs via_size] / 2.0 + 0.03}]   ;# half width of a strip's met1
+    set G(ring) [bb $nf m1 3]                 ;# outer edge of the ring's met1 (top side)
+    set G(m1l) [bb $nf m1 0]
+    set G(m1r) [bb $nf m1 2]
+    set psdw [expr {[bb $nf psd 2] - [bb $nf psd 0]}]
+    set G(ns) 0.3                             ;# p-tap ring to n-well
+    # The junction's width (met2 jog, via stack, met4 drop) fits in the smaller cap's top plate.
+    set capw 1e9
+    foreach kind {cc cs} {
+        set capw [expr {min($capw, [bb $G($kind) mimcap 2] - [bb $G($kind) mimcap 0])}]
+    }
+    set G(jw) [q [expr {max(0.6, min(2.0, $capw - 1.0))}]]
+    set G(strip) [expr {max($G(jw) + 1.0, 2.0)}]  ;# n-well strip between two diodes' p-wells
+    set pd [expr {$psdw + 2 * $G(ns) + $G(strip)}]
+    set pc 0
+    foreach kind {cc cs} {
+        set pc [expr {max($pc, [bb $G($kind) m3 2] - [bb $G($kind) m3 0] + 1.2)}]
+    }
+    set G(p) [expr {ceil(max($pd, $pc) * 100.0) / 100.0}]
+    # Junction j lies at x = (j - 1/2) p; column j's origin sits o to its left, so that the
+    # drop lands in every column's top plate, clear of its bottom-plate strip on the right.
+    set o 1e9
+    set olo -1e9
+    foreach kind {cc cs} {
+        set o [expr {min($o, [bb $G($kind) mimcap 2] - 0.5 - $G(jw) / 2.0)}]
+        set olo [expr {max($olo, [bb $G($kind) mimcap 0] + 0.5 + $G(jw) / 2.0)}]
+    }
+    if {$o < $olo} { fail "the cap units are too small for the junction's via stack" }
+    set G(o) [q $o]
+    # Rows, bottom up: diodes at y = 0, the substrate tap and VSS bus, the columns, the RF bus.
+    set G(hole_t) [expr {[bb $nf psd 3] + $G(ns)}]
+    set G(hole_b) [expr {[bb $nf psd 1] - $G(ns)}]
+    set G(tap) [q [expr {$G(hole_t) + 1.5 + 0.5 + 0.6}]]
+    set G(vss0) [q [expr {$G(ring) - 0.5}]]
+    set G(vss1) [q [expr {$G(tap) + 0.2 + 1.5}]]
+    set G(stack1) [q [expr {min(0.8, $G(vss0) - 1.2)}]]
+    set G(stack0) [q [expr {$G(stack1) - 1.8}]]
+    set G(colbot) [q [expr {$G(vss1) + 1.5}]]
+    set top -1e9
+    foreach kind {cc cs} {
+        set G(y_$kind) [q [expr {$G(colbot) - [bb $G($kind) m3 1]}]]
+        set top [expr {max($top, $G(y_$kind) + [bb $G($kind) m3 3], $G(y_$kind) + [bb $G($kind) m4 3])}]
+    }
+    set G(rf0) [q [expr {$top + 1.5}]]
+    set G(rf1) [q [expr {$G(rf0) + 3.0}]]
+    set G(nt_t) [q [expr {$G(hole_t) + 0.9}]]
+    set G(nt_b) [q [expr {min($G(hole_b) - 0.9, $G(stack0) - 1.6)}]]
+    puts "DICKSON pitch $G(p) finger_pitch $G(dx) junction $G(jw) column_offset $G(o)"
+}
+proc xd {j} { return [q [expr {($j - 1) * $::G(p)}]] }          ;# centre of diode j
+proc xj {j} { return [q [expr {($j - 0.5) * $::G(p)}]] }        ;# junction j
+proc xcol {j} { return [q [expr {[xj $j] - $::G(o)}]] }         ;# origin of column j
+proc strip {j i} { return [q [expr {[xd $j] + ($i - $::NF / 2.0) * $::G(dx)}]] }
+
+# ---------------------------------------------------------------- diodes
+proc place_diode {name j} {
+    box values 0 0 0 0
+    getcell dickson_nfet child 0 0 parent [um [xd $j]] 0um
+    identify $name
+    select clear
+}
+# The wires of diode j. Drain = gate = anode; source = cathode.
+proc diode_wires {name j} {
+    global G
+    set hs $G(hs)
+    set sw $G(sw)
+    set xc [xd $j]
+    set plo [expr {$hs + 0.15}]
+    # The gate contacts' met1 row joined into a plate, with the drains' ends. With body_tie
+    # "gate" the plate reaches the p-tap ring's met1 (body = anode); with "vss" it stops short.
+    if {$::BODY eq "gate"} {
+        set phi $G(ring)
+    } else {
+        set phi [expr {$G(ring) - $G(cont) - 0.06 - 0.15}]
+    }
+    wire $name gate_top m1 [expr {$xc + $G(m1l)}] $plo [expr {$xc + $G(m1r)}] $phi
+    wire $name gate_bot m1 [expr {$xc + $G(m1l)}] [expr {-$phi}] [expr {$xc + $G(m1r)}] [expr {-$plo}]
+    for {set i 0} {$i <= $::NF} {incr i} {
+        set x [strip $j $i]
+        if {$i % 2 == 0} {
+            # drain: up and down into the gate plates; vias to the anode bar in the top half
+            rect m1 [expr {$x - $sw}] [expr {$hs - 0.01}] [expr {$x + $sw}] [expr {$plo + 0.01}]
+            rect m1 [expr {$x - $sw}] [expr {-$plo - 0.01}] [expr {$x + $sw}] [expr {-$hs + 0.01}]
+            rect m1 [expr {$x - 0.18}] 0.2 [expr {$x + 0.18}] $hs
+            rect via1 [expr {$x - 0.13}] 0.2 [expr {$x + 0.13}] $hs
+        } else {
+            # source: vias to the cathode bar in the bottom half
+            rect m1 [expr {$x - 0.18}] [expr {-$hs}] [expr {$x + 0.18}] -0.2
+            rect via1 [expr {$x - 0.13}] [expr {-$hs}] [expr {$x + 0.13}] -0.2
+        }
+    }
+    set last [expr {$::NF % 2 == 0 ? $::NF : $::NF - 1}]
+    wire $name anode m2 [xj [expr {$j - 1}]] 0.15 [expr {[strip $j $last] + 0.18}] [expr {$hs + 0.05}]
+    wire $name cathode m2 [expr {[strip $j 1] - 0.18}] [expr {-$hs - 0.05}] [xj $j] -0.15
+    if {$::BODY ne "gate"} {
+        # p-tap ring (body) to the VSS bus above: via1 and via2 on its top side
+        set y1 $G(ring)
+        rect via1 [expr {$xc - 0.3}] [expr {$y1 - 0.23}] [expr {$xc + 0.3}] [expr {$y1 + 0.03}]
+        rect m1 [expr {$xc - 0.35}] [expr {$y1 - 0.23}] [expr {$xc + 0.35}] [expr {$y1 + 0.03}]
+        rect m2 [expr {$xc - 0.35}] [expr {$y1 - 0.3}] [expr {$xc + 1.35}] [expr {$y1 + 0.1}]
+        rect via2 [expr {$xc + 0.6}] [expr {$y1 - 0.25}] [expr {$xc + 1.3}] [expr {$y1 + 0.05}]
+        rect m3 [expr {$xc + 0.5}] [expr {$y1 - 0.3}] [expr {$xc + 1.4}] [expr {$y1 + 0.1}]
+    }
+}
+
+# ---------------------------------------------------------------- capacitors
+proc place_cap {name kind j} {
+    box values 0 0 0 0
+    getcell dickson_$kind child 0 0 parent [um [xcol $j]] [um $::G(y_$kind)]
+    identify $name
+    select clear
+    # bottom plate: coupling caps up to the RF bus, storage caps down to the VSS bus
+    set c $::G($kind)
+    set x0 [expr {[xcol $j] + [bb $c m3 0]}]
+    set x1 [expr {[xcol $j] + [bb $c m3 2]}]
+    if {$kind eq "cc"} {
+        set yt [expr {$::G(y_$kind) + [bb $c m3 3]}]
+        wire $name bottom m3 $x0 [expr {$yt - 0.1}] $x1 [expr {$::G(rf0) + 0.1}]
+    } else {
+        wire $name bottom m3 $x0 [expr {$::G(vss1) - 0.1}] $x1 [expr {$::G(colbot) + 0.1}]
+    }
+    # top plate down to junction j in met4
+    set xm [xj $j]
+    set h [expr {$::G(jw) / 2.0}]
+    wire $name top m4 [expr {$xm - $h}] $::G(stack0) [expr {$xm + $h}] [expr {$::G(y_$kind) + [bb $c mimcap 1] + 1.0}]
+}
+
+# ---------------------------------------------------------------- junctions
+# Junction j joins diode j's cathode bar and diode j+1's anode bar with a met2 jog;
+# 0 (VSS) rises to the VSS bus, 1..2N take column j's top plate through via2 and via3.
+proc junction {j} {
+    global G
+    set x [xj $j]
+    set h [expr {$G(jw) / 2.0}]
+    set v [expr {$h - 0.2}]
+    set n2 [expr {2 * $::N}]
+    if {$j == 0} {
+        wire J0 jog m2 [expr {$x - $h}] 0.15 [expr {$x + $h}] [expr {$G(vss0) + 1.0}]
+        rect via2 [expr {$x - $v}] [expr {$G(vss0) + 0.3}] [expr {$x + $v}] [expr {$G(vss0) + 0.8}]
+        return
+    }
+    set top [expr {$j < $n2 ? $G(hs) + 0.05 : -0.15}]
+    set bot [expr {min($G(stack0), -$G(hs) - 0.05)}]
+    if {$j == $n2 && $::BODY eq "gate"} {
+        set bot [expr {$G(nt_b) + 0.3}]   ;# down to the n-well taps' via (see wells)
+    }
+    wire J$j jog m2 [expr {$x - $h}] $bot [expr {$x + $h}] $top
+    rect m3 [expr {$x - $h}] $G(stack0) [expr {$x + $h}] $G(stack1)
+    rect via2 [expr {$x - $v}] [expr {$G(stack0) + 0.2}] [expr {$x + $v}] [expr {$G(stack0) + 0.75}]
+    rect via3 [expr {$x - $v}] [expr {$G(stack1) - 0.75}] [expr {$x + $v}] [expr {$G(stack1) - 0.2}]
+}
+
+# ---------------------------------------------------------------- wells, taps, buses, pins
+# An n-tap along a box whose short side is one contact: nsd, licon, li, mcon, met1.
+proc ntap {x1 y1 x2 y2} {
+    set long [expr {abs($x2 - $x1) > abs($y2 - $y1) ? "x" : "y"}]
+    lassign [expr {$long eq "x" ? {1 0} : {0 1}}] ex ey
+    rect nsc $x1 $y1 $x2 $y2
+    rect li [expr {$x1 - 0.08 * $ex}] [expr {$y1 - 0.08 * $ey}] [expr {$x2 + 0.08 * $ex}] [expr {$y2 + 0.08 * $ey}]
+    rect nsd [expr {$x1 - 0.12 * $ex}] [expr {$y1 - 0.12 * $ey}] [expr {$x2 + 0.12 * $ex}] [expr {$y2 + 0.12 * $ey}]
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06 * $ex - 0.03 * $ey}] [expr {$y1 - 0.06 * $ey - 0.03 * $ex}] \
+        [expr {$x2 + 0.06 * $ex + 0.03 * $ey}] [expr {$y2 + 0.06 * $ey + 0.03 * $ex}]
+}
+# The drawn well boxes go to the log, from which the benches' well junctions are sized
+# (Magic's extraction holds none): each diode's p-well, and the outline of the VOUT well.
+proc well_box {name x1 y1 x2 y2} {
+    puts "DICKSON well $name [q $x1] [q $y1] [q $x2] [q $y2]"
+}
+# body_tie "gate": one deep n-well under the row; its n-well ring and the n-well strips
+# between the diodes leave each diode's p-well isolated. n-taps run along the ring's top
+# and bottom and down every strip, joined in met1 and tied to VOUT at the last junction.
+proc wells {} {
+    global G
+    if {$::BODY ne "gate"} { return }
+    set n2 [expr {2 * $::N}]
+    set nf $G(nfet)
+    set x0 [expr {[xj 0] - $G(jw) / 2.0 - 1.0}]
+    set x1 [expr {[xj $n2] + $G(jw) / 2.0 + 1.0}]
+    set y0 [expr {$G(nt_b) - 0.9}]
+    set y1 [expr {$G(nt_t) + 0.6}]
+    rect dnwell $x0 $y0 $x1 $y1
+    rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+    well_box outline [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+    for {set j 1} {$j <= $n2} {incr j} {
+        set xc [xd $j]
+        set hole [list [expr {$xc + [bb $nf psd 0] - $G(ns)}] $G(hole_b) [expr {$xc + [bb $nf psd 2] + $G(ns)}] $G(hole_t)]
+        unrect nwell {*}$hole
+        well_box D[expr {($j + 1) / 2}][expr {$j % 2 ? "A" : "B"}] {*}$hole
+    }
+    set c 0.085
+    foreach y [list $G(nt_b) $G(nt_t)] {
+        ntap [xj 0] [expr {$y - $c}] [xj $n2] [expr {$y + $c}]
+    }
+    for {set j 0} {$j <= $n2} {incr j} {
+        set x [xj $j]
+        ntap [expr {$x - $c}] [expr {$G(nt_b) + 0.6}] [expr {$x + $c}] [expr {$G(nt_t) - 0.6}]
+        rect m1 [expr {$x - 0.115}] $G(nt_b) [expr {$x + 0.115}] $G(nt_t)
+    }
+    set x [xj $n2]
+    rect via1 [expr {$x - 0.13}] [expr {$G(nt_b) + 0.4}] [expr {$x + 0.13}] [expr {$G(nt_b) + 0.9}]
+    rect m1 [expr {$x - 0.18}] [expr {$G(nt_b) + 0.4}] [expr {$x + 0.18}] [expr {$G(nt_b) + 0.9}]
+}
+# A p-tap row on the substrate under the VSS bus, tied to it: the substrate is VSS.
+proc substrate_tap {} {
+    global G
+    set n2 [expr {2 * $::N}]
+    set x0 [expr {[xj 0] - $G(jw) / 2.0}]
+    set x1 [expr {[xj $n2] + $G(jw) / 2.0}]
+    set y0 $G(tap)
+    set y1 [expr {$y0 + 0.17}]
+    setbox $x0 $y0 $x1 $y1
+    sky130::subconn_draw
+    setbox $x0 $y0 $x1 $y1
+    sky130::mcon_draw
+    for {set j 1} {$j <= $n2} {incr j} {
+        set x [xd $j]
+        rect via1 [expr {$x - 0.3}] [expr {$y0 - 0.045}] [expr {$x + 0.3}] [expr {$y1 + 0.045}]
+        rect m1 [expr {$x - 0.35}] [expr {$y0 - 0.045}] [expr {$x + 0.35}] [expr {$y1 + 0.045}]
+        rect m2 [expr {$x - 0.35}] [expr {$y0 - 0.1}] [expr {$x + 1.35}] [expr {$y1 + 0.1}]
+        rect via2 [expr {$x + 0.6}] [expr {$y0 - 0.055}] [expr {$x + 1.3}] [expr {$y1 + 0.055}]
+    }
+}
+proc buses {} {
+    global G
+    set n2 [expr {2 * $::N}]
+    # VSS: from junction 0 to the last column
+    set x0 [expr {[xj 0] - $G(jw) / 2.0 - 0.5}]
+    set x1 [expr {max([xj $n2] + $G(jw) / 2.0 + 0.5, [xcol $n2] + [bb $G(cs) m3 2])}]
+    wire VSS bus m3 $x0 $G(vss0) $x1 $G(vss1)
+    # RF: over the coupling columns
+    set x0 [expr {[xcol 1] + [bb $G(cc) m3 0]}]
+    set x1 [expr {[xcol [expr {$n2 - 1}]] + [bb $G(cc) m3 2]}]
+    wire RF bus m3 $x0 $G(rf0) $x1 $G(rf1)
+}
+proc pin {name index layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    label $name c $layer
+    setbox $x1 $y1 $x2 $y2
+    port make $index
+}
+proc pins {} {
+    global G
+    set n2 [expr {2 * $::N}]
+    lassign $::WIRE(RF.bus) l x0 y0 x1 y1
+    pin RF 1 m3 $x0 $y0 [expr {$x0 + 1.0}] $y1
+    set x [xj $n2]
+    set ym [expr {($G(vss1) + $G(colbot)) / 2.0}]
+    pin VOUT 2 m4 [expr {$x - 0.25}] [expr {$ym - 0.25}] [expr {$x + 0.25}] [expr {$ym + 0.25}]
+    lassign $::WIRE(VSS.bus) l x0 y0 x1 y1
+    pin VSS 3 m3 $x0 $y0 [expr {$x0 + 1.0}] $y1
+}
+# The inner nets carry the schematic's names (mk, ok), so the extraction and the
+# benches that add the well junctions can name them.
+proc net_labels {} {
+    global G
+    set h [expr {$G(jw) / 2.0 - 0.1}]
+    for {set j 1} {$j < 2 * $::N} {incr j} {
+        set k [expr {($j + 1) / 2}]
+        set name [expr {$j % 2 ? "m$k" : "o$k"}]
+        set x [xj $j]
+        setbox [expr {$x - $h}] [expr {$G(stack0) + 0.9}] [expr {$x + $h}] [expr {$G(stack0) + 1.1}]
+        label $name c m3
+    }
+}
+proc finish {} {
+    load $::TOP
+    select top cell
+    puts "DICKSON bbox_um [lmap v [box values] {expr {double($v) / $::U}}]"
+    gds write $::GDS
+    quit -noprompt
+}
+"""

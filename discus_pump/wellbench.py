@@ -1,0 +1,261 @@
+"""Runs a bench deck for signoff with the kit's well junctions added to the cell:
+`python3 -m discus_pump.wellbench DECK WELLS`, as a bench's command. Standard
+library only, because signoff starts it with the system's python3."""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# Magic's extraction and the transistor model hold no well junction, so they are
+# added from the drawn wells. The p-wells take the kit's pw2dn without series
+# resistance, from its ngspice library with that library's corner factors. The
+# combined library's pw2dn carries a few pico-ohms at these areas, and ngspice
+# then integrates a reverse-biased junction under 900 MHz into about 14 uA of DC
+# whose sign follows the time step. The substrate junction keeps the combined
+# library's ps2dn, because its nets (VSS, VOUT) carry almost no RF.
+PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
+PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
+PW2DN_FACTORS = ("sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult",
+                 "sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult")
+
+# Lines by which ngspice reports a failure without always setting its exit status.
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small"
+    r"|warning from checkvalid|.*no such vector|.*is not available or has zero length)",
+    re.IGNORECASE,
+)
+FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
+NOT_MEASURED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*: not measured\b")
+
+
+class WellError(Exception):
+    """A wells file, netlist or run that can't be used; the message is one line."""
+
+
+# WELLS FILE
+def _box_figures(entry: dict, what: str) -> tuple[float, float]:
+    try:
+        area, perimeter = entry["area_um2"], entry["perimeter_um"]
+    except (KeyError, TypeError):
+        raise WellError(f"{what}: needs area_um2 and perimeter_um") from None
+    for name, value in (("area_um2", area), ("perimeter_um", perimeter)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise WellError(f"{what}: {name} must be a positive number, got {value!r}")
+    if perimeter * perimeter < 16 * area * (1 - 1e-9):
+        raise WellError(f"{what}: perimeter {perimeter} um is too short to enclose {area} um2")
+    return float(area), float(perimeter)
+
+
+def load_wells(path: str | os.PathLike) -> dict:
+    """The wells file that the layout generator wrote, checked."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise WellError(f"no wells file {path}; build the layout first") from None
+    except (OSError, ValueError) as e:
+        raise WellError(f"wells file {path} can't be read: {e}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("cell"), str) or not isinstance(data.get("pwells"), list):
+        raise WellError(f"wells file {path}: needs a cell name and a list of pwells")
+    if data["pwells"]:
+        for key in ("well_net", "substrate", "device"):
+            if not isinstance(data.get(key), str) or not data[key]:
+                raise WellError(f"wells file {path}: {key} must be named")
+        fingers = data.get("fingers")
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+            raise WellError(f"wells file {path}: fingers must be a whole number of at least 1, got {fingers!r}")
+        _box_figures(data.get("outline"), f"wells file {path}: outline")
+        sizes = set()
+        for i, p in enumerate(data["pwells"]):
+            if not isinstance(p, dict) or not isinstance(p.get("diode"), str):
+                raise WellError(f"wells file {path}: pwell {i} needs a diode")
+            sizes.add(_box_figures(p, f"wells file {path}: pwell {p['diode']}"))
+        if len(sizes) > 1:
+            raise WellError(f"wells file {path}: the p-wells differ in size, so a device's p-well can't be told by its body net")
+    return data
+
+
+def kit_lines(pdk_root: str | os.PathLike, process: str) -> list[str]:
+    """The model card of the p-well junction and its two corner factors, for the
+    top level of a deck."""
+    ngspice = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice"
+    card = ngspice / "parasitics" / f"{PW2DN}.model.spice"
+    corner = ngspice / "corners" / process / "nonfet.spice"
+    for path in (card, corner):
+        if not path.is_file():
+            raise WellError(f"the kit has no {path}")
+    factors = {}
+    for line in corner.read_text(errors="replace").splitlines():
+        m = re.match(r"^\s*\+?\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*(;.*)?$", line)
+        if m and m.group(1) in PW2DN_FACTORS:
+            factors[m.group(1)] = float(m.group(2))
+    missing = [f for f in PW2DN_FACTORS if f not in factors]
+    if missing:
+        raise WellError(f"{corner} sets no {missing[0]}")
+    return [f'.include "{card}"'] + [f".param {name} = {factors[name]:.6g}" for name in PW2DN_FACTORS]
+
+
+# NETLIST
+def _nets(lines: list[str]) -> set[str]:
+    nets: set[str] = set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        nets.update(nodes[:-1] if words[0][0].upper() == "X" else nodes[:2])
+    return nets
+
+
+def _count(value: str, what: str) -> float:
+    m = re.fullmatch(r"([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)", value)
+    if not m:
+        raise WellError(f"{what} can't be read: {value!r}")
+    return float(m.group(1))
+
+
+def diodes(body: list[str], wells: dict) -> list[tuple[str, str, int]]:
+    """(device, body net, p-wells) of each line of the cell that is the wells' device.
+    Each p-well holds one diode of `fingers` fingers, so a line of m x nf fingers
+    stands for m x nf / fingers p-wells. The body net is the p-well's net, whatever
+    name the netlist gives it (under a short, two labels can become one net)."""
+    found = []
+    for line in body:
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        if not nodes or nodes[-1] != wells["device"]:
+            continue
+        if len(nodes) != 5:
+            raise WellError(f"{words[0]} has {len(nodes) - 1} terminals, not d g s b")
+        params = {k.lower(): v for k, _, v in (w.partition("=") for w in words[1:] if "=" in w)}
+        fingers = _count(params.get("m", "1"), f"{words[0]} m") * _count(params.get("nf", "1"), f"{words[0]} nf")
+        wells_here = fingers / wells["fingers"]
+        if wells_here < 1 or abs(wells_here - round(wells_here)) > 1e-9:
+            raise WellError(f"{words[0]} has {fingers:g} fingers, not a whole number of diodes of {wells['fingers']}")
+        found.append((words[0], nodes[3], round(wells_here)))
+    return found
+
+
+def junction_lines(body: list[str], wells: dict) -> list[str]:
+    """The junction instances, in the cell's own nets: each diode's p-well from its
+    body net to the well net, and the substrate to the well net over the well's outline."""
+    if not wells["pwells"]:
+        return []
+    found = diodes(body, wells)
+    count = sum(n for *_, n in found)
+    if count != len(wells["pwells"]):
+        raise WellError(f"the cell {wells['cell']} holds {count} diodes of {wells['device']}, "
+                        f"the drawn wells {len(wells['pwells'])}")
+    area, perimeter = _box_figures(wells["pwells"][0], "pwell")
+    well = wells["well_net"]
+    lines = [f"DJPW_{name} {net} {well} {PW2DN} area={n * area:.6g} pj={n * perimeter:.6g}"
+             for name, net, n in found]
+    area, perimeter = _box_figures(wells["outline"], "outline")
+    lines.append(f"XJSUB {wells['substrate']} {well} {PS2DN} area={area:.6g} perim={perimeter:.6g}")
+    return lines
+
+
+def add_junctions(netlist: str, wells: dict) -> str:
+    """The netlist with the junctions placed inside the cell's .subckt, before its .ends.
+    Every net that a junction names must already be a net of that cell."""
+    cell = wells["cell"]
+    lines = netlist.splitlines()
+    start = next((i for i, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)), None)
+    if start is None:
+        raise WellError(f"the netlist holds no .subckt {cell}")
+    end = next((i for i in range(start + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[i], re.I)), None)
+    if end is None:
+        raise WellError(f"the .subckt {cell} has no .ends")
+    joined: list[str] = []
+    for line in lines[start + 1:end]:
+        if line.strip().startswith("+") and joined:
+            joined[-1] += " " + line.strip()[1:]
+        else:
+            joined.append(line)
+    nets = _nets(joined) | set(lines[start].split()[2:])
+    junctions = junction_lines(joined, wells)
+    for line in junctions:
+        for net in line.split()[1:3]:
+            if net not in nets:
+                raise WellError(f"the cell {cell} has no net {net} for {line.split()[0]}")
+    added = ["* well junctions from the drawn wells (discus_pump.wellbench)"] + junctions if junctions else []
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+# DECK
+def compose(deck: str, header: str, cells: str, kit: list[str] = ()) -> str:
+    """The bench deck with the header, the kit's lines and the cells after its title line."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].strip():
+        raise WellError("the bench deck has no title line")
+    if not any(re.match(r"\s*\.end\s*$", line, re.I) for line in lines):
+        raise WellError("the bench deck has no .end line")
+    return "\n".join([lines[0], f'.include "{header}"', *kit, f'.include "{cells}"'] + lines[1:]) + "\n"
+
+
+def run(deck: str, folder: Path) -> str:
+    """Runs the deck in folder with ngspice, one thread; returns its output, which is
+    also kept in folder/ngspice.log. Raises WellError when ngspice fails."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "bench.sp").write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise WellError(f"ngspice could not start: {e.strerror}") from None
+    out = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(out)
+    bad = [line.strip() for line in out.splitlines() if NGSPICE_ERROR.match(line)]
+    if done.returncode != 0 or bad:
+        why = bad[0][:160] if bad else f"exit status {done.returncode}"
+        raise WellError(f"ngspice failed: {why}; see {folder / 'ngspice.log'}")
+    return out
+
+
+def figures(out: str) -> list[str]:
+    """The lines of ngspice's output that signoff reads: figures and the reasons for
+    a figure not measured. Raises WellError when there is no figure."""
+    kept = [line.strip() for line in out.splitlines() if FIGURE.match(line) or NOT_MEASURED.match(line)]
+    if not any(FIGURE.match(line) for line in kept):
+        raise WellError("ngspice printed no figure")
+    return kept
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("wellbench: usage: python3 -m discus_pump.wellbench DECK WELLS", file=sys.stderr)
+        return 2
+    try:
+        missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "PDK_ROOT")
+                   if not os.environ.get(v)]
+        if missing:
+            raise WellError(f"{missing[0]} is not set; signoff runs this bench with the kit under PDK_ROOT")
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        try:
+            deck = Path(argv[0]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        except OSError as e:
+            raise WellError(f"can't read {e.filename}: {e.strerror}") from None
+        wells = load_wells(argv[1])
+        (folder / "cells_wells.spice").write_text(add_junctions(netlist, wells))
+        kit = kit_lines(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"]) if wells["pwells"] else []
+        text = compose(deck, os.environ["SIGNOFF_HEADER"], str(folder / "cells_wells.spice"), kit)
+        for line in figures(run(text, folder)):
+            print(line)
+    except WellError as e:
+        print(f"wellbench: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,251 @@
+"""The Magic layout generator of `dickson` on SKY130 and its merged extraction, on a
+tiny design (1 stage, 2 fingers, one 3 um cap unit): a Magic run takes about a second."""
+from __future__ import annotations
+
+import dataclasses
+import json
+import shutil
+import struct
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from discus_pump import design
+from discus_pump.layout import sky130_extract, sky130_magic
+from discus_pump.layout.sky130_magic import LayoutError
+
+ROOT = Path(__file__).resolve().parent.parent
+PROVING = ROOT / "designs" / "frontend_sky130.toml"
+
+needs_magic = pytest.mark.skipif(
+    shutil.which("magic") is None or not sky130_magic.magicrc().exists(),
+    reason="magic or the sky130A kit is not installed")
+
+
+def tiny(**dickson) -> design.Design:
+    d = design.load(PROVING)
+    sizes = dict(fingers=2, couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1) | dickson
+    return dataclasses.replace(d, stages=(1, 1), dickson=dataclasses.replace(d.dickson, **sizes))
+
+
+def gds_texts(path: Path) -> list[tuple[int, str]]:
+    """(layer, string) of every TEXT element in a GDSII stream."""
+    data, at, found, layer, in_text = path.read_bytes(), 0, [], None, False
+    while at + 4 <= len(data):
+        size, kind = struct.unpack(">HB", data[at:at + 3])
+        if size < 4:
+            break
+        body = data[at + 4:at + size]
+        if kind == 0x0C:  # TEXT
+            in_text, layer = True, None
+        elif kind == 0x0D and in_text:  # LAYER
+            layer = struct.unpack(">h", body[:2])[0]
+        elif kind == 0x19 and in_text:  # STRING
+            found.append((layer, body.rstrip(b"\0").decode()))
+        elif kind == 0x11:  # ENDEL
+            in_text = False
+        at += size
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory) -> Path:
+    if shutil.which("magic") is None or not sky130_magic.magicrc().exists():
+        pytest.skip("magic or the sky130A kit is not installed")
+    out = tmp_path_factory.mktemp("tiny")
+    tcl = sky130_magic.write_dickson_tcl(tiny(), out)
+    sky130_magic.run_magic(tcl, out / "layout")
+    return out
+
+
+def test_tcl_takes_every_size_from_the_design(tmp_path):
+    text = sky130_magic.write_dickson_tcl(tiny(), tmp_path).read_text()
+    assert (tmp_path / "layout" / "dickson.tcl").exists()
+    for line in ("set N 1", "set W 8", "set L 0.15", "set NF 2", "set BODY gate",
+                 "set CCU 3", "set CCN 1", "set CSU 3", "set CSN 1"):
+        assert line in text.splitlines()
+    assert f"set GDS {{{(tmp_path / 'gds' / 'dickson.gds').resolve()}}}" in text
+    assert "sky130::sky130_fd_pr__nfet_01v8_lvt_draw" in text
+    assert "sky130::sky130_fd_pr__cap_mim_m3_1_draw" in text
+    assert "place_diode D1A 1" in text and "place_diode D1B 2" in text and "place_diode D2A" not in text
+    assert text.rstrip().endswith("finish")
+    # A later sizing redraws it: other sizes give other lines.
+    other = sky130_magic.dickson_tcl(tiny(fingers=7, unit_w_um=2.5, store_units=4), Path("x.gds"))
+    assert "set NF 7" in other and "set W 2.5" in other and "set CSN 4" in other
+    five = sky130_magic.dickson_tcl(design.load(PROVING), Path("x.gds"))
+    assert "set N 5" in five and "set NF 50" in five and "place_diode D5B 10" in five
+
+
+def test_refuses_what_it_cannot_draw():
+    with pytest.raises(LayoutError, match="unit_w_um"):
+        sky130_magic.dickson_tcl(tiny(unit_w_um=0.5), Path("x.gds"))
+    with pytest.raises(LayoutError, match="kit"):
+        sky130_magic.dickson_tcl(dataclasses.replace(tiny(), kit="sg13g2"), Path("x.gds"))
+
+
+def test_gds_holds_the_three_ports_on_metal(drawn):
+    gds = drawn / "gds" / "dickson.gds"
+    assert gds.stat().st_size > 0
+    texts = gds_texts(gds)
+    for port in sky130_magic.PORTS:
+        layers = {layer for layer, text in texts if text == port}
+        assert layers and layers <= set(range(67, 73)), (port, layers)  # li1 .. met5
+    assert (drawn / "layout" / "dickson.log").exists()
+
+
+@needs_magic
+def test_body_tie_vss_draws_too(tmp_path):
+    tcl = sky130_magic.write_dickson_tcl(tiny(body_tie="vss"), tmp_path)
+    assert "set BODY vss" in tcl.read_text()
+    sky130_magic.run_magic(tcl, tmp_path / "layout")
+    assert {text for _, text in gds_texts(tmp_path / "gds" / "dickson.gds")} >= set(sky130_magic.PORTS)
+
+
+@needs_magic
+def test_magic_failure_raises(tmp_path):
+    bad = tmp_path / "bad.tcl"
+    bad.write_text("no_such_magic_command 1 2\nquit -noprompt\n")
+    with pytest.raises(LayoutError, match="magic failed on bad.tcl"):
+        sky130_magic.run_magic(bad, tmp_path)
+    assert (tmp_path / "bad.log").exists()
+    silent = tmp_path / "silent.tcl"
+    silent.write_text(f"set GDS {{{tmp_path / 'never.gds'}}}\nquit -noprompt\n")
+    with pytest.raises(LayoutError, match="wrote no never.gds"):
+        sky130_magic.run_magic(silent, tmp_path)
+
+
+def _devices(text: str, model: str) -> list[list[str]]:
+    return [line.split() for line in text.splitlines() if line.startswith("X") and model in line.split()]
+
+
+def test_merged_extraction(drawn):
+    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"])
+    assert path == (drawn / "extracted" / "dickson.spice").resolve()
+    text = path.read_text()
+    assert ".subckt dickson RF VOUT VSS" in text.splitlines()
+    nfets = _devices(text, "sky130_fd_pr__nfet_01v8_lvt")
+    assert len(nfets) == 2  # one line per diode, not one per finger
+    for words in nfets:
+        assert "m=2" in words and "w=8" in words and "l=0.15" in words
+    caps = _devices(text, "sky130_fd_pr__cap_mim_m3_1")
+    assert len(caps) == 2 and all("m=1" in words and "w=3" in words for words in caps)
+    # D1A runs from VSS: its gate, one of its two channel ends and its body are VSS.
+    assert any(words[2] == "VSS" and "VSS" in (words[1], words[3]) and words[4] == "VSS" for words in nfets)
+    assert sky130_extract.total_capacitance(path) > 1e-15
+
+
+def test_extraction_without_a_layout_raises(tmp_path):
+    with pytest.raises(LayoutError, match="no layout to extract"):
+        sky130_extract.extract_merged("dickson", tmp_path)
+
+
+def test_tidy_merges_fingers_and_orders_ports():
+    magic = "\n".join([
+        ".subckt dickson_flat VSS RF VOUT",
+        "X0 a_1_2# VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=2 as=1 ps=2 w=8 l=0.15",
+        "X1 a_1_2# VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=2 as=1 ps=2 w=8 l=0.15",
+        "X2 a_1_2# VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=2 as=1 ps=2 w=8 l=0.15 M=3",
+        "X3 a_1_2# RF sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+        "C0 a_1_2# VOUT 0.5p",
+        "C1 RF VSS 41.5f",
+        ".ends"])
+    text, summary = sky130_extract.tidy(magic, "dickson", ["RF", "VOUT", "VSS"])
+    assert ".subckt dickson RF VOUT VSS" in text
+    nfets = _devices(text, "sky130_fd_pr__nfet_01v8_lvt")
+    assert len(nfets) == 1 and "m=5" in nfets[0] and nfets[0][1] == "a_1_2"
+    assert summary["devices"] == 2 and summary["farads"] == pytest.approx(0.5415e-12)
+    with pytest.raises(LayoutError, match="no port VDD"):
+        sky130_extract.tidy(magic, "dickson", ["RF", "VDD"])
+
+
+@needs_magic
+def test_diode_short_patch_shorts_d3b(tmp_path):
+    """tests/faults/diode_short.patch, applied to a copy of the generator as signoff
+    applies it, joins D3B's anode and cathode: in a 3-stage extraction one diode runs
+    from a net to itself, and a clean copy has none."""
+    patch = ROOT / "tests" / "faults" / "diode_short.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    script = (
+        "import dataclasses, sys\n"
+        "from pathlib import Path\n"
+        "from discus_pump import design\n"
+        "from discus_pump.layout import sky130_extract, sky130_magic\n"
+        f"d = design.load({str(PROVING)!r})\n"
+        "d = dataclasses.replace(d, stages=(3, 3), dickson=dataclasses.replace(d.dickson, fingers=2,"
+        " couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
+        "out = Path(sys.argv[1])\n"
+        "sky130_magic.run_magic(sky130_magic.write_dickson_tcl(d, out), out / 'layout')\n"
+        "print(sky130_extract.extract_merged('dickson', out, ['RF', 'VOUT', 'VSS']))\n"
+    )
+    shorted = {}
+    for kind in ("clean", "patched"):
+        copy = tmp_path / kind
+        for part in ("discus_pump", "templates"):
+            shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
+        if kind == "patched":
+            subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+        done = subprocess.run([sys.executable, "-c", script, str(copy / "build")], cwd=copy,
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr[-2000:]
+        nfets = _devices(Path(done.stdout.strip()).read_text(), "sky130_fd_pr__nfet_01v8_lvt")
+        assert len(nfets) == 6
+        shorted[kind] = [words for words in nfets if words[1] == words[3]]
+    assert shorted["clean"] == []
+    # With three stages D3B is the last diode, so m3 and VOUT become one net.
+    assert len(shorted["patched"]) == 1 and shorted["patched"][0][1] == "VOUT"
+
+def _real8(b: bytes) -> float:
+    sign = -1.0 if b[0] & 0x80 else 1.0
+    exponent = (b[0] & 0x7F) - 64
+    mantissa = int.from_bytes(b[1:8], "big") / 2 ** 56
+    return sign * mantissa * 16.0 ** exponent
+
+
+def gds_areas(path: Path, cell: str, layer: int, datatype: int) -> tuple[float, tuple[float, float, float, float]]:
+    """Summed area (um2) and bounding box of the boundaries on layer/datatype in one
+    structure of a GDSII stream, read with the shoelace formula."""
+    data, at, area, name, shape = path.read_bytes(), 0, 0.0, None, None
+    unit, xs, ys = None, [], []
+    while at + 4 <= len(data):
+        size, kind = struct.unpack(">HB", data[at:at + 3])
+        if size < 4:
+            break
+        body = data[at + 4:at + size]
+        if kind == 0x03:  # UNITS: user units per db unit, metres per db unit
+            unit = _real8(body[8:16]) * 1e6
+        elif kind == 0x06:  # STRNAME
+            name = body.rstrip(b"\0").decode()
+        elif kind == 0x08:  # BOUNDARY
+            shape = {"layer": None, "datatype": None}
+        elif kind == 0x0D and shape is not None:
+            shape["layer"] = struct.unpack(">h", body[:2])[0]
+        elif kind == 0x0E and shape is not None:
+            shape["datatype"] = struct.unpack(">h", body[:2])[0]
+        elif kind == 0x10 and shape is not None and name == cell and (shape["layer"], shape["datatype"]) == (layer, datatype):
+            pts = struct.unpack(f">{len(body) // 4}i", body)
+            px, py = [p * unit for p in pts[0::2]], [p * unit for p in pts[1::2]]
+            area += abs(sum(px[i] * py[i + 1] - px[i + 1] * py[i] for i in range(len(px) - 1))) / 2
+            xs += px
+            ys += py
+        elif kind == 0x11:
+            shape = None
+        at += size
+    return area, (min(xs), min(ys), max(xs), max(ys)) if xs else (0, 0, 0, 0)
+
+
+def test_wells_file_against_the_drawn_gds(drawn):
+    """The wells file against the GDS itself: the outline is the n-well's bounding box,
+    and the n-well's drawn area is the outline less the p-well holes."""
+    path = sky130_magic.write_wells(tiny(), drawn)
+    data = json.loads(path.read_text())
+    assert [p["diode"] for p in data["pwells"]] == ["D1A", "D1B"]
+    assert data["fingers"] == 2
+    nwell, (x1, y1, x2, y2) = gds_areas(drawn / "gds" / "dickson.gds", "dickson", 64, 20)
+    assert data["outline"]["area_um2"] == pytest.approx((x2 - x1) * (y2 - y1), rel=1e-6)
+    assert data["outline"]["perimeter_um"] == pytest.approx(2 * ((x2 - x1) + (y2 - y1)), rel=1e-6)
+    holes = sum(p["area_um2"] for p in data["pwells"])
+    assert nwell == pytest.approx(data["outline"]["area_um2"] - holes, rel=1e-4)
+    dnw, _ = gds_areas(drawn / "gds" / "dickson.gds", "dickson", 64, 18)
+    assert 0 < holes < dnw

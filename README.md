@@ -7,8 +7,8 @@ specification is `signoff/frontend_KIT.limits.toml`.
 
 ## Two commands
 - `make run`: sets up a local venv (`.venv`, numpy scipy jinja2 pytest) if it is
-  missing, then reads and checks `designs/frontend_sky130.toml` and renders the
-  proving design into `build/sky130/`.
+  missing, then reads and checks `designs/frontend_sky130.toml`, renders the
+  proving design into `build/sky130/` and lays it out with Magic.
 - `make test`: the test command (pytest); `.ci/run` calls it.
 
 A bad design file stops with one line naming the key and exit status 2; a run
@@ -20,14 +20,29 @@ step passed.
   nfet_01v8_lvt diodes and cap_mim_m3_1 capacitors, no ideal element. A kit
   without a folder of its own under `templates/cells/` has no cells yet, so a
   design naming it (SG13G2 today) is refused by `kit`.
+- `discus_pump/layout/sky130_magic.py`: writes the Magic Tcl of the multiplier,
+  which draws each diode and capacitor with the kit's own device generators and
+  paints the deep n-well (tied to VOUT), the n-well ring and strips that isolate
+  each diode's p-well, the substrate tap, the wires and the pins. Magic runs it in
+  batch and writes `build/sky130/gds/dickson.gds`. The drawn well boxes go to
+  `build/sky130/layout/dickson_wells.json`.
+- `discus_pump/layout/sky130_extract.py`: the merged extraction that signoff
+  simulates (`extracted`), with the parallel fingers and capacitor units of each
+  device on one line and all of Magic's capacitance kept.
 - `templates/benches/pump.sp.j2`: the `pump` bench, a cold start of the
   multiplier with its measurements in `templates/benches/pump_measure.j2`.
+  signoff runs it through `discus_pump/wellbench.py`, which adds the kit's
+  p-well and substrate junctions of the deep n-well to the netlist, sized from
+  the drawn wells, because Magic extracts none.
+- `tests/faults/diode_short.patch`: a deliberate test bug that shorts one pump
+  diode in the layout. signoff applies it to a copy, and LVS and the vout_dc
+  row must then fail.
 - Until the tool's own sizing lands, the multiplier's sizes (unit width, L,
   fingers, coupling and storage capacitor units, body tie) come from the
   `[dickson]` table of the design file.
 - Everything not built yet is a row of `signoff/pending`. This includes the
-  Magic layout, the comparator, the whole front end, the models, the sizing,
-  the views and the faults.
+  comparator, the whole front end, the models, the sizing, the views and the
+  other faults.
 
 ## Notes
 | file | what it holds |

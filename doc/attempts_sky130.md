@@ -1,7 +1,7 @@
 # Attempts on the SKY130 rows
 
 The SKY130 multiplier misses the vout_dc row at slow_cold and the settle row at
-every corner. Each attempt on these rows is recorded here with the change it
+every corner, on the schematic and after extraction. Each attempt on these rows is recorded here with the change it
 made, the figure it reached and why it fell short. A row may be called out of
 reach only after three recorded attempts and an analysis, and until then it
 stays in `signoff/pending`.
@@ -57,3 +57,76 @@ needs far less capacitance, which costs amplitude (V_a' = V_a*C/(C + C_par +
 C_diode)) and output: the first looks of the architecture (section 2) give
 0.81 V at 20 us with 5 pF. The next attempts search C_couple and C_store apart
 and the diode width, as the sizing will.
+
+## Attempt 0 laid out: the first layout, extracted, with the well junctions
+
+The sizes are those of attempt 0, now drawn by `discus_pump/layout/sky130_magic.py`.
+The cell is 336 um x 370 um (124,400 um2, the `dickson.area_um2` figure of
+signoff's LVS), and DRC and LVS are clean. Each diode sits in its own p-well of
+267.9 um2 and 72.5 um (tied to its anode), and every p-well lies in one deep
+n-well tied to VOUT. signoff simulates the merged extraction
+(`build/sky130/extracted/dickson.spice`, 11.9 pF of Magic's wiring capacitance
+kept), and the bench adds the kit's pw2dn junction of each p-well and the ps2dn
+junction of the well's outline (`discus_pump/wellbench.py`).
+
+The figures come from the whole `signoff run signoff/frontend_sky130.toml`
+made on the tree that this layout landed with (`spec/values.csv`), and CI on
+the landed commit gave the same (`doc/budget.md`).
+
+| corner | vout (V) | drift_pct | t_settle_us | eta_pct |
+|---|---|---|---|---|
+| tt | 1.0481 | 0.0120 | 24.80 | 5.6 |
+| slow_cold | 0.1021 | 0.0132 | 100.0 | 0.52 |
+| fast_hot | 2.3900 | 0.0081 | 16.68 | 13.2 |
+
+The vout_dc row is met at tt and fast_hot and missed at slow_cold by a factor
+of ten. The settle row is missed at every corner. At slow_cold the settle
+figure is the end of the run, because the output's RF ripple is larger than
+the 10 % band of 0.1 V. The vout_drift row is met at every corner.
+
+### Where the layout lost against the schematic
+
+The slow_cold deck of that run was rerun for 30 us in a scratch folder with
+parts taken out of the extracted netlist (ngspice directly, the same header and
+kit lines). These runs are not committed, and their 30 us figures are lower
+than the 100 us ones.
+
+| netlist (slow_cold, 30 us) | vout (V) |
+|---|---|
+| extracted, with the well junctions | 0.092 |
+| extracted, without the well junctions | 0.127 |
+| as above, without Magic's wiring capacitors | 0.199 |
+| extracted without the junctions, with the diffusion areas and perimeters (ad, as, pd, ps) of the transistors removed | 0.368 |
+
+The largest loss is in the transistors' own source and drain diffusions, which
+the schematic leaves out because its devices carry no ad, as, pd or ps. The
+wiring capacitance and the well junctions come next. At tt the layout loses
+0.18 V (1.230 to 1.048 V). The integral model (architecture, section 3) takes
+C_diode from an operating point of the sized device, so it must include these
+diffusions, and the schematic template should carry them too. Both are for
+the integral model and the design map.
+
+### The diode-short fault
+
+`tests/faults/diode_short.patch` shorts D3B (m3 to o3) in the layout. In the
+whole run LVS caught it. Its vout_dc entry can catch nothing while the clean
+design misses the row at slow_cold, so it stands in `signoff/pending`. To see
+what it will catch, the tt deck was run by `discus_pump.wellbench` on the
+extraction of a patched scratch copy, outside signoff, because `signoff sim`
+refuses an extraction that does not match the schematic. The pump then reads
+0.491 V at tt against 1.048 V clean, so the entry will fail the row at tt
+once the clean design meets it.
+
+### The well junctions in the bench
+
+The combined library that signoff's header loads gives pw2dn a series
+resistance of 900e-12 ohm um2, a few pico-ohms at these areas. With it,
+ngspice integrated a reverse-biased junction under 0.5 V at 900 MHz into a DC
+current of about 14 uA (ff, 125 C) whose sign followed the time step, and
+every pump run stopped on a time step too small. The bench therefore uses the
+kit's pw2dn model without series resistance from its ngspice library, with
+that library's corner factors. Its zero-bias capacitance is held against a
+hand calculation, and its mean current under RF against its leakage, in
+`tests/test_wellbench.py`. With the junctions added, the pump deck integrates
+with Gear's method. A trapezoidal run's vout moved 1.3 % when the time step
+was cut by four (fast_hot, 10 us), and Gear's moved 0.02 %.
