@@ -79,8 +79,9 @@ the landed commit gave the same (`doc/budget.md`).
 | slow_cold | 0.1021 | 0.0132 | 100.0 | 0.52 |
 | fast_hot | 2.3900 | 0.0081 | 16.68 | 13.2 |
 
-The vout_dc row is met at tt and fast_hot and missed at slow_cold by a factor
-of ten. The settle row is missed at every corner. At slow_cold the settle
+The eta_pct column reads low, because of the integration method (see the last
+part of this attempt). The vout_dc row is met at tt and fast_hot and missed at
+slow_cold by a factor of ten. The settle row is missed at every corner. At slow_cold the settle
 figure is the end of the run, because the output's RF ripple is larger than
 the 10 % band of 0.1 V. The vout_drift row is met at every corner.
 
@@ -128,5 +129,19 @@ kit's pw2dn model without series resistance from its ngspice library, with
 that library's corner factors. Its zero-bias capacitance is held against a
 hand calculation, and its mean current under RF against its leakage, in
 `tests/test_wellbench.py`. With the junctions added, the pump deck integrates
-with Gear's method. A trapezoidal run's vout moved 1.3 % when the time step
-was cut by four (fast_hot, 10 us), and Gear's moved 0.02 %.
+with Gear's method. The runs below are 10 us fast_hot decks of the extracted
+cell with every junction, in a scratch folder (ngspice directly, not
+committed), at 20 and 80 time steps a period.
+
+| integration | vout at 20 | vout at 80 | p_rf_uw at 20 | p_rf_uw at 80 |
+|---|---|---|---|---|
+| Gear | 2.0104 | 2.0107 | 49.4 | 23.9 |
+| trapezoidal | 1.9881 | 1.9631 | 20.7 | 23.4 |
+| trapezoidal, without the last diode's p-well junction | 2.0173 | 2.0172 | 23.5 | 23.5 |
+
+Gear's vout holds to 0.02 % as the step falls, and the trapezoidal one does
+not. The trouble is the p-well junction of D5B, which runs from m5 to VOUT in
+parallel with the diode and is forward-biased at every peak. Gear's damping,
+though, adds to the RF power at the coarse step, so the bench's eta_pct reads
+low by up to half. The efficiency row is a stretch row, and this stands in
+`signoff/pending` as `discus:bench:pump-integration`.

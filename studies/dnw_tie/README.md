@@ -5,9 +5,11 @@ nfet_01v8_lvt each (W = 8 um, L = 0.15 um, m = 50). Every diode sits in its own
 isolated p-well tied to its anode, and all ten p-wells share one deep n-well.
 Neither Magic's extraction nor the four-terminal MOSFET model holds the
 p-well to deep n-well junctions or the deep n-well to substrate junction, so
-the pump benches cannot show what the deep n-well tie does. This study adds
-those junctions to a schematic copy of the cell and compares three ties of the
-deep n-well (VOUT, VDD at 0 V, VDD at 1.98 V) with the cell as rendered.
+the benches must add them. The pump bench now does, from the drawn wells
+(`discus_pump/wellbench.py`). This study added them to a schematic copy of the
+cell from estimated well areas, before the layout existed, and compares three
+ties of the deep n-well (VOUT, VDD at 0 V, VDD at 1.98 V) with the cell as
+rendered.
 
 ## Netlist with well junctions
 
