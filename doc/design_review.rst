@@ -118,7 +118,9 @@ First round
      - The budget is written as counted runs times measured minutes and
        checked with ``taskset -c 0,1``.
      - ``doc/budget.md`` holds the CI time of the current design on eight and
-       on two cores. Only the schematic pump bench runs so far.
+       on two cores, with the three extracted pump runs and the diode short's
+       LVS entry. The comparator's benches, ``noload`` and ``wakeup`` add
+       their lines when they land.
    * - B3
      - A transient search of C inside the build repeats in every fault build,
        about 90 CPU-minutes.

@@ -5,7 +5,7 @@ times its measured minutes, and the whole CI run is timed on a fresh clone.
 
 ## Whole CI
 
-Both runs were made on commit 010ad19, each in a fresh clone with a copy of
+Both runs were made on commit 947440a, each in a fresh clone with a copy of
 `shared/` beside it, an empty HOME and only PATH and PDK_ROOT set, on this
 eight-core machine:
 
@@ -14,21 +14,35 @@ eight-core machine:
 
 | step | eight cores | two cores |
 |---|---|---|
-| venv set-up (`make setup`) | 20 s | 26 s |
-| `make test` (90 tests) | 10 s | 14 s |
-| `make build KIT=sky130` | under 1 s | under 1 s |
-| `signoff run` whole (spec group) | 170 s | 317 s |
-| whole `.ci/run` | 201 s | 359 s |
+| venv set-up (`make setup`) | 23 s | 21 s |
+| `make test` (144 tests) | 49 s | 40 s |
+| `make build KIT=sky130` (netlists, Magic layout, merged extraction) | 11 s | 11 s |
+| `signoff run`: DRC | 104 s | 99 s |
+| `signoff run`: LVS, pex | 24 s and 24 s | 24 s and 20 s |
+| `signoff run`: spec group (three extracted pump runs) | 210 s | 400 s |
+| `signoff run`: faults (the diode short's LVS entry) | 32 s | 39 s |
+| whole `.ci/run` | 327 s | 515 s |
 
-Both ended `SIGNOFF OPEN` with exit status 0.
+Both ended `SIGNOFF OPEN` with exit status 0. On two cores the three pump runs
+take two rounds, so the spec group takes about twice as long as on eight.
 
 ## Benches
 
 | bench | netlist | runs | minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| `pump` | schematic | 3 (one a corner) | 1.7 (100 us, attempt 0) | 5 |
+| `pump` | merged extraction with the well junctions | 3 (one a corner) | 2.9 (100 us) | 9 |
 
-On two cores the three `pump` runs take two rounds, so the spec group takes
-about twice as long as on eight. The extracted pump run, the comparator's
-benches with their 40 mismatch samples, `noload` and `wakeup` are not built
-yet, and each adds its line here when it lands.
+One extracted pump run was timed with
+`time signoff sim signoff/frontend_sky130.toml pump --corner tt` while this
+layout was landing (the tree of commit 1815e02), beside one other ngspice run
+on eight cores: 2 min 54 s for 100 us. The same run without the well
+junctions, before they were added, took 3 min 21 s. In the eight-core CI run
+above, the three corners side by side took 210 s. Attempt 0's schematic runs
+took about 1.7 minutes each. `minutes = 10` in `signoff/frontend_sky130.toml`
+leaves room for a slower machine.
+
+The fault entry on vout_dc runs no simulation while the clean design misses
+that row (`signoff/pending`). Once it runs, it adds three pump runs on the
+faulted extraction, about 9 CPU-minutes more. The comparator's benches with
+their 40 mismatch samples, `noload` and `wakeup` are not built yet, and each
+adds its line here when it lands.
