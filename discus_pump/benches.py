@@ -17,6 +17,7 @@ from pathlib import Path
 
 from .design import Design
 from .render import environment
+from .wellbench import NGSPICE_ERROR
 
 # The figures that the pump bench prints, as "name = number".
 PUMP_FIGURES = ("vout", "drift_pct", "t_settle_us", "eta_pct", "vout_prev", "p_rf_uw", "p_dc_uw")
@@ -104,14 +105,6 @@ def parse_figures(text: str | None, names: tuple[str, ...] = PUMP_FIGURES,
     return figures
 
 
-# Lines by which ngspice reports a failure without always setting its exit status.
-_ERROR = re.compile(
-    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small"
-    r"|warning from checkvalid|.*no such vector|.*is not available or has zero length)",
-    re.IGNORECASE,
-)
-
-
 def run_ngspice(deck: str, workdir: str | os.PathLike | None = None,
                 timeout: float | None = None) -> str:
     """Runs a deck with ngspice in batch mode, one thread, in a temporary folder
@@ -126,7 +119,7 @@ def run_ngspice(deck: str, workdir: str | os.PathLike | None = None,
         out = proc.stdout + proc.stderr
         if proc.returncode != 0:
             raise NgspiceError(f"ngspice exited with status {proc.returncode}:\n{out[-4000:]}")
-        bad = [line for line in out.splitlines() if _ERROR.match(line)]
+        bad = [line for line in out.splitlines() if NGSPICE_ERROR.match(line)]
         if bad:
             raise NgspiceError("ngspice reported: " + " | ".join(bad[:5]) + f"\n{out[-4000:]}")
         return out

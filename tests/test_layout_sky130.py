@@ -19,9 +19,6 @@ from discus_pump.layout.sky130_magic import LayoutError
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
 
-needs_magic = pytest.mark.skipif(
-    shutil.which("magic") is None or not sky130_magic.magicrc().exists(),
-    reason="magic or the sky130A kit is not installed")
 
 
 def tiny(**dickson) -> design.Design:
@@ -52,8 +49,6 @@ def gds_texts(path: Path) -> list[tuple[int, str]]:
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory) -> Path:
-    if shutil.which("magic") is None or not sky130_magic.magicrc().exists():
-        pytest.skip("magic or the sky130A kit is not installed")
     out = tmp_path_factory.mktemp("tiny")
     tcl = sky130_magic.write_dickson_tcl(tiny(), out)
     sky130_magic.run_magic(tcl, out / "layout")
@@ -95,7 +90,6 @@ def test_gds_holds_the_three_ports_on_metal(drawn):
     assert (drawn / "layout" / "dickson.log").exists()
 
 
-@needs_magic
 def test_body_tie_vss_draws_too(tmp_path):
     tcl = sky130_magic.write_dickson_tcl(tiny(body_tie="vss"), tmp_path)
     assert "set BODY vss" in tcl.read_text()
@@ -103,7 +97,12 @@ def test_body_tie_vss_draws_too(tmp_path):
     assert {text for _, text in gds_texts(tmp_path / "gds" / "dickson.gds")} >= set(sky130_magic.PORTS)
 
 
-@needs_magic
+def test_without_pdk_root_the_runner_fails_by_name(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        sky130_magic.run_magic(sky130_magic.write_dickson_tcl(tiny(), tmp_path), tmp_path / "layout")
+
+
 def test_magic_failure_raises(tmp_path):
     bad = tmp_path / "bad.tcl"
     bad.write_text("no_such_magic_command 1 2\nquit -noprompt\n")
@@ -160,7 +159,6 @@ def test_tidy_merges_fingers_and_orders_ports():
         sky130_extract.tidy(magic, "dickson", ["RF", "VDD"])
 
 
-@needs_magic
 def test_diode_short_patch_shorts_d3b(tmp_path):
     """tests/faults/diode_short.patch, applied to a copy of the generator as signoff
     applies it, joins D3B's anode and cathode: in a 3-stage extraction one diode runs

@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,10 +17,18 @@ from discus_pump.wellbench import WellError
 
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
-COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not COMBINED.exists(),
-                                   reason="ngspice or the sky130A kit is not installed")
+
+def pdk_root() -> str:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; these tests need the sky130A kit")
+    return root
+
+
+def combined() -> Path:
+    return Path(pdk_root()) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
 
 CELL = """* two diodes
 .subckt dickson RF VOUT VSS
@@ -175,7 +182,6 @@ def test_command_outside_signoff_fails_in_one_line(tmp_path):
     assert _command(tmp_path, {}, args=[]).returncode == 2
 
 
-@needs_ngspice
 def test_command_fails_when_ngspice_fails(tmp_path):
     (tmp_path / "h.spice").write_text("* no models\n")
     (tmp_path / "cells.spice").write_text(CELL)
@@ -183,7 +189,7 @@ def test_command_fails_when_ngspice_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("bad bench\nXdut RF VOUT 0 dickson\nVrf RF 0 1\n.op\n.end\n")
     done = _command(tmp_path, {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
                                "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_PROCESS": "tt",
-                               "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")},
+                               "PDK_ROOT": pdk_root()},
                     args=[str(tmp_path / "deck.sp"), str(tmp_path / "w.json")])
     assert done.returncode == 1 and "wellbench: ngspice" in done.stderr and not done.stdout
     assert (tmp_path / "ngspice.log").exists()
@@ -193,9 +199,9 @@ def test_command_fails_when_ngspice_fails(tmp_path):
 def _junction_deck(analysis: str, source: str) -> str:
     line = wellbench.junction_lines(["XD1 a a b a sky130_fd_pr__nfet_01v8_lvt m=2"],
                                     wells(pwells=wells()["pwells"][:1]))[0].replace("a VOUT", "a 0")
-    kit = "\n".join(wellbench.kit_lines(os.environ.get("PDK_ROOT", "/opt/pdk"), "tt"))
+    kit = "\n".join(wellbench.kit_lines(pdk_root(), "tt"))
     return f"""pw2dn junction
-.lib {COMBINED} tt
+.lib {combined()} tt
 {kit}
 .temp 30
 {line}
@@ -205,7 +211,6 @@ def _junction_deck(analysis: str, source: str) -> str:
 """
 
 
-@needs_ngspice
 def test_pw2dn_junction_capacitance_against_hand_calculation(tmp_path):
     """One p-well of 100 um2 and 40 um at zero bias, tt, 30 C (the model's own
     temperature): C = cj A + cjsw P with cj = 0.38945 fF/um2 x 0.982 and
@@ -219,7 +224,6 @@ def test_pw2dn_junction_capacitance_against_hand_calculation(tmp_path):
     assert c_ff == pytest.approx(hand, rel=0.01)
 
 
-@needs_ngspice
 def test_reverse_biased_junction_carries_no_dc_under_rf(tmp_path):
     """Held 2 V reverse with 0.5 V at 900 MHz on top, the junction's current averages
     to its leakage over nine whole periods. The combined library's pw2dn (pico-ohm
@@ -229,7 +233,7 @@ def test_reverse_biased_junction_carries_no_dc_under_rf(tmp_path):
                           "Va a 0 DC -2 SIN(-2 0.5 900meg)")
     out = benches.run_ngspice(deck.replace(".temp 30", ".temp 125"), workdir=tmp_path)
     got = benches.parse_figures(out, names=("i_avg", "i_peak"), required=("i_avg", "i_peak"))
-    assert got["i_peak"] > 5e-5  # the displacement current, about 85 uA by hand, is there
+    assert got["i_peak"] > 5e-5  # C w V, about 85 uA: the displacement current is there
     assert abs(got["i_avg"]) < 1e-6
 
 

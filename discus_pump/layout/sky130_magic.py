@@ -18,7 +18,10 @@ class LayoutError(Exception):
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set; it must hold the sky130A kit")
+    return Path(root)
 
 
 def magicrc() -> Path:
