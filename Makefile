@@ -1,5 +1,6 @@
 # discus-pump: make run (set up, size, render and lay out the proving design),
-# make test (the test command). KIT=sky130 (the only kit with a layout yet).
+# make test (the test command), make model (the integral model beside the last
+# signoff run). KIT=sky130 (the only kit with a layout yet).
 KIT     ?= sky130
 PYTHON  ?= python3
 VENV    := .venv
@@ -9,7 +10,7 @@ DESIGN  := designs/frontend_$(KIT).toml
 # code that runs (also in the copies that signoff's fault runs make).
 CLI     := $(PY) -m discus_pump.cli
 
-.PHONY: setup run build netlists layout test signoff clean
+.PHONY: setup run build netlists layout models model test signoff clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +29,13 @@ netlists: setup
 
 layout: setup
 	$(CLI) build $(DESIGN) --only layout
+
+models: setup
+	$(CLI) build $(DESIGN) --only models
+
+# The integral model at each corner, beside pump.vout of the last signoff run.
+model: setup
+	$(CLI) model $(DESIGN)
 
 test: setup
 	$(PY) -m pytest -q

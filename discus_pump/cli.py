@@ -11,7 +11,7 @@ from pathlib import Path
 from . import design as design_mod
 from . import render
 
-PARTS = ("netlists", "layout")
+PARTS = ("netlists", "layout", "models")
 
 
 class StepError(Exception):
@@ -44,6 +44,16 @@ def write_layout(d: design_mod.Design, out: Path) -> None:
     sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS)
 
 
+def write_models(d: design_mod.Design, out: Path) -> None:
+    from . import kits
+    from .models import iv
+
+    try:
+        iv.write_tables(d, out, out / "layout" / "dickson_wells.json")
+    except (iv.ModelError, kits.KitError) as e:
+        raise StepError(f"models: {e}") from None
+
+
 def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Path:
     """Builds the design into build_root/KIT; returns that folder."""
     final = build_root / d.kit
@@ -59,6 +69,8 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
             write_netlists(d, tmp)
         if only in (None, "layout"):
             write_layout(d, tmp)
+        if only in (None, "models"):
+            write_models(d, tmp)
         old = None
         if final.exists():
             old = build_root / f".{d.kit}.old-{os.getpid()}"
@@ -72,6 +84,61 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
     return final
 
 
+def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> str:
+    """The integral model at each corner beside pump.vout of the last signoff run."""
+    from . import kits
+    from .models import integral, transient
+
+    models = build_root / d.kit / "models"
+    corners = kits.corners(d.kit)
+    results = []
+    for c in corners:
+        iv_table = integral.load_iv(models / f"iv_{c.name}.csv")
+        node = integral.load_node(models / f"cnode_{c.name}.json")
+        cload = c.params.get("cload")
+        if isinstance(cload, bool) or not isinstance(cload, (int, float)) or cload < 0:
+            raise kits.KitError(f"corner {c.name} of {kits.limits_file(d.kit)} gives no cload")
+        results.append(integral.solve(c.name, iv_table, node, d.n, d.dickson.fingers, d.amplitude_v, d.load_a,
+                                      cload=float(cload)))
+    folder = signoff_dir if signoff_dir is not None else build_root / "signoff" / f"frontend_{d.kit}"
+    run = transient.last_run(folder, kits.limits_file(d.kit))
+    wells = {json_source(models / f"cnode_{c.name}.json") for c in corners}
+    lines = [
+        f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A, "
+        f"{d.dickson.fingers} fingers of W = {d.dickson.unit_w_um:g} um",
+        f"tables: {models} (C_well from the {', '.join(sorted(wells))}; C_par = 0, the coupling "
+        "capacitors' bottom plates sit on RF; wiring capacitance is not in the model)",
+        f"transient: pump.vout of {run.said}",
+        "V_a' is each middle node's swing, V_a'' the swing across every inner diode (less the ripple that",
+        "the diodes' capacitance couples onto the stage outputs), V_D the inner diodes' bias",
+        "{:<10} {:>9} {:>9} {:>9} {:>8} {:>8} {:>8} {:>9} {:>8} {:>10} {:>9} {:>8}".format(
+            "corner", "C_couple", "C_store", "C_diodes", "C_well", "V_a'", "V_a''", "V_D", "VOUT", "transient",
+            "netlist", "error"),
+    ]
+    for r in results:
+        measured = run.vout.get(r.corner)
+        if measured is None:
+            tail = f"{'none':>10} {'':>9} {'':>8}"
+        else:
+            tail = (f"{measured:>8.3f} V {run.netlist.get(r.corner, ''):>9} "
+                    f"{transient.error_pct(r.vout, measured):>+7.1f}%")
+        lines.append(f"{r.corner:<10} {r.c_couple * 1e12:>6.2f} pF {r.c_store * 1e12:>6.2f} pF "
+                     f"{r.c_diodes * 1e12:>6.3f} pF {r.c_well * 1e12:>5.3f} pF {r.amplitude:>6.4f} V "
+                     f"{r.swing:>6.4f} V {r.v_d:>+7.4f} V {r.vout:>6.3f} V {tail}")
+    lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
+    return "\n".join(lines)
+
+
+def json_source(path: Path) -> str:
+    import json
+
+    try:
+        source = json.loads(path.read_text())["pwell"]["source"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return "unknown p-well"
+    return source.split(" (")[0] + " p-well"
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="discus-pump")
     sub = p.add_subparsers(dest="command", required=True)
@@ -79,12 +146,26 @@ def main(argv: list[str] | None = None) -> int:
     b.add_argument("design")
     b.add_argument("--only", choices=PARTS)
     b.add_argument("--build-dir", default="build")
+    m = sub.add_parser("model", help="the integral model at each corner, beside the last signoff run")
+    m.add_argument("design")
+    m.add_argument("--build-dir", default="build")
+    m.add_argument("--signoff-dir", help="the signoff run to compare (default build/signoff/frontend_KIT)")
     args = p.parse_args(argv)
     try:
         d = design_mod.load(args.design)
     except design_mod.DesignError as e:
         print(f"discus-pump: {args.design}: {e}", file=sys.stderr)
         return 2
+    if args.command == "model":
+        from . import kits
+        from .models.iv import ModelError
+
+        try:
+            print(model(d, Path(args.build_dir), Path(args.signoff_dir) if args.signoff_dir else None))
+        except (ModelError, kits.KitError) as e:
+            print(f"discus-pump: model: {e}", file=sys.stderr)
+            return 1
+        return 0
     try:
         out = build(d, Path(args.build_dir), args.only)
     except StepError as e:

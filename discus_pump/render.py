@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import jinja2
 
+from . import kits
 from .design import TEMPLATES, Design, cell_template
 
 
@@ -41,6 +42,7 @@ def dickson_context(design: Design, n: int | None = None) -> dict:
         else:
             s = dict(s, body_a="VSS", body_b="VSS")
         stages.append(s)
+    diffusion = kits.finger_diffusion(d.unit_w_um, d.fingers)
     return {
         "n": n,
         "stages_list": stages,
@@ -48,6 +50,7 @@ def dickson_context(design: Design, n: int | None = None) -> dict:
         "w": _fmt(d.unit_w_um),
         "l": _fmt(d.l_um),
         "fingers": d.fingers,
+        "diffusion": " ".join(f"{k}={_fmt(v)}" for k, v in diffusion.items()),
         "cc_unit": _fmt(d.couple_unit_um),
         "cc_units": d.couple_units,
         "cs_unit": _fmt(d.store_unit_um),

@@ -40,8 +40,12 @@ First round
      - medium
      - The integral model's amplitude includes the diode's own and the
        p-well's capacitance. W and both capacitors are searched together.
-     - Not covered yet. The integral model (step 2) and the sizing (step 9)
-       will cover it.
+     - Half covered. The integral model takes C_diodes and C_well from an
+       ngspice AC run of the sized devices at their bias
+       (``discus_pump/models/iv.py``), and
+       ``tests/test_models_kit.py::test_middle_node_capacitance_against_hand_calculation``
+       holds it against the gate and junction areas. The search over W and C
+       comes with the design map (step 3) and the sizing (step 9).
    * - O3 / L2
      - A step of tau = 2.5 us cut at 8 us crosses the 10% band at 4.97 us and
        passes the settle row, while the true settle is 5.76 us.
@@ -65,7 +69,10 @@ First round
      - medium
      - The Bessel test uses 2N with one point computed from the closed form,
        and ``doc/models.md`` records the misprint.
-     - Not covered yet. The integral model's test (step 2) will cover it.
+     - ``tests/test_integral.py::test_solver_matches_eq12_with_2n_within_a_tenth_of_a_percent``
+       holds the solver against eq. 12 with 2N at the point computed by hand
+       in ``doc/models.md`` (1.2022 V) and shows that the printed form gives
+       half of it. ``doc/models.md`` records the misprint.
    * - L1
      - ``run_lvs.py`` exits 0 on a mismatch, so a target that trusts its exit
        status passes the shorted diode on SG13G2.

@@ -30,7 +30,7 @@ PERIODS = 400
 IDEAL = """
 * Ideal stand-ins for the kit's devices: this test bench only.
 .model dideal D(IS=1e-15 N=0.01 RS=1)
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b L=1 W=1 nf=1 m=1
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b L=1 W=1 nf=1 m=1 ad=0 as=0 pd=0 ps=0
 D1 d s dideal
 .ends
 .subckt sky130_fd_pr__cap_mim_m3_1 c1 c2 W=1 L=1 m=1

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from discus_pump import design
+from discus_pump import design, kits, render
 from discus_pump.layout import sky130_extract, sky130_magic
 from discus_pump.layout.sky130_magic import LayoutError
 
@@ -133,6 +133,19 @@ def test_merged_extraction(drawn):
     # D1A runs from VSS: its gate, one of its two channel ends and its body are VSS.
     assert any(words[2] == "VSS" and "VSS" in (words[1], words[3]) and words[4] == "VSS" for words in nfets)
     assert sky130_extract.total_capacitance(path) > 1e-15
+
+
+def test_schematic_diffusion_is_the_drawn_one(drawn):
+    """Magic's merged line of the 2-finger diode gives one finger's drain (the shared
+    strip) and source (an end strip); the schematic gives each finger their mean."""
+    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"])
+    words = _devices(path.read_text(), "sky130_fd_pr__nfet_01v8_lvt")[0]
+    drawn_geometry = {k: float(v) for k, _, v in (w.partition("=") for w in words if "=" in w)}
+    mean = kits.finger_diffusion(8.0, 2)
+    assert mean["ad"] == pytest.approx((drawn_geometry["ad"] + drawn_geometry["as"]) / 2, rel=0.01)
+    assert mean["pd"] == pytest.approx((drawn_geometry["pd"] + drawn_geometry["ps"]) / 2, rel=0.01)
+    cell = render.render_dickson(tiny())
+    assert f"ad={mean['ad']:.6g} as={mean['as']:.6g} pd={mean['pd']:.6g} ps={mean['ps']:.6g}" in cell
 
 
 def test_extraction_without_a_layout_raises(tmp_path):

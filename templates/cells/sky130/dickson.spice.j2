@@ -3,7 +3,8 @@
 * Stage k: diode DkA from the previous stage's output (VSS for k = 1) to the
 * middle node mk, diode DkB from mk to the stage output (VOUT for k = {{ n }}),
 * coupling capacitor CCk from RF to mk, storage capacitor CSk from the output to VSS.
-* Diode: drain = gate = anode, source = cathode.
+* Diode: drain = gate = anode, source = cathode. Each finger carries the source and
+* drain diffusion that the layout draws, so its junctions are in the schematic too.
 {%- if body_tie == "gate" %}
 * Body tie "gate": each diode sits in its own isolated p-well over deep n-well,
 * the p-well tied to the anode; the deep n-well is tied to VOUT in the layout.
@@ -13,8 +14,8 @@
 * MIM capacitors: first pin the top plate (capm), second the bottom plate (met3).
 .subckt dickson RF VOUT VSS
 {%- for s in stages_list %}
-XD{{ s.k }}A {{ s.prev }} {{ s.prev }} {{ s.mid }} {{ s.body_a }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }}
-XD{{ s.k }}B {{ s.mid }} {{ s.mid }} {{ s.out }} {{ s.body_b }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }}
+XD{{ s.k }}A {{ s.prev }} {{ s.prev }} {{ s.mid }} {{ s.body_a }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }} {{ diffusion }}
+XD{{ s.k }}B {{ s.mid }} {{ s.mid }} {{ s.out }} {{ s.body_b }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }} {{ diffusion }}
 XCC{{ s.k }} {{ s.mid }} RF sky130_fd_pr__cap_mim_m3_1 W={{ cc_unit }} L={{ cc_unit }} m={{ cc_units }}
 XCS{{ s.k }} {{ s.out }} VSS sky130_fd_pr__cap_mim_m3_1 W={{ cs_unit }} L={{ cs_unit }} m={{ cs_units }}
 {%- endfor %}

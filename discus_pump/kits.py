@@ -1,0 +1,130 @@
+"""What the tool takes from each kit: its corners, its corner library, and the
+geometry of its drawn devices."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# DIODE DEVICE
+DIODE = {"sky130": "sky130_fd_pr__nfet_01v8_lvt"}
+CAPACITOR = {"sky130": "sky130_fd_pr__cap_mim_m3_1"}
+
+# Source and drain strips of the kit generator's nfet, as Magic extracts them: a
+# strip between two gates is shared by both fingers, an end strip belongs to one.
+STRIP_SHARED_UM = 0.33
+STRIP_END_UM = 0.31
+STRIP_SINGLE_UM = 0.29
+
+
+class KitError(Exception):
+    """A kit, corner or library that can't be used; the message is one line."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    res: str
+    cap: str
+    params: dict
+
+
+def finger_diffusion(w_um: float, fingers: int) -> dict[str, float]:
+    """ad, as, pd, ps of one finger of a device of `fingers` gate fingers, each the
+    mean over the fingers, in um2 and um (Magic's convention: a strip's perimeter
+    leaves out its gate edges, and a shared strip is split down its middle)."""
+    if fingers < 1:
+        raise KitError(f"fingers: must be at least 1, got {fingers}")
+    if fingers == 1:
+        area, perimeter = w_um * STRIP_SINGLE_UM, 2 * (w_um + STRIP_SINGLE_UM)
+    else:
+        area = w_um * ((fingers - 1) * STRIP_SHARED_UM + 2 * STRIP_END_UM) / (2 * fingers)
+        perimeter = ((fingers - 1) * (w_um + STRIP_SHARED_UM) + 2 * (w_um + STRIP_END_UM)) / fingers
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+
+
+# CORNERS
+def limits_file(kit: str) -> Path:
+    return ROOT / "signoff" / f"frontend_{kit}.limits.toml"
+
+
+def corners(kit: str, path: Path | None = None) -> list[Corner]:
+    """The specification's corners of a kit, in its own order."""
+    path = limits_file(kit) if path is None else path
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise KitError(f"no specification {path} for kit {kit!r}") from None
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise KitError(f"{path} can't be read: {e}") from None
+    found = []
+    for i, c in enumerate(data.get("corner", [])):
+        try:
+            name, process, temp = c["name"], c["process"], c["temp"]
+        except (KeyError, TypeError):
+            raise KitError(f"{path}: corner {i} needs name, process and temp") from None
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+            raise KitError(f"{path}: corner {name} has no numeric temp")
+        params = c.get("params", {})
+        if not isinstance(params, dict):
+            raise KitError(f"{path}: corner {name} has params that are not a table")
+        found.append(Corner(str(name), str(process), float(temp), str(c.get("res", "nom")), str(c.get("cap", "nom")),
+                            dict(params)))
+    if not found:
+        raise KitError(f"{path} names no corner")
+    return found
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; the kit's corner library is read from it")
+    return Path(root)
+
+
+def corner_lines(kit: str, corner: Corner) -> list[str]:
+    """The lines that load the kit's models at a corner: its corner library's
+    section for the process, with the corner's resistor and capacitor files."""
+    if kit != "sky130":
+        raise KitError(f"kit {kit!r}: no corner library is known to the tool yet")
+    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = lib.read_text(errors="replace")
+    except OSError:
+        raise KitError(f"the kit has no {lib}") from None
+    section = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\s+{re.escape(corner.process)}\s*$",
+                        text, re.M | re.S)
+    if section is None:
+        raise KitError(f"{lib} has no section {corner.process!r} for corner {corner.name}")
+    rescap = {"nom": "typical", "high": "high", "low": "low"}
+    for what, value in (("res", corner.res), ("cap", corner.cap)):
+        if value not in rescap:
+            raise KitError(f"corner {corner.name}: {what} {value!r} is not one of nom, high, low")
+    swaps = {
+        "parameters_res_nom": f"parameters_res_{corner.res}",
+        "parameters_cap_nom": f"parameters_cap_{corner.cap}",
+        "res_typical__cap_typical": f"res_{rescap[corner.res]}__cap_{rescap[corner.cap]}",
+    }
+    lines = []
+    for line in section.group(1).splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = re.match(r"\.include\s+(\S+)$", line)
+        if m:
+            name = m.group(1)
+            for old, new in swaps.items():
+                name = name.replace(old, new)
+            path = lib.parent / name
+            if not path.is_file():
+                raise KitError(f"the kit has no {path} for corner {corner.name}")
+            line = f'.include "{path}"'
+        lines.append(line)
+    return lines + [f".temp {corner.temp:g}"]

@@ -1,0 +1,251 @@
+"""The diode tables that ngspice makes from the kit, the model printed beside a
+signoff run, and the kit's corners as the tool reads them."""
+from __future__ import annotations
+
+import csv
+import dataclasses
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from discus_pump import design, kits
+from discus_pump.models import integral, iv, transient
+from discus_pump.models.iv import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+PROVING = ROOT / "designs" / "frontend_sky130.toml"
+LIMITS = ROOT / "signoff" / "frontend_sky130.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory) -> Path:
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; these tests need the sky130A kit")
+    out = tmp_path_factory.mktemp("build") / "sky130"
+    iv.write_tables(design.load(PROVING), out)
+    return out
+
+
+# KIT
+def test_corners_come_from_the_specification():
+    names = [(c.name, c.process, c.temp, c.res, c.cap) for c in kits.corners("sky130")]
+    assert names == [("tt", "tt", 27.0, "nom", "nom"), ("slow_cold", "ss", -40.0, "high", "high"),
+                     ("fast_hot", "ff", 125.0, "low", "low")]
+    assert kits.corners("sky130")[0].params["cload"] == 2e-12
+
+
+def test_corners_of_a_missing_or_empty_specification_fail(tmp_path):
+    with pytest.raises(kits.KitError, match="no specification"):
+        kits.corners("nokit")
+    (tmp_path / "l.toml").write_text('kind = "analog"\n')
+    with pytest.raises(kits.KitError, match="names no corner"):
+        kits.corners("sky130", tmp_path / "l.toml")
+    (tmp_path / "l.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = "hot"\n')
+    with pytest.raises(kits.KitError, match="no numeric temp"):
+        kits.corners("sky130", tmp_path / "l.toml")
+
+
+def test_corner_lines_swap_in_the_corners_passives():
+    slow = kits.corners("sky130")[1]
+    text = "\n".join(kits.corner_lines("sky130", slow))
+    assert "parameters_fet_ss.spice" in text and "parameters_cap_high.spice" in text
+    assert "res_high__cap_high.spice" in text and "parameters_cap_nom" not in text
+    assert text.endswith(".temp -40")
+
+
+def test_corner_lines_refuse_an_unknown_process_or_kit():
+    bad = dataclasses.replace(kits.corners("sky130")[0], process="xx")
+    with pytest.raises(kits.KitError, match="no section 'xx'"):
+        kits.corner_lines("sky130", bad)
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.corner_lines("nokit", kits.corners("sky130")[0])
+
+
+def test_corner_lines_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kits.KitError, match="PDK_ROOT is not set"):
+        kits.corner_lines("sky130", kits.corners("sky130")[0])
+
+
+def test_finger_diffusion_by_hand():
+    # 50 fingers of 8 um: 49 shared strips of 0.33 um and two end strips of 0.31 um
+    # over 100 sides, 8 x (49 x 0.33 + 2 x 0.31) / 100 = 1.3432 um2.
+    assert kits.finger_diffusion(8, 50)["as"] == pytest.approx(1.3432)
+    assert kits.finger_diffusion(8, 1) == {"ad": pytest.approx(2.32), "as": pytest.approx(2.32),
+                                            "pd": pytest.approx(16.58), "ps": pytest.approx(16.58)}
+    with pytest.raises(kits.KitError):
+        kits.finger_diffusion(8, 0)
+
+
+# TABLES
+def test_iv_table_spans_the_sweep_in_5_mv_steps(built):
+    path = built / "models" / "iv_tt.csv"
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# made by: python3 -m discus_pump.models.iv ")
+    assert "corner: tt (process tt, 27 C)" in lines[1]
+    table = integral.load_iv(path)
+    assert table.v[0] == pytest.approx(-1.2) and table.v[-1] == pytest.approx(0.8) and len(table.v) == 401
+    # One finger: about a microamp at 0.4 V forward, picoamps of leakage in reverse.
+    assert 1e-7 < table.current(table.v[table.v >= 0.4][:1])[0] < 1e-5
+    assert -1e-9 < table.i[0] < 0
+
+
+def test_every_corner_has_its_tables(built):
+    for c in ("tt", "slow_cold", "fast_hot"):
+        assert integral.load_iv(built / "models" / f"iv_{c}.csv")
+        assert integral.load_node(built / "models" / f"cnode_{c}.json")
+
+
+def test_slow_cold_diode_conducts_less_than_fast_hot(built):
+    slow = integral.load_iv(built / "models" / "iv_slow_cold.csv")
+    fast = integral.load_iv(built / "models" / "iv_fast_hot.csv")
+    at = np.isclose(slow.v, 0.3)
+    assert at.sum() == 1 and fast.i[at][0] > 10 * slow.i[at][0]
+
+
+def test_middle_node_capacitance_against_hand_calculation(built):
+    """At V_D = -0.2 V, tt: each diode puts its source on the middle node, so per
+    finger the source junction (cjs = 1.21 fF/um2 x 1.3432 um2 x (1 + 0.2/0.7477)^-0.42197
+    = 1.471 fF), its gate edge (cjswgs = 0.1795 fF/um x 8 um x (1 + 0.2/0.79644)^-0.8
+    = 1.201 fF) and the gate overlap (cgso + cgsl = (0.2393 + 0.0231) fF/um x 8 um
+    = 2.099 fF), the card of nlowvt_model.8; 4.771 fF x 50 fingers x 2 diodes
+    = 477 fF. The channel adds little at V_GS = -0.2 V."""
+    node = integral.load_node(built / "models" / "cnode_tt.json")
+    c_diodes, c_well = node.at(-0.2)
+    assert c_diodes == pytest.approx(477e-15, rel=0.1)
+    # The coupling capacitor: 11 units of (30 + 0.15)^2 um2 at 2 fF/um2.
+    assert node.c_couple == pytest.approx(11 * 30.15 ** 2 * 2e-15, rel=1e-3)
+    assert node.c_store == pytest.approx(node.c_couple, rel=1e-3)
+
+
+def test_well_capacitance_against_hand_calculation(built):
+    """The planned p-well of 267.8 um2 and 72.48 um at zero bias (V_D = 0), tt:
+    0.38945 fF/um2 x 0.982 x 267.8 + 0.3743 fF/um x 0.96304 x 72.48 = 128.6 fF
+    (tests/test_wellbench.py takes the same card at 30 C; this run is at 27 C)."""
+    node = integral.load_node(built / "models" / "cnode_tt.json")
+    assert node.pwell_source.startswith("planned")
+    assert node.at(0.0)[1] == pytest.approx(0.38945 * 0.982 * 267.8e-15 + 0.3743 * 0.96304 * 72.48e-15, rel=0.02)
+
+
+def test_planned_pwell_is_near_the_drawn_one():
+    # The drawn proving layout: 267.9 um2 and 72.5 um (doc/attempts_sky130.md).
+    p = iv.planned_pwell(design.load(PROVING))
+    assert p["area_um2"] == pytest.approx(267.9, rel=0.01) and p["perimeter_um"] == pytest.approx(72.5, rel=0.01)
+
+
+def test_tables_refuse_body_on_vss(tmp_path):
+    d = design.load(PROVING)
+    d = dataclasses.replace(d, dickson=dataclasses.replace(d.dickson, body_tie="vss"))
+    with pytest.raises(ModelError, match="body_tie 'vss'"):
+        iv.write_tables(d, tmp_path)
+    assert not (tmp_path / "models" / "iv_tt.csv").exists()
+
+
+def test_tables_refuse_an_unknown_corner(tmp_path):
+    with pytest.raises(ModelError, match="corner 'warm'"):
+        iv.write_tables(design.load(PROVING), tmp_path, names=["warm"])
+
+
+def test_a_failed_ngspice_run_writes_no_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(ModelError, match="ngspice could not start"):
+        iv.write_tables(design.load(PROVING), tmp_path, names=["tt"])
+    assert list((tmp_path / "models").iterdir()) == []
+
+
+# BESIDE THE TRANSIENT
+def signoff_run(folder: Path, values: dict[str, float], verdict: str = "FAIL", **report) -> Path:
+    (folder / "spec").mkdir(parents=True)
+    data = {"version": "1.6c", "name": "frontend_sky130", "verdict": verdict, "not_run": [],
+            "checks": {"spec": {"status": "fail"}}, "inputs": {}} | report
+    (folder / "report.json").write_text(json.dumps(data))
+    with (folder / "spec" / "values.csv").open("w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["row", "where", "value", "unit", "netlist"])
+        for corner, value in values.items():
+            w.writerow(["vout_dc", corner, value, "V", "layout"])
+            w.writerow(["settle", corner, 20.0, "us", "layout"])
+    return folder
+
+
+def test_last_run_reads_each_corner(tmp_path):
+    run = transient.last_run(signoff_run(tmp_path / "r", {"tt": 1.05, "slow_cold": 0.1}), LIMITS, tmp_path)
+    assert run.vout == {"tt": 1.05, "slow_cold": 0.1} and run.netlist["tt"] == "layout"
+    assert "verdict FAIL" in run.said and "another build" not in run.said
+
+
+def test_last_run_missing_or_partial_says_so(tmp_path):
+    assert "no report.json" in transient.last_run(tmp_path / "none", LIMITS).said
+    run = transient.last_run(signoff_run(tmp_path / "p", {"tt": 1.0}, verdict="PARTIAL"), LIMITS)
+    assert run.vout == {} and "not whole" in run.said
+
+
+def test_last_run_of_another_build_says_so(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "cell.spice").write_text("now\n")
+    folder = signoff_run(tmp_path / "r", {"tt": 1.0}, inputs={"build/cell.spice": "0" * 64})
+    assert "another build" in transient.last_run(folder, LIMITS, tmp_path).said
+
+
+def test_last_run_garbled_fails(tmp_path):
+    folder = tmp_path / "g"
+    folder.mkdir()
+    (folder / "report.json").write_text("{")
+    with pytest.raises(ModelError, match="can't be read"):
+        transient.last_run(folder, LIMITS)
+    folder = signoff_run(tmp_path / "v", {"tt": 1.0})
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nvout_dc,tt,one,V,layout\n")
+    with pytest.raises(ModelError, match="can't be read"):
+        transient.last_run(folder, LIMITS)
+    (folder / "spec" / "values.csv").unlink()
+    with pytest.raises(ModelError, match="has no"):
+        transient.last_run(folder, LIMITS)
+
+
+def test_error_sign_and_scale():
+    assert transient.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert transient.error_pct(0.9, 1.0) == pytest.approx(-10.0)
+    with pytest.raises(ModelError):
+        transient.error_pct(1.0, 0.0)
+
+
+def _cli(*args: str, cwd: Path = ROOT) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "discus_pump.cli", *args], cwd=cwd, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def test_model_command_prints_each_corner_beside_the_run(built, tmp_path):
+    folder = signoff_run(tmp_path / "run", {"tt": 1.0, "slow_cold": 0.2, "fast_hot": 2.4})
+    done = _cli("model", str(PROVING), "--build-dir", str(built.parent), "--signoff-dir", str(folder))
+    assert done.returncode == 0, done.stderr
+    rows = {line.split()[0]: line for line in done.stdout.splitlines() if line.split()[:1] in (["tt"], ["slow_cold"], ["fast_hot"])}
+    assert set(rows) == {"tt", "slow_cold", "fast_hot"}
+    for corner, measured in (("tt", 1.0), ("slow_cold", 0.2), ("fast_hot", 2.4)):
+        words = rows[corner].split()
+        model, printed = float(words[15]), float(words[17])
+        assert printed == measured
+        assert float(words[-1].rstrip("%")) == pytest.approx(100 * (model - measured) / measured, abs=0.06 + 0.05 / measured)
+    assert "least VOUT of the model: slow_cold" in done.stdout
+
+
+def test_model_command_without_a_run_says_so(built, tmp_path):
+    done = _cli("model", str(PROVING), "--build-dir", str(built.parent), "--signoff-dir", str(tmp_path / "none"))
+    assert done.returncode == 0 and "no report.json" in done.stdout and " none " in done.stdout
+
+
+def test_model_command_without_tables_fails_in_one_line(tmp_path):
+    done = _cli("model", str(PROVING), "--build-dir", str(tmp_path))
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.count("\n") == 1 and "no I-V table" in done.stderr
+
+
+def test_model_command_refuses_a_bad_design(tmp_path):
+    bad = tmp_path / "d.toml"
+    bad.write_text(PROVING.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    done = _cli("model", str(bad))
+    assert done.returncode == 2 and "kit" in done.stderr

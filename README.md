@@ -34,6 +34,11 @@ step passed.
   signoff runs it through `discus_pump/wellbench.py`, which adds the kit's
   p-well and substrate junctions of the deep n-well to the netlist, sized from
   the drawn wells, because Magic extracts none.
+- `discus_pump/models/`: the integral model (`doc/models.md`). `make build`
+  tabulates the diode's I-V and the middle node's capacitance at each corner
+  with ngspice (`build/sky130/models/`), and `make model` solves the model and
+  prints it at each corner beside `pump.vout` of the last whole `signoff run`,
+  with its error.
 - `tests/faults/diode_short.patch`: a deliberate test bug that shorts one pump
   diode in the layout. signoff applies it to a copy, and LVS and the vout_dc
   row must then fail.
@@ -41,15 +46,17 @@ step passed.
   fingers, coupling and storage capacitor units, body tie) come from the
   `[dickson]` table of the design file.
 - Everything not built yet is a row of `signoff/pending`. This includes the
-  comparator, the whole front end, the models, the sizing, the views and the
+  comparator, the whole front end, the equation model, the sizing, the views and the
   other faults.
 
 ## Notes
 | file | what it holds |
 |---|---|
 | `doc/design_review.rst` | each finding of the design review, its failing case, severity, fix and what covers it |
+| `doc/models.md` | the integral model, the Bessel test point and the model's errors against the transients |
 | `doc/attempts_sky130.md` | each attempt on the SKY130 rows, with the run that made its figures |
 | `doc/budget.md` | CI and bench times, with the commands that measured them |
+| `studies/model_attempt0/` | the integral model of attempt 0's schematic beside its transients (`.venv/bin/python studies/model_attempt0/run.py`, outside CI) |
 | `studies/dnw_tie/` | the deep n-well tie of the multiplier with its well junctions added (`./run.py`, outside CI) |
 
 ## Sign-off

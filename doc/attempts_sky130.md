@@ -100,12 +100,35 @@ than the 100 us ones.
 | extracted without the junctions, with the diffusion areas and perimeters (ad, as, pd, ps) of the transistors removed | 0.368 |
 
 The largest loss is in the transistors' own source and drain diffusions, which
-the schematic leaves out because its devices carry no ad, as, pd or ps. The
-wiring capacitance and the well junctions come next. At tt the layout loses
-0.18 V (1.230 to 1.048 V). The integral model (architecture, section 3) takes
-C_diode from an operating point of the sized device, so it must include these
-diffusions, and the schematic template should carry them too. Both are for
-the integral model and the design map.
+the schematic of attempt 0 left out because its devices carried no ad, as, pd
+or ps. The wiring capacitance and the well junctions come next. At tt the
+layout loses 0.18 V (1.230 to 1.048 V). The schematic now carries the drawn
+diffusion (next part), and so does the integral model.
+
+### The schematic with the drawn diffusion
+
+With no ad, as, pd or ps given, the kit's model of nfet_01v8_lvt gives each
+finger a large source-to-body junction current of its own. With the body on
+the anode, that current flows forward beside the channel. At ss and -40 °C,
+one finger at 0.5 V passed 4.26 uA with no diffusion and 1.98 uA with the
+drawn one (ngspice operating point, scratch deck, not committed). The
+schematic template now gives each finger the mean source and drain diffusion
+that the kit generator draws (`kits.finger_diffusion`, held against Magic's
+extraction by `tests/test_layout_sky130.py`). LVS ignores these parameters.
+The sizes did not change, so this is not an attempt on a row, but the
+schematic figures move. They come from
+`signoff sim signoff/frontend_sky130.toml pump --schematic` on the tree that
+brought the integral model in, with the bench's well junctions.
+
+| corner | vout (V) | drift_pct | t_settle_us | eta_pct |
+|---|---|---|---|---|
+| tt | 1.1270 | 0.0089 | 21.91 | 8.6 |
+| slow_cold | 0.1743 | 0.0094 | 100.0 | 1.2 |
+| fast_hot | 2.4771 | 0.0059 | 14.94 | 20.4 |
+
+The schematic now reads 0.07 V above the extraction at slow_cold, where
+attempt 0's schematic read 0.37 V above it. The integral model holds within
+10 % of these figures at every corner (`doc/models.md`).
 
 ### The diode-short fault
 

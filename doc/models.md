@@ -1,0 +1,159 @@
+# Models of the multiplier
+
+The tool predicts the multiplier's DC output before any transient runs, from
+the kit's models and the drawn geometry only. Nothing in a model is fitted to a
+transient. This page covers the integral model (`discus_pump/models/`), which
+`make model` prints at each corner beside `pump.vout` of the last whole
+`signoff run`.
+
+## The integral model
+
+In steady state every diode of the multiplier carries the output current on
+average, and each middle node swings at the RF frequency while each stage
+output holds its DC level. The static condition of Curty et al., as given in
+the habilitation thesis (chapter 3, section 2, eq. 2), is then solved for the
+DC bias V_D of one diode:
+
+    (1/T) ∫ i_D(V_D + V_a'·cos ωt) dt = I_out
+
+Here i_D is the anode current of the diode-connected device against its
+anode-to-cathode voltage, tabulated by ngspice, and V_D is negative. The 2N
+diodes of an N-stage multiplier are in series for DC, so each holds
+-VOUT/(2N) (thesis, section 3.2, eq. 9) and
+
+    VOUT = -2N·V_D
+
+The thesis quotes Curty's result as V_OUT = 4N·V_D (eq. 3), with Curty's own
+stage count, which puts four diodes in the DC path of one stage. Counted in
+diodes the two forms are the same. Our N counts stages of two diodes, so a
+stage of ours is half of one of Curty's.
+
+The solver (`integral.solve_bias`) averages the tabulated current over one
+period with a 512-point midpoint rule and finds V_D with scipy's brentq. The
+current is interpolated in asinh(i / 1 aA), which is linear in v wherever the
+current is exponential. A table that does not bracket the solution, a missing
+or garbled table, or a solver or fixed point that does not converge stops the
+model with one line naming the cause. The model never extrapolates past a
+table.
+
+### The amplitude on each diode
+
+A middle node is driven from RF through the coupling capacitor C and loaded by
+the two diodes' capacitance C_diodes and the upper diode's p-well junction
+C_well (SKY130), so it swings by
+
+    V_a' = V_a·C/(C + C_par + C_diodes + C_well)
+
+C_par is zero on SKY130, because the coupling capacitors' bottom plates sit on
+RF, where they load the source and not the middle node, and the kit's MIM model
+has no other parasitic. C, C_diodes and C_well come from an ngspice AC run at
+the corner and at the diodes' own bias V_D (a fixed point, at most 50 steps).
+C_well is the kit's pw2dn junction of the upper diode's p-well, reverse-biased
+by |V_D| as at stage N, where its capacitance is largest. Its area and
+perimeter are the drawn ones when the layout exists, and otherwise the plan's
+outline, and the model says which.
+
+The architecture takes each stage output as an AC ground. It is not quite one.
+Half of each diode's capacitance runs from a middle node to a stage output,
+and all middle nodes swing in phase, so an inner output ripples in phase by
+V_a'·C_diodes/(C_store + C_diodes). VOUT ripples by
+V_a'·(C_diodes/2 + N·C_well)/(C_store + cload + C_diodes/2 + N·C_well),
+because every upper p-well couples into the deep n-well on VOUT. The first
+diode (anode on VSS) sees the full V_a'. Every other diode sees V_a' less the
+ripple of the output it touches, and each diode is solved at its own swing.
+VOUT is minus the sum of the 2N biases. With 20 pF of storage the ripple is
+about 12 mV, which is worth about 0.1 V of VOUT. Without it the model read 6 %
+to 15 % high against attempt 0 (table below).
+
+### The tables
+
+`make build` writes them into `build/sky130/models/` (`python3 -m
+discus_pump.models.iv DESIGN OUT_DIR` makes the same files), one ngspice run a
+table, one thread each, in a folder of its own. Each file names the command
+that made it.
+
+| file | what it holds |
+|---|---|
+| `iv_CORNER.csv` | anode current of one finger, from -1.2 V to +0.8 V in 5 mV steps, body on the anode as in the isolated p-well |
+| `cnode_CORNER.json` | C and C_store at the corner, and C_diodes and C_well at V_D from -1 V to 0 V in 20 mV steps |
+
+Every corner of the specification (`signoff/frontend_sky130.limits.toml`) is
+modelled with the kit's corner library: its section for the process, with the
+corner's resistor and capacitor files, at the corner's temperature. The diode
+is one finger of the design's device with the source and drain diffusion that
+the layout draws (ad, as, pd and ps, `kits.finger_diffusion`). A test holds
+that geometry against Magic's extraction. The schematic template now carries
+the same diffusion. Without it, the kit's model gives each finger a large
+source-to-body junction current of its own: at ss and -40 °C, one finger at
+0.5 V passed 4.26 uA with no diffusion given and 1.98 uA with the drawn one,
+2.28 uA of the difference being junction current (ngspice operating point, a
+scratch deck, not committed).
+
+## The Bessel test and the misprint
+
+With an exponential diode, i_D = I_S·(e^(v/(n·V_T)) - 1), the average over a
+period is I_S·(I0(x)·e^(V_D/(n·V_T)) - 1) with x = V_a'/(n·V_T). With V_D =
+-VOUT/(2N) this is eq. 12 of the thesis written with 2N:
+
+    I_DC = I_S·(I0(x)·e^(-V_DC/(2N·n·V_T)) - 1)
+
+The copy of eqs. 11, 12 and 15 in the thesis prints the exponent as
+V_DC/(N·n·V_T). Eq. 9 (each diode holds -V_DC/(2N)) put into eq. 10 gives
+2N, and so does eq. 1 (e^(V_U/(2N·V_T))). The printed form would give half of
+VOUT, and a correct solver would fail against it.
+
+The test point, computed by hand:
+
+| quantity | value |
+|---|---|
+| N, n, T | 5, 1.3, 300.15 K |
+| V_T = kT/q | 25.865 mV, so n·V_T = 33.624 mV |
+| V_a', I_S, I_DC | 0.45 V, 1 nA, 2 uA |
+| x = V_a'/(n·V_T) | 13.383 |
+| I0(x) ≈ e^x/sqrt(2πx)·(1 + 1/(8x) + 9/(2(8x)²) + 225/(6(8x)³)) | 70,771 × 1.00976 = 71,462 |
+| I_S·I0(x)/(I_DC + I_S) | 35.713, ln = 3.5755 |
+| VOUT = 2N·n·V_T·ln(...) | 10 × 33.624 mV × 3.5755 = 1.2022 V |
+| the printed form (N instead of 2N) | 0.6011 V |
+
+`tests/test_integral.py` holds the closed form against 1.2022 V, and the
+solver on a 5 mV table of the exponential against the closed form within
+0.1 %, there and at three other points.
+
+## Errors against the transient
+
+### Attempt 0
+
+Attempt 0's schematic transients (`doc/attempts_sky130.md`) had no source or
+drain diffusion on the diodes and no well junctions. `studies/model_attempt0/run.py`
+runs the model on that device, with C_well = 0, on the tree that brought the
+model in. Its last column takes every stage output as an AC ground.
+
+| corner | V_a' (V) | V_a'' (V) | model VOUT (V) | transient (V) | error | outputs as AC grounds (V) | error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4918 | 0.4838 | 1.243 | 1.23 | +1.1 % | 1.309 | +6.4 % |
+| slow_cold | 0.4922 | 0.4845 | 0.477 | 0.47 | +1.5 % | 0.541 | +15.0 % |
+| fast_hot | 0.4916 | 0.4834 | 2.586 | 2.57 | +0.6 % | 2.651 | +3.2 % |
+
+V_a'' is the swing across an inner diode.
+
+### The design as it now stands
+
+The model below is `make model` on the same tree, with the drawn p-well. The
+schematic column is `signoff sim signoff/frontend_sky130.toml pump --schematic`
+on that tree (the pump bench adds the well junctions). The extracted column is
+the whole `signoff run` of that tree, which `make model` names.
+
+| corner | C (pF) | C_diodes (pF) | C_well (pF) | V_a' (V) | model VOUT (V) | schematic (V) | error | extracted (V) | error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.00 | 0.488 | 0.121 | 0.4852 | 1.138 | 1.127 | +1.0 % | 1.048 | +8.6 % |
+| slow_cold | 22.44 | 0.539 | 0.135 | 0.4854 | 0.186 | 0.174 | +6.6 % | 0.102 | +82 % |
+| fast_hot | 17.69 | 0.431 | 0.102 | 0.4854 | 2.496 | 2.477 | +0.8 % | 2.390 | +4.4 % |
+
+Against the schematic the model holds within 10 % at every corner. Against the
+extraction it misses at slow_cold. The model holds no wiring capacitance,
+and the extraction puts about 0.25 pF of it on each middle node (to the stage
+outputs, VOUT and VSS) and about 0.9 pF on each stage output. At slow_cold
+VOUT falls by about 10 V for each volt of swing lost, so a few millivolts of
+swing decide the figure there. The earlier scratch runs of the extraction
+(`doc/attempts_sky130.md`) put 0.1 V of the slow_cold loss in the wiring
+capacitors.
