@@ -16,6 +16,7 @@ import pytest
 from discus_pump import design, kits
 from discus_pump.models import integral, iv, transient
 from discus_pump.models.iv import ModelError
+from tests.listed import listed_miss
 
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
@@ -249,3 +250,25 @@ def test_model_command_refuses_a_bad_design(tmp_path):
     bad.write_text(PROVING.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
     done = _cli("model", str(bad))
     assert done.returncode == 2 and "kit" in done.stderr
+
+
+# AGAINST THE EXTRACTION
+ATTEMPT0 = ROOT / "tests" / "cases" / "attempt0_extracted"
+
+
+@listed_miss("discus:model:wiring")
+def test_model_within_10_percent_of_the_extracted_transient(tmp_path):
+    """Attempt 0 as laid out. The model holds no wiring capacitance and reads
+    +82 % at slow_cold (doc/models.md)."""
+    d = design.load(ATTEMPT0 / "design.toml")
+    iv.write_tables(d, tmp_path)
+    with (ATTEMPT0 / "values.csv").open(newline="") as f:
+        extracted = {row["where"]: float(row["value"]) for row in csv.DictReader(f)}
+    errors = {}
+    for c in kits.corners(d.kit):
+        r = integral.solve(c.name, integral.load_iv(tmp_path / "models" / f"iv_{c.name}.csv"),
+                           integral.load_node(tmp_path / "models" / f"cnode_{c.name}.json"),
+                           d.n, d.dickson.fingers, d.amplitude_v, d.load_a, cload=c.params["cload"])
+        errors[c.name] = transient.error_pct(r.vout, extracted[c.name])
+    assert set(errors) == {"tt", "slow_cold", "fast_hot"}
+    assert all(abs(e) <= 10 for e in errors.values()), errors

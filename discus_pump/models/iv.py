@@ -28,7 +28,6 @@ BIAS_STEP = 0.02
 # when no layout has been drawn yet.
 PWELL_EDGE_X_UM = 0.785
 PWELL_EDGE_Y_UM = 1.17
-GATE_PITCH_EXTRA_UM = 0.33
 
 
 class ModelError(Exception):
@@ -53,7 +52,7 @@ def diode_line(design: Design, name: str, anode: str, cathode: str, fingers: int
 
 def planned_pwell(design: Design) -> dict[str, float]:
     d = design.dickson
-    x = d.fingers * (d.l_um + GATE_PITCH_EXTRA_UM) + GATE_PITCH_EXTRA_UM + 2 * PWELL_EDGE_X_UM
+    x = d.fingers * (d.l_um + kits.STRIP_SHARED_UM) + kits.STRIP_SHARED_UM + 2 * PWELL_EDGE_X_UM
     y = d.unit_w_um + 2 * PWELL_EDGE_Y_UM
     return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
 

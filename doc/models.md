@@ -156,4 +156,6 @@ outputs, VOUT and VSS) and about 0.9 pF on each stage output. At slow_cold
 VOUT falls by about 10 V for each volt of swing lost, so a few millivolts of
 swing decide the figure there. The earlier scratch runs of the extraction
 (`doc/attempts_sky130.md`) put 0.1 V of the slow_cold loss in the wiring
-capacitors.
+capacitors. The miss stands in `signoff/pending` as `discus:model:wiring`,
+with a test that holds the model to 10 % of the extraction of attempt 0
+(`tests/cases/attempt0_extracted/`).
