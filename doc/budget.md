@@ -5,26 +5,30 @@ times its measured minutes, and the whole CI run is timed on a fresh clone.
 
 ## Whole CI
 
-Both runs were made on commit 947440a, each in a fresh clone with a copy of
-`shared/` beside it, an empty HOME and only PATH and PDK_ROOT set, on this
-eight-core machine:
+The last two runs were made while the integral model landed, each in a fresh
+clone with a copy of `shared/` beside it, an empty HOME and only PATH and
+PDK_ROOT set, on this eight-core machine. The eight-core run was on commit
+72d064c, the two-core run on its successor 3df2964, which adds one test of
+about a second.
 
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time bash .ci/run'
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time taskset -c 0,1 bash .ci/run'
 
 | step | eight cores | two cores |
 |---|---|---|
-| venv set-up (`make setup`) | 23 s | 21 s |
-| `make test` (144 tests) | 49 s | 40 s |
-| `make build KIT=sky130` (netlists, Magic layout, merged extraction) | 11 s | 11 s |
-| `signoff run`: DRC | 104 s | 99 s |
-| `signoff run`: LVS, pex | 24 s and 24 s | 24 s and 20 s |
-| `signoff run`: spec group (three extracted pump runs) | 210 s | 400 s |
-| `signoff run`: faults (the diode short's LVS entry) | 32 s | 39 s |
-| whole `.ci/run` | 327 s | 515 s |
+| venv set-up (`make setup`) | 18 s | 19 s |
+| `make test` (205 tests and the listed misses) | 40 s | 43 s |
+| `make build KIT=sky130` (netlists, Magic layout, merged extraction, the model's tables) | 11 s | 11 s |
+| `signoff run`: DRC | 92 s | 91 s |
+| `signoff run`: LVS, pex | 24 s and 24 s | 22 s and 19 s |
+| `signoff run`: spec group (three extracted pump runs) | 210 s | 335 s |
+| `signoff run`: faults (the diode short's LVS entry) | 34 s | 29 s |
+| `make model` | 1 s | 1 s |
+| whole `.ci/run` | 316 s | 439 s |
 
 Both ended `SIGNOFF OPEN` with exit status 0. On two cores the three pump runs
-take two rounds, so the spec group takes about twice as long as on eight.
+take two rounds, so the spec group takes longer than on eight. The model's
+tables (six ngspice runs of about a second) are made inside `make build`.
 
 ## Benches
 
