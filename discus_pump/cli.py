@@ -1,4 +1,5 @@
-"""The discus-pump command line: builds a design into build/KIT/."""
+"""The discus-pump command line: builds a design into build/KIT/ and prints its
+integral model."""
 from __future__ import annotations
 
 import argparse
@@ -49,7 +50,7 @@ def write_models(d: design_mod.Design, out: Path) -> None:
     from .models import iv
 
     try:
-        iv.write_tables(d, out, out / "layout" / "dickson_wells.json")
+        iv.write_tables(d, out, f"python3 -m discus_pump.cli build {d.path}", out / "layout" / "dickson_wells.json")
     except (iv.ModelError, kits.KitError) as e:
         raise StepError(f"models: {e}") from None
 
@@ -91,10 +92,11 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
 
     models = build_root / d.kit / "models"
     corners = kits.corners(d.kit)
-    results = []
+    results, wells = [], set()
     for c in corners:
         iv_table = integral.load_iv(models / f"iv_{c.name}.csv")
         node = integral.load_node(models / f"cnode_{c.name}.json")
+        wells.add(node.pwell_source.split(" (")[0] + " p-well")
         cload = c.params.get("cload")
         if isinstance(cload, bool) or not isinstance(cload, (int, float)) or cload < 0:
             raise kits.KitError(f"corner {c.name} of {kits.limits_file(d.kit)} gives no cload")
@@ -102,7 +104,6 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
                                       cload=float(cload)))
     folder = signoff_dir if signoff_dir is not None else build_root / "signoff" / f"frontend_{d.kit}"
     run = transient.last_run(folder, kits.limits_file(d.kit))
-    wells = {json_source(models / f"cnode_{c.name}.json") for c in corners}
     lines = [
         f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A, "
         f"{d.dickson.fingers} fingers of W = {d.dickson.unit_w_um:g} um",
@@ -127,16 +128,6 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
                      f"{r.swing:>6.4f} V {r.v_d:>+7.4f} V {r.vout:>6.3f} V {tail}")
     lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
     return "\n".join(lines)
-
-
-def json_source(path: Path) -> str:
-    import json
-
-    try:
-        source = json.loads(path.read_text())["pwell"]["source"]
-    except (OSError, ValueError, KeyError, TypeError):
-        return "unknown p-well"
-    return source.split(" (")[0] + " p-well"
 
 
 def main(argv: list[str] | None = None) -> int:

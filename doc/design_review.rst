@@ -70,8 +70,8 @@ First round
      - The Bessel test uses 2N with one point computed from the closed form,
        and ``doc/models.md`` records the misprint.
      - ``tests/test_integral.py::test_solver_matches_eq12_with_2n_within_a_tenth_of_a_percent``
-       holds the solver against eq. 12 with 2N at the point computed by hand
-       in ``doc/models.md`` (1.2022 V) and shows that the printed form gives
+       holds the solver against eq. 12 with 2N at the point worked out step by
+       step in ``doc/models.md`` (1.2022 V) and shows that the printed form gives
        half of it. ``doc/models.md`` records the misprint.
    * - L1
      - ``run_lvs.py`` exits 0 on a mismatch, so a target that trusts its exit

@@ -12,7 +12,7 @@ from scipy.special import i0
 from discus_pump.models import integral
 from discus_pump.models.iv import ModelError
 
-# The point computed by hand in doc/models.md.
+# The point worked out step by step in doc/models.md.
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 T_KELVIN = 300.15

@@ -21,6 +21,7 @@ from tests.listed import listed_miss
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
 LIMITS = ROOT / "signoff" / "frontend_sky130.limits.toml"
+MADE_BY = "python3 -m discus_pump.models.iv designs/frontend_sky130.toml OUT"
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +29,7 @@ def built(tmp_path_factory) -> Path:
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set; these tests need the sky130A kit")
     out = tmp_path_factory.mktemp("build") / "sky130"
-    iv.write_tables(design.load(PROVING), out)
+    iv.write_tables(design.load(PROVING), out, MADE_BY)
     return out
 
 
@@ -87,7 +88,7 @@ def test_finger_diffusion_by_hand():
 def test_iv_table_spans_the_sweep_in_5_mv_steps(built):
     path = built / "models" / "iv_tt.csv"
     lines = path.read_text().splitlines()
-    assert lines[0].startswith("# made by: python3 -m discus_pump.models.iv ")
+    assert lines[0] == f"# made by: {MADE_BY}"
     assert "corner: tt (process tt, 27 C)" in lines[1]
     table = integral.load_iv(path)
     assert table.v[0] == pytest.approx(-1.2) and table.v[-1] == pytest.approx(0.8) and len(table.v) == 401
@@ -143,19 +144,19 @@ def test_tables_refuse_body_on_vss(tmp_path):
     d = design.load(PROVING)
     d = dataclasses.replace(d, dickson=dataclasses.replace(d.dickson, body_tie="vss"))
     with pytest.raises(ModelError, match="body_tie 'vss'"):
-        iv.write_tables(d, tmp_path)
+        iv.write_tables(d, tmp_path, MADE_BY)
     assert not (tmp_path / "models" / "iv_tt.csv").exists()
 
 
 def test_tables_refuse_an_unknown_corner(tmp_path):
     with pytest.raises(ModelError, match="corner 'warm'"):
-        iv.write_tables(design.load(PROVING), tmp_path, names=["warm"])
+        iv.write_tables(design.load(PROVING), tmp_path, MADE_BY, names=["warm"])
 
 
 def test_a_failed_ngspice_run_writes_no_table(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(ModelError, match="ngspice could not start"):
-        iv.write_tables(design.load(PROVING), tmp_path, names=["tt"])
+        iv.write_tables(design.load(PROVING), tmp_path, MADE_BY, names=["tt"])
     assert list((tmp_path / "models").iterdir()) == []
 
 
@@ -261,7 +262,7 @@ def test_model_within_10_percent_of_the_extracted_transient(tmp_path):
     """Attempt 0 as laid out. The model holds no wiring capacitance and reads
     +82 % at slow_cold (doc/models.md)."""
     d = design.load(ATTEMPT0 / "design.toml")
-    iv.write_tables(d, tmp_path)
+    iv.write_tables(d, tmp_path, MADE_BY)
     with (ATTEMPT0 / "values.csv").open(newline="") as f:
         extracted = {row["where"]: float(row["value"]) for row in csv.DictReader(f)}
     errors = {}

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import shlex
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -32,10 +31,6 @@ PWELL_EDGE_Y_UM = 1.17
 
 class ModelError(Exception):
     """A table, run or input that the model can't use; the message is one line."""
-
-
-def made_by(design: Design, out_dir: Path) -> str:
-    return f"python3 -m discus_pump.models.iv {shlex.quote(str(design.path))} {shlex.quote(str(out_dir))}"
 
 
 def diode_line(design: Design, name: str, anode: str, cathode: str, fingers: int) -> str:
@@ -146,21 +141,10 @@ def c_deck(design: Design, corner: kits.Corner, pwell: dict) -> str:
 # RUNS
 def ngspice(deck: str, folder: Path) -> str:
     """Runs a deck in its own folder, one thread; returns its output."""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, stdin=subprocess.DEVNULL)
-    except OSError as e:
-        raise ModelError(f"ngspice could not start: {e.strerror}") from None
-    out = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(out)
-    bad = [line.strip() for line in out.splitlines() if wellbench.NGSPICE_ERROR.match(line)]
-    if done.returncode != 0 or bad:
-        why = bad[0][:160] if bad else f"exit status {done.returncode}"
-        raise ModelError(f"ngspice failed in {folder}: {why}")
-    return out
+        return wellbench.run(deck, folder)
+    except wellbench.WellError as e:
+        raise ModelError(str(e)) from None
 
 
 def numbers(words: list[str], what: str) -> list[float]:
@@ -218,10 +202,10 @@ def c_table(design: Design, corner: kits.Corner, pwell: dict, folder: Path, comm
             "bias_V": bias, "c_diodes_F": c_diodes, "c_well_F": c_well}
 
 
-def write_tables(design: Design, out_dir: Path, wells_path: Path | None = None,
+def write_tables(design: Design, out_dir: Path, command: str, wells_path: Path | None = None,
                  names: list[str] | None = None, workers: int | None = None) -> list[Path]:
     """Writes models/iv_CORNER.csv and models/cnode_CORNER.json into out_dir for each
-    corner of the kit's specification (or those named); every file or none."""
+    corner of the kit's specification (or those named), each naming `command`."""
     corners = kits.corners(design.kit)
     if names:
         known = {c.name for c in corners}
@@ -230,7 +214,6 @@ def write_tables(design: Design, out_dir: Path, wells_path: Path | None = None,
             raise ModelError(f"corner {unknown[0]!r} is not a corner of {kits.limits_file(design.kit)}")
         corners = [c for c in corners if c.name in names]
     pwell = upper_pwell(design, wells_path)
-    command = made_by(design, out_dir)
     models = out_dir / "models"
     models.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="discus_models_") as tmp:
@@ -263,7 +246,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     out = Path(argv[1])
     try:
-        for path in write_tables(design, out, out / "layout" / "dickson_wells.json", argv[2:]):
+        command = "python3 -m discus_pump.models.iv " + " ".join(shlex.quote(a) for a in argv)
+        for path in write_tables(design, out, command, out / "layout" / "dickson_wells.json", argv[2:]):
             print(f"iv: wrote {path}")
     except (ModelError, kits.KitError) as e:
         print(f"iv: {e}", file=sys.stderr)

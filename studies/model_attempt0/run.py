@@ -27,7 +27,7 @@ def no_diffusion(w_um, fingers):
 def main() -> int:
     kits.finger_diffusion = no_diffusion
     d = design.load(ROOT / "designs" / "frontend_sky130.toml")
-    iv.write_tables(d, OUT)
+    iv.write_tables(d, OUT, "python3 studies/model_attempt0/run.py")
     print("corner     V_a'     V_a''    V_D       VOUT     transient  error   VOUT, outputs as AC grounds  error")
     for c in kits.corners(d.kit):
         table = integral.load_iv(OUT / "models" / f"iv_{c.name}.csv")

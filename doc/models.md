@@ -2,9 +2,8 @@
 
 The tool predicts the multiplier's DC output before any transient runs, from
 the kit's models and the drawn geometry only. Nothing in a model is fitted to a
-transient. This page covers the integral model (`discus_pump/models/`), which
-`make model` prints at each corner beside `pump.vout` of the last whole
-`signoff run`.
+transient. `make model` prints the integral model (`discus_pump/models/`) at
+each corner beside `pump.vout` of the last whole `signoff run`.
 
 ## The integral model
 
@@ -102,7 +101,8 @@ V_DC/(N·n·V_T). Eq. 9 (each diode holds -V_DC/(2N)) put into eq. 10 gives
 2N, and so does eq. 1 (e^(V_U/(2N·V_T))). The printed form would give half of
 VOUT, and a correct solver would fail against it.
 
-The test point, computed by hand:
+The test point, worked out step by step from the closed form and the
+asymptotic series of I0 (the table's steps were checked against scipy's i0):
 
 | quantity | value |
 |---|---|
