@@ -17,7 +17,7 @@ from pathlib import Path
 
 from .design import Design
 from .render import environment
-from .wellbench import NGSPICE_ERROR
+from .ngspice import NGSPICE_ERROR
 
 # The figures that the pump bench prints, as "name = number".
 PUMP_FIGURES = ("vout", "drift_pct", "t_settle_us", "eta_pct", "vout_prev", "p_rf_uw", "p_dc_uw")

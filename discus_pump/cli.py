@@ -3,6 +3,8 @@ integral model."""
 from __future__ import annotations
 
 import argparse
+import json
+import math
 import os
 import shutil
 import sys
@@ -19,8 +21,8 @@ class StepError(Exception):
     """A build step that failed; the message is one line naming the step."""
 
 
-# A 30 us run read vout 4 % short of the final value with its drift already
-# under 1 %, because the start-up tail lasts about 16 us, so the bench runs 100 us.
+# A 30 us run read vout 5 % short of the final value with its drift already
+# under 1 % (studies/run_length), because the start-up tail lasts about 16 us.
 PUMP_TSTOP_US = 100
 
 
@@ -40,9 +42,10 @@ def write_layout(d: design_mod.Design, out: Path) -> None:
 
     tcl = sky130_magic.write_dickson_tcl(d, out)
     sky130_magic.run_magic(tcl, out)
-    sky130_magic.write_wells(d, out)
+    wells = json.loads(sky130_magic.write_wells(d, out).read_text())
     # Parallel gate fingers merged: signoff simulates this netlist (extracted = ...).
-    sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS)
+    # The deep n-well must lie on the net that the wells file gives the benches.
+    sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS, well_net=wells.get("well_net"))
 
 
 def write_models(d: design_mod.Design, out: Path) -> None:
@@ -85,6 +88,24 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
     return final
 
 
+# The design's keys and the corner's params that set the pump's operating point.
+OPERATING_POINT = (("frequency_hz", "frf"), ("amplitude_v", "vrf"), ("load_a", "iload"))
+
+
+def same_operating_point(d: design_mod.Design, corner) -> None:
+    """Raises KitError naming both keys when the design's frequency, amplitude or load
+    differs from the corner's frf, vrf or iload, at which signoff runs the bench."""
+    from . import kits
+
+    for key, param in OPERATING_POINT:
+        ours, theirs = getattr(d, key), corner.params.get(param)
+        if isinstance(theirs, bool) or not isinstance(theirs, (int, float)):
+            raise kits.KitError(f"corner {corner.name} of {kits.limits_file(d.kit)} gives no {param}")
+        if not math.isclose(ours, theirs, rel_tol=1e-9, abs_tol=1e-30):
+            raise kits.KitError(f"{key} = {ours:g} of {d.path} differs from {param} = {theirs:g} of corner "
+                                f"{corner.name}, so the model and the run would stand at two operating points")
+
+
 def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> str:
     """The integral model at each corner beside pump.vout of the last signoff run."""
     from . import kits
@@ -92,6 +113,8 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
 
     models = build_root / d.kit / "models"
     corners = kits.corners(d.kit)
+    for c in corners:
+        same_operating_point(d, c)
     results, wells = [], set()
     for c in corners:
         iv_table = integral.load_iv(models / f"iv_{c.name}.csv")

@@ -11,9 +11,15 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kits import STRIP_SHARED_UM
+
 KITS = ("sky130", "sg13g2")
 BODY_TIES = ("gate", "vss")
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+# The largest side a drawn cell may take. The generator lays the 2N diodes in one
+# row and each capacitor's units in one column, so this bounds the finger and unit
+# counts. A count far past it kept Magic drawing for minutes with no output.
+MAX_SIDE_UM = 4000.0
 
 
 class DesignError(Exception):
@@ -126,6 +132,26 @@ def _dickson(table: object) -> Dickson:
     return d
 
 
+def largest_counts(d: Dickson, n: int) -> dict[str, int]:
+    """The most fingers and capacitor units that fit MAX_SIDE_UM: the row of 2N diodes
+    at one gate length and one shared strip a finger, and a column of square units."""
+    finger_pitch = d.l_um + STRIP_SHARED_UM
+    return {"fingers": int(MAX_SIDE_UM // (2 * n * finger_pitch)),
+            "couple_units": int(MAX_SIDE_UM // d.couple_unit_um),
+            "store_units": int(MAX_SIDE_UM // d.store_unit_um)}
+
+
+def _fits(d: Dickson, n: int) -> None:
+    most = largest_counts(d, n)
+    if d.fingers > most["fingers"]:
+        raise DesignError(f"dickson.fingers: {d.fingers} fingers at L = {d.l_um:g} um make a row of {2 * n} diodes "
+                          f"longer than the {MAX_SIDE_UM:g} um a cell may take; at most {most['fingers']} here")
+    for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
+        if getattr(d, key) > most[key]:
+            raise DesignError(f"dickson.{key}: {getattr(d, key)} units of {side:g} um make a column longer than "
+                              f"the {MAX_SIDE_UM:g} um a cell may take; at most {most[key]} here")
+
+
 def parse(data: dict, path: Path = Path("<design>")) -> Design:
     """Checks a parsed design table; raises DesignError naming the first bad key."""
     if not isinstance(data, dict):
@@ -173,9 +199,10 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     extra = sorted(set(data) - known)
     if extra:
         raise DesignError(f"{extra[0]}: unknown key")
+    dickson = _dickson(data.get("dickson"))
+    _fits(dickson, hi)
     return Design(path=path, kit=kit, frequency_hz=frequency, amplitude_v=amplitude,
-                  source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake,
-                  dickson=_dickson(data.get("dickson")))
+                  source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake, dickson=dickson)
 
 
 def load(path: str | Path) -> Design:

@@ -7,9 +7,10 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from .ngspice import NgspiceFailed, run
 
 # Magic's extraction and the transistor model hold no well junction, so they are
 # added from the drawn wells. The p-wells take the kit's pw2dn without series
@@ -23,12 +24,6 @@ PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 PW2DN_FACTORS = ("sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult",
                  "sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult")
 
-# Lines by which ngspice reports a failure without always setting its exit status.
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error\b|.*\berror:|.*simulation\(s\) aborted|.*timestep too small"
-    r"|warning from checkvalid|.*no such vector|.*is not available or has zero length)",
-    re.IGNORECASE,
-)
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
 NOT_MEASURED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*: not measured\b")
 
@@ -61,10 +56,10 @@ def load_wells(path: str | os.PathLike) -> dict:
         raise WellError(f"wells file {path} can't be read: {e}") from None
     if not isinstance(data, dict) or not isinstance(data.get("cell"), str) or not isinstance(data.get("pwells"), list):
         raise WellError(f"wells file {path}: needs a cell name and a list of pwells")
+    for key in ("substrate", "device") + (("well_net",) if data["pwells"] else ()):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise WellError(f"wells file {path}: {key} must be named")
     if data["pwells"]:
-        for key in ("well_net", "substrate", "device"):
-            if not isinstance(data.get(key), str) or not data[key]:
-                raise WellError(f"wells file {path}: {key} must be named")
         fingers = data.get("fingers")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise WellError(f"wells file {path}: fingers must be a whole number of at least 1, got {fingers!r}")
@@ -118,34 +113,50 @@ def _count(value: str, what: str) -> float:
     return float(m.group(1))
 
 
-def diodes(body: list[str], wells: dict) -> list[tuple[str, str, int]]:
-    """(device, body net, p-wells) of each line of the cell that is the wells' device.
-    Each p-well holds one diode of `fingers` fingers, so a line of m x nf fingers
-    stands for m x nf / fingers p-wells. The body net is the p-well's net, whatever
-    name the netlist gives it (under a short, two labels can become one net)."""
+def devices(body: list[str], device: str) -> list[tuple[str, list[str], dict[str, str]]]:
+    """(name, d g s b, parameters) of each line of the cell that instances `device`."""
     found = []
     for line in body:
         words = line.split()
         if not words or words[0][0].upper() != "X":
             continue
         nodes = [w for w in words[1:] if "=" not in w]
-        if not nodes or nodes[-1] != wells["device"]:
+        if not nodes or nodes[-1] != device:
             continue
         if len(nodes) != 5:
             raise WellError(f"{words[0]} has {len(nodes) - 1} terminals, not d g s b")
         params = {k.lower(): v for k, _, v in (w.partition("=") for w in words[1:] if "=" in w)}
-        fingers = _count(params.get("m", "1"), f"{words[0]} m") * _count(params.get("nf", "1"), f"{words[0]} nf")
+        found.append((words[0], nodes[:4], params))
+    return found
+
+
+def diodes(body: list[str], wells: dict) -> list[tuple[str, str, int]]:
+    """(device, body net, p-wells) of each line of the cell that is the wells' device.
+    Each p-well holds one diode of `fingers` fingers, so a line of m x nf fingers
+    stands for m x nf / fingers p-wells. The body net is the p-well's net, whatever
+    name the netlist gives it (under a short, two labels can become one net)."""
+    found = []
+    for name, nodes, params in devices(body, wells["device"]):
+        fingers = _count(params.get("m", "1"), f"{name} m") * _count(params.get("nf", "1"), f"{name} nf")
         wells_here = fingers / wells["fingers"]
         if wells_here < 1 or abs(wells_here - round(wells_here)) > 1e-9:
-            raise WellError(f"{words[0]} has {fingers:g} fingers, not a whole number of diodes of {wells['fingers']}")
-        found.append((words[0], nodes[3], round(wells_here)))
+            raise WellError(f"{name} has {fingers:g} fingers, not a whole number of diodes of {wells['fingers']}")
+        found.append((name, nodes[3], round(wells_here)))
     return found
 
 
 def junction_lines(body: list[str], wells: dict) -> list[str]:
     """The junction instances, in the cell's own nets: each diode's p-well from its
-    body net to the well net, and the substrate to the well net over the well's outline."""
+    body net to the well net, and the substrate to the well net over the well's outline.
+    A wells file without p-wells is taken only for a cell whose devices all sit on
+    the substrate."""
     if not wells["pwells"]:
+        off = [(name, nodes[3]) for name, nodes, _ in devices(body, wells["device"])
+               if nodes[3] != wells["substrate"]]
+        if off:
+            raise WellError(f"the wells file of {wells['cell']} holds no p-well, yet the body of {off[0][0]} "
+                            f"({wells['device']}) is {off[0][1]}, not {wells['substrate']} "
+                            f"({len(off)} such devices)")
         return []
     found = diodes(body, wells)
     count = sum(n for *_, n in found)
@@ -200,26 +211,6 @@ def compose(deck: str, header: str, cells: str, kit: list[str] = ()) -> str:
     return "\n".join([lines[0], f'.include "{header}"', *kit, f'.include "{cells}"'] + lines[1:]) + "\n"
 
 
-def run(deck: str, folder: Path) -> str:
-    """Runs the deck in folder with ngspice, one thread; returns its output, which is
-    also kept in folder/ngspice.log. Raises WellError when ngspice fails."""
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "bench.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except OSError as e:
-        raise WellError(f"ngspice could not start: {e.strerror}") from None
-    out = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(out)
-    bad = [line.strip() for line in out.splitlines() if NGSPICE_ERROR.match(line)]
-    if done.returncode != 0 or bad:
-        why = bad[0][:160] if bad else f"exit status {done.returncode}"
-        raise WellError(f"ngspice failed: {why}; see {folder / 'ngspice.log'}")
-    return out
-
-
 def figures(out: str) -> list[str]:
     """The lines of ngspice's output that signoff reads: figures and the reasons for
     a figure not measured. Raises WellError when there is no figure."""
@@ -251,7 +242,7 @@ def main(argv: list[str] | None = None) -> int:
         text = compose(deck, os.environ["SIGNOFF_HEADER"], str(folder / "cells_wells.spice"), kit)
         for line in figures(run(text, folder)):
             print(line)
-    except WellError as e:
+    except (WellError, NgspiceFailed) as e:
         print(f"wellbench: {e}", file=sys.stderr)
         return 1
     return 0

@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The design review of the plan had two rounds, one before any work was filed
-and one on the changes after the first landing. Each finding below gives the
+The design review of the plan had three rounds, one before any work was filed
+and two on the changes after landings. A reading of the landed work added the
+faults at the end. Each finding below gives the
 case that fails, its severity, the fix the plan took and the test or run that
 covers it in this repository. Where nothing covers a finding yet, the entry
 says so and names the step of the order of work (architecture, section 10)
@@ -116,8 +117,8 @@ First round
        ``discus_pump/layout/sky130_extract.py`` as ``extracted``. signoff's
        pex check holds it against the schematic and Magic's capacitance in
        every CI run, and ``tests/test_layout_sky130.py`` checks one device line
-       a diode. An extracted run with the well junctions takes about 3.4
-       minutes for 100 us (``doc/budget.md``), and ``minutes`` is set from it.
+       a diode. An extracted run with the well junctions took 2.9 minutes
+       for 100 us at tt (``doc/budget.md``), and ``minutes`` is set from it.
    * - B2
      - About 55 CPU-minutes a kit, with two signoff runs each taking every
        core, do not fit 60 minutes on two cores.
@@ -191,8 +192,11 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - One deep n-well on VOUT and each p-well on its anode. The benches add
        the kit's pw2dn and ps2dn diodes from the drawn well areas.
      - The layout puts every diode's p-well, tied to its anode, in one deep
-       n-well whose taps join VOUT (``discus_pump/layout/sky130_magic.py``),
-       and LVS checks the ties in every CI run. The pump bench adds the kit's
+       n-well whose taps join VOUT (``discus_pump/layout/sky130_magic.py``).
+       LVS checks each p-well's tie to its anode, which is the diode's body
+       terminal, but it cannot see the deep n-well's tie, because the well is
+       no device terminal. The extraction step checks that tie in every build
+       (T6). The pump bench adds the kit's
        pw2dn junction of each drawn p-well and the ps2dn junction of the well's
        outline to the netlist that signoff simulates
        (``discus_pump/wellbench.py``). ``tests/test_wellbench.py`` holds one
@@ -257,3 +261,134 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
        naming the key, an input that no device or network fits.
      - Not covered yet (step 9). ``discus:sizing`` stands in
        ``signoff/pending`` with the rule in its reason.
+
+Third round
+-----------
+
+One reviewer read the plan's changes on channel length, sizes by stage, the
+priority of vout_dc over settle and the wiring in the model, and ran schematic
+transients of its own (T1 to T5). T6 came from a reading of the landed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss and -40 °C with L = 1 um, 1200 um and 80 pF, a 20 us run from
+       the model's 1.099 V reads 1.072 V and falls, while the final value is
+       1.035 to 1.045 V, so a design 4% short passes a check precharged at
+       the model's level.
+     - high
+     - While designing, two precharged starts bracket the final value, one at
+       the target's share, and the check passes only when VOUT rises from
+       it. signoff's ``pump`` stays a cold start of at least four times its
+       settle estimate.
+     - Not covered yet (step 3, the design map).
+   * - T2
+     - A 45 us settle estimate needs a 180 to 230 us run of 5 to 12 minutes,
+       three corners and three diode-short replays, about 60 core-minutes
+       for one bench.
+     - medium
+     - One budget line a corner, run length times measured seconds a
+       microsecond, checked on two cores. A bench is shortened by its
+       conditions only.
+     - Not covered yet (steps 3 and 3a). ``doc/budget.md`` holds the 100 us
+       runs of today's point.
+   * - T3
+     - Sized from the settle row first (8.8 pF a capacitor at L = 1 um),
+       400 um reads 0.19 V at 20 us and 1200 um collapses to -0.53 V.
+     - high
+     - vout_dc first: the least C_eff among the points that meet the target
+       with margin at every corner, then the least area.
+     - Not covered yet (steps 3 and 9). ``discus:sizing`` stands in
+       ``signoff/pending``.
+   * - T4
+     - Sizing runs before any layout, so the wiring capacitance (a factor of
+       1.8 at slow_cold) is either left out or read from another layout.
+     - medium
+     - C_wire from the placement plan's wire geometry and the kit's
+       coefficients, held once against Magic's extraction.
+     - Not covered yet (step 3a). The listed miss ``discus:model:wiring``
+       stands in ``signoff/pending`` with the model's error against the
+       extraction.
+   * - T5
+     - An 8 x 1 um finger holds 6.7 fF at its DC bias but 9.3 fF averaged
+       over its swing, about 0.8 pF a middle node missed at 1200 um.
+     - medium
+     - C_diode as the charge swing over the voltage swing from a charge
+       table of the same sweep as the I-V.
+     - Not covered yet (step 3). The model's tables hold the small-signal
+       capacitance at each bias today.
+   * - T6
+     - With the deep n-well tap's via removed from the generator, signoff's
+       LVS passes, and the pump bench puts every well junction on VOUT while
+       the extracted well floats.
+     - high
+     - The extraction step finds the deep n-well's net and fails unless it
+       is VOUT, with a test that removes the tie in a copy.
+     - ``discus_pump/layout/sky130_extract.py`` asks Magic for the net of
+       every deep n-well of the flattened cell and fails the build with one
+       line unless it is the wells file's net (VOUT).
+       ``tests/test_layout_sky130.py::test_deep_nwell_is_on_vout`` shows that
+       Magic names the tied well's net VOUT, and
+       ``test_dnw_tie_removed_patch_floats_the_well`` applies
+       ``tests/cases/dnw_tie_removed.patch`` (the tap's via removed) to a copy
+       and expects the layout step to fail naming the floating ``dw_...``
+       net. Missing or garbled log lines fail too.
+
+Faults in the landed work
+-------------------------
+
+A reading of the work landed up to commit b338d1b, with each case run in a
+copy of the tree, found these faults. Each is mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With ngspice off PATH, or PDK_ROOT unset, the listed miss of the
+       integral model against the extraction counts as the expected miss,
+       because its mark takes any exception.
+     - medium
+     - The listed-miss mark takes a failed assertion only. Any other
+       exception fails the run.
+     - ``tests/test_listed.py``: a listed test that raises a missing tool's
+       error fails, one that fails its assertion is the expected miss, one
+       that passes fails, and the real miss run with no ngspice on PATH and
+       with PDK_ROOT unset fails.
+   * - F2
+     - The deep n-well's tie to VOUT is checked by nothing (T6).
+     - high
+     - As T6.
+     - As T6.
+   * - F3
+     - A wells file with no p-well adds no junction to a cell whose nine
+       diodes have their bodies off VSS, and the pump bench runs without
+       them (without the junctions the first layout read 0.127 V at
+       slow_cold against 0.092 V with them, in 30 us runs).
+     - high
+     - The wells file always names the device and the substrate, and one with
+       no p-well is refused unless every such device sits on the substrate.
+     - ``tests/test_wellbench.py::test_no_wells_under_a_body_off_the_substrate_is_refused``,
+       ``test_no_wells_adds_nothing_to_a_cell_on_the_substrate`` and
+       ``test_a_wells_file_without_pwells_still_names_device_and_substrate``.
+   * - F4
+     - A design with ``amplitude_v = 0.55`` printed the model's 0.653 V at
+       slow_cold beside the 0.5 V run's 0.102 V as +540.0%, with exit status 0.
+     - medium
+     - ``make model`` refuses with one line naming both keys when the design's
+       amplitude, load or frequency differs from the corner's ``vrf``,
+       ``iload`` or ``frf``.
+     - ``tests/test_models_kit.py::test_model_command_refuses_another_operating_point``,
+       for an amplitude above and below, the load and the frequency.

@@ -19,9 +19,10 @@ def pending_keys(path: Path = PENDING) -> set[str]:
 def listed_miss(row: str):
     """A test that fails today and stands as `row` in signoff/pending.
 
-    While the row stands, pytest counts the failure as expected and fails the
-    run if the test passes, so a mended miss must drop its row. Without the row
-    the test must pass like any other.
+    While the row stands, pytest counts a failed assertion as expected and fails
+    the run if the test passes, so a mended miss must drop its row. Any other
+    exception (a missing tool, kit or file) fails the run, because the miss was
+    then never measured. Without the row the test must pass like any other.
     """
-    return pytest.mark.xfail(row in pending_keys(), strict=True,
+    return pytest.mark.xfail(row in pending_keys(), strict=True, raises=AssertionError,
                              reason=f"listed miss, {row} in signoff/pending")

@@ -73,6 +73,11 @@ BAD = [
     ("dickson.body_tie", "source", "dickson.body_tie"),
     ("dickson.couple_unit_um", 30.01, "dickson.couple_unit_um"),
     ("dickson.store_units", KeyError, "dickson.store_units"),
+    # 4000 um a side: 10 diodes at 0.48 um a finger hold 833 fingers, a column 133 units of 30 um
+    ("dickson.fingers", 834, "dickson.fingers"),
+    ("dickson.fingers", 100000000, "dickson.fingers"),
+    ("dickson.couple_units", 134, "dickson.couple_units"),
+    ("dickson.store_units", 134, "dickson.store_units"),
 ]
 
 
@@ -94,6 +99,19 @@ def test_limits_just_inside_are_accepted():
     data["dickson"]["store_unit_um"] = 2.0
     d = design.parse(data)
     assert d.n == 1 and d.load_a == 0.0
+
+
+def test_largest_counts_just_inside_are_accepted():
+    data = proving()
+    data["dickson"].update(fingers=833, couple_units=133, store_units=133)
+    d = design.parse(data)
+    assert design.largest_counts(d.dickson, d.n) == {"fingers": 833, "couple_units": 133, "store_units": 133}
+    data["stages"] = [1, 1]
+    data["dickson"].update(fingers=4166, store_unit_um=2.0, store_units=2000)
+    assert design.parse(data).dickson.fingers == 4166
+    data["dickson"]["fingers"] = 4167
+    with pytest.raises(design.DesignError, match=r"^dickson.fingers: .* at most 4166 here"):
+        design.parse(data)
 
 
 def test_unknown_key_is_refused():
@@ -138,7 +156,7 @@ def _toml(v) -> str:
     return repr(v)
 
 
-CLI_BAD = [b for b in BAD if b[0] in ("kit", "frequency_hz")]
+CLI_BAD = [b for b in BAD if b[0] in ("kit", "frequency_hz") or b[1] == 100000000]
 
 
 @pytest.mark.parametrize("key,value,named", CLI_BAD, ids=[f"{k}={v!r}" for k, v, _ in CLI_BAD])

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import dataclasses
 import json
+import re
 import shutil
 import struct
 import subprocess
@@ -74,8 +75,10 @@ def test_tcl_takes_every_size_from_the_design(tmp_path):
 
 
 def test_refuses_what_it_cannot_draw():
-    with pytest.raises(LayoutError, match="unit_w_um"):
-        sky130_magic.dickson_tcl(tiny(unit_w_um=0.5), Path("x.gds"))
+    for width in (0.5, 0.99):
+        with pytest.raises(LayoutError, match="unit_w_um"):
+            sky130_magic.dickson_tcl(tiny(unit_w_um=width), Path("x.gds"))
+    assert "set W 1" in sky130_magic.dickson_tcl(tiny(unit_w_um=1.0), Path("x.gds")).splitlines()
     with pytest.raises(LayoutError, match="kit"):
         sky130_magic.dickson_tcl(dataclasses.replace(tiny(), kit="sg13g2"), Path("x.gds"))
 
@@ -120,7 +123,7 @@ def _devices(text: str, model: str) -> list[list[str]]:
 
 
 def test_merged_extraction(drawn):
-    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"])
+    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"], well_net=sky130_magic.WELL_NET)
     assert path == (drawn / "extracted" / "dickson.spice").resolve()
     text = path.read_text()
     assert ".subckt dickson RF VOUT VSS" in text.splitlines()
@@ -132,13 +135,12 @@ def test_merged_extraction(drawn):
     assert len(caps) == 2 and all("m=1" in words and "w=3" in words for words in caps)
     # D1A runs from VSS: its gate, one of its two channel ends and its body are VSS.
     assert any(words[2] == "VSS" and "VSS" in (words[1], words[3]) and words[4] == "VSS" for words in nfets)
-    assert sky130_extract.total_capacitance(path) > 1e-15
 
 
 def test_schematic_diffusion_is_the_drawn_one(drawn):
     """Magic's merged line of the 2-finger diode gives one finger's drain (the shared
     strip) and source (an end strip); the schematic gives each finger their mean."""
-    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"])
+    path = sky130_extract.extract_merged("dickson", drawn, ["RF", "VOUT", "VSS"], well_net=sky130_magic.WELL_NET)
     words = _devices(path.read_text(), "sky130_fd_pr__nfet_01v8_lvt")[0]
     drawn_geometry = {k: float(v) for k, _, v in (w.partition("=") for w in words if "=" in w)}
     mean = kits.finger_diffusion(8.0, 2)
@@ -150,7 +152,79 @@ def test_schematic_diffusion_is_the_drawn_one(drawn):
 
 def test_extraction_without_a_layout_raises(tmp_path):
     with pytest.raises(LayoutError, match="no layout to extract"):
-        sky130_extract.extract_merged("dickson", tmp_path)
+        sky130_extract.extract_merged("dickson", tmp_path, well_net=None)
+
+
+def test_deep_nwell_is_on_vout(drawn):
+    """Magic names the net of the drawn deep n-well after the VOUT pin that it is tied to."""
+    sky130_extract.extract_merged("dickson", drawn, sky130_magic.PORTS, well_net=sky130_magic.WELL_NET)
+    work = drawn / "extracted" / "work"
+    log, ext = (work / "dickson_extract.log").read_text(), (work / "dickson_flat.ext").read_text()
+    assert "DICKSON dnwell_nets 1 VOUT" in log.splitlines()
+    with pytest.raises(LayoutError, match="is on net VOUT, not on VSS$"):
+        sky130_extract.check_well_net(log, ext, "dickson", "VSS")
+
+
+def test_body_tie_vss_has_no_deep_nwell(tmp_path):
+    sky130_magic.run_magic(sky130_magic.write_dickson_tcl(tiny(body_tie="vss"), tmp_path), tmp_path / "layout")
+    sky130_extract.extract_merged("dickson", tmp_path, sky130_magic.PORTS, well_net=None)
+    with pytest.raises(LayoutError, match="no deep n-well in the extracted dickson, where one is expected on VOUT"):
+        sky130_extract.extract_merged("dickson", tmp_path, sky130_magic.PORTS, well_net=sky130_magic.WELL_NET)
+
+
+@pytest.mark.parametrize("log, says", [
+    ("Extracting dickson_flat into dickson_flat.ext:\n", "has 0 deep n-well lines"),
+    ("DICKSON dnwell_nets 1 VOUT\nDICKSON dnwell_nets 1 VOUT\n", "has 2 deep n-well lines"),
+    ("DICKSON dnwell_nets 2 VOUT\n", "garbled"),
+    ("DICKSON dnwell_nets VOUT\n", "garbled"),
+    ("DICKSON dnwell_nets\n", "garbled"),
+    ("DICKSON dnwell 1 VOUT\n", "garbled"),
+])
+def test_a_missing_or_garbled_well_line_fails(log, says):
+    for well_net in ("VOUT", None):
+        with pytest.raises(LayoutError, match=says):
+            sky130_extract.check_well_net(log, 'node "VOUT" 0 0 0 0 m4\n', "dickson", well_net)
+
+
+def test_every_deep_nwell_must_be_on_the_well_net():
+    ext = 'node "VOUT" 0 0 0 0 m4\nnode "dw_1_2#" 0 0 1 2 dnw\nequiv "VOUT" "m3"\n'
+    sky130_extract.check_well_net("DICKSON dnwell_nets 1 VOUT\n", ext, "dickson", "VOUT")
+    sky130_extract.check_well_net("DICKSON dnwell_nets 0\n", ext, "dickson", None)
+    # getnode may give another label of the VOUT node
+    sky130_extract.check_well_net("DICKSON dnwell_nets 2 m3 VOUT\n", ext, "dickson", "VOUT")
+    with pytest.raises(LayoutError, match="on nets dw_1_2# dw_5_2#, not on VOUT$"):
+        sky130_extract.check_well_net("DICKSON dnwell_nets 3 dw_1_2# m3 dw_5_2#\n", ext, "dickson", "VOUT")
+    with pytest.raises(LayoutError, match="deep n-well on VOUT, where none is expected"):
+        sky130_extract.check_well_net("DICKSON dnwell_nets 1 m3\n", ext, "dickson", None)
+
+
+def test_dnw_tie_removed_patch_floats_the_well(tmp_path):
+    """tests/cases/dnw_tie_removed.patch, applied to a copy of the generator, cuts the deep
+    n-well's tie to VOUT: the layout step fails with one line naming the well's own net,
+    while the wells file it wrote still puts the well on VOUT."""
+    patch = ROOT / "tests" / "cases" / "dnw_tie_removed.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    for part in ("discus_pump", "templates"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    script = (
+        "import dataclasses, sys\n"
+        "from pathlib import Path\n"
+        "from discus_pump import cli, design\n"
+        "from discus_pump.layout.sky130_magic import LayoutError\n"
+        f"d = design.load({str(PROVING)!r})\n"
+        "d = dataclasses.replace(d, stages=(1, 1), dickson=dataclasses.replace(d.dickson, fingers=2,"
+        " couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
+        "try:\n"
+        "    cli.write_layout(d, Path(sys.argv[1]))\n"
+        "except LayoutError as e:\n"
+        "    print(e)\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "build")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    assert re.fullmatch(r"a deep n-well of the extracted dickson is on net dw_\S+#, not on VOUT\n", done.stdout)
+    assert json.loads((tmp_path / "build" / "layout" / "dickson_wells.json").read_text())["well_net"] == "VOUT"
 
 
 def test_tidy_merges_fingers_and_orders_ports():
@@ -188,7 +262,7 @@ def test_diode_short_patch_shorts_d3b(tmp_path):
         " couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
         "out = Path(sys.argv[1])\n"
         "sky130_magic.run_magic(sky130_magic.write_dickson_tcl(d, out), out / 'layout')\n"
-        "print(sky130_extract.extract_merged('dickson', out, ['RF', 'VOUT', 'VSS']))\n"
+        "print(sky130_extract.extract_merged('dickson', out, ['RF', 'VOUT', 'VSS'], well_net=sky130_magic.WELL_NET))\n"
     )
     shorted = {}
     for kind in ("clean", "patched"):

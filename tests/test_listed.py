@@ -1,6 +1,10 @@
 """The reading of signoff/pending that marks listed misses."""
 from __future__ import annotations
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from .listed import PENDING, pending_keys
@@ -25,3 +29,56 @@ def test_every_listed_test_row_names_a_test_that_exists():
             target = line.split()[1]
             path, _, name = target.partition("::")
             assert name and f"def {name}(" in (root / path).read_text(), line
+
+
+LISTED_CASE = '''
+import pytest
+from tests.listed import listed_miss
+
+@listed_miss("{row}")
+def test_case():
+    {body}
+'''
+
+
+def _run_listed(tmp_path, body: str, row: str = "discus:model:wiring") -> str:
+    """Runs one listed test in a pytest of its own; returns its closing line."""
+    root = PENDING.parent.parent
+    case = tmp_path / "test_listed_case.py"
+    case.write_text(LISTED_CASE.format(row=row, body=body))
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(case)],
+                          cwd=root, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(root)))
+    return done.stdout.strip().splitlines()[-1]
+
+
+def test_a_listed_miss_that_fails_its_assertion_is_expected(tmp_path):
+    assert "1 xfailed" in _run_listed(tmp_path, "assert 0.186 <= 0.102 * 1.1")
+
+
+@pytest.mark.parametrize("body", [
+    "raise FileNotFoundError(2, 'No such file or directory', 'ngspice')",
+    "raise RuntimeError('PDK_ROOT is not set')",
+])
+def test_a_listed_miss_whose_tool_is_missing_fails(tmp_path, body):
+    assert "1 failed" in _run_listed(tmp_path, body)
+
+
+def test_a_listed_miss_that_passes_fails(tmp_path):
+    assert "1 failed" in _run_listed(tmp_path, "assert True")
+
+
+def test_a_listed_test_without_its_row_must_pass(tmp_path):
+    assert "1 failed" in _run_listed(tmp_path, "assert False", row="discus:no-such-row")
+
+
+@pytest.mark.parametrize("missing", ["ngspice", "PDK_ROOT"])
+def test_the_wiring_miss_without_its_tools_fails(tmp_path, missing):
+    """The listed miss of the integral model, run with no ngspice on PATH or with
+    PDK_ROOT unset."""
+    root = PENDING.parent.parent
+    env = dict(os.environ, PATH=str(tmp_path)) if missing == "ngspice" else \
+        {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           "tests/test_models_kit.py", "-k", "extracted_transient"],
+                          cwd=root, capture_output=True, text=True, env=env)
+    assert "1 failed" in done.stdout.strip().splitlines()[-1], done.stdout[-2000:]

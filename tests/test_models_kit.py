@@ -160,6 +160,74 @@ def test_a_failed_ngspice_run_writes_no_table(tmp_path, monkeypatch):
     assert list((tmp_path / "models").iterdir()) == []
 
 
+# TABLE READERS ON SHORT OR GARBLED NGSPICE OUTPUT
+def _iv_text(count: int = 401) -> str:
+    return "".join(f"{iv.V_FIRST + k * iv.V_STEP:.8e} {1e-9 * k:.8e}\n" for k in range(count))
+
+
+def _c_text(count: int = 51, plates=("c_couple_F", "c_store_F")) -> str:
+    lines = [f"{name} = 2.0e-11" for name in plates]
+    lines += [f"bias {iv.BIAS_FIRST + k * iv.BIAS_STEP:.4f} 5.0e-13 1.0e-13" for k in range(count)]
+    return "\n".join(lines) + "\n"
+
+
+def _fake_iv(tmp_path, monkeypatch, text: str | None) -> str:
+    def run_deck(deck, folder):
+        if text is not None:
+            (folder / "iv.txt").write_text(text)
+        return ""
+    monkeypatch.setattr(iv, "run_deck", run_deck)
+    return iv.iv_table(design.load(PROVING), kits.corners("sky130")[0], tmp_path, MADE_BY)
+
+
+def _fake_c(tmp_path, monkeypatch, text: str) -> dict:
+    monkeypatch.setattr(iv, "run_deck", lambda deck, folder: text)
+    monkeypatch.setattr(iv, "well_lines", lambda corner: [])
+    return iv.c_table(design.load(PROVING), kits.corners("sky130")[0], iv.planned_pwell(design.load(PROVING)),
+                      tmp_path, MADE_BY)
+
+
+def test_iv_table_reads_a_whole_sweep(tmp_path, monkeypatch):
+    assert len(_fake_iv(tmp_path, monkeypatch, _iv_text()).splitlines()) == 4 + 401
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "wrote no readable"),
+    (_iv_text(400), "400 points, not 401"),
+    (_iv_text(402), "402 points, not 401"),
+    (_iv_text().replace(" 1.00000000e-09", " 1.0e-9x", 1), "not a number"),
+    (_iv_text().replace(" 1.00000000e-09", " nan", 1), "not finite"),
+    (_iv_text().replace(" 1.00000000e-09", "", 1), "garbled I-V line"),
+    (_iv_text().replace(" 1.00000000e-09", " 1.0e-09 3.0", 1), "garbled I-V line"),
+])
+def test_iv_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, says):
+    with pytest.raises(ModelError, match=says) as e:
+        _fake_iv(tmp_path, monkeypatch, text)
+    assert "\n" not in str(e.value)
+
+
+def test_c_table_reads_every_bias_point(tmp_path, monkeypatch):
+    table = _fake_c(tmp_path, monkeypatch, _c_text())
+    assert len(table["bias_V"]) == 51 and table["c_store_F"] == 2.0e-11
+    assert table["c_diodes_F"][0] == pytest.approx(4.0e-13)
+
+
+@pytest.mark.parametrize("text, says", [
+    (_c_text().replace("bias -1.0000 5.0e-13 1.0e-13", "bias -1.0000 5.0e-13"), "garbled capacitance line"),
+    (_c_text(50), "printed 50 of 51 bias points"),
+    (_c_text(52), "printed 52 of 51 bias points"),
+    (_c_text(plates=("c_couple_F",)), "51 of 51 bias points and no c_store_F"),
+    (_c_text(plates=("c_store_F",)), "and no c_couple_F"),
+    (_c_text().replace("c_store_F = 2.0e-11", "c_store_F = two"), "c_store_F: not a number"),
+    (_c_text().replace("5.0e-13 1.0e-13", "5.0e-13 inf", 1), "not finite"),
+    ("", "printed 0 of 51"),
+])
+def test_c_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, says):
+    with pytest.raises(ModelError, match=says) as e:
+        _fake_c(tmp_path, monkeypatch, text)
+    assert "\n" not in str(e.value)
+
+
 # BESIDE THE TRANSIENT
 def signoff_run(folder: Path, values: dict[str, float], verdict: str = "FAIL", **report) -> Path:
     (folder / "spec").mkdir(parents=True)
@@ -244,6 +312,22 @@ def test_model_command_without_tables_fails_in_one_line(tmp_path):
     done = _cli("model", str(PROVING), "--build-dir", str(tmp_path))
     assert done.returncode == 1 and done.stdout == ""
     assert done.stderr.count("\n") == 1 and "no I-V table" in done.stderr
+
+
+@pytest.mark.parametrize("key, value, param", [
+    ("amplitude_v", "0.55", "vrf"),
+    ("amplitude_v", "0.45", "vrf"),
+    ("load_a", "2.2e-6", "iload"),
+    ("frequency_hz", "915e6", "frf"),
+])
+def test_model_command_refuses_another_operating_point(built, tmp_path, key, value, param):
+    text = PROVING.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
+    other = tmp_path / "other.toml"
+    other.write_text(text.replace(line, f"{key} = {value}"))
+    done = _cli("model", str(other), "--build-dir", str(built.parent), "--signoff-dir", str(tmp_path / "none"))
+    assert done.returncode == 1 and done.stdout == "" and done.stderr.count("\n") == 1
+    assert f"{key} = {float(value):g}" in done.stderr and f"{param} = " in done.stderr and "corner tt" in done.stderr
 
 
 def test_model_command_refuses_a_bad_design(tmp_path):

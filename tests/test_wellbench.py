@@ -132,9 +132,26 @@ def test_kit_lines_take_the_corner_factors_of_the_process(tmp_path):
         wellbench.kit_lines(tmp_path, "ss")
 
 
-def test_no_wells_adds_nothing():
-    assert ".ends dickson" in wellbench.add_junctions(CELL, {"cell": "dickson", "pwells": []})
-    assert "XJ" not in wellbench.add_junctions(CELL, {"cell": "dickson", "pwells": []})
+NO_WELLS = {"cell": "dickson", "substrate": "VSS", "device": "sky130_fd_pr__nfet_01v8_lvt", "pwells": []}
+
+
+def test_no_wells_adds_nothing_to_a_cell_on_the_substrate():
+    on_vss = CELL.replace("XD1B m1 m1 VOUT m1", "XD1B m1 m1 VOUT VSS")
+    text = wellbench.add_junctions(on_vss, NO_WELLS)
+    assert ".ends dickson" in text and "XJ" not in text and "DJ" not in text
+
+
+def test_no_wells_under_a_body_off_the_substrate_is_refused():
+    with pytest.raises(WellError, match=r"no p-well, yet the body of XD1B .* is m1, not VSS \(1 such devices\)"):
+        wellbench.add_junctions(CELL, NO_WELLS)
+
+
+@pytest.mark.parametrize("key", ["device", "substrate"])
+def test_a_wells_file_without_pwells_still_names_device_and_substrate(tmp_path, key):
+    path = tmp_path / "w.json"
+    path.write_text(json.dumps({k: v for k, v in NO_WELLS.items() if k != key}))
+    with pytest.raises(WellError, match=f"{key} must be named"):
+        wellbench.load_wells(path)
 
 
 @pytest.mark.parametrize("netlist, data, says", [
@@ -272,7 +289,8 @@ def test_read_wells_refuses_a_bad_log(log, says):
 
 
 def test_body_tie_vss_has_no_wells():
-    assert sky130_magic.read_wells(one_stage("vss"), "")["pwells"] == []
+    data = sky130_magic.read_wells(one_stage("vss"), "")
+    assert data["pwells"] == [] and data["substrate"] == "VSS" and data["device"] == sky130_magic.DEVICE
     with pytest.raises(LayoutError, match="draws no well"):
         sky130_magic.read_wells(one_stage("vss"), _log(("D1A", 0, 0, 10, 5)))
 

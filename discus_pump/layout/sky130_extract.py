@@ -15,7 +15,8 @@ def _tcl_word(path: Path) -> str:
 
 def write_extract_tcl(cell: str, out_dir: Path) -> Path:
     """Writes out_dir/extracted/work/CELL_extract.tcl, which extracts out_dir/gds/CELL.gds
-    into out_dir/extracted/work/CELL_flat.spice (Magic's merged netlist, before tidying)."""
+    into out_dir/extracted/work/CELL_flat.spice (Magic's merged netlist, before tidying)
+    and logs the nets of the deep n-well paint (`DICKSON dnwell_nets COUNT NAME ...`)."""
     out_dir = Path(out_dir).resolve()
     work = out_dir / "extracted" / "work"
     work.mkdir(parents=True, exist_ok=True)
@@ -33,6 +34,12 @@ select top cell
 flatten {cell}_flat
 load {cell}_flat
 select top cell
+# deep n-well nets (getnode names each net once)
+select clear
+select area dnwell
+set nets [getnode]
+puts [join [list DICKSON dnwell_nets [llength $nets] {{*}}$nets]]
+select clear
 extract do local
 extract no resistance
 extract all
@@ -141,15 +148,74 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}
 
 
-def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] | None = None) -> Path:
+def well_nets(log_text: str, cell: str) -> list[str]:
+    """The nets that Magic's getnode gives for the deep n-well paint of the flattened cell,
+    one name a net, from the extraction log's `DICKSON dnwell_nets` line; none without a
+    deep n-well. Raises LayoutError when the line is missing, repeated or garbled."""
+    lines = [line for line in log_text.splitlines() if line.startswith("DICKSON dnwell")]
+    if len(lines) != 1:
+        raise LayoutError(f"Magic's log of the {cell} extraction has {len(lines)} deep n-well lines, not one")
+    words = lines[0].split()
+    if words[1] != "dnwell_nets" or len(words) < 3 or not words[2].isdecimal() or int(words[2]) != len(words) - 3:
+        raise LayoutError(f"garbled deep n-well line in Magic's log of the {cell} extraction: {lines[0].strip()[:120]!r}")
+    return words[3:]
+
+
+def node_names(ext_text: str) -> dict[str, str]:
+    """Each name in Magic's .ext file mapped to its node's name: the name of a node or
+    substrate line to itself, and every label that equiv lines join to it to that name."""
+    joined: dict[str, set[str]] = {}
+    for a, b in re.findall(r'^equiv "([^"]*)" "([^"]*)"', ext_text, re.M):
+        joined.setdefault(a, set()).add(b)
+        joined.setdefault(b, set()).add(a)
+    names = {}
+    for node in re.findall(r'^(?:node|substrate) "([^"]*)"', ext_text, re.M):
+        names[node], todo = node, [node]
+        while todo:
+            for other in joined.pop(todo.pop(), ()):
+                if other not in names:
+                    names[other] = node
+                    todo.append(other)
+    return names
+
+
+def check_well_net(log_text: str, ext_text: str, cell: str, well_net: str | None) -> None:
+    """Raises LayoutError with one line unless every deep n-well of the cell is on well_net,
+    or, with well_net None, the cell holds no deep n-well. log_text is Magic's log of the
+    extraction, ext_text its .ext file of the flattened cell."""
+    # On a net with several labels getnode may give another label than the node's name in
+    # the .ext (m3 rather than VOUT after a diode short), so both go through the equiv lines.
+    names = node_names(ext_text)
+    nets = list(dict.fromkeys(names.get(net, net) for net in well_nets(log_text, cell)))
+    if well_net is None:
+        if nets:
+            raise LayoutError(f"the extracted {cell} holds a deep n-well on {' '.join(nets)}, where none is expected")
+    elif not nets:
+        raise LayoutError(f"Magic found no deep n-well in the extracted {cell}, where one is expected on {well_net}")
+    else:
+        stray = [net for net in nets if net != names.get(well_net, well_net)]
+        if len(stray) == 1:
+            raise LayoutError(f"a deep n-well of the extracted {cell} is on net {stray[0]}, not on {well_net}")
+        if stray:
+            raise LayoutError(f"deep n-wells of the extracted {cell} are on nets {' '.join(stray)}, not on {well_net}")
+
+
+def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] | None = None, *,
+                   well_net: str | None) -> Path:
     """Extracts out_dir/gds/CELL.gds into out_dir/extracted/CELL.spice (see the module's doc).
-    ports gives the .subckt's order; by default the layout's port order. Raises LayoutError."""
+    ports gives the .subckt's order; by default the layout's port order. well_net is the net
+    that every deep n-well must be on, or None for a cell without one. Raises LayoutError."""
     out_dir = Path(out_dir).resolve()
     gds = out_dir / "gds" / f"{cell}.gds"
     if not gds.exists() or gds.stat().st_size == 0:
         raise LayoutError(f"no layout to extract: {gds} is missing or empty")
     tcl = write_extract_tcl(cell, out_dir)
+    ext = tcl.parent / f"{cell}_flat.ext"
+    ext.unlink(missing_ok=True)
     run_magic(tcl, tcl.parent)
+    if not ext.exists():
+        raise LayoutError(f"magic wrote no {ext.name} from {tcl.name}; see {tcl.with_suffix('.log')}")
+    check_well_net(tcl.with_suffix(".log").read_text(errors="replace"), ext.read_text(errors="replace"), cell, well_net)
     raw = tcl.parent / f"{cell}_flat.spice"
     text, _ = tidy(raw.read_text(errors="replace"), cell, list(ports) if ports else None)
     path = out_dir / "extracted" / f"{cell}.spice"
@@ -167,12 +233,3 @@ def spice_number(word: str) -> float | None:
         return None
     return float(m.group(1)) * _SCALE.get(m.group(2) or "", 1.0)
 
-
-def total_capacitance(path: Path) -> float:
-    """Sum of the two-terminal capacitors (C lines) between distinct nodes in a netlist, in farads."""
-    total = 0.0
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0][:1] in "Cc" and words[1] != words[2]:
-            total += spice_number(words[3]) or 0.0
-    return total

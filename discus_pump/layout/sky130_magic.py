@@ -10,6 +10,7 @@ from ..design import Design
 
 CELL = "dickson"
 PORTS = ("RF", "VOUT", "VSS")
+WELL_NET = "VOUT"  # the deep n-well's net with body_tie "gate"
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 
 
@@ -141,7 +142,7 @@ def read_wells(design: Design, log_text: str) -> dict:
             if words[2] in boxes:
                 raise LayoutError(f"well {words[2]} drawn twice in Magic's log")
             boxes[words[2]] = _box(words[3:], line)
-    data = {"cell": CELL, "pwells": []}
+    data = {"cell": CELL, "substrate": "VSS", "device": DEVICE, "pwells": []}
     if design.dickson.body_tie != "gate":
         if boxes:
             raise LayoutError(f"body_tie {design.dickson.body_tie!r} draws no well, yet Magic's log has {len(boxes)}")
@@ -154,7 +155,7 @@ def read_wells(design: Design, log_text: str) -> dict:
     if extra:
         raise LayoutError(f"Magic's log has a well box for {extra[0]}, which is no diode of the cell")
     area, perimeter = boxes["outline"]
-    data.update(well_net="VOUT", substrate="VSS", device=DEVICE, fingers=design.dickson.fingers,
+    data.update(well_net=WELL_NET, fingers=design.dickson.fingers,
                 outline={"area_um2": area, "perimeter_um": perimeter})
     data["pwells"] = [{"diode": name, "area_um2": boxes[name][0], "perimeter_um": boxes[name][1]} for name in names]
     return data

@@ -11,7 +11,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import kits, wellbench
+from .. import kits, ngspice, wellbench
 from ..design import Design, DesignError, load
 
 # SWEEPS
@@ -139,11 +139,11 @@ def c_deck(design: Design, corner: kits.Corner, pwell: dict) -> str:
 
 
 # RUNS
-def ngspice(deck: str, folder: Path) -> str:
+def run_deck(deck: str, folder: Path) -> str:
     """Runs a deck in its own folder, one thread; returns its output."""
     try:
-        return wellbench.run(deck, folder)
-    except wellbench.WellError as e:
+        return ngspice.run(deck, folder)
+    except ngspice.NgspiceFailed as e:
         raise ModelError(str(e)) from None
 
 
@@ -160,12 +160,21 @@ def numbers(words: list[str], what: str) -> list[float]:
 
 def iv_table(design: Design, corner: kits.Corner, folder: Path, command: str) -> str:
     """The I-V table of one finger as CSV text."""
-    ngspice(iv_deck(design, corner), folder)
+    run_deck(iv_deck(design, corner), folder)
+    path = folder / "iv.txt"
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise ModelError(f"ngspice wrote no readable {path}: {e.strerror}") from None
     rows = []
-    for line in (folder / "iv.txt").read_text().splitlines():
-        if line.strip():
-            v, i = numbers(line.split()[:2], f"{folder / 'iv.txt'}")
-            rows.append(f"{v:.6f},{i:.6e}")
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ModelError(f"{path}: garbled I-V line {line.strip()!r}, not a voltage and a current")
+        v, i = numbers(words, f"{path}")
+        rows.append(f"{v:.6f},{i:.6e}")
     expected = round((V_LAST - V_FIRST) / V_STEP) + 1
     if len(rows) != expected:
         raise ModelError(f"{folder / 'iv.txt'}: {len(rows)} points, not {expected}")
@@ -178,7 +187,7 @@ def iv_table(design: Design, corner: kits.Corner, folder: Path, command: str) ->
 
 
 def c_table(design: Design, corner: kits.Corner, pwell: dict, folder: Path, command: str) -> dict:
-    out = ngspice(c_deck(design, corner, pwell), folder)
+    out = run_deck(c_deck(design, corner, pwell), folder)
     plates: dict[str, float] = {}
     bias, c_diodes, c_well = [], [], []
     for line in out.splitlines():

@@ -17,9 +17,9 @@ Bsink vsink 0 I = {iload} * min(max(v(VOUT) / 0.01, 0), 1)
 Cload VOUT 0 {cload}
 {{ pm.pump_csparams() }}
 * Gear integration: with the well junctions added, a trapezoidal run's vout moved by
-* 1.3 % when the time step was cut by four (fast_hot, 10 us), and Gear's by 0.02 %.
-* Gear's own damping adds to p_rf_uw (49 uW at this step, 24 uW at a quarter of it),
-* so eta_pct reads low.
+* 1.3 % when the time step was cut by four (fast_hot, 10 us, studies/pump_integration),
+* and Gear's by 0.02 %. Gear's own damping adds to p_rf_uw (49 uW at this step, 24 uW
+* at a quarter of it), so eta_pct reads low.
 .option method=gear
 .tran {1 / ({{ steps_per_period }} * frf)} {{ tstop_us }}u 0 {1 / ({{ steps_per_period }} * frf)} uic
 {{ pm.pump_control(tstop_us=tstop_us, periods=periods, drift_us=drift_us, drift_max=drift_max, out="vout", rf="rf", rf_source="vrf", sink_source="vsink") }}

@@ -1,0 +1,39 @@
+"""The pump bench run outside signoff, for the studies: a header of the kit's models
+and the corner's params in place of signoff's own, and one ngspice run a folder."""
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from discus_pump import benches, kits, ngspice, wellbench  # noqa: E402
+
+KIT = "sky130"
+FAILURES = (wellbench.WellError, ngspice.NgspiceFailed, kits.KitError, ValueError)
+
+
+def header(name):
+    """The corner and the header text: the kit's models at the corner, vdd and the
+    params that signoff gives every bench."""
+    corner = next(c for c in kits.corners(KIT) if c.name == name)
+    limits = tomllib.loads(kits.limits_file(KIT).read_text())
+    vdd = next(c["vdd"] for c in limits["corner"] if c["name"] == name)
+    lines = [f"* {name}", *kits.corner_lines(KIT, corner), ".option seed=1", f".param vdd={vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in corner.params.items()]
+    return corner, "\n".join(lines) + "\n"
+
+
+def run(folder, deck, cells, corner_name, junctions, required=("vout", "drift_pct")):
+    """Runs the bench deck on the cells' text in folder; returns its figures and seconds.
+    With junctions, the cells carry the bench's well junctions and the kit's lines are added."""
+    folder.mkdir(parents=True, exist_ok=True)
+    corner, header_text = header(corner_name)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells)
+    kit = wellbench.kit_lines(kits.pdk_root(), corner.process) if junctions else []
+    text = wellbench.compose(deck, str(folder / "header.spice"), str(folder / "cells.spice"), kit)
+    began = time.monotonic()
+    out = ngspice.run(text, folder)
+    return benches.parse_figures(out, required=required), time.monotonic() - began

@@ -13,7 +13,11 @@ specification is `signoff/frontend_KIT.limits.toml`.
 
 A bad design file stops with one line naming the key and exit status 2; a run
 writes into a temporary folder and renames it to `build/KIT/` only when every
-step passed.
+step passed. A drawn cell may take at most 4 mm on a side, and the generator
+lays the 2N diodes in one row and each capacitor in one column, so the design
+check refuses more fingers than fit the row at one gate length plus a 0.33 um
+strip each (833 for the proving design's 5 stages at L = 0.15 um) and more
+capacitor units than fit the column (133 of 30 um).
 
 ## What is built now
 - `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
@@ -28,7 +32,10 @@ step passed.
   `build/sky130/layout/dickson_wells.json`.
 - `discus_pump/layout/sky130_extract.py`: the merged extraction that signoff
   simulates (`extracted`), with the parallel fingers and capacitor units of each
-  device on one line and all of Magic's capacitance kept.
+  device on one line and all of Magic's capacitance kept. LVS cannot see the
+  deep n-well's tie, because the well is no device terminal, so this step asks
+  Magic for the net of every deep n-well and fails the build unless it is the
+  net that the wells file gives the benches (VOUT).
 - `templates/benches/pump.sp.j2`: the `pump` bench, a cold start of the
   multiplier with its measurements in `templates/benches/pump_measure.j2`.
   signoff runs it through `discus_pump/wellbench.py`, which adds the kit's
@@ -38,7 +45,12 @@ step passed.
   tabulates the diode's I-V and the middle node's capacitance at each corner
   with ngspice (`build/sky130/models/`), and `make model` solves the model and
   prints it at each corner beside `pump.vout` of the last whole `signoff run`,
-  with its error.
+  with its error. It refuses a design whose amplitude, load or frequency
+  differs from the corners' `vrf`, `iload` or `frf`, because the model and the
+  run would then stand at two operating points.
+- `discus_pump/ngspice.py`: the one ngspice runner (one thread, its log kept)
+  and the pattern of ngspice's error lines, which the pump bench and the model's
+  tables share.
 - `tests/faults/diode_short.patch`: a deliberate test bug that shorts one pump
   diode in the layout. signoff applies it to a copy, and LVS and the vout_dc
   row must then fail.
@@ -58,6 +70,12 @@ step passed.
 | `doc/budget.md` | CI and bench times, with the commands that measured them |
 | `studies/model_attempt0/` | the integral model of attempt 0's schematic beside its transients (`.venv/bin/python studies/model_attempt0/run.py`, outside CI) |
 | `studies/dnw_tie/` | the deep n-well tie of the multiplier with its well junctions added (`./run.py`, outside CI) |
+| `studies/pump_runs.py` | the pump bench run outside signoff with the studies' own header, which the pump studies below share |
+| `studies/pump_integration/` | the pump bench under Gear and trapezoidal integration at two time steps (`.venv/bin/python studies/pump_integration/run.py`, outside CI) |
+| `studies/layout_loss/` | the slow_cold pump deck on the extraction with its junctions, wiring capacitors and diffusion taken out in turn (`.venv/bin/python studies/layout_loss/run.py`, outside CI) |
+| `studies/diode_short/` | the tt pump deck on the clean extraction and on that of the diode-short fault (`.venv/bin/python studies/diode_short/run.py`, outside CI) |
+| `studies/run_length/` | the tt pump deck on the schematic run for 30 us and for the bench's 100 us (`.venv/bin/python studies/run_length/run.py`, outside CI) |
+| `studies/finger_diffusion/` | one diode finger with and without its drawn diffusion at slow_cold (`.venv/bin/python studies/finger_diffusion/run.py`, outside CI) |
 
 ## Sign-off
 The project needs the `signoff` command (on PATH; `signoff help`). CI runs
@@ -67,7 +85,9 @@ failing item stands in `signoff/pending` with its reason.
 
 A test that fails today stays in and is marked with the row that lists it in
 `signoff/pending` (`tests/listed.py`). It does not fail CI while the row
-stands, and fails it once it passes, so the row must then be dropped.
+stands and it fails by its own assertion. It fails CI once it passes, so the
+row must then be dropped, and it fails CI when it stops on anything else (a
+missing ngspice, kit or file), because the miss was then never measured.
 
 Needs: ngspice, Magic, netgen, KLayout and `signoff` on PATH, and the kits in
 `$PDK_ROOT`.

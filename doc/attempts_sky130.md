@@ -40,13 +40,15 @@ with the three corners in parallel in 170 s on eight cores.
 
 ### The run length
 
-With the bench at 30 us, tt read vout = 1.1761 V with drift 0.67 %, under the
-1 % drift bound, while the same design reads 1.2303 V at 100 us: the start-up
-tail has a time constant of about 16 us, so a 30 us run passes the drift row
-4 % short of the final value. The bench therefore runs 100 us
-(`PUMP_TSTOP_US` in `discus_pump/cli.py`). The 30 us figures came from
-`signoff sim ... pump --corner tt --schematic` on a 30 us rendering of the same
-deck, in a scratch copy of the project; that deck is not committed.
+The start-up tail has a time constant of about 16 us, so a short run can pass
+the drift row well short of the final value. `studies/run_length/run.py` runs
+the tt deck on the schematic as it now stands (with the drawn diffusion of the
+next part and the bench's well junctions) for 30 us and for 100 us. The 30 us
+run reads 1.0713 V with a drift of 0.75 %, under the 1 % bound, and the
+100 us run reads 1.1270 V, so the short run passes the drift row 5 % short.
+The bench therefore runs 100 us (`PUMP_TSTOP_US` in `discus_pump/cli.py`).
+The 30 us figures first seen on attempt 0's schematic came from a deck that
+was not committed, and the study's figures replace them.
 
 ### Why settle falls short
 
@@ -87,12 +89,12 @@ the 10 % band of 0.1 V. The vout_drift row is met at every corner.
 
 ### Where the layout lost against the schematic
 
-The slow_cold deck of that run was rerun for 30 us in a scratch folder with
-parts taken out of the extracted netlist (ngspice directly, the same header and
-kit lines). These runs are not committed, and their 30 us figures are lower
+The slow_cold deck of that run was rerun for 30 us with parts taken out of
+the extracted netlist, by `studies/layout_loss/run.py` (ngspice directly, with
+the study's own header and the bench's kit lines). Its 30 us figures are lower
 than the 100 us ones.
 
-| netlist (slow_cold, 30 us) | vout (V) |
+| netlist (slow_cold, 30 us, `studies/layout_loss`) | vout (V) |
 |---|---|
 | extracted, with the well junctions | 0.092 |
 | extracted, without the well junctions | 0.127 |
@@ -110,8 +112,8 @@ diffusion (next part), and so does the integral model.
 With no ad, as, pd or ps given, the kit's model of nfet_01v8_lvt gives each
 finger a large source-to-body junction current of its own. With the body on
 the anode, that current flows forward beside the channel. At ss and -40 °C,
-one finger at 0.5 V passed 4.26 uA with no diffusion and 1.98 uA with the
-drawn one (ngspice operating point, scratch deck, not committed). The
+one finger at 0.5 V passed 4.18 uA with no diffusion and 1.89 uA with the
+drawn one (ngspice operating point, `studies/finger_diffusion/run.py`). The
 schematic template now gives each finger the mean source and drain diffusion
 that the kit generator draws (`kits.finger_diffusion`, held against Magic's
 extraction by `tests/test_layout_sky130.py`). LVS ignores these parameters.
@@ -135,11 +137,12 @@ attempt 0's schematic read 0.37 V above it. The integral model holds within
 `tests/faults/diode_short.patch` shorts D3B (m3 to o3) in the layout. In the
 whole run LVS caught it. Its vout_dc entry can catch nothing while the clean
 design misses the row at slow_cold, so it stands in `signoff/pending`. To see
-what it will catch, the tt deck was run by `discus_pump.wellbench` on the
-extraction of a patched scratch copy, outside signoff, because `signoff sim`
-refuses an extraction that does not match the schematic. The pump then reads
-0.491 V at tt against 1.048 V clean, so the entry will fail the row at tt
-once the clean design meets it.
+what it will catch, `studies/diode_short/run.py` runs the tt deck outside
+signoff, because `signoff sim` refuses an extraction that does not match the
+schematic. It remakes the layout and extraction in a patched copy of the tree
+and runs the deck on the shorted and the clean extraction through one header.
+The pump then reads 0.491 V at tt against 1.048 V clean, so the entry will
+fail the row at tt once the clean design meets it.
 
 ### The well junctions in the bench
 
@@ -153,14 +156,15 @@ that library's corner factors. Its zero-bias capacitance is held against a
 hand calculation, and its mean current under RF against its leakage, in
 `tests/test_wellbench.py`. With the junctions added, the pump deck integrates
 with Gear's method. The runs below are 10 us fast_hot decks of the extracted
-cell with every junction, in a scratch folder (ngspice directly, not
-committed), at 20 and 80 time steps a period.
+cell with every junction, at 20 and 80 time steps a period, made by
+`studies/pump_integration/run.py` (ngspice directly, with the study's own
+header).
 
 | integration | vout at 20 | vout at 80 | p_rf_uw at 20 | p_rf_uw at 80 |
 |---|---|---|---|---|
 | Gear | 2.0104 | 2.0107 | 49.4 | 23.9 |
-| trapezoidal | 1.9881 | 1.9631 | 20.7 | 23.4 |
-| trapezoidal, without the last diode's p-well junction | 2.0173 | 2.0172 | 23.5 | 23.5 |
+| trapezoidal | 1.9881 | 1.9632 | 20.7 | 23.4 |
+| trapezoidal, without the last diode's p-well junction | 2.0175 | 2.0173 | 23.5 | 23.5 |
 
 Gear's vout holds to 0.02 % as the step falls, and the trapezoidal one does
 not. The trouble is the p-well junction of D5B, which runs from m5 to VOUT in

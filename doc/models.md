@@ -84,9 +84,9 @@ the layout draws (ad, as, pd and ps, `kits.finger_diffusion`). A test holds
 that geometry against Magic's extraction. The schematic template now carries
 the same diffusion. Without it, the kit's model gives each finger a large
 source-to-body junction current of its own: at ss and -40 °C, one finger at
-0.5 V passed 4.26 uA with no diffusion given and 1.98 uA with the drawn one,
-2.28 uA of the difference being junction current (ngspice operating point, a
-scratch deck, not committed).
+0.5 V passed 4.18 uA with no diffusion given and 1.89 uA with the drawn one,
+the difference of 2.28 uA being the source junction's current (ngspice
+operating point, `studies/finger_diffusion/run.py`).
 
 ## The Bessel test and the misprint
 
@@ -154,8 +154,8 @@ extraction it misses at slow_cold. The model holds no wiring capacitance,
 and the extraction puts about 0.25 pF of it on each middle node (to the stage
 outputs, VOUT and VSS) and about 0.9 pF on each stage output. At slow_cold
 VOUT falls by about 10 V for each volt of swing lost, so a few millivolts of
-swing decide the figure there. The earlier scratch runs of the extraction
-(`doc/attempts_sky130.md`) put 0.1 V of the slow_cold loss in the wiring
+swing decide the figure there. The 30 us runs of `studies/layout_loss/`
+(`doc/attempts_sky130.md`) put 0.07 V of the slow_cold loss in the wiring
 capacitors. The miss stands in `signoff/pending` as `discus:model:wiring`,
 with a test that holds the model to 10 % of the extraction of attempt 0
 (`tests/cases/attempt0_extracted/`).
