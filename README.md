@@ -13,11 +13,13 @@ specification is `signoff/frontend_KIT.limits.toml`.
 
 A bad design file stops with one line naming the key and exit status 2; a run
 writes into a temporary folder and renames it to `build/KIT/` only when every
-step passed. A drawn cell may take at most 4 mm on a side, and the generator
-lays the 2N diodes in one row and each capacitor in one column, so the design
-check refuses more fingers than fit the row at one gate length plus a 0.33 um
-strip each (833 for the proving design's 5 stages at L = 0.15 um) and more
-capacitor units than fit the column (133 of 30 um).
+step passed. A drawn cell may take 4 mm on a side, and the generator lays the
+2N diodes in one row and each capacitor in one column. The design check
+counts one gate length and one 0.33 um strip a finger and the unit's side a
+capacitor unit, and it refuses more fingers or units than fit 4 mm (833
+fingers for the proving design's 5 stages at L = 0.15 um, 133 units of
+30 um). The rings and the strips between the diodes come on top, so a row at
+the largest count is a little longer.
 
 ## What is built now
 - `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
