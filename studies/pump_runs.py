@@ -1,5 +1,6 @@
 """The pump bench run outside signoff, for the studies: a header of the kit's models
 and the corner's params in place of signoff's own, and one ngspice run a folder."""
+import concurrent.futures
 import sys
 import time
 import tomllib
@@ -37,3 +38,14 @@ def run(folder, deck, cells, corner_name, junctions, required=("vout", "drift_pc
     began = time.monotonic()
     out = ngspice.run(text, folder)
     return benches.parse_figures(out, required=required), time.monotonic() - began
+
+
+def run_all(study, calls, workers=4):
+    """Runs each call (a function and its arguments) in a pool of `workers`, one
+    ngspice run each; returns the results by key, or stops the study with one line."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(function, *args) for key, (function, *args) in calls.items()}
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except FAILURES as e:
+            sys.exit(f"{study}: {e}")

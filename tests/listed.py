@@ -16,7 +16,7 @@ def pending_keys(path: Path = PENDING) -> set[str]:
     return keys
 
 
-def listed_miss(row: str):
+def listed_miss(row: str, pending: Path = PENDING):
     """A test that fails today and stands as `row` in signoff/pending.
 
     While the row stands, pytest counts a failed assertion as expected and fails
@@ -24,5 +24,5 @@ def listed_miss(row: str):
     exception (a missing tool, kit or file) fails the run, because the miss was
     then never measured. Without the row the test must pass like any other.
     """
-    return pytest.mark.xfail(row in pending_keys(), strict=True, raises=AssertionError,
+    return pytest.mark.xfail(row in pending_keys(pending), strict=True, raises=AssertionError,
                              reason=f"listed miss, {row} in signoff/pending")

@@ -32,18 +32,20 @@ def test_every_listed_test_row_names_a_test_that_exists():
 
 
 LISTED_CASE = '''
-import pytest
+from pathlib import Path
 from tests.listed import listed_miss
 
-@listed_miss("{row}")
+@listed_miss("{row}", Path(__file__).parent / "pending")
 def test_case():
     {body}
 '''
 
 
-def _run_listed(tmp_path, body: str, row: str = "discus:model:wiring") -> str:
-    """Runs one listed test in a pytest of its own; returns its closing line."""
+def _run_listed(tmp_path, body: str, row: str = "discus:test:case") -> str:
+    """Runs one listed test in a pytest of its own, beside a pending list that holds
+    the row discus:test:case; returns pytest's closing line."""
     root = PENDING.parent.parent
+    (tmp_path / "pending").write_text("discus:*          the tool's parts\ndiscus:test:case  a miss of this test\n")
     case = tmp_path / "test_listed_case.py"
     case.write_text(LISTED_CASE.format(row=row, body=body))
     done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(case)],

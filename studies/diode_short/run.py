@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import shutil
 import subprocess
 import sys
@@ -54,12 +53,8 @@ def main():
     print(f"layout_s = {time.monotonic() - began:.1f}")
 
     # RUNS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run, name, tree, deck) for name, tree in (("clean", ROOT), ("d3b_short", TREE))}
-        try:
-            results = {name: future.result() for name, future in futures.items()}
-        except pump_runs.FAILURES as e:
-            sys.exit(f"diode_short: {e}")
+    results = pump_runs.run_all("diode_short", {name: (run, name, tree, deck)
+                                                for name, tree in (("clean", ROOT), ("d3b_short", TREE))}, workers=2)
 
     # TABLE
     print(f"{CORNER}, {PUMP_TSTOP_US} us, pump bench with the well junctions; runs in {RUNS}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import re
 import sys
 from pathlib import Path
@@ -62,12 +61,7 @@ def main():
     deck = benches.render_pump(design.load(ROOT / "designs" / "frontend_sky130.toml"), tstop_us=TSTOP_US)
 
     # RUNS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {name: pool.submit(run, name, deck) for name in CASES}
-        try:
-            results = {name: future.result() for name, future in futures.items()}
-        except pump_runs.FAILURES as e:
-            sys.exit(f"layout_loss: {e}")
+    results = pump_runs.run_all("layout_loss", {name: (run, name, deck) for name in CASES})
 
     # TABLE
     print(f"{CORNER}, {TSTOP_US} us, pump bench; runs in {RUNS}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -52,13 +51,8 @@ def main():
     pump_design = design.load(ROOT / "designs" / "frontend_sky130.toml")
 
     # RUNS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {(name, steps): pool.submit(run, name, case, steps, pump_design)
-                   for name, case in CASES.items() for steps in STEPS}
-        try:
-            results = {key: future.result() for key, future in futures.items()}
-        except pump_runs.FAILURES as e:
-            sys.exit(f"pump_integration: {e}")
+    results = pump_runs.run_all("pump_integration", {(name, steps): (run, name, case, steps, pump_design)
+                                                     for name, case in CASES.items() for steps in STEPS})
 
     # TABLE
     print(f"{CORNER}, {TSTOP_US} us, extracted dickson with the well junctions; runs in {RUNS}")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -28,12 +27,8 @@ def main():
     pump_design = design.load(ROOT / "designs" / "frontend_sky130.toml")
 
     # RUNS
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(RUN_LENGTHS_US)) as pool:
-        futures = {t: pool.submit(run, t, pump_design) for t in RUN_LENGTHS_US}
-        try:
-            results = {t: future.result() for t, future in futures.items()}
-        except pump_runs.FAILURES as e:
-            sys.exit(f"run_length: {e}")
+    results = pump_runs.run_all("run_length", {t: (run, t, pump_design) for t in RUN_LENGTHS_US},
+                                workers=len(RUN_LENGTHS_US))
 
     # TABLE
     final = results[PUMP_TSTOP_US][0]["vout"]

@@ -25,10 +25,9 @@ header.
 
 The decks are composed as `discus_pump.wellbench` composes them for signoff.
 The header is the studies' own (`studies/pump_runs.py`), as in
-`studies/pump_integration/`. It holds the
-kit's corner library at tt (`kits.corner_lines`), `.option seed=1`, and vdd
-and the corner's parameters from `signoff/frontend_sky130.limits.toml`. The
-run folders are `build/studies/diode_short/clean/` and `d3b_short/`, each
+`studies/pump_integration/`. It holds the kit's corner library at tt
+(`kits.corner_lines`), `.option seed=1`, and vdd and the corner's parameters
+from `signoff/frontend_sky130.limits.toml`. The run folders are `build/studies/diode_short/clean/` and `d3b_short/`, each
 with `header.spice`, `cells.spice`, `bench.sp` and `ngspice.log`.
 
     .venv/bin/python studies/diode_short/run.py

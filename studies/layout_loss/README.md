@@ -21,9 +21,9 @@ kit's pw2dn lines (`wellbench.kit_lines`) and the junctions that
 `wellbench.add_junctions` places from `build/sky130/layout/dickson_wells.json`.
 
 signoff writes the header of a bench run. The header here is the studies' own
-(`studies/pump_runs.py`), as in `studies/pump_integration/`. It holds the kit's corner library at
-slow_cold (`kits.corner_lines`), `.option seed=1`, and vdd and the corner's
-parameters from `signoff/frontend_sky130.limits.toml`.
+(`studies/pump_runs.py`), as in `studies/pump_integration/`. It holds the
+kit's corner library at slow_cold (`kits.corner_lines`), `.option seed=1`,
+and vdd and the corner's parameters from `signoff/frontend_sky130.limits.toml`.
 
 Each run has a folder under `build/studies/layout_loss/` with `header.spice`,
 `cells.spice`, `bench.sp` and `ngspice.log`. The four runs go at once, one

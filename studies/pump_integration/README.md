@@ -20,8 +20,8 @@ header, the kit's pw2dn card with its corner factors (`wellbench.kit_lines`),
 and the cell with the junctions that `wellbench.add_junctions` places from
 `build/sky130/layout/dickson_wells.json`.
 
-signoff writes the header of a bench run. The header here is the studies' own
-(`studies/pump_runs.py`, which the other pump studies share, runs the deck).
+signoff writes the header of a bench run. The header here is the studies' own,
+and `studies/pump_runs.py` writes it and runs the deck for every pump study.
 It holds the kit's corner library at fast_hot (`kits.corner_lines`),
 `.option seed=1`, and vdd and the corner's parameters from
 `signoff/frontend_sky130.limits.toml`. We held it against the header that
