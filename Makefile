@@ -10,7 +10,7 @@ DESIGN  := designs/frontend_$(KIT).toml
 # code that runs (also in the copies that signoff's fault runs make).
 CLI     := $(PY) -m discus_pump.cli
 
-.PHONY: setup run build netlists layout models model test signoff clean
+.PHONY: setup run build netlists layout models model map test signoff clean
 
 setup: $(VENV)/.done
 
@@ -36,6 +36,10 @@ models: setup
 # The integral model at each corner, beside pump.vout of the last signoff run.
 model: setup
 	$(CLI) model $(DESIGN)
+
+# The design map over L, W and C by stage at every corner (a few minutes, all cores).
+map: setup
+	$(CLI) map $(DESIGN) --out doc/design_map_$(KIT).md
 
 test: setup
 	$(PY) -m pytest -q

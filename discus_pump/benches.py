@@ -61,10 +61,12 @@ def pump_context(design: Design, tstop_us: float = 30, steps_per_period: int = 2
 
 
 def render_pump(design: Design, tstop_us: float = 30, steps_per_period: int = 20,
-                periods: int = 100, drift_us: float = 2, drift_max: float = 1) -> str:
+                periods: int = 100, drift_us: float = 2, drift_max: float = 1, estimates: list[str] = ()) -> str:
     """The pump bench deck: cold start of the multiplier `dickson` at signoff's
-    {frf} {vrf} {iload} {cload}; prints vout, drift_pct, t_settle_us, eta_pct."""
+    {frf} {vrf} {iload} {cload}; prints vout, drift_pct, t_settle_us, eta_pct.
+    `estimates` are the settle estimates that set the run, one line a corner."""
     ctx = pump_context(design, tstop_us, steps_per_period, periods, drift_us, drift_max)
+    ctx["estimates"] = list(estimates)
     return environment().get_template("benches/pump.sp.j2").render(**ctx)
 
 

@@ -21,18 +21,50 @@ class StepError(Exception):
     """A build step that failed; the message is one line naming the step."""
 
 
-# A 30 us run read vout 5 % short of the final value with its drift already
-# under 1 % (studies/run_length), because the start-up tail lasts about 16 us.
+# The pump bench runs at least four times the slowest corner's settle estimate, so
+# that vout is read from a run that has settled, and never under 100 us: a 30 us run
+# read vout 5 % short of the final value with its drift already under 1 %
+# (studies/run_length).
 PUMP_TSTOP_US = 100
+SETTLE_RUNS = 4
+
+
+def settle_estimates(d: design_mod.Design, models: Path) -> list:
+    """The settle estimate at each corner, from the integral model's VOUT on the built
+    tables and the capacitors of every stage. A corner whose model has no DC solution
+    raises, naming it."""
+    from . import kits
+    from .models import integral, settle
+
+    found = []
+    for c in kits.corners(d.kit):
+        stages, plates, _ = integral.design_parts(d, models, c.name)
+        cload, iload = float(c.params["cload"]), float(c.params["iload"])
+        r = integral.solve(c.name, stages, plates, float(c.params["vrf"]), iload, cload=cload)
+        found.append(settle.at_corner(c.name, c.temp, [s.c_couple for s in stages], [s.c_store for s in stages],
+                                      cload, r.vout, iload))
+    return found
+
+
+def pump_run_us(estimates: list) -> float:
+    """The pump bench's run: four times the longest estimate, in whole 10 us, at least 100 us."""
+    longest = max((e.t for e in estimates), default=0.0) * 1e6
+    return max(PUMP_TSTOP_US, 10 * math.ceil(SETTLE_RUNS * longest / 10))
 
 
 def write_netlists(d: design_mod.Design, out: Path) -> None:
-    from . import benches
+    from . import benches, kits
+    from .models.iv import ModelError
 
+    try:
+        estimates = settle_estimates(d, out / "models")
+    except (ModelError, kits.KitError, ValueError) as e:
+        raise StepError(f"netlists: the pump's run length needs the settle estimate: {e}") from None
     (out / "cells").mkdir(parents=True, exist_ok=True)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
-    (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=PUMP_TSTOP_US))
+    (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates),
+                                                                 estimates=[e.line() for e in estimates]))
 
 
 def write_layout(d: design_mod.Design, out: Path) -> None:
@@ -69,12 +101,13 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
         if only is not None:
             shutil.rmtree(tmp)
             shutil.copytree(final, tmp, symlinks=True)
-        if only in (None, "netlists"):
-            write_netlists(d, tmp)
+        # The models' tables take the drawn p-wells, and the pump's run length takes the models.
         if only in (None, "layout"):
             write_layout(d, tmp)
         if only in (None, "models"):
             write_models(d, tmp)
+        if only in (None, "netlists"):
+            write_netlists(d, tmp)
         old = None
         if final.exists():
             old = build_root / f".{d.kit}.old-{os.getpid()}"
@@ -117,27 +150,24 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         same_operating_point(d, c)
     results, wells = [], set()
     for c in corners:
-        iv_table = integral.load_iv(models / f"iv_{c.name}.csv")
-        node = integral.load_node(models / f"cnode_{c.name}.json")
-        wells.add(node.pwell_source.split(" (")[0] + " p-well")
+        parts, plates, source = integral.design_parts(d, models, c.name)
+        wells.add(source.split(" (")[0] + " p-wells")
         cload = c.params.get("cload")
         if isinstance(cload, bool) or not isinstance(cload, (int, float)) or cload < 0:
             raise kits.KitError(f"corner {c.name} of {kits.limits_file(d.kit)} gives no cload")
-        results.append(integral.solve(c.name, iv_table, node, d.n, d.dickson.fingers, d.amplitude_v, d.load_a,
-                                      cload=float(cload)))
+        results.append(integral.solve(c.name, parts, plates, d.amplitude_v, d.load_a, cload=float(cload)))
     folder = signoff_dir if signoff_dir is not None else build_root / "signoff" / f"frontend_{d.kit}"
     run = transient.last_run(folder, kits.limits_file(d.kit))
+    sizes = ", ".join(f"{s.fingers} x {d.dickson.unit_w_um:g} um at L = {s.l_um:g} um" for s in d.dickson.stages)
     lines = [
-        f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A, "
-        f"{d.dickson.fingers} fingers of W = {d.dickson.unit_w_um:g} um",
+        f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A",
+        f"diodes by stage: {sizes}",
         f"tables: {models} (C_well from the {', '.join(sorted(wells))}; C_par = 0, the coupling "
         "capacitors' bottom plates sit on RF; wiring capacitance is not in the model)",
         f"transient: pump.vout of {run.said}",
-        "V_a' is each middle node's swing, V_a'' the swing across every inner diode (less the ripple that",
-        "the diodes' capacitance couples onto the stage outputs), V_D the inner diodes' bias",
-        "{:<10} {:>9} {:>9} {:>9} {:>8} {:>8} {:>8} {:>9} {:>8} {:>10} {:>9} {:>8}".format(
-            "corner", "C_couple", "C_store", "C_diodes", "C_well", "V_a'", "V_a''", "V_D", "VOUT", "transient",
-            "netlist", "error"),
+        "by stage: C_couple, C_store, C_diodes (both diodes' charge swing over their voltage swing), C_well,",
+        "V_a' (the middle node's swing), V_a'' (the upper diode's swing, less the output's ripple), V_D (its bias)",
+        "{:<10} {:>8} {:>10} {:>9} {:>8} {:>8}".format("corner", "VOUT", "transient", "netlist", "error", "ripple"),
     ]
     for r in results:
         measured = run.vout.get(r.corner)
@@ -146,11 +176,26 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         else:
             tail = (f"{measured:>8.3f} V {run.netlist.get(r.corner, ''):>9} "
                     f"{transient.error_pct(r.vout, measured):>+7.1f}%")
-        lines.append(f"{r.corner:<10} {r.c_couple * 1e12:>6.2f} pF {r.c_store * 1e12:>6.2f} pF "
-                     f"{r.c_diodes * 1e12:>6.3f} pF {r.c_well * 1e12:>5.3f} pF {r.amplitude:>6.4f} V "
-                     f"{r.swing:>6.4f} V {r.v_d:>+7.4f} V {r.vout:>6.3f} V {tail}")
+        lines.append(f"{r.corner:<10} {r.vout:>6.3f} V {tail} {r.ripple_out * 1e3:>5.1f} mV")
+        for k, s in enumerate(r.stages, 1):
+            lines.append(f"  stage {k}: {s.c_couple * 1e12:>7.2f} pF {s.c_store * 1e12:>7.2f} pF "
+                         f"{s.c_diodes * 1e12:>7.3f} pF {s.c_well * 1e12:>6.3f} pF {s.amplitude:>6.4f} V "
+                         f"{s.swing_b:>6.4f} V {s.v_d_b:>+7.4f} V")
     lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
     return "\n".join(lines)
+
+
+def design_map(d: design_mod.Design, out: Path | None, workers: int | None, command: str) -> str:
+    """The design map as Markdown; written to `out` whole or not at all."""
+    from .models import designmap
+
+    outcomes = designmap.make(d, command, workers)
+    text = designmap.report(outcomes, d, command, designmap.target_v(d.kit), designmap.settle_limit(d.kit))
+    if out is not None:
+        tmp = out.with_name(f".{out.name}.tmp-{os.getpid()}")
+        tmp.write_text(text)
+        tmp.rename(out)
+    return text
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -164,12 +209,39 @@ def main(argv: list[str] | None = None) -> int:
     m.add_argument("design")
     m.add_argument("--build-dir", default="build")
     m.add_argument("--signoff-dir", help="the signoff run to compare (default build/signoff/frontend_KIT)")
+    a = sub.add_parser("map", help="the design map over L, W and C by stage at every corner, as Markdown")
+    a.add_argument("design")
+    a.add_argument("--out", help="the Markdown file to write (default: standard output)")
+    a.add_argument("--workers", type=int, help="parallel ngspice and model runs (default: the cores, at most 8)")
     args = p.parse_args(argv)
     try:
         d = design_mod.load(args.design)
     except design_mod.DesignError as e:
         print(f"discus-pump: {args.design}: {e}", file=sys.stderr)
         return 2
+    if args.command == "map":
+        from . import kits
+        from .models import designmap
+        from .models.iv import ModelError
+
+        if args.workers is not None and args.workers < 1:
+            print(f"discus-pump: map: --workers must be at least 1, got {args.workers}", file=sys.stderr)
+            return 2
+        out = Path(args.out) if args.out else None
+        if out is not None and not out.parent.is_dir():
+            print(f"discus-pump: map: no folder {out.parent} for {out.name}", file=sys.stderr)
+            return 2
+        command = " ".join(["python3 -m discus_pump.cli map", args.design] + (["--out", args.out] if args.out else []))
+        try:
+            text = design_map(d, out, args.workers, command)
+        except (ModelError, kits.KitError, designmap.MapError) as e:
+            print(f"discus-pump: map: {e}", file=sys.stderr)
+            return 1
+        if out is None:
+            print(text, end="")
+        else:
+            print(f"discus-pump: wrote {out}")
+        return 0
     if args.command == "model":
         from . import kits
         from .models.iv import ModelError

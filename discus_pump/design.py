@@ -6,6 +6,7 @@ that line on stderr and exit status 2.
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass
@@ -27,21 +28,82 @@ class DesignError(Exception):
 
 
 @dataclass(frozen=True)
-class Dickson:
-    """Sizes of the multiplier, from the design's [dickson] table until the
-    tool's own sizing lands."""
-    unit_w_um: float
+class Stage:
+    """The sizes of one stage: both of its diodes, its coupling and its storage
+    capacitor."""
     l_um: float
     fingers: int
+    couple_units: int
+    store_units: int
+
+
+# The keys of [dickson] that take one value for every stage or a list of N.
+STAGE_KEYS = ("l_um", "fingers", "couple_units", "store_units")
+
+
+@dataclass(frozen=True)
+class Dickson:
+    """Sizes of the multiplier, from the design's [dickson] table until the
+    tool's own sizing lands. Stage 1 is the one whose first diode sits on VSS."""
+    unit_w_um: float
     body_tie: str
     couple_unit_um: float
-    couple_units: int
     store_unit_um: float
-    store_units: int
+    stages: tuple[Stage, ...]
+
+    def _same(self, key: str):
+        values = {getattr(s, key) for s in self.stages}
+        if len(values) != 1:
+            raise DesignError(f"dickson.{key}: differs by stage ({', '.join(f'{getattr(s, key):g}' for s in self.stages)}); "
+                              "this step takes one value for every stage")
+        return values.pop()
+
+    # One value for every stage; raises DesignError, naming the key, when it differs by stage.
+    @property
+    def l_um(self) -> float:
+        return self._same("l_um")
+
+    @property
+    def fingers(self) -> int:
+        return self._same("fingers")
+
+    @property
+    def couple_units(self) -> int:
+        return self._same("couple_units")
+
+    @property
+    def store_units(self) -> int:
+        return self._same("store_units")
+
+    @property
+    def uniform(self) -> bool:
+        return len(set(self.stages)) == 1
 
     @property
     def w_total_um(self) -> float:
+        """The width of one diode, when every stage has the same."""
         return self.unit_w_um * self.fingers
+
+    def resized(self, n: int | None = None, **changes) -> "Dickson":
+        """A copy with some sizes changed: a stage key takes one value for every
+        stage or a list of N. With another stage count n, a stage key not given keeps
+        its value if every stage has the same."""
+        n = len(self.stages) if n is None else n
+        per = {key: [getattr(s, key) for s in self.stages] for key in STAGE_KEYS}
+        for key in STAGE_KEYS:
+            if key in changes:
+                v = changes.pop(key)
+                per[key] = list(v) if isinstance(v, (list, tuple)) else [v] * n
+            elif len(set(per[key])) == 1:
+                per[key] = per[key][:1] * n
+            if len(per[key]) != n:
+                raise DesignError(f"dickson.{key}: {len(per[key])} values for {n} stages")
+        stages = tuple(Stage(*(per[key][k] for key in STAGE_KEYS)) for k in range(n))
+        return dataclasses.replace(self, stages=stages, **changes)
+
+    def w_um(self, k: int) -> float:
+        """The width of each diode of stage k (1 to N)."""
+        return self.unit_w_um * self.stages[k - 1].fingers
 
 
 @dataclass(frozen=True)
@@ -103,53 +165,76 @@ def _string(table: dict, key: str, choices: tuple[str, ...], where: str = "") ->
     return v
 
 
-def _dickson(table: object) -> Dickson:
+def _per_stage(table: dict, key: str, n: int, whole: bool) -> list:
+    """One value for every stage, or a list of n values, checked like a single one."""
+    name = f"dickson.{key}"
+    if key not in table:
+        raise DesignError(f"{name}: missing")
+    v = table[key]
+    if isinstance(v, list):
+        if len(v) != n:
+            raise DesignError(f"{name}: a list must hold one value a stage, {n}, got {len(v)}")
+        values = v
+    else:
+        values = [v] * n
+    read = _integer if whole else _number
+    return [read({key: x}, key, "dickson.") for x in values]
+
+
+def _dickson(table: object, n: int) -> Dickson:
     w = "dickson."
     if not isinstance(table, dict):
         raise DesignError("dickson: missing table (the multiplier's sizes, until the tool's sizing lands)")
-    d = Dickson(
-        unit_w_um=_number(table, "unit_w_um", w),
-        l_um=_number(table, "l_um", w),
-        fingers=_integer(table, "fingers", w),
-        body_tie=_string(table, "body_tie", BODY_TIES, w),
-        couple_unit_um=_number(table, "couple_unit_um", w),
-        couple_units=_integer(table, "couple_units", w),
-        store_unit_um=_number(table, "store_unit_um", w),
-        store_units=_integer(table, "store_units", w),
-    )
+    known = {"unit_w_um", "body_tie", "couple_unit_um", "store_unit_um", *STAGE_KEYS}
+    extra = sorted(set(table) - known)
+    if extra:
+        raise DesignError(f"dickson.{extra[0]}: unknown key")
+    unit_w = _number(table, "unit_w_um", w)
+    body = _string(table, "body_tie", BODY_TIES, w)
+    couple_unit = _number(table, "couple_unit_um", w)
+    store_unit = _number(table, "store_unit_um", w)
+    per = {key: _per_stage(table, key, n, key != "l_um") for key in STAGE_KEYS}
     # Ranges where the kit has a model and Magic's generators draw the device.
-    if d.unit_w_um < 0.42:
-        raise DesignError(f"dickson.unit_w_um: {d.unit_w_um} is below 0.42, where nfet_01v8_lvt has no model")
-    if d.l_um < 0.15:
-        raise DesignError(f"dickson.l_um: {d.l_um} is below 0.15, the least length of nfet_01v8_lvt")
+    if unit_w < 0.42:
+        raise DesignError(f"dickson.unit_w_um: {unit_w} is below 0.42, where nfet_01v8_lvt has no model")
+    for k, l in enumerate(per["l_um"], 1):
+        if l < 0.15:
+            raise DesignError(f"dickson.l_um: {l} (stage {k}) is below 0.15, the least length of nfet_01v8_lvt")
     for key in ("fingers", "couple_units", "store_units"):
-        if getattr(d, key) < 1:
-            raise DesignError(f"dickson.{key}: must be at least 1, got {getattr(d, key)}")
-    for key in ("couple_unit_um", "store_unit_um"):
-        v = getattr(d, key)
+        for k, v in enumerate(per[key], 1):
+            if v < 1:
+                raise DesignError(f"dickson.{key}: must be at least 1, got {v} (stage {k})")
+    for key, v in (("couple_unit_um", couple_unit), ("store_unit_um", store_unit)):
         if not 2.0 <= v <= 30.0:
             raise DesignError(f"dickson.{key}: {v} is outside 2 to 30, the side of a cap_mim_m3_1 unit")
-    return d
+    stages = tuple(Stage(*(per[key][k] for key in STAGE_KEYS)) for k in range(n))
+    return Dickson(unit_w_um=unit_w, body_tie=body, couple_unit_um=couple_unit, store_unit_um=store_unit,
+                   stages=stages)
 
 
 def largest_counts(d: Dickson, n: int) -> dict[str, int]:
-    """The most fingers and capacitor units that fit MAX_SIDE_UM: the row of 2N diodes
-    at one gate length and one shared strip a finger, and a column of square units."""
-    finger_pitch = d.l_um + STRIP_SHARED_UM
+    """The most fingers and capacitor units that fit MAX_SIDE_UM, each stage at its own
+    length: the row of 2N diodes at one gate length and one shared strip a finger, and
+    a column of square units. Fingers: the most for every stage at the longest L."""
+    finger_pitch = max(s.l_um for s in d.stages) + STRIP_SHARED_UM
     return {"fingers": int(MAX_SIDE_UM // (2 * n * finger_pitch)),
             "couple_units": int(MAX_SIDE_UM // d.couple_unit_um),
             "store_units": int(MAX_SIDE_UM // d.store_unit_um)}
 
 
 def _fits(d: Dickson, n: int) -> None:
-    most = largest_counts(d, n)
-    if d.fingers > most["fingers"]:
-        raise DesignError(f"dickson.fingers: {d.fingers} fingers at L = {d.l_um:g} um make a row of {2 * n} diodes "
-                          f"longer than the {MAX_SIDE_UM:g} um a cell may take; at most {most['fingers']} here")
+    row = sum(2 * s.fingers * (s.l_um + STRIP_SHARED_UM) for s in d.stages)
+    if row > MAX_SIDE_UM:
+        most = largest_counts(d, n)
+        raise DesignError(f"dickson.fingers: {'+'.join(str(2 * s.fingers) for s in d.stages)} fingers make a row of "
+                          f"{2 * n} diodes {row:.0f} um long, more than the {MAX_SIDE_UM:g} um a cell may take "
+                          f"(every diode at the longest L); at most {most['fingers']} here")
     for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
-        if getattr(d, key) > most[key]:
-            raise DesignError(f"dickson.{key}: {getattr(d, key)} units of {side:g} um make a column longer than "
-                              f"the {MAX_SIDE_UM:g} um a cell may take; at most {most[key]} here")
+        most = int(MAX_SIDE_UM // side)
+        for k, s in enumerate(d.stages, 1):
+            if getattr(s, key) > most:
+                raise DesignError(f"dickson.{key}: {getattr(s, key)} units of {side:g} um (stage {k}) make a column "
+                                  f"longer than the {MAX_SIDE_UM:g} um a cell may take; at most {most} here")
 
 
 def parse(data: dict, path: Path = Path("<design>")) -> Design:
@@ -199,7 +284,7 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     extra = sorted(set(data) - known)
     if extra:
         raise DesignError(f"{extra[0]}: unknown key")
-    dickson = _dickson(data.get("dickson"))
+    dickson = _dickson(data.get("dickson"), hi)
     _fits(dickson, hi)
     return Design(path=path, kit=kit, frequency_hz=frequency, amplitude_v=amplitude,
                   source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake, dickson=dickson)

@@ -33,28 +33,31 @@ def dickson_nodes(n: int) -> list[dict]:
 
 
 def dickson_context(design: Design, n: int | None = None) -> dict:
+    """The template's values, stage by stage: each stage's diodes at its own length and
+    finger count (with the drawn diffusion of that count), its capacitors at their own
+    unit counts."""
     d = design.dickson
     n = design.n if n is None else n
+    if n != len(d.stages):
+        raise ValueError(f"the design sizes {len(d.stages)} stages, not {n}")
     stages = []
-    for s in dickson_nodes(n):
+    for s, size in zip(dickson_nodes(n), d.stages):
         if d.body_tie == "gate":
             s = dict(s, body_a=s["prev"], body_b=s["mid"])
         else:
             s = dict(s, body_a="VSS", body_b="VSS")
+        diffusion = kits.finger_diffusion(d.unit_w_um, size.fingers)
+        s.update(l=_fmt(size.l_um), fingers=size.fingers, cc_units=size.couple_units, cs_units=size.store_units,
+                 diffusion=" ".join(f"{k}={_fmt(v)}" for k, v in diffusion.items()))
         stages.append(s)
-    diffusion = kits.finger_diffusion(d.unit_w_um, d.fingers)
     return {
         "n": n,
         "stages_list": stages,
         "body_tie": d.body_tie,
+        "uniform": d.uniform,
         "w": _fmt(d.unit_w_um),
-        "l": _fmt(d.l_um),
-        "fingers": d.fingers,
-        "diffusion": " ".join(f"{k}={_fmt(v)}" for k, v in diffusion.items()),
         "cc_unit": _fmt(d.couple_unit_um),
-        "cc_units": d.couple_units,
         "cs_unit": _fmt(d.store_unit_um),
-        "cs_units": d.store_units,
     }
 
 

@@ -26,6 +26,8 @@ PW2DN_FACTORS = ("sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult",
 
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
 NOT_MEASURED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*: not measured\b")
+# The merged extraction's line for a label that a short joined to another net.
+LABEL = re.compile(r"^\*\s*label\s+(\S+)\s+on\s+(\S+)\s*$")
 
 
 class WellError(Exception):
@@ -60,17 +62,21 @@ def load_wells(path: str | os.PathLike) -> dict:
         if not isinstance(data.get(key), str) or not data[key]:
             raise WellError(f"wells file {path}: {key} must be named")
     if data["pwells"]:
-        fingers = data.get("fingers")
-        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-            raise WellError(f"wells file {path}: fingers must be a whole number of at least 1, got {fingers!r}")
         _box_figures(data.get("outline"), f"wells file {path}: outline")
-        sizes = set()
+        diodes = set()
         for i, p in enumerate(data["pwells"]):
             if not isinstance(p, dict) or not isinstance(p.get("diode"), str):
                 raise WellError(f"wells file {path}: pwell {i} needs a diode")
-            sizes.add(_box_figures(p, f"wells file {path}: pwell {p['diode']}"))
-        if len(sizes) > 1:
-            raise WellError(f"wells file {path}: the p-wells differ in size, so a device's p-well can't be told by its body net")
+            what = f"wells file {path}: pwell {p['diode']}"
+            if p["diode"] in diodes:
+                raise WellError(f"{what} is listed twice")
+            diodes.add(p["diode"])
+            _box_figures(p, what)
+            fingers = p.get("fingers")
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise WellError(f"{what}: fingers must be a whole number of at least 1, got {fingers!r}")
+            if not isinstance(p.get("body"), str) or not p["body"]:
+                raise WellError(f"{what}: body must name the diode's body net")
     return data
 
 
@@ -130,43 +136,54 @@ def devices(body: list[str], device: str) -> list[tuple[str, list[str], dict[str
     return found
 
 
-def diodes(body: list[str], wells: dict) -> list[tuple[str, str, int]]:
-    """(device, body net, p-wells) of each line of the cell that is the wells' device.
-    Each p-well holds one diode of `fingers` fingers, so a line of m x nf fingers
-    stands for m x nf / fingers p-wells. The body net is the p-well's net, whatever
-    name the netlist gives it (under a short, two labels can become one net)."""
-    found = []
-    for name, nodes, params in devices(body, wells["device"]):
-        fingers = _count(params.get("m", "1"), f"{name} m") * _count(params.get("nf", "1"), f"{name} nf")
-        wells_here = fingers / wells["fingers"]
-        if wells_here < 1 or abs(wells_here - round(wells_here)) > 1e-9:
-            raise WellError(f"{name} has {fingers:g} fingers, not a whole number of diodes of {wells['fingers']}")
-        found.append((name, nodes[3], round(wells_here)))
-    return found
+def labels(body: list[str]) -> dict[str, str]:
+    """The labels that the merged extraction lists as joined to another net (a short
+    in the layout), each with the net that carries them."""
+    return {m.group(1): m.group(2) for m in map(LABEL.match, body) if m}
 
 
 def junction_lines(body: list[str], wells: dict) -> list[str]:
-    """The junction instances, in the cell's own nets: each diode's p-well from its
-    body net to the well net, and the substrate to the well net over the well's outline.
-    A wells file without p-wells is taken only for a cell whose devices all sit on
-    the substrate."""
+    """The junction instances, in the cell's own nets: each p-well from its diode's body
+    net to the well net, and the substrate to the well net over the well's outline.
+    A p-well is placed on the net that carries its body net's name, or its label after
+    a short, so two p-wells may share a net; the fingers of the wells' device on each
+    body net must be those of the p-wells placed on it. A wells file without p-wells
+    is taken only for a cell whose devices all sit on the substrate."""
+    found = devices(body, wells["device"])
     if not wells["pwells"]:
-        off = [(name, nodes[3]) for name, nodes, _ in devices(body, wells["device"])
-               if nodes[3] != wells["substrate"]]
+        off = [(name, nodes[3]) for name, nodes, _ in found if nodes[3] != wells["substrate"]]
         if off:
             raise WellError(f"the wells file of {wells['cell']} holds no p-well, yet the body of {off[0][0]} "
                             f"({wells['device']}) is {off[0][1]}, not {wells['substrate']} "
                             f"({len(off)} such devices)")
         return []
-    found = diodes(body, wells)
-    count = sum(n for *_, n in found)
-    if count != len(wells["pwells"]):
-        raise WellError(f"the cell {wells['cell']} holds {count} diodes of {wells['device']}, "
-                        f"the drawn wells {len(wells['pwells'])}")
-    area, perimeter = _box_figures(wells["pwells"][0], "pwell")
+    cell, nets, carried = wells["cell"], _nets(body), labels(body)
+
+    # each p-well's net
+    placed, held = [], {}
+    for p in wells["pwells"]:
+        net = p["body"] if p["body"] in nets else carried.get(p["body"])
+        if net not in nets:
+            raise WellError(f"the cell {cell} has no net {p['body']}, the body of {p['diode']}'s p-well")
+        placed.append((p, net))
+        held.setdefault(net, []).append(p)
+
+    # the device's fingers on each body net
+    fingers: dict[str, float] = {}
+    for name, nodes, params in found:
+        if nodes[3] not in held:
+            raise WellError(f"the body net {nodes[3]} of {name} ({wells['device']}) has no p-well in the wells file")
+        count = _count(params.get("m", "1"), f"{name} m") * _count(params.get("nf", "1"), f"{name} nf")
+        fingers[nodes[3]] = fingers.get(nodes[3], 0.0) + count
+    for net, pwells in held.items():
+        drawn = sum(p["fingers"] for p in pwells)
+        if abs(fingers.get(net, 0.0) - drawn) > 1e-9:
+            raise WellError(f"the cell {cell} holds {fingers.get(net, 0.0):g} fingers of {wells['device']} on body net "
+                            f"{net}, its p-wells ({' '.join(p['diode'] for p in pwells)}) {drawn}")
+
     well = wells["well_net"]
-    lines = [f"DJPW_{name} {net} {well} {PW2DN} area={n * area:.6g} pj={n * perimeter:.6g}"
-             for name, net, n in found]
+    lines = [f"DJPW_{p['diode']} {net} {well} {PW2DN} area={p['area_um2']:.6g} pj={p['perimeter_um']:.6g}"
+             for p, net in placed]
     area, perimeter = _box_figures(wells["outline"], "outline")
     lines.append(f"XJSUB {wells['substrate']} {well} {PS2DN} area={area:.6g} perim={perimeter:.6g}")
     return lines

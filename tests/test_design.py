@@ -114,10 +114,63 @@ def test_largest_counts_just_inside_are_accepted():
         design.parse(data)
 
 
+PER_STAGE_BAD = [
+    # (key, list, words of the message)
+    ("l_um", [1.0, 1.0, 1.0, 1.0], "a list must hold one value a stage, 5, got 4"),
+    ("fingers", [150, 150, 150, 150, 150, 150], "a list must hold one value a stage, 5, got 6"),
+    ("l_um", [1.0, 1.0, 0.149, 1.0, 1.0], "0.149 (stage 3) is below 0.15"),
+    ("fingers", [150, 100, 0, 50, 25], "must be at least 1, got 0 (stage 3)"),
+    ("fingers", [150, 100, 75.5, 50, 25], "must be a whole number"),
+    ("couple_units", [40, 30, "20", 10, 5], "must be a whole number"),
+    ("store_units", [40, 30, 20, 10, 134], "134 units of 30 um (stage 5)"),
+    ("l_um", [], "a list must hold one value a stage, 5, got 0"),
+]
+
+
+@pytest.mark.parametrize("key,value,words", PER_STAGE_BAD, ids=[f"{k}={v!r}" for k, v, _ in PER_STAGE_BAD])
+def test_bad_per_stage_list_is_refused_naming_the_key(key, value, words):
+    data = proving()
+    data["dickson"][key] = value
+    with pytest.raises(design.DesignError) as e:
+        design.parse(data)
+    assert str(e.value).startswith(f"dickson.{key}: ") and words in str(e.value)
+    assert "\n" not in str(e.value)
+
+
+def test_sizes_by_stage_are_read_in_stage_order():
+    data = proving()
+    data["dickson"].update(l_um=[1.0, 1.0, 0.5, 0.5, 0.25], fingers=[150, 120, 90, 60, 30],
+                           couple_units=[44, 33, 22, 11, 6], store_units=9)
+    d = design.parse(data).dickson
+    assert [s.l_um for s in d.stages] == [1.0, 1.0, 0.5, 0.5, 0.25]
+    assert [s.fingers for s in d.stages] == [150, 120, 90, 60, 30]
+    assert [s.couple_units for s in d.stages] == [44, 33, 22, 11, 6]
+    assert [s.store_units for s in d.stages] == [9] * 5
+    assert d.w_um(1) == 1200.0 and d.w_um(5) == 240.0
+    assert not d.uniform and d.store_units == 9
+    with pytest.raises(design.DesignError, match=r"^dickson.fingers: differs by stage \(150, 120, 90, 60, 30\)"):
+        d.fingers
+
+
+def test_a_row_too_long_by_stage_is_refused():
+    # 4000 um: at L = 1 um a finger takes 1.33 um, so 2 x (300 + 300 + 300 + 300 + 304) fingers
+    # take 4000.64 um, and one finger fewer fits.
+    data = proving()
+    data["dickson"].update(l_um=1.0, fingers=[300, 300, 300, 300, 304])
+    with pytest.raises(design.DesignError, match=r"^dickson.fingers: .*4001 um long"):
+        design.parse(data)
+    data["dickson"]["fingers"] = [300, 300, 300, 300, 303]
+    assert design.parse(data).dickson.stages[4].fingers == 303
+
+
 def test_unknown_key_is_refused():
     data = proving()
     data["frequncy_hz"] = 1e9
     with pytest.raises(design.DesignError, match=r"^frequncy_hz: unknown key"):
+        design.parse(data)
+    data = proving()
+    data["dickson"]["finger"] = 50
+    with pytest.raises(design.DesignError, match=r"^dickson.finger: unknown key"):
         design.parse(data)
 
 
@@ -199,12 +252,16 @@ def test_netlists_only_renames_whole(tmp_path, monkeypatch):
     out = tmp_path / "build"
     (out / "sky130" / "gds").mkdir(parents=True)
     (out / "sky130" / "gds" / "dickson.gds").write_bytes(b"kept")
+    # The pump's run length comes from the settle estimate on the built tables.
+    from discus_pump.models import iv
+    iv.write_tables(design.load(PROVING), out / "sky130", "test")
     rc = cli.main(["build", str(PROVING), "--build-dir", str(out), "--only", "netlists"])
     assert rc == 0
     assert (out / "sky130" / "gds" / "dickson.gds").read_bytes() == b"kept"
     text = (out / "sky130" / "cells" / "dickson.spice").read_text()
     assert ".subckt dickson RF VOUT VSS" in text
-    assert (out / "sky130" / "benches" / "pump.sp").is_file()
+    deck = (out / "sky130" / "benches" / "pump.sp").read_text()
+    assert "* Run: 100 us" in deck and "*   slow_cold: c_eff_pf = " in deck
     assert sorted(p.name for p in out.iterdir()) == ["sky130"]
 
 

@@ -41,7 +41,8 @@ C1 c1 c2 1n
 
 def deck(n: int) -> str:
     d = design.load(ROOT / "designs" / "frontend_sky130.toml")
-    d = dataclasses.replace(d, stages=(n, n))
+    d = dataclasses.replace(d, stages=(n, n), dickson=d.dickson.resized(n=n, l_um=0.15, fingers=50, couple_units=11,
+                                                                         store_units=11))
     cell = render.render_dickson(d)
     period = 1 / F_RF
     tstop = PERIODS * period

@@ -1,5 +1,6 @@
-"""The Magic layout generator of `dickson` on SKY130 and its merged extraction, on a
-tiny design (1 stage, 2 fingers, one 3 um cap unit): a Magic run takes about a second."""
+"""The Magic layout generator of `dickson` on SKY130 and its merged extraction, on tiny
+designs (1 stage, 2 fingers, one 3 um cap unit; 2 stages sized by stage): a Magic run
+takes about a second."""
 from __future__ import annotations
 
 import dataclasses
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from discus_pump import design, kits, render
+from discus_pump import design, kits, render, wellbench
 from discus_pump.layout import sky130_extract, sky130_magic
 from discus_pump.layout.sky130_magic import LayoutError
 
@@ -22,10 +23,15 @@ PROVING = ROOT / "designs" / "frontend_sky130.toml"
 
 
 
-def tiny(**dickson) -> design.Design:
+def tiny(n: int = 1, **dickson) -> design.Design:
     d = design.load(PROVING)
     sizes = dict(fingers=2, couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1) | dickson
-    return dataclasses.replace(d, stages=(1, 1), dickson=dataclasses.replace(d.dickson, **sizes))
+    return dataclasses.replace(d, stages=(n, n), dickson=d.dickson.resized(n=n, **sizes))
+
+
+# Two stages sized by stage: stage 1 at L = 0.5 with 3 fingers and two cap units, stage 2
+# at L = 0.15 with 2 fingers and one unit.
+PER_STAGE = dict(l_um=[0.5, 0.15], fingers=[3, 2], couple_units=[2, 1], store_units=[2, 1])
 
 
 def gds_texts(path: Path) -> list[tuple[int, str]]:
@@ -59,19 +65,36 @@ def drawn(tmp_path_factory) -> Path:
 def test_tcl_takes_every_size_from_the_design(tmp_path):
     text = sky130_magic.write_dickson_tcl(tiny(), tmp_path).read_text()
     assert (tmp_path / "layout" / "dickson.tcl").exists()
-    for line in ("set N 1", "set W 8", "set L 0.15", "set NF 2", "set BODY gate",
-                 "set CCU 3", "set CCN 1", "set CSU 3", "set CSN 1"):
+    for line in ("set N 1", "set W 8", "set BODY gate",
+                 "nfet_cell dickson_nfet_l0p15_nf2 0.15 2", "cap_cell dickson_cc_ny1 3 1", "cap_cell dickson_cs_ny1 3 1",
+                 "set DIODE(1) {D1A dickson_nfet_l0p15_nf2}", "set DIODE(2) {D1B dickson_nfet_l0p15_nf2}",
+                 "set COLUMN(1) {CC1 cc dickson_cc_ny1}", "set COLUMN(2) {CS1 cs dickson_cs_ny1}"):
         assert line in text.splitlines()
     assert f"set GDS {{{(tmp_path / 'gds' / 'dickson.gds').resolve()}}}" in text
     assert "sky130::sky130_fd_pr__nfet_01v8_lvt_draw" in text
     assert "sky130::sky130_fd_pr__cap_mim_m3_1_draw" in text
-    assert "place_diode D1A 1" in text and "place_diode D1B 2" in text and "place_diode D2A" not in text
+    assert "place_diode 1" in text and "place_diode 2" in text and "place_diode 3" not in text
     assert text.rstrip().endswith("finish")
     # A later sizing redraws it: other sizes give other lines.
     other = sky130_magic.dickson_tcl(tiny(fingers=7, unit_w_um=2.5, store_units=4), Path("x.gds"))
-    assert "set NF 7" in other and "set W 2.5" in other and "set CSN 4" in other
-    five = sky130_magic.dickson_tcl(design.load(PROVING), Path("x.gds"))
-    assert "set N 5" in five and "set NF 50" in five and "place_diode D5B 10" in five
+    assert "nfet_cell dickson_nfet_l0p15_nf7 0.15 7" in other and "set W 2.5" in other
+    assert "cap_cell dickson_cs_ny4 3 4" in other
+    five = sky130_magic.dickson_tcl(design.load(PROVING), Path("x.gds")).splitlines()
+    assert "set N 5" in five and "set DIODE(10) {D5B dickson_nfet_l0p15_nf50}" in five
+    assert [line for line in five if line.startswith("nfet_cell")] == ["nfet_cell dickson_nfet_l0p15_nf50 0.15 50"]
+
+
+def test_tcl_draws_one_cell_for_each_size():
+    lines = sky130_magic.dickson_tcl(tiny(2, **PER_STAGE), Path("x.gds")).splitlines()
+    assert [line for line in lines if line.startswith(("nfet_cell", "cap_cell"))] == [
+        "nfet_cell dickson_nfet_l0p5_nf3 0.5 3", "nfet_cell dickson_nfet_l0p15_nf2 0.15 2",
+        "cap_cell dickson_cc_ny2 3 2", "cap_cell dickson_cs_ny2 3 2",
+        "cap_cell dickson_cc_ny1 3 1", "cap_cell dickson_cs_ny1 3 1"]
+    assert [line for line in lines if line.startswith(("set DIODE", "set COLUMN"))] == [
+        "set DIODE(1) {D1A dickson_nfet_l0p5_nf3}", "set DIODE(2) {D1B dickson_nfet_l0p5_nf3}",
+        "set COLUMN(1) {CC1 cc dickson_cc_ny2}", "set COLUMN(2) {CS1 cs dickson_cs_ny2}",
+        "set DIODE(3) {D2A dickson_nfet_l0p15_nf2}", "set DIODE(4) {D2B dickson_nfet_l0p15_nf2}",
+        "set COLUMN(3) {CC2 cc dickson_cc_ny1}", "set COLUMN(4) {CS2 cs dickson_cs_ny1}"]
 
 
 def test_refuses_what_it_cannot_draw():
@@ -81,6 +104,8 @@ def test_refuses_what_it_cannot_draw():
     assert "set W 1" in sky130_magic.dickson_tcl(tiny(unit_w_um=1.0), Path("x.gds")).splitlines()
     with pytest.raises(LayoutError, match="kit"):
         sky130_magic.dickson_tcl(dataclasses.replace(tiny(), kit="sg13g2"), Path("x.gds"))
+    with pytest.raises(LayoutError, match="sizes 1 stages, not 2"):
+        sky130_magic.dickson_tcl(dataclasses.replace(tiny(), stages=(2, 2)), Path("x.gds"))
 
 
 def test_gds_holds_the_three_ports_on_metal(drawn):
@@ -213,7 +238,7 @@ def test_dnw_tie_removed_patch_floats_the_well(tmp_path):
         "from discus_pump import cli, design\n"
         "from discus_pump.layout.sky130_magic import LayoutError\n"
         f"d = design.load({str(PROVING)!r})\n"
-        "d = dataclasses.replace(d, stages=(1, 1), dickson=dataclasses.replace(d.dickson, fingers=2,"
+        "d = dataclasses.replace(d, stages=(1, 1), dickson=d.dickson.resized(n=1, fingers=2,"
         " couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
         "try:\n"
         "    cli.write_layout(d, Path(sys.argv[1]))\n"
@@ -246,10 +271,27 @@ def test_tidy_merges_fingers_and_orders_ports():
         sky130_extract.tidy(magic, "dickson", ["RF", "VDD"])
 
 
+def test_tidy_keeps_a_label_that_a_short_joined_to_another_net():
+    ext = 'node "m3" 0 0 0 0 m2\nequiv "m3" "o3"\nnode "VOUT" 0 0 1 1 m4\nequiv "VOUT" "m4"\nnode "a_1_2#" 0 0 2 2 m1\n'
+    groups = sky130_extract.label_groups(ext)
+    assert sorted(map(sorted, groups)) == [["VOUT", "m4"], ["m3", "o3"]]
+    magic = "\n".join([
+        ".subckt dickson_flat RF VOUT VSS",
+        "X0 m3 m3 m3 m3 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15",
+        "X1 VOUT a_1_2# m3 a_1_2# sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15",
+        ".ends"])
+    lines = sky130_extract.tidy(magic, "dickson", ["RF", "VOUT", "VSS"], groups)[0].splitlines()
+    assert lines[1:4] == [".subckt dickson RF VOUT VSS", "* label m4 on VOUT", "* label o3 on m3"]
+    assert wellbench.labels(lines) == {"m4": "VOUT", "o3": "m3"}
+    assert "* label" not in sky130_extract.tidy(magic, "dickson", ["RF", "VOUT", "VSS"])[0]
+
+
 def test_diode_short_patch_shorts_d3b(tmp_path):
     """tests/faults/diode_short.patch, applied to a copy of the generator as signoff
-    applies it, joins D3B's anode and cathode: in a 3-stage extraction one diode runs
-    from a net to itself, and a clean copy has none."""
+    applies it, joins D3B's anode and cathode: in a 4-stage extraction one diode runs
+    from a net to itself, and a clean copy has none. m3 and o3 become one net, which
+    keeps one name and lists the other as a label, so the bench still places the
+    p-wells of D3B and D4A (of two sizes) on that net, each once."""
     patch = ROOT / "tests" / "faults" / "diode_short.patch"
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     script = (
@@ -258,13 +300,14 @@ def test_diode_short_patch_shorts_d3b(tmp_path):
         "from discus_pump import design\n"
         "from discus_pump.layout import sky130_extract, sky130_magic\n"
         f"d = design.load({str(PROVING)!r})\n"
-        "d = dataclasses.replace(d, stages=(3, 3), dickson=dataclasses.replace(d.dickson, fingers=2,"
-        " couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
+        "d = dataclasses.replace(d, stages=(4, 4), dickson=d.dickson.resized(n=4, l_um=[0.15, 0.15, 0.5, 0.15],"
+        " fingers=[2, 2, 3, 2], couple_unit_um=3.0, couple_units=1, store_unit_um=3.0, store_units=1))\n"
         "out = Path(sys.argv[1])\n"
         "sky130_magic.run_magic(sky130_magic.write_dickson_tcl(d, out), out / 'layout')\n"
+        "print(sky130_magic.write_wells(d, out))\n"
         "print(sky130_extract.extract_merged('dickson', out, ['RF', 'VOUT', 'VSS'], well_net=sky130_magic.WELL_NET))\n"
     )
-    shorted = {}
+    shorted, placed = {}, {}
     for kind in ("clean", "patched"):
         copy = tmp_path / kind
         for part in ("discus_pump", "templates"):
@@ -274,12 +317,33 @@ def test_diode_short_patch_shorts_d3b(tmp_path):
         done = subprocess.run([sys.executable, "-c", script, str(copy / "build")], cwd=copy,
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stderr[-2000:]
-        nfets = _devices(Path(done.stdout.strip()).read_text(), "sky130_fd_pr__nfet_01v8_lvt")
-        assert len(nfets) == 6
+        wells_path, netlist_path = done.stdout.split()
+        netlist = Path(netlist_path).read_text()
+        nfets = _devices(netlist, "sky130_fd_pr__nfet_01v8_lvt")
+        assert len(nfets) == 8
         shorted[kind] = [words for words in nfets if words[1] == words[3]]
+        junctions = _junctions(wellbench.add_junctions(netlist, wellbench.load_wells(wells_path)))
+        assert sorted(junctions) == sky130_magic.diode_names(4)
+        placed[kind] = {diode: net for diode, (net, _) in junctions.items()}
     assert shorted["clean"] == []
-    # With three stages D3B is the last diode, so m3 and VOUT become one net.
-    assert len(shorted["patched"]) == 1 and shorted["patched"][0][1] == "VOUT"
+    assert placed["clean"] == {"D1A": "VSS", "D1B": "m1", "D2A": "o1", "D2B": "m2",
+                               "D3A": "o2", "D3B": "m3", "D4A": "o3", "D4B": "m4"}
+    assert len(shorted["patched"]) == 1
+    net = shorted["patched"][0][1]
+    assert net in ("m3", "o3") and placed["patched"]["D3B"] == placed["patched"]["D4A"] == net
+    assert placed["patched"] == placed["clean"] | {"D3B": net, "D4A": net}
+
+
+def _junctions(text: str) -> dict[str, tuple[str, float]]:
+    """(net, area) of each p-well junction that the bench placed, by diode."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("DJPW_"):
+            words = line.split()
+            assert words[0][5:] not in found, line
+            found[words[0][5:]] = (words[1], float(words[4].removeprefix("area=")))
+    return found
+
 
 def _real8(b: bytes) -> float:
     sign = -1.0 if b[0] & 0x80 else 1.0
@@ -325,8 +389,7 @@ def test_wells_file_against_the_drawn_gds(drawn):
     and the n-well's drawn area is the outline less the p-well holes."""
     path = sky130_magic.write_wells(tiny(), drawn)
     data = json.loads(path.read_text())
-    assert [p["diode"] for p in data["pwells"]] == ["D1A", "D1B"]
-    assert data["fingers"] == 2
+    assert [(p["diode"], p["fingers"], p["body"]) for p in data["pwells"]] == [("D1A", 2, "VSS"), ("D1B", 2, "m1")]
     nwell, (x1, y1, x2, y2) = gds_areas(drawn / "gds" / "dickson.gds", "dickson", 64, 20)
     assert data["outline"]["area_um2"] == pytest.approx((x2 - x1) * (y2 - y1), rel=1e-6)
     assert data["outline"]["perimeter_um"] == pytest.approx(2 * ((x2 - x1) + (y2 - y1)), rel=1e-6)
@@ -334,3 +397,59 @@ def test_wells_file_against_the_drawn_gds(drawn):
     assert nwell == pytest.approx(data["outline"]["area_um2"] - holes, rel=1e-4)
     dnw, _ = gds_areas(drawn / "gds" / "dickson.gds", "dickson", 64, 18)
     assert 0 < holes < dnw
+
+
+# SIZES BY STAGE
+@pytest.fixture(scope="module")
+def per_stage(tmp_path_factory) -> tuple[design.Design, Path]:
+    out = tmp_path_factory.mktemp("per_stage")
+    d = tiny(2, **PER_STAGE)
+    sky130_magic.run_magic(sky130_magic.write_dickson_tcl(d, out), out / "layout")
+    sky130_magic.write_wells(d, out)
+    sky130_extract.extract_merged("dickson", out, sky130_magic.PORTS, well_net=sky130_magic.WELL_NET)
+    return d, out
+
+
+def test_per_stage_extraction_sizes_each_diode_and_capacitor(per_stage):
+    """Each diode is found by its body net (its anode): stage 1's at L = 0.5 with 3
+    fingers, stage 2's at L = 0.15 with 2; each column has its own unit count."""
+    _, out = per_stage
+    text = (out / "extracted" / "dickson.spice").read_text()
+    nfets = {words[4]: words for words in _devices(text, "sky130_fd_pr__nfet_01v8_lvt")}
+    assert sorted(nfets) == ["VSS", "m1", "m2", "o1"]
+    for body, (l, m) in {"VSS": ("0.5", "3"), "m1": ("0.5", "3"), "o1": ("0.15", "2"), "m2": ("0.15", "2")}.items():
+        assert f"l={l}" in nfets[body] and f"m={m}" in nfets[body] and "w=8" in nfets[body]
+    caps = sorted((words[1], words[2], words[-1]) for words in _devices(text, "sky130_fd_pr__cap_mim_m3_1"))
+    assert caps == [("VOUT", "VSS", "m=1"), ("m1", "RF", "m=2"), ("m2", "RF", "m=1"), ("o1", "VSS", "m=2")]
+    assert "* label" not in text
+
+
+def test_per_stage_deep_nwell_is_on_vout(per_stage):
+    _, out = per_stage
+    assert "DICKSON dnwell_nets 1 VOUT" in (out / "extracted" / "work" / "dickson_extract.log").read_text().splitlines()
+
+
+def test_per_stage_wells_file_has_a_size_for_each_stage(per_stage):
+    _, out = per_stage
+    log = (out / "layout" / "dickson.log").read_text().splitlines()
+    assert sorted(line.split()[2] for line in log if line.startswith("DICKSON well ")) == ["D1A", "D1B", "D2A", "D2B", "outline"]
+    data = json.loads((out / "layout" / "dickson_wells.json").read_text())
+    pwells = {p["diode"]: p for p in data["pwells"]}
+    assert [(p["fingers"], p["body"]) for p in pwells.values()] == [(3, "VSS"), (3, "m1"), (2, "o1"), (2, "m2")]
+    assert pwells["D1A"]["area_um2"] == pwells["D1B"]["area_um2"] > pwells["D2A"]["area_um2"] == pwells["D2B"]["area_um2"]
+    nwell, (x1, y1, x2, y2) = gds_areas(out / "gds" / "dickson.gds", "dickson", 64, 20)
+    assert nwell == pytest.approx((x2 - x1) * (y2 - y1) - sum(p["area_um2"] for p in data["pwells"]), rel=1e-4)
+
+
+def test_per_stage_junctions_sit_on_each_diodes_body_net(per_stage):
+    """The bench places each p-well on its diode's body net, in the merged extraction
+    and in the schematic alike, with that p-well's own size."""
+    d, out = per_stage
+    wells = wellbench.load_wells(out / "layout" / "dickson_wells.json")
+    area = {p["diode"]: p["area_um2"] for p in wells["pwells"]}
+    for netlist in ((out / "extracted" / "dickson.spice").read_text(), render.render_dickson(d)):
+        junctions = _junctions(wellbench.add_junctions(netlist, wells))
+        assert {diode: net for diode, (net, _) in junctions.items()} == {"D1A": "VSS", "D1B": "m1", "D2A": "o1", "D2B": "m2"}
+        by_net = {net: a for net, a in junctions.values()}
+        assert by_net == pytest.approx({"VSS": area["D1A"], "m1": area["D1B"], "o1": area["D2A"], "m2": area["D2B"]})
+        assert by_net["VSS"] > by_net["o1"]

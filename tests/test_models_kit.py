@@ -85,12 +85,12 @@ def test_finger_diffusion_by_hand():
 
 
 # TABLES
-def test_iv_table_spans_the_sweep_in_5_mv_steps(built):
-    path = built / "models" / "iv_tt.csv"
+def test_diode_table_spans_the_sweep_in_5_mv_steps(built):
+    path = built / "models" / "diode_tt_s1.csv"
     lines = path.read_text().splitlines()
     assert lines[0] == f"# made by: {MADE_BY}"
     assert "corner: tt (process tt, 27 C)" in lines[1]
-    table = integral.load_iv(path)
+    table = integral.load_diode(path)
     assert table.v[0] == pytest.approx(-1.2) and table.v[-1] == pytest.approx(0.8) and len(table.v) == 401
     # One finger: about a microamp at 0.4 V forward, picoamps of leakage in reverse.
     assert 1e-7 < table.current(table.v[table.v >= 0.4][:1])[0] < 1e-5
@@ -98,45 +98,92 @@ def test_iv_table_spans_the_sweep_in_5_mv_steps(built):
 
 
 def test_every_corner_has_its_tables(built):
+    d = design.load(PROVING)
     for c in ("tt", "slow_cold", "fast_hot"):
-        assert integral.load_iv(built / "models" / f"iv_{c}.csv")
-        assert integral.load_node(built / "models" / f"cnode_{c}.json")
+        stages, plates, source = integral.design_parts(d, built / "models", c)
+        assert len(stages) == 5 and source.startswith("planned")
 
 
 def test_slow_cold_diode_conducts_less_than_fast_hot(built):
-    slow = integral.load_iv(built / "models" / "iv_slow_cold.csv")
-    fast = integral.load_iv(built / "models" / "iv_fast_hot.csv")
+    slow = integral.load_diode(built / "models" / "diode_slow_cold_s1.csv")
+    fast = integral.load_diode(built / "models" / "diode_fast_hot_s1.csv")
     at = np.isclose(slow.v, 0.3)
     assert at.sum() == 1 and fast.i[at][0] > 10 * slow.i[at][0]
 
 
-def test_middle_node_capacitance_against_hand_calculation(built):
-    """At V_D = -0.2 V, tt: each diode puts its source on the middle node, so per
-    finger the source junction (cjs = 1.21 fF/um2 x 1.3432 um2 x (1 + 0.2/0.7477)^-0.42197
-    = 1.471 fF), its gate edge (cjswgs = 0.1795 fF/um x 8 um x (1 + 0.2/0.79644)^-0.8
-    = 1.201 fF) and the gate overlap (cgso + cgsl = (0.2393 + 0.0231) fF/um x 8 um
-    = 2.099 fF), the card of nlowvt_model.8; 4.771 fF x 50 fingers x 2 diodes
-    = 477 fF. The channel adds little at V_GS = -0.2 V."""
-    node = integral.load_node(built / "models" / "cnode_tt.json")
-    c_diodes, c_well = node.at(-0.2)
-    assert c_diodes == pytest.approx(477e-15, rel=0.1)
-    # The coupling capacitor: 11 units of (30 + 0.15)^2 um2 at 2 fF/um2.
-    assert node.c_couple == pytest.approx(11 * 30.15 ** 2 * 2e-15, rel=1e-3)
-    assert node.c_store == pytest.approx(node.c_couple, rel=1e-3)
+def test_finger_capacitance_against_hand_calculation(built):
+    """At V_D = -0.2 V, tt, one finger seen from its source: the source junction
+    (cjs = 1.21 fF/um2 x 1.3432 um2 x (1 + 0.2/0.7477)^-0.42197 = 1.471 fF), its gate
+    edge (cjswgs = 0.1795 fF/um x 8 um x (1 + 0.2/0.79644)^-0.8 = 1.201 fF) and the gate
+    overlap (cgso + cgsl = (0.2393 + 0.0231) fF/um x 8 um = 2.099 fF), the card of
+    nlowvt_model.8: 4.771 fF. The channel adds little at V_GS = -0.2 V."""
+    table = integral.load_diode(built / "models" / "diode_tt_s1.csv")
+    assert table.capacitance(-0.2, 0.0) == pytest.approx(4.771e-15, rel=0.1)
+    plates = integral.load_plates(built / "models" / "plates_tt.json")
+    # One unit of (30 + 0.15)^2 um2 at 2 fF/um2.
+    assert plates.c_couple_unit == pytest.approx(30.15 ** 2 * 2e-15, rel=1e-3)
+    assert plates.c_store_unit == pytest.approx(plates.c_couple_unit, rel=1e-3)
+
+
+CHARGE_DECK = """* charge of one finger over a ramp
+{lines}
+Va a 0 PWL(0 {low} 1n {low} 2n {high} 3n {high})
+{diode}
+.control
+set num_threads=1
+tran 1p 3n
+meas tran q_ramp integ i(Va) from=1n to=2n
+echo charge = $&q_ramp
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("l_um, fingers", [(0.15, 50), (1.0, 150)])
+def test_charge_swing_against_a_transient_of_one_finger(tmp_path, l_um, fingers):
+    """The table's charge swing over -0.2 +- 0.47 V at tt, held against the charge that
+    flows into one finger while a 1 ns ramp takes it from -0.67 to +0.27 V. The diode's
+    own DC current over the ramp (from the same table) is taken off; it is under 1 %.
+    At L = 1 um the small-signal value at the bias misses about a third of it."""
+    from discus_pump import ngspice
+
+    corner = kits.corners("sky130")[0]
+    (tmp_path / "table").mkdir()
+    (tmp_path / "ramp").mkdir()
+    text = iv.finger_table("sky130", corner, l_um, 8.0, fingers, 900e6, tmp_path / "table", MADE_BY)
+    (tmp_path / "diode.csv").write_text(text)
+    table = integral.load_diode(tmp_path / "diode.csv")
+    low, high = -0.67, 0.27
+    deck = CHARGE_DECK.format(lines="\n".join(kits.corner_lines("sky130", corner)), low=low, high=high,
+                              diode=iv.diode_line("sky130", "XD", "a", "0", l_um, 8.0, fingers))
+    out = ngspice.run(deck, tmp_path / "ramp")
+    words = next(line.split() for line in out.splitlines() if line.startswith("charge = "))
+    flowed = -float(words[2])
+    ramp = np.linspace(low, high, 2001)
+    conducted = float(np.mean(table.current(ramp))) * 1e-9
+    assert abs(conducted) < 0.01 * flowed
+    measured = (flowed - conducted) / (high - low)
+    print(f"L = {l_um} um: charge swing {table.capacitance(-0.2, 0.47) * 1e15:.3f} fF from the table, "
+          f"{measured * 1e15:.3f} fF from the ramp, {table.capacitance(-0.2, 0.0) * 1e15:.3f} fF small-signal")
+    assert table.capacitance(-0.2, 0.47) == pytest.approx(measured, rel=0.03)
+    assert table.capacitance(-0.2, 0.0) < 0.97 * measured
+    if l_um == 1.0:
+        assert table.capacitance(-0.2, 0.0) < 0.75 * measured
 
 
 def test_well_capacitance_against_hand_calculation(built):
-    """The planned p-well of 267.8 um2 and 72.48 um at zero bias (V_D = 0), tt:
+    """The planned p-well of 267.8 um2 and 72.48 um at zero bias, tt:
     0.38945 fF/um2 x 0.982 x 267.8 + 0.3743 fF/um x 0.96304 x 72.48 = 128.6 fF
     (tests/test_wellbench.py takes the same card at 30 C; this run is at 27 C)."""
-    node = integral.load_node(built / "models" / "cnode_tt.json")
-    assert node.pwell_source.startswith("planned")
-    assert node.at(0.0)[1] == pytest.approx(0.38945 * 0.982 * 267.8e-15 + 0.3743 * 0.96304 * 72.48e-15, rel=0.02)
+    plates = integral.load_plates(built / "models" / "plates_tt.json")
+    assert plates.well(267.8, 72.48, 0.0) == pytest.approx(0.38945 * 0.982 * 267.8e-15 + 0.3743 * 0.96304 * 72.48e-15,
+                                                           rel=0.02)
 
 
 def test_planned_pwell_is_near_the_drawn_one():
     # The drawn proving layout: 267.9 um2 and 72.5 um (doc/attempts_sky130.md).
-    p = iv.planned_pwell(design.load(PROVING))
+    p = iv.planned_pwell(8.0, 0.15, 50)
     assert p["area_um2"] == pytest.approx(267.9, rel=0.01) and p["perimeter_um"] == pytest.approx(72.5, rel=0.01)
 
 
@@ -145,7 +192,7 @@ def test_tables_refuse_body_on_vss(tmp_path):
     d = dataclasses.replace(d, dickson=dataclasses.replace(d.dickson, body_tie="vss"))
     with pytest.raises(ModelError, match="body_tie 'vss'"):
         iv.write_tables(d, tmp_path, MADE_BY)
-    assert not (tmp_path / "models" / "iv_tt.csv").exists()
+    assert not (tmp_path / "models").exists()
 
 
 def test_tables_refuse_an_unknown_corner(tmp_path):
@@ -160,71 +207,94 @@ def test_a_failed_ngspice_run_writes_no_table(tmp_path, monkeypatch):
     assert list((tmp_path / "models").iterdir()) == []
 
 
+def test_tables_by_stage_take_each_stage_its_own_length(tmp_path):
+    d = design.load(PROVING)
+    d = dataclasses.replace(d, dickson=d.dickson.resized(l_um=[1.0, 1.0, 0.5, 0.5, 0.15], fingers=[150, 120, 90, 60, 30]))
+    iv.write_tables(d, tmp_path, MADE_BY, names=["tt"])
+    heads = [(tmp_path / "models" / f"diode_tt_s{k}.csv").read_text().splitlines()[2] for k in (1, 3, 5)]
+    assert "L=1," in heads[0] and "diffusion of 150 fingers" in heads[0]
+    assert "L=0.5," in heads[1] and "L=0.15," in heads[2]
+    wells = json.loads((tmp_path / "models" / "pwells.json").read_text())["pwells"]
+    assert wells[0]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 1.0, 150)["area_um2"])
+    assert wells[4]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 0.15, 30)["area_um2"])
+
+
 # TABLE READERS ON SHORT OR GARBLED NGSPICE OUTPUT
 def _iv_text(count: int = 401) -> str:
     return "".join(f"{iv.V_FIRST + k * iv.V_STEP:.8e} {1e-9 * k:.8e}\n" for k in range(count))
 
 
-def _c_text(count: int = 51, plates=("c_couple_F", "c_store_F")) -> str:
-    lines = [f"{name} = 2.0e-11" for name in plates]
-    lines += [f"bias {iv.BIAS_FIRST + k * iv.BIAS_STEP:.4f} 5.0e-13 1.0e-13" for k in range(count)]
+def _cap_text(count: int = 401) -> str:
+    return "".join(f"cap {iv.V_FIRST + k * iv.V_STEP:.4f} 5.0e-15\n" for k in range(count))
+
+
+def _plates_text(count: int = 101, plates=("c_couple_unit_F", "c_store_unit_F")) -> str:
+    lines = [f"{name} = 1.8e-12" for name in plates]
+    lines += [f"well {iv.WELL_FIRST + k * iv.WELL_STEP:.4f} 3.0e-16 3.0e-16" for k in range(count)]
     return "\n".join(lines) + "\n"
 
 
-def _fake_iv(tmp_path, monkeypatch, text: str | None) -> str:
+def _fake_finger(tmp_path, monkeypatch, text: str | None, caps: str = None) -> str:
     def run_deck(deck, folder):
         if text is not None:
             (folder / "iv.txt").write_text(text)
-        return ""
+        return _cap_text() if caps is None else caps
     monkeypatch.setattr(iv, "run_deck", run_deck)
-    return iv.iv_table(design.load(PROVING), kits.corners("sky130")[0], tmp_path, MADE_BY)
+    return iv.finger_table("sky130", kits.corners("sky130")[0], 0.15, 8.0, 50, 900e6, tmp_path, MADE_BY)
 
 
-def _fake_c(tmp_path, monkeypatch, text: str) -> dict:
+def _fake_plates(tmp_path, monkeypatch, text: str) -> dict:
     monkeypatch.setattr(iv, "run_deck", lambda deck, folder: text)
     monkeypatch.setattr(iv, "well_lines", lambda corner: [])
-    return iv.c_table(design.load(PROVING), kits.corners("sky130")[0], iv.planned_pwell(design.load(PROVING)),
-                      tmp_path, MADE_BY)
+    return iv.plates_table(design.load(PROVING), kits.corners("sky130")[0], tmp_path, MADE_BY)
 
 
-def test_iv_table_reads_a_whole_sweep(tmp_path, monkeypatch):
-    assert len(_fake_iv(tmp_path, monkeypatch, _iv_text()).splitlines()) == 4 + 401
+def test_finger_table_reads_a_whole_sweep(tmp_path, monkeypatch):
+    text = _fake_finger(tmp_path, monkeypatch, _iv_text())
+    assert len(text.splitlines()) == 5 + 401
+    # The charge is the running integral: 5 fF over 2 V is 10 fC at the end.
+    assert float(text.splitlines()[-1].split(",")[3]) == pytest.approx(1e-14)
 
 
-@pytest.mark.parametrize("text, says", [
-    (None, "wrote no readable"),
-    (_iv_text(400), "400 points, not 401"),
-    (_iv_text(402), "402 points, not 401"),
-    (_iv_text().replace(" 1.00000000e-09", " 1.0e-9x", 1), "not a number"),
-    (_iv_text().replace(" 1.00000000e-09", " nan", 1), "not finite"),
-    (_iv_text().replace(" 1.00000000e-09", "", 1), "garbled I-V line"),
-    (_iv_text().replace(" 1.00000000e-09", " 1.0e-09 3.0", 1), "garbled I-V line"),
+@pytest.mark.parametrize("text, caps, says", [
+    (None, None, "wrote no readable"),
+    (_iv_text(400), None, "400 points, not 401"),
+    (_iv_text(402), None, "402 points, not 401"),
+    (_iv_text().replace(" 1.00000000e-09", " 1.0e-9x", 1), None, "not a number"),
+    (_iv_text().replace(" 1.00000000e-09", " nan", 1), None, "not finite"),
+    (_iv_text().replace(" 1.00000000e-09", "", 1), None, "garbled I-V line"),
+    (_iv_text().replace(" 1.00000000e-09", " 1.0e-09 3.0", 1), None, "garbled I-V line"),
+    (_iv_text(), _cap_text(400), "printed 400 of 401 capacitance points"),
+    (_iv_text(), _cap_text() + "cap 0.8050 5.0e-15\n", "out of step"),
+    (_iv_text(), _cap_text().replace("cap -1.1950", "cap -1.1900", 1), "out of step"),
+    (_iv_text(), _cap_text().replace("5.0e-15", "5.0e-15 1", 1), "garbled capacitance line"),
+    (_iv_text(), _cap_text().replace("5.0e-15", "-5.0e-15", 1), "at or below zero"),
+    (_iv_text(), "", "printed 0 of 401"),
 ])
-def test_iv_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, says):
+def test_finger_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, caps, says):
     with pytest.raises(ModelError, match=says) as e:
-        _fake_iv(tmp_path, monkeypatch, text)
+        _fake_finger(tmp_path, monkeypatch, text, caps)
     assert "\n" not in str(e.value)
 
 
-def test_c_table_reads_every_bias_point(tmp_path, monkeypatch):
-    table = _fake_c(tmp_path, monkeypatch, _c_text())
-    assert len(table["bias_V"]) == 51 and table["c_store_F"] == 2.0e-11
-    assert table["c_diodes_F"][0] == pytest.approx(4.0e-13)
+def test_plates_table_reads_every_well_point(tmp_path, monkeypatch):
+    table = _fake_plates(tmp_path, monkeypatch, _plates_text())
+    assert len(table["well_reverse_V"]) == 101 and table["c_store_unit_F"] == 1.8e-12
 
 
 @pytest.mark.parametrize("text, says", [
-    (_c_text().replace("bias -1.0000 5.0e-13 1.0e-13", "bias -1.0000 5.0e-13"), "garbled capacitance line"),
-    (_c_text(50), "printed 50 of 51 bias points"),
-    (_c_text(52), "printed 52 of 51 bias points"),
-    (_c_text(plates=("c_couple_F",)), "51 of 51 bias points and no c_store_F"),
-    (_c_text(plates=("c_store_F",)), "and no c_couple_F"),
-    (_c_text().replace("c_store_F = 2.0e-11", "c_store_F = two"), "c_store_F: not a number"),
-    (_c_text().replace("5.0e-13 1.0e-13", "5.0e-13 inf", 1), "not finite"),
-    ("", "printed 0 of 51"),
+    (_plates_text().replace("well 0.0000 3.0e-16 3.0e-16", "well 0.0000 3.0e-16"), "garbled well line"),
+    (_plates_text(100), "printed 100 of 101 well points"),
+    (_plates_text(102), "printed 102 of 101 well points"),
+    (_plates_text(plates=("c_couple_unit_F",)), "101 of 101 well points and no c_store_unit_F"),
+    (_plates_text(plates=("c_store_unit_F",)), "and no c_couple_unit_F"),
+    (_plates_text().replace("c_store_unit_F = 1.8e-12", "c_store_unit_F = two"), "c_store_unit_F: not a number"),
+    (_plates_text().replace("3.0e-16 3.0e-16", "3.0e-16 inf", 1), "not finite"),
+    ("", "printed 0 of 101"),
 ])
-def test_c_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, says):
+def test_plates_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, text, says):
     with pytest.raises(ModelError, match=says) as e:
-        _fake_c(tmp_path, monkeypatch, text)
+        _fake_plates(tmp_path, monkeypatch, text)
     assert "\n" not in str(e.value)
 
 
@@ -297,9 +367,9 @@ def test_model_command_prints_each_corner_beside_the_run(built, tmp_path):
     assert set(rows) == {"tt", "slow_cold", "fast_hot"}
     for corner, measured in (("tt", 1.0), ("slow_cold", 0.2), ("fast_hot", 2.4)):
         words = rows[corner].split()
-        model, printed = float(words[15]), float(words[17])
+        model, printed = float(words[1]), float(words[3])
         assert printed == measured
-        assert float(words[-1].rstrip("%")) == pytest.approx(100 * (model - measured) / measured, abs=0.06 + 0.05 / measured)
+        assert float(words[-3].rstrip("%")) == pytest.approx(100 * (model - measured) / measured, abs=0.06 + 0.05 / measured)
     assert "least VOUT of the model: slow_cold" in done.stdout
 
 
@@ -311,7 +381,7 @@ def test_model_command_without_a_run_says_so(built, tmp_path):
 def test_model_command_without_tables_fails_in_one_line(tmp_path):
     done = _cli("model", str(PROVING), "--build-dir", str(tmp_path))
     assert done.returncode == 1 and done.stdout == ""
-    assert done.stderr.count("\n") == 1 and "no I-V table" in done.stderr
+    assert done.stderr.count("\n") == 1 and "no capacitor table" in done.stderr
 
 
 @pytest.mark.parametrize("key, value, param", [
@@ -351,9 +421,8 @@ def test_model_within_10_percent_of_the_extracted_transient(tmp_path):
         extracted = {row["where"]: float(row["value"]) for row in csv.DictReader(f)}
     errors = {}
     for c in kits.corners(d.kit):
-        r = integral.solve(c.name, integral.load_iv(tmp_path / "models" / f"iv_{c.name}.csv"),
-                           integral.load_node(tmp_path / "models" / f"cnode_{c.name}.json"),
-                           d.n, d.dickson.fingers, d.amplitude_v, d.load_a, cload=c.params["cload"])
+        stages, plates, _ = integral.design_parts(d, tmp_path / "models", c.name)
+        r = integral.solve(c.name, stages, plates, d.amplitude_v, d.load_a, cload=c.params["cload"])
         errors[c.name] = transient.error_pct(r.vout, extracted[c.name])
     assert set(errors) == {"tt", "slow_cold", "fast_hot"}
     assert all(abs(e) <= 10 for e in errors.values()), errors

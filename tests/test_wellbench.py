@@ -40,13 +40,16 @@ XCC1 m1 RF sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 """
 
 
+def pwell(diode: str, body: str, area: float = 100.0, perimeter: float = 40.0, fingers: int = 2) -> dict:
+    return {"diode": diode, "area_um2": area, "perimeter_um": perimeter, "fingers": fingers, "body": body}
+
+
 def wells(**change) -> dict:
     data = {
         "cell": "dickson", "well_net": "VOUT", "substrate": "VSS",
-        "device": "sky130_fd_pr__nfet_01v8_lvt", "fingers": 2,
+        "device": "sky130_fd_pr__nfet_01v8_lvt",
         "outline": {"area_um2": 400.0, "perimeter_um": 80.0},
-        "pwells": [{"diode": "D1A", "area_um2": 100.0, "perimeter_um": 40.0},
-                   {"diode": "D1B", "area_um2": 100.0, "perimeter_um": 40.0}],
+        "pwells": [pwell("D1A", "VSS"), pwell("D1B", "m1")],
     }
     data.update(change)
     return data
@@ -56,7 +59,7 @@ def wells(**change) -> dict:
 def test_load_wells_reads_a_good_file(tmp_path):
     path = tmp_path / "w.json"
     path.write_text(json.dumps(wells()))
-    assert wellbench.load_wells(path)["fingers"] == 2
+    assert [p["body"] for p in wellbench.load_wells(path)["pwells"]] == ["VSS", "m1"]
 
 
 @pytest.mark.parametrize("text, says", [
@@ -66,14 +69,16 @@ def test_load_wells_reads_a_good_file(tmp_path):
     (json.dumps(wells(outline=None)), "outline"),
     (json.dumps(wells(well_net="")), "well_net"),
     (json.dumps(wells(device=None)), "device"),
-    (json.dumps(wells(fingers=0)), "fingers"),
-    (json.dumps(wells(fingers=2.0)), "fingers"),
-    (json.dumps(wells(pwells=[{"diode": "D1A", "area_um2": -1.0, "perimeter_um": 4.0}])), "area_um2"),
-    (json.dumps(wells(pwells=[{"diode": "D1A", "area_um2": "100", "perimeter_um": 40.0}])), "area_um2"),
-    (json.dumps(wells(pwells=[{"diode": "D1A", "area_um2": 100.0, "perimeter_um": 39.0}])), "too short"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS", fingers=0)])), "D1A: fingers"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS", fingers=2.0)])), "D1A: fingers"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS") | {"fingers": None}])), "D1A: fingers"),
+    (json.dumps(wells(pwells=[pwell("D1A", "")])), "D1A: body"),
+    (json.dumps(wells(pwells=[{k: v for k, v in pwell("D1A", "VSS").items() if k != "body"}])), "D1A: body"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS"), pwell("D1A", "m1")])), "D1A is listed twice"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS", area=-1.0, perimeter=4.0)])), "area_um2"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS", area="100")])), "area_um2"),
+    (json.dumps(wells(pwells=[pwell("D1A", "VSS", perimeter=39.0)])), "too short"),
     (json.dumps(wells(pwells=[{"area_um2": 100.0, "perimeter_um": 40.0}])), "needs a diode"),
-    (json.dumps(wells(pwells=[{"diode": "D1A", "area_um2": 100.0, "perimeter_um": 40.0},
-                              {"diode": "D1B", "area_um2": 101.0, "perimeter_um": 40.2}])), "differ in size"),
 ])
 def test_load_wells_refuses_a_bad_file(tmp_path, text, says):
     path = tmp_path / "w.json"
@@ -85,8 +90,14 @@ def test_load_wells_refuses_a_bad_file(tmp_path, text, says):
 
 def test_a_square_is_the_least_perimeter_that_passes(tmp_path):
     path = tmp_path / "w.json"
-    path.write_text(json.dumps(wells(pwells=[{"diode": "D1A", "area_um2": 100.0, "perimeter_um": 40.0}])))
+    path.write_text(json.dumps(wells(pwells=[pwell("D1A", "VSS", area=100.0, perimeter=40.0)])))
     assert wellbench.load_wells(path)
+
+
+def test_pwells_of_unequal_size_are_read(tmp_path):
+    path = tmp_path / "w.json"
+    path.write_text(json.dumps(wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "m1", 150.0, 50.0, 3)])))
+    assert [p["area_um2"] for p in wellbench.load_wells(path)["pwells"]] == [100.0, 150.0]
 
 
 # NETLIST
@@ -95,25 +106,52 @@ def test_junctions_go_inside_the_cell_on_its_own_nets():
     lines = text.splitlines()
     ends = lines.index(".ends dickson")
     assert lines[ends - 3:ends] == [
-        f"DJPW_XD1A VSS VOUT {wellbench.PW2DN} area=100 pj=40",
-        f"DJPW_XD1B m1 VOUT {wellbench.PW2DN} area=100 pj=40",
+        f"DJPW_D1A VSS VOUT {wellbench.PW2DN} area=100 pj=40",
+        f"DJPW_D1B m1 VOUT {wellbench.PW2DN} area=100 pj=40",
         f"XJSUB VSS VOUT {wellbench.PS2DN} area=400 perim=80",
     ]
 
 
+# Two stages sized by stage, as the schematic gives them.
+STAGES = """.subckt dickson RF VOUT VSS
+XD1A VSS VSS m1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 m=3
+XD1B m1 m1 o1 m1 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 m=3
+XD2A o1 o1 m2 o1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 m=2
+XD2B m2 m2 VOUT m2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 m=2
+.ends dickson
+"""
+STAGE_PWELLS = [pwell("D1A", "VSS", 44.0, 29.0, 3), pwell("D1B", "m1", 44.0, 29.0, 3),
+                pwell("D2A", "o1", 30.0, 26.0, 2), pwell("D2B", "m2", 30.0, 26.0, 2)]
+
+
+def _placed(text: str) -> dict[str, tuple[str, str]]:
+    """(net, area) of each p-well junction, by diode."""
+    return {line.split()[0]: (line.split()[1], line.split()[4]) for line in text.splitlines() if line.startswith("DJPW_")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pwells_of_unequal_size_are_placed_by_body_net(order):
+    placed = _placed(wellbench.add_junctions(STAGES, wells(pwells=STAGE_PWELLS[::order])))
+    assert placed == {"DJPW_D1A": ("VSS", "area=44"), "DJPW_D1B": ("m1", "area=44"),
+                      "DJPW_D2A": ("o1", "area=30"), "DJPW_D2B": ("m2", "area=30")}
+
+
+def test_a_short_that_merges_two_body_nets_places_both():
+    """Extracted under the diode-short fault, D1B's anode and cathode are one net: Magic
+    keeps m1 and lists o1 as its label, and both p-wells go on m1."""
+    shorted = STAGES.replace("XD1B m1 m1 o1 m1", "XD1B m1 m1 m1 m1").replace("XD2A o1 o1 m2 o1", "XD2A m1 m1 m2 m1")
+    shorted = shorted.replace(".subckt dickson RF VOUT VSS\n", ".subckt dickson RF VOUT VSS\n* label o1 on m1\n")
+    placed = _placed(wellbench.add_junctions(shorted, wells(pwells=STAGE_PWELLS)))
+    assert placed == {"DJPW_D1A": ("VSS", "area=44"), "DJPW_D1B": ("m1", "area=44"),
+                      "DJPW_D2A": ("m1", "area=30"), "DJPW_D2B": ("m2", "area=30")}
+
+
 def test_a_line_of_two_diodes_gets_two_pwells():
-    """Merged fingers of two diodes on the same nets (a short can do it) are one line."""
-    two = CELL.replace("XD1B m1 m1 VOUT m1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 m=2\n", "")
-    two = two.replace("nf=1 m=2", "nf=2 m=2")
-    lines = wellbench.add_junctions(two, wells()).splitlines()
-    assert f"DJPW_XD1A VSS VOUT {wellbench.PW2DN} area=200 pj=80" in lines
-
-
-def test_a_short_that_merges_two_nets_still_finds_each_pwell():
-    """Extracted under the diode-short fault, o1 is gone into m1: the body nets still name the p-wells."""
-    shorted = CELL.replace("XD1B m1 m1 VOUT m1", "XD1B m1 m1 m1 m1")
-    lines = wellbench.add_junctions(shorted, wells()).splitlines()
-    assert f"DJPW_XD1B m1 VOUT {wellbench.PW2DN} area=100 pj=40" in lines
+    """A short can leave two diodes on the same nets, which the merged extraction gives as
+    one line: its fingers are those of both p-wells on its body net."""
+    merged = ".subckt dickson RF VOUT VSS\n* label m1 on VSS\nX0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4\n.ends dickson\n"
+    placed = _placed(wellbench.add_junctions(merged, wells()))
+    assert placed == {"DJPW_D1A": ("VSS", "area=100"), "DJPW_D1B": ("VSS", "area=100")}
 
 
 def test_kit_lines_take_the_corner_factors_of_the_process(tmp_path):
@@ -159,9 +197,12 @@ def test_a_wells_file_without_pwells_still_names_device_and_substrate(tmp_path, 
     (CELL.replace(".ends dickson\n", ""), wells(), "no .ends"),
     (CELL, wells(well_net="DNW"), "no net DNW"),
     (CELL, wells(substrate="SUB"), "no net SUB"),
-    (CELL, wells(fingers=4), "not a whole number of diodes"),
-    (CELL, wells(fingers=1), "holds 4 diodes"),
-    (CELL, wells(pwells=wells()["pwells"] * 2), "holds 2 diodes"),
+    (CELL, wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]), r"^the cell dickson has no net o1, the body of D1B's p-well$"),
+    (CELL.replace("XCC1", "* label o1 on m7\nXCC1"), wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]), "no net o1"),
+    (CELL, wells(pwells=[pwell("D1A", "VSS")]), r"^the body net m1 of XD1B \(sky130_fd_pr__nfet_01v8_lvt\) has no p-well"),
+    (CELL, wells(pwells=[pwell("D1A", "VSS", fingers=4), pwell("D1B", "m1")]),
+     r"^the cell dickson holds 2 fingers of sky130_fd_pr__nfet_01v8_lvt on body net VSS, its p-wells \(D1A\) 4$"),
+    (CELL, wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "m1"), pwell("D2A", "m1")]), r"on body net m1, its p-wells \(D1B D2A\) 4$"),
     (CELL.replace("XD1A VSS VSS m1 VSS", "XD1A VSS VSS m1"), wells(), "not d g s b"),
     (CELL.replace("nf=1 m=2\nXD1B", "nf=1 m=two\nXD1B"), wells(), "can't be read"),
 ])
@@ -215,7 +256,7 @@ def test_command_fails_when_ngspice_fails(tmp_path):
 # JUNCTION AGAINST A HAND CALCULATION
 def _junction_deck(analysis: str, source: str) -> str:
     line = wellbench.junction_lines(["XD1 a a b a sky130_fd_pr__nfet_01v8_lvt m=2"],
-                                    wells(pwells=wells()["pwells"][:1]))[0].replace("a VOUT", "a 0")
+                                    wells(pwells=[pwell("D1", "a")]))[0].replace("a VOUT", "a 0")
     kit = "\n".join(wellbench.kit_lines(pdk_root(), "tt"))
     return f"""pw2dn junction
 .lib {combined()} tt
@@ -262,16 +303,30 @@ def _log(*boxes):
 def one_stage(body_tie="gate"):
     import dataclasses
     d = design.load(PROVING)
-    return dataclasses.replace(d, stages=(1, 1), dickson=dataclasses.replace(d.dickson, body_tie=body_tie))
+    return dataclasses.replace(d, stages=(1, 1), dickson=d.dickson.resized(n=1, body_tie=body_tie))
 
 
 def test_read_wells_sizes_each_pwell_and_the_outline():
     data = sky130_magic.read_wells(one_stage(), _log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)))
     assert data["outline"] == {"area_um2": 300.0, "perimeter_um": 80.0}
-    assert data["pwells"] == [{"diode": "D1A", "area_um2": 50.0, "perimeter_um": 30.0},
-                              {"diode": "D1B", "area_um2": 60.0, "perimeter_um": 34.0}]
+    fingers = one_stage().dickson.stages[0].fingers
+    assert data["pwells"] == [
+        {"diode": "D1A", "area_um2": 50.0, "perimeter_um": 30.0, "fingers": fingers, "body": "VSS"},
+        {"diode": "D1B", "area_um2": 60.0, "perimeter_um": 34.0, "fingers": fingers, "body": "m1"}]
     assert data["well_net"] == "VOUT" and data["substrate"] == "VSS"
-    assert data["device"] == "sky130_fd_pr__nfet_01v8_lvt" and data["fingers"] == one_stage().dickson.fingers
+    assert data["device"] == "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_read_wells_gives_each_stage_its_fingers_and_body_nets():
+    import dataclasses
+    d = design.load(PROVING)
+    d = dataclasses.replace(d, stages=(3, 3), dickson=d.dickson.resized(n=3, fingers=[5, 4, 3]))
+    boxes = [("outline", -1, -2, 99, 8)] + [(name, 10 * j, 0, 10 * j + 4 + j, 5)
+                                            for j, name in enumerate(sky130_magic.diode_names(3))]
+    data = sky130_magic.read_wells(d, _log(*boxes))
+    assert [(p["diode"], p["fingers"], p["body"]) for p in data["pwells"]] == [
+        ("D1A", 5, "VSS"), ("D1B", 5, "m1"), ("D2A", 4, "o1"), ("D2B", 4, "m2"), ("D3A", 3, "o2"), ("D3B", 3, "m3")]
+    assert len({p["area_um2"] for p in data["pwells"]}) == 6
 
 
 @pytest.mark.parametrize("log, says", [

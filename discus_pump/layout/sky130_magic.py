@@ -6,7 +6,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from ..design import Design
+from ..design import Design, Stage
 
 CELL = "dickson"
 PORTS = ("RF", "VOUT", "VSS")
@@ -38,6 +38,30 @@ def diode_names(n: int) -> list[str]:
     return [f"D{k}{s}" for k in range(1, n + 1) for s in "AB"]
 
 
+def body_net(k: int, side: str) -> str:
+    """The body net of diode Dk<side> in its own p-well (body_tie "gate"): its anode,
+    the previous stage's output for DkA (VSS for k = 1) and the middle node mk for DkB."""
+    if side == "B":
+        return f"m{k}"
+    return "VSS" if k == 1 else f"o{k - 1}"
+
+
+def nfet_cell(l_um: float, fingers: int) -> str:
+    """The cell of the diodes of one size (dickson_nfet_l0p15_nf50)."""
+    return f"dickson_nfet_l{_num(l_um).replace('.', 'p')}_nf{fingers}"
+
+
+def cap_cell(kind: str, units: int) -> str:
+    """The cell of a column of `units` MIM units, kind cc or cs (dickson_cc_ny11)."""
+    return f"dickson_{kind}_ny{units}"
+
+
+def _stages(design: Design) -> tuple[Stage, ...]:
+    if len(design.dickson.stages) != design.n:
+        raise LayoutError(f"dickson: the design sizes {len(design.dickson.stages)} stages, not {design.n}")
+    return design.dickson.stages
+
+
 def dickson_tcl(design: Design, gds: Path) -> str:
     """The whole Magic script."""
     d = design.dickson
@@ -46,26 +70,35 @@ def dickson_tcl(design: Design, gds: Path) -> str:
     if d.unit_w_um < 1.0:
         # The diode's anode and cathode bars run along the fingers, one in each half.
         raise LayoutError(f"dickson.unit_w_um: {d.unit_w_um} is below 1.0, too short for the layout's two bars over each finger")
-    n = design.n
+    n = len(_stages(design))
     head = [
         f"# Magic script for the cell {CELL}, written by discus_pump.layout.sky130_magic from {design.path}; do not edit.",
         f"set N {n}",
         f"set W {_num(d.unit_w_um)}",
-        f"set L {_num(d.l_um)}",
-        f"set NF {d.fingers}",
         f"set BODY {d.body_tie}",
-        f"set CCU {_num(d.couple_unit_um)}",
-        f"set CCN {d.couple_units}",
-        f"set CSU {_num(d.store_unit_um)}",
-        f"set CSN {d.store_units}",
         f"set GDS {{{gds}}}",
         f"set TOP {CELL}",
     ]
-    body = ["draw_devices", "floorplan", f"load {CELL}", "snap internal"]
-    for j, name in enumerate(diode_names(n), start=1):
-        body += [f"place_diode {name} {j}", f"diode_wires {name} {j}"]
-    for k in range(1, n + 1):
-        body += [f"place_cap CC{k} cc {2 * k - 1}", f"place_cap CS{k} cs {2 * k}"]
+    # device cells, one for each distinct size
+    body = ["internal_units"]
+    for l_um, fingers in dict.fromkeys((s.l_um, s.fingers) for s in d.stages):
+        body.append(f"nfet_cell {nfet_cell(l_um, fingers)} {_num(l_um)} {fingers}")
+    units = {"cc": d.couple_unit_um, "cs": d.store_unit_um}
+    for kind, count in dict.fromkeys((kind, count) for s in d.stages
+                                     for kind, count in (("cc", s.couple_units), ("cs", s.store_units))):
+        body.append(f"cap_cell {cap_cell(kind, count)} {_num(units[kind])} {count}")
+
+    # what sits at each place of the row
+    for k, s in enumerate(d.stages, start=1):
+        body += [f"set DIODE({2 * k - 1}) {{D{k}A {nfet_cell(s.l_um, s.fingers)}}}",
+                 f"set DIODE({2 * k}) {{D{k}B {nfet_cell(s.l_um, s.fingers)}}}",
+                 f"set COLUMN({2 * k - 1}) {{CC{k} cc {cap_cell('cc', s.couple_units)}}}",
+                 f"set COLUMN({2 * k}) {{CS{k} cs {cap_cell('cs', s.store_units)}}}"]
+
+    body += ["floorplan", f"load {CELL}", "snap internal"]
+    for j in range(1, 2 * n + 1):
+        body += [f"place_diode {j}", f"diode_wires {j}"]
+    body += [f"place_cap {j}" for j in range(1, 2 * n + 1)]
     body += [f"junction {j}" for j in range(0, 2 * n + 1)]
     body += ["wells", "substrate_tap", "buses", "pins", "net_labels"]
     body += ["finish"]
@@ -132,7 +165,7 @@ def read_wells(design: Design, log_text: str) -> dict:
     """The drawn wells that the benches' junctions are sized from, read from the
     `DICKSON well NAME x1 y1 x2 y2` lines of Magic's log: each diode's isolated p-well,
     and the outline of the deep n-well with its ring (on VOUT). Each p-well holds one
-    diode of `fingers` fingers of `device`, whose body net is the p-well's net."""
+    diode of `device` with its stage's finger count, and its net is the diode's body net."""
     boxes: dict[str, tuple[float, float]] = {}
     for line in log_text.splitlines():
         if line.startswith("DICKSON well "):
@@ -155,9 +188,13 @@ def read_wells(design: Design, log_text: str) -> dict:
     if extra:
         raise LayoutError(f"Magic's log has a well box for {extra[0]}, which is no diode of the cell")
     area, perimeter = boxes["outline"]
-    data.update(well_net=WELL_NET, fingers=design.dickson.fingers,
-                outline={"area_um2": area, "perimeter_um": perimeter})
-    data["pwells"] = [{"diode": name, "area_um2": boxes[name][0], "perimeter_um": boxes[name][1]} for name in names]
+    data.update(well_net=WELL_NET, outline={"area_um2": area, "perimeter_um": perimeter})
+    for k, stage in enumerate(_stages(design), start=1):
+        for side in "AB":
+            name = f"D{k}{side}"
+            area, perimeter = boxes[name]
+            data["pwells"].append({"diode": name, "area_um2": area, "perimeter_um": perimeter,
+                                   "fingers": stage.fingers, "body": body_net(k, side)})
     return data
 
 
@@ -205,34 +242,47 @@ proc measure {types} {
     return $found
 }
 proc bb {dict type i} { return [lindex [dict get $dict $type] $i] }
+# The diode or column at place j of the row: {name cell} and {name kind cell}.
+proc diode_name {j} { return [lindex $::DIODE($j) 0] }
+proc diode_cell {j} { return [lindex $::DIODE($j) 1] }
+proc column_cell {j} { return [lindex $::COLUMN($j) 2] }
 
 # ---------------------------------------------------------------- devices
-proc draw_devices {} {
-    global G
+proc internal_units {} {
     snap internal
     box values 0 0 0 0
     box size 1um 1um
     set ::U [lindex [box values] 2]
-    # One diode: W x NF fingers, with the generator's p-tap ring (metal on its top and bottom sides).
-    load dickson_nfet
+}
+# One diode: W x nf fingers of length l, with the generator's p-tap ring (metal on its
+# top and bottom sides). The cell's finger pitch follows from its diffusion.
+proc nfet_cell {cell l nf} {
+    global G
+    load $cell
     snap internal
     box values 0 0 0 0
     set p [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
-        [list w $::W l $::L nf $::NF m 1 guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 \
+        [list w $::W l $l nf $nf m 1 guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 \
               topc 1 botc 1 viagt 100 viagb 100 viagl 0 viagr 0]]
     sky130::sky130_fd_pr__nfet_01v8_lvt_draw $p
     snap internal
-    set G(nfet) [measure {ndiff m1 psd}]
-    # The two capacitors: one column of units each.
-    foreach {kind unit count} [list cc $::CCU $::CCN cs $::CSU $::CSN] {
-        load dickson_$kind
-        snap internal
-        box values 0 0 0 0
-        set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit nx 1 ny $count]]
-        sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
-        snap internal
-        set G($kind) [measure {m3 m4 mimcap}]
-    }
+    set G($cell) [measure {ndiff m1 psd}]
+    set rs $sky130::ruleset
+    set G($cell.nf) $nf
+    set G($cell.dx) [expr {(([bb $G($cell) ndiff 2] - [bb $G($cell) ndiff 0]) - [dict get $rs contact_size] \
+        - 2 * [dict get $rs diff_surround]) / $nf}]
+    puts "DICKSON cell $cell finger_pitch $G($cell.dx)"
+}
+# One capacitor: a column of count units.
+proc cap_cell {cell unit count} {
+    global G
+    load $cell
+    snap internal
+    box values 0 0 0 0
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit nx 1 ny $count]]
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
+    snap internal
+    set G($cell) [measure {m3 m4 mimcap}]
 }
 
 # ---------------------------------------------------------------- floorplan
@@ -241,47 +291,67 @@ proc draw_devices {} {
 # under it; the diodes in a row (D1A D1B D2A D2B ...). Diode j runs from junction
 # j-1 (its anode) to junction j (its cathode): junction 0 is VSS, 2k-1 is mk and
 # 2k is ok (VOUT for the last). Column j brings its top plate down to junction j
-# in met4. The generators' devices are measured, and every pitch follows from them.
+# in met4. Every cell is measured: the space from junction j-1 to junction j holds
+# diode j in its p-well and keeps column j clear of column j-1.
 proc floorplan {} {
     global G
     set rs $sky130::ruleset
-    set nf $G(nfet)
+    set n2 [expr {2 * $::N}]
     set G(cont) [dict get $rs contact_size]
-    # Finger pitch: the diffusion spans NF pitches plus one contact and its surround.
-    set G(dx) [expr {(([bb $nf ndiff 2] - [bb $nf ndiff 0]) - $G(cont) - 2 * [dict get $rs diff_surround]) / $::NF}]
-    set G(hs) [bb $nf ndiff 3]                ;# the source/drain strips run from -hs to hs
     set G(sw) [expr {[dict get $rs via_size] / 2.0 + 0.03}]   ;# half width of a strip's met1
-    set G(ring) [bb $nf m1 3]                 ;# outer edge of the ring's met1 (top side)
-    set G(m1l) [bb $nf m1 0]
-    set G(m1r) [bb $nf m1 2]
-    set psdw [expr {[bb $nf psd 2] - [bb $nf psd 0]}]
     set G(ns) 0.3                             ;# p-tap ring to n-well
-    # The junction's width (met2 jog, via stack, met4 drop) fits in the smaller cap's top plate.
+    # The rows clear the tallest diode cell.
+    set G(hs) 0                               ;# the source/drain strips end within -hs to hs
+    set G(ring) -1e9                          ;# outer edge of the rings' met1 (top side)
+    set psd_t -1e9
+    set psd_b 1e9
+    for {set j 1} {$j <= $n2} {incr j} {
+        set d $G([diode_cell $j])
+        set G(hs) [expr {max($G(hs), [bb $d ndiff 3])}]
+        set G(ring) [expr {max($G(ring), [bb $d m1 3])}]
+        set psd_t [expr {max($psd_t, [bb $d psd 3])}]
+        set psd_b [expr {min($psd_b, [bb $d psd 1])}]
+    }
+    # The junction's width (met2 jog, via stack, met4 drop) fits in the smallest top plate.
     set capw 1e9
-    foreach kind {cc cs} {
-        set capw [expr {min($capw, [bb $G($kind) mimcap 2] - [bb $G($kind) mimcap 0])}]
+    for {set j 1} {$j <= $n2} {incr j} {
+        set c $G([column_cell $j])
+        set capw [expr {min($capw, [bb $c mimcap 2] - [bb $c mimcap 0])}]
     }
     set G(jw) [q [expr {max(0.6, min(2.0, $capw - 1.0))}]]
     set G(strip) [expr {max($G(jw) + 1.0, 2.0)}]  ;# n-well strip between two diodes' p-wells
-    set pd [expr {$psdw + 2 * $G(ns) + $G(strip)}]
-    set pc 0
-    foreach kind {cc cs} {
-        set pc [expr {max($pc, [bb $G($kind) m3 2] - [bb $G($kind) m3 0] + 1.2)}]
-    }
-    set G(p) [expr {ceil(max($pd, $pc) * 100.0) / 100.0}]
-    # Junction j lies at x = (j - 1/2) p; column j's origin sits o to its left, so that the
-    # drop lands in every column's top plate, clear of its bottom-plate strip on the right.
+    # Column j's origin sits o left of junction j, so that the drop lands in every
+    # column's top plate, clear of its bottom-plate strip on the right.
     set o 1e9
     set olo -1e9
-    foreach kind {cc cs} {
-        set o [expr {min($o, [bb $G($kind) mimcap 2] - 0.5 - $G(jw) / 2.0)}]
-        set olo [expr {max($olo, [bb $G($kind) mimcap 0] + 0.5 + $G(jw) / 2.0)}]
+    for {set j 1} {$j <= $n2} {incr j} {
+        set c $G([column_cell $j])
+        set o [expr {min($o, [bb $c mimcap 2] - 0.5 - $G(jw) / 2.0)}]
+        set olo [expr {max($olo, [bb $c mimcap 0] + 0.5 + $G(jw) / 2.0)}]
     }
     if {$o < $olo} { fail "the cap units are too small for the junction's via stack" }
     set G(o) [q $o]
+    # Junctions along the row, from the space that each diode and column takes: diode j
+    # in its p-well, and column j 1.2 um clear of column j-1. The first space takes
+    # column 1's own width and gap. The spaces are whole hundredths, so that every
+    # diode's centre is on the grid.
+    set spaces {}
+    for {set j 1} {$j <= $n2} {incr j} {
+        set d $G([diode_cell $j])
+        set before $G([column_cell [expr {max($j - 1, 1)}]])
+        set s [expr {max([bb $d psd 2] - [bb $d psd 0] + 2 * $G(ns) + $G(strip),
+                         [bb $before m3 2] - [bb $G([column_cell $j]) m3 0] + 1.2)}]
+        lappend spaces [expr {ceil($s * 100.0 - 1e-6) / 100.0}]
+    }
+    set G(xj,0) [q [expr {-[lindex $spaces 0] / 2.0}]]
+    for {set j 1} {$j <= $n2} {incr j} {
+        set s [lindex $spaces [expr {$j - 1}]]
+        set G(xd,$j) [q [expr {$G(xj,[expr {$j - 1}]) + $s / 2.0}]]
+        set G(xj,$j) [q [expr {$G(xj,[expr {$j - 1}]) + $s}]]
+    }
     # Rows, bottom up: diodes at y = 0, the substrate tap and VSS bus, the columns, the RF bus.
-    set G(hole_t) [expr {[bb $nf psd 3] + $G(ns)}]
-    set G(hole_b) [expr {[bb $nf psd 1] - $G(ns)}]
+    set G(hole_t) [expr {$psd_t + $G(ns)}]
+    set G(hole_b) [expr {$psd_b - $G(ns)}]
     set G(tap) [q [expr {$G(hole_t) + 1.5 + 0.5 + 0.6}]]
     set G(vss0) [q [expr {$G(ring) - 0.5}]]
     set G(vss1) [q [expr {$G(tap) + 0.2 + 1.5}]]
@@ -289,45 +359,56 @@ proc floorplan {} {
     set G(stack0) [q [expr {$G(stack1) - 1.8}]]
     set G(colbot) [q [expr {$G(vss1) + 1.5}]]
     set top -1e9
-    foreach kind {cc cs} {
-        set G(y_$kind) [q [expr {$G(colbot) - [bb $G($kind) m3 1]}]]
-        set top [expr {max($top, $G(y_$kind) + [bb $G($kind) m3 3], $G(y_$kind) + [bb $G($kind) m4 3])}]
+    for {set j 1} {$j <= $n2} {incr j} {
+        set cell [column_cell $j]
+        set c $G($cell)
+        set G(y,$cell) [q [expr {$G(colbot) - [bb $c m3 1]}]]
+        set top [expr {max($top, $G(y,$cell) + [bb $c m3 3], $G(y,$cell) + [bb $c m4 3])}]
     }
     set G(rf0) [q [expr {$top + 1.5}]]
     set G(rf1) [q [expr {$G(rf0) + 3.0}]]
     set G(nt_t) [q [expr {$G(hole_t) + 0.9}]]
     set G(nt_b) [q [expr {min($G(hole_b) - 0.9, $G(stack0) - 1.6)}]]
-    puts "DICKSON pitch $G(p) finger_pitch $G(dx) junction $G(jw) column_offset $G(o)"
+    puts "DICKSON spaces $spaces junction $G(jw) column_offset $G(o)"
 }
-proc xd {j} { return [q [expr {($j - 1) * $::G(p)}]] }          ;# centre of diode j
-proc xj {j} { return [q [expr {($j - 0.5) * $::G(p)}]] }        ;# junction j
+proc xd {j} { return $::G(xd,$j) }                              ;# centre of diode j
+proc xj {j} { return $::G(xj,$j) }                              ;# junction j
 proc xcol {j} { return [q [expr {[xj $j] - $::G(o)}]] }         ;# origin of column j
-proc strip {j i} { return [q [expr {[xd $j] + ($i - $::NF / 2.0) * $::G(dx)}]] }
+proc strip {j i} {
+    set cell [diode_cell $j]
+    return [q [expr {[xd $j] + ($i - $::G($cell.nf) / 2.0) * $::G($cell.dx)}]]
+}
 
 # ---------------------------------------------------------------- diodes
-proc place_diode {name j} {
+proc place_diode {j} {
     box values 0 0 0 0
-    getcell dickson_nfet child 0 0 parent [um [xd $j]] 0um
-    identify $name
+    getcell [diode_cell $j] child 0 0 parent [um [xd $j]] 0um
+    identify [diode_name $j]
     select clear
 }
 # The wires of diode j. Drain = gate = anode; source = cathode.
-proc diode_wires {name j} {
+proc diode_wires {j} {
     global G
-    set hs $G(hs)
+    set name [diode_name $j]
+    set cell [diode_cell $j]
+    set nf $G($cell.nf)
+    set hs [bb $G($cell) ndiff 3]             ;# the source/drain strips run from -hs to hs
+    set ring [bb $G($cell) m1 3]
     set sw $G(sw)
     set xc [xd $j]
     set plo [expr {$hs + 0.15}]
     # The gate contacts' met1 row joined into a plate, with the drains' ends. With body_tie
     # "gate" the plate reaches the p-tap ring's met1 (body = anode); with "vss" it stops short.
     if {$::BODY eq "gate"} {
-        set phi $G(ring)
+        set phi $ring
     } else {
-        set phi [expr {$G(ring) - $G(cont) - 0.06 - 0.15}]
+        set phi [expr {$ring - $G(cont) - 0.06 - 0.15}]
     }
-    wire $name gate_top m1 [expr {$xc + $G(m1l)}] $plo [expr {$xc + $G(m1r)}] $phi
-    wire $name gate_bot m1 [expr {$xc + $G(m1l)}] [expr {-$phi}] [expr {$xc + $G(m1r)}] [expr {-$plo}]
-    for {set i 0} {$i <= $::NF} {incr i} {
+    set m1l [expr {$xc + [bb $G($cell) m1 0]}]
+    set m1r [expr {$xc + [bb $G($cell) m1 2]}]
+    wire $name gate_top m1 $m1l $plo $m1r $phi
+    wire $name gate_bot m1 $m1l [expr {-$phi}] $m1r [expr {-$plo}]
+    for {set i 0} {$i <= $nf} {incr i} {
         set x [strip $j $i]
         if {$i % 2 == 0} {
             # drain: up and down into the gate plates; vias to the anode bar in the top half
@@ -341,12 +422,12 @@ proc diode_wires {name j} {
             rect via1 [expr {$x - 0.13}] [expr {-$hs}] [expr {$x + 0.13}] -0.2
         }
     }
-    set last [expr {$::NF % 2 == 0 ? $::NF : $::NF - 1}]
+    set last [expr {$nf % 2 == 0 ? $nf : $nf - 1}]
     wire $name anode m2 [xj [expr {$j - 1}]] 0.15 [expr {[strip $j $last] + 0.18}] [expr {$hs + 0.05}]
     wire $name cathode m2 [expr {[strip $j 1] - 0.18}] [expr {-$hs - 0.05}] [xj $j] -0.15
     if {$::BODY ne "gate"} {
         # p-tap ring (body) to the VSS bus above: via1 and via2 on its top side
-        set y1 $G(ring)
+        set y1 $ring
         rect via1 [expr {$xc - 0.3}] [expr {$y1 - 0.23}] [expr {$xc + 0.3}] [expr {$y1 + 0.03}]
         rect m1 [expr {$xc - 0.35}] [expr {$y1 - 0.23}] [expr {$xc + 0.35}] [expr {$y1 + 0.03}]
         rect m2 [expr {$xc - 0.35}] [expr {$y1 - 0.3}] [expr {$xc + 1.35}] [expr {$y1 + 0.1}]
@@ -356,17 +437,19 @@ proc diode_wires {name j} {
 }
 
 # ---------------------------------------------------------------- capacitors
-proc place_cap {name kind j} {
+proc place_cap {j} {
+    lassign $::COLUMN($j) name kind cell
+    set c $::G($cell)
+    set y $::G(y,$cell)
     box values 0 0 0 0
-    getcell dickson_$kind child 0 0 parent [um [xcol $j]] [um $::G(y_$kind)]
+    getcell $cell child 0 0 parent [um [xcol $j]] [um $y]
     identify $name
     select clear
     # bottom plate: coupling caps up to the RF bus, storage caps down to the VSS bus
-    set c $::G($kind)
     set x0 [expr {[xcol $j] + [bb $c m3 0]}]
     set x1 [expr {[xcol $j] + [bb $c m3 2]}]
     if {$kind eq "cc"} {
-        set yt [expr {$::G(y_$kind) + [bb $c m3 3]}]
+        set yt [expr {$y + [bb $c m3 3]}]
         wire $name bottom m3 $x0 [expr {$yt - 0.1}] $x1 [expr {$::G(rf0) + 0.1}]
     } else {
         wire $name bottom m3 $x0 [expr {$::G(vss1) - 0.1}] $x1 [expr {$::G(colbot) + 0.1}]
@@ -374,7 +457,7 @@ proc place_cap {name kind j} {
     # top plate down to junction j in met4
     set xm [xj $j]
     set h [expr {$::G(jw) / 2.0}]
-    wire $name top m4 [expr {$xm - $h}] $::G(stack0) [expr {$xm + $h}] [expr {$::G(y_$kind) + [bb $c mimcap 1] + 1.0}]
+    wire $name top m4 [expr {$xm - $h}] $::G(stack0) [expr {$xm + $h}] [expr {$y + [bb $c mimcap 1] + 1.0}]
 }
 
 # ---------------------------------------------------------------- junctions
@@ -426,7 +509,6 @@ proc wells {} {
     global G
     if {$::BODY ne "gate"} { return }
     set n2 [expr {2 * $::N}]
-    set nf $G(nfet)
     set x0 [expr {[xj 0] - $G(jw) / 2.0 - 1.0}]
     set x1 [expr {[xj $n2] + $G(jw) / 2.0 + 1.0}]
     set y0 [expr {$G(nt_b) - 0.9}]
@@ -436,9 +518,10 @@ proc wells {} {
     well_box outline [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
     for {set j 1} {$j <= $n2} {incr j} {
         set xc [xd $j]
-        set hole [list [expr {$xc + [bb $nf psd 0] - $G(ns)}] $G(hole_b) [expr {$xc + [bb $nf psd 2] + $G(ns)}] $G(hole_t)]
+        set d $G([diode_cell $j])
+        set hole [list [expr {$xc + [bb $d psd 0] - $G(ns)}] $G(hole_b) [expr {$xc + [bb $d psd 2] + $G(ns)}] $G(hole_t)]
         unrect nwell {*}$hole
-        well_box D[expr {($j + 1) / 2}][expr {$j % 2 ? "A" : "B"}] {*}$hole
+        well_box [diode_name $j] {*}$hole
     }
     set c 0.085
     foreach y [list $G(nt_b) $G(nt_t)] {
@@ -478,11 +561,11 @@ proc buses {} {
     set n2 [expr {2 * $::N}]
     # VSS: from junction 0 to the last column
     set x0 [expr {[xj 0] - $G(jw) / 2.0 - 0.5}]
-    set x1 [expr {max([xj $n2] + $G(jw) / 2.0 + 0.5, [xcol $n2] + [bb $G(cs) m3 2])}]
+    set x1 [expr {max([xj $n2] + $G(jw) / 2.0 + 0.5, [xcol $n2] + [bb $G([column_cell $n2]) m3 2])}]
     wire VSS bus m3 $x0 $G(vss0) $x1 $G(vss1)
     # RF: over the coupling columns
-    set x0 [expr {[xcol 1] + [bb $G(cc) m3 0]}]
-    set x1 [expr {[xcol [expr {$n2 - 1}]] + [bb $G(cc) m3 2]}]
+    set x0 [expr {[xcol 1] + [bb $G([column_cell 1]) m3 0]}]
+    set x1 [expr {[xcol [expr {$n2 - 1}]] + [bb $G([column_cell [expr {$n2 - 1}]]) m3 2]}]
     wire RF bus m3 $x0 $G(rf0) $x1 $G(rf1)
 }
 proc pin {name index layer x1 y1 x2 y2} {

@@ -1,11 +1,12 @@
 """The integral model of the multiplier: the mean of i_D(V_D + V_a'·cos θ) over one
 RF period equals the output current, solved for each diode's DC bias V_D on the
-diode's own I-V table; VOUT = -2N·V_D when every stage output is an AC ground.
+diode's own I-V table; VOUT is minus the sum of the 2N biases.
 
-The stage outputs are not quite AC grounds: the diodes' own capacitance couples
-the middle nodes' swing onto them, in phase, so every diode but the first sees
-the swing less that ripple. Each diode is solved at its own swing, and VOUT is
-minus the sum of the 2N biases."""
+Each stage has its own diodes and capacitors. A middle node swings by its coupling
+capacitor against the diodes' charge swing and the upper p-well's junction. The
+stage outputs are not quite AC grounds: the diodes' capacitance couples the middle
+nodes' swing onto them, in phase, so every diode but the first sees its middle
+node's swing less the ripple of the output it touches."""
 from __future__ import annotations
 
 import json
@@ -25,68 +26,109 @@ POINTS = 512
 # the current is exponential, so a 5 mV table costs no accuracy in weak inversion.
 I_SCALE = 1e-18
 MAX_STEP_V = 0.005
-# Fixed point on the bias-dependent middle-node capacitance.
+# Fixed point on the bias-dependent capacitances.
 ITERATIONS = 50
 TOLERANCE_V = 1e-7
+HEADER = "v_ak_V,i_a_A,c_a_F,q_a_C"
 
 
 @dataclass(frozen=True)
-class IVTable:
+class DiodeTable:
+    """One finger: anode current, capacitance at the carrier and anode charge over v_ak."""
     v: np.ndarray
     i: np.ndarray
+    c: np.ndarray
+    q: np.ndarray
     source: str
 
-    def current(self, v: np.ndarray) -> np.ndarray:
-        if v.min() < self.v[0] or v.max() > self.v[-1]:
-            raise ModelError(f"{self.source}: the model asked for {v.min():.4f} to {v.max():.4f} V, "
+    def _inside(self, low: float, high: float) -> None:
+        if low < self.v[0] or high > self.v[-1]:
+            raise ModelError(f"{self.source}: the model asked for {low:.4f} to {high:.4f} V, "
                              f"outside the table's {self.v[0]:.4f} to {self.v[-1]:.4f} V")
+
+    def current(self, v: np.ndarray) -> np.ndarray:
+        self._inside(float(np.min(v)), float(np.max(v)))
         y = np.arcsinh(self.i / I_SCALE)
         return I_SCALE * np.sinh(np.interp(v, self.v, y))
 
+    def capacitance(self, v_d: float, swing: float) -> float:
+        """ΔQ/ΔV of one finger over v_d ± swing; the small-signal value when swing is 0."""
+        if swing < 0:
+            raise ModelError(f"{self.source}: a negative swing {swing:.4f} V")
+        self._inside(v_d - swing, v_d + swing)
+        if swing < 1e-6:
+            return float(np.interp(v_d, self.v, self.c))
+        return float((np.interp(v_d + swing, self.v, self.q) - np.interp(v_d - swing, self.v, self.q)) / (2 * swing))
+
 
 @dataclass(frozen=True)
-class NodeTable:
-    bias: np.ndarray
-    c_diodes: np.ndarray
-    c_well: np.ndarray
-    c_couple: float
-    c_store: float
-    pwell_source: str
+class Plates:
+    """One unit of each capacitor, and the p-well junction by area and perimeter over
+    its reverse bias."""
+    c_couple_unit: float
+    c_store_unit: float
+    reverse: np.ndarray
+    c_area: np.ndarray
+    c_perimeter: np.ndarray
     source: str
 
-    def at(self, v_d: float) -> tuple[float, float]:
-        if not self.bias[0] <= v_d <= self.bias[-1]:
-            raise ModelError(f"{self.source}: V_D = {v_d:.4f} V lies outside the table's "
-                             f"{self.bias[0]:.3f} to {self.bias[-1]:.3f} V")
-        return float(np.interp(v_d, self.bias, self.c_diodes)), float(np.interp(v_d, self.bias, self.c_well))
+    def well(self, area_um2: float, perimeter_um: float, reverse_v: float) -> float:
+        if not self.reverse[0] <= reverse_v <= self.reverse[-1]:
+            raise ModelError(f"{self.source}: a p-well reverse bias of {reverse_v:.4f} V lies outside the table's "
+                             f"{self.reverse[0]:.3f} to {self.reverse[-1]:.3f} V")
+        return float(area_um2 * np.interp(reverse_v, self.reverse, self.c_area)
+                     + perimeter_um * np.interp(reverse_v, self.reverse, self.c_perimeter))
+
+
+@dataclass(frozen=True)
+class StageParts:
+    """What the model takes of one stage: both diodes' table and fingers, its two
+    capacitors, and its upper diode's p-well."""
+    table: DiodeTable
+    fingers: int
+    c_couple: float
+    c_store: float
+    pwell_area_um2: float = 0.0
+    pwell_perimeter_um: float = 0.0
+
+
+@dataclass(frozen=True)
+class StageResult:
+    amplitude: float       # V_a', the middle node's swing, V
+    swing_a: float         # across the lower diode DkA, V
+    swing_b: float         # across the upper diode DkB, V
+    v_d_a: float           # DC anode-to-cathode voltage of DkA, V
+    v_d_b: float
+    c_a: float             # DkA's charge swing over its voltage swing, all fingers, F
+    c_b: float
+    c_well: float          # DkB's p-well junction, F
+    c_couple: float
+    c_store: float
+
+    @property
+    def c_diodes(self) -> float:
+        return self.c_a + self.c_b
 
 
 @dataclass(frozen=True)
 class Result:
     corner: str
-    stages: int
-    amplitude: float       # V_a', the swing of each middle node, V
-    swing: float           # across every diode but the first and the last, V
-    swing_last: float      # across the last diode, whose cathode is VOUT, V
-    c_couple: float        # F
-    c_store: float         # F
-    c_diodes: float        # F, both diodes of a stage at the bias v_d
-    c_well: float          # F, the upper diode's p-well
-    v_d: float             # DC anode-to-cathode voltage of the inner diodes, V
+    stages: tuple[StageResult, ...]
     vout: float            # V
+    ripple_out: float      # VOUT's in-phase swing, V
 
     @property
-    def c_node(self) -> float:
-        return self.c_diodes + self.c_well
+    def n(self) -> int:
+        return len(self.stages)
 
 
 # TABLES
-def load_iv(path: Path) -> IVTable:
-    """An I-V table as iv.py writes it; any fault raises ModelError naming the file."""
+def load_diode(path: Path) -> DiodeTable:
+    """A diode table as iv.py writes it; any fault raises ModelError naming the file."""
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise ModelError(f"no I-V table {path}; make build writes it") from None
+        raise ModelError(f"no diode table {path}; make build writes it") from None
     except OSError as e:
         raise ModelError(f"{path} can't be read: {e.strerror}") from None
     rows, header = [], False
@@ -95,13 +137,13 @@ def load_iv(path: Path) -> IVTable:
         if not line or line.startswith("#"):
             continue
         if not header:
-            if line != "v_ak_V,i_a_A":
-                raise ModelError(f"{path}:{n}: expected the header v_ak_V,i_a_A, got {line!r}")
+            if line != HEADER:
+                raise ModelError(f"{path}:{n}: expected the header {HEADER}, got {line!r}")
             header = True
             continue
         words = line.split(",")
-        if len(words) != 2:
-            raise ModelError(f"{path}:{n}: expected two columns, got {line!r}")
+        if len(words) != 4:
+            raise ModelError(f"{path}:{n}: expected four columns, got {line!r}")
         rows.append(numbers(words, f"{path}:{n}"))
     if len(rows) < 2:
         raise ModelError(f"{path}: holds {len(rows)} points, not a table")
@@ -111,44 +153,80 @@ def load_iv(path: Path) -> IVTable:
         raise ModelError(f"{path}: the voltages do not rise from row to row")
     if steps.max() > MAX_STEP_V * (1 + 1e-6):
         raise ModelError(f"{path}: a step of {steps.max() * 1e3:.2f} mV, more than {MAX_STEP_V * 1e3:g} mV")
-    return IVTable(v=data[:, 0], i=data[:, 1], source=str(path))
+    if np.any(data[:, 2] <= 0):
+        raise ModelError(f"{path}: a capacitance at or below zero")
+    if np.any(np.diff(data[:, 3]) <= 0):
+        raise ModelError(f"{path}: the charge does not rise with the voltage")
+    return DiodeTable(v=data[:, 0], i=data[:, 1], c=data[:, 2], q=data[:, 3], source=str(path))
 
 
-def load_node(path: Path) -> NodeTable:
+def load_plates(path: Path) -> Plates:
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise ModelError(f"no capacitance table {path}; make build writes it") from None
+        raise ModelError(f"no capacitor table {path}; make build writes it") from None
     except (OSError, ValueError) as e:
         raise ModelError(f"{path} can't be read: {e}") from None
     try:
-        bias = np.array(data["bias_V"], dtype=float)
-        c_diodes = np.array(data["c_diodes_F"], dtype=float)
-        c_well = np.array(data["c_well_F"], dtype=float)
-        c_couple = float(data["c_couple_F"])
-        c_store = float(data["c_store_F"])
-        pwell = str(data["pwell"]["source"])
+        couple = float(data["c_couple_unit_F"])
+        store = float(data["c_store_unit_F"])
+        reverse = np.array(data["well_reverse_V"], dtype=float)
+        area = np.array(data["well_c_area_F_per_um2"], dtype=float)
+        perimeter = np.array(data["well_c_perimeter_F_per_um"], dtype=float)
     except (KeyError, TypeError, ValueError):
-        raise ModelError(f"{path}: needs bias_V, c_diodes_F, c_well_F, c_couple_F, c_store_F and pwell") from None
-    if not (len(bias) == len(c_diodes) == len(c_well) >= 2):
-        raise ModelError(f"{path}: the bias and capacitance lists differ in length or hold fewer than 2 points")
-    if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(c_diodes)) and np.all(np.isfinite(c_well))
-            and math.isfinite(c_couple) and math.isfinite(c_store)):
+        raise ModelError(f"{path}: needs c_couple_unit_F, c_store_unit_F and the well's reverse_V, "
+                         "c_area and c_perimeter lists") from None
+    if not (len(reverse) == len(area) == len(perimeter) >= 2):
+        raise ModelError(f"{path}: the well lists differ in length or hold fewer than 2 points")
+    if not all(np.all(np.isfinite(x)) for x in (reverse, area, perimeter)) or not (math.isfinite(couple)
+                                                                                    and math.isfinite(store)):
         raise ModelError(f"{path}: a value is not finite")
-    if np.any(np.diff(bias) <= 0):
-        raise ModelError(f"{path}: the biases do not rise")
-    if c_couple <= 0 or c_store <= 0 or np.any(c_diodes <= 0) or np.any(c_well < 0):
+    if np.any(np.diff(reverse) <= 0):
+        raise ModelError(f"{path}: the reverse biases do not rise")
+    if couple <= 0 or store <= 0 or np.any(area <= 0) or np.any(perimeter <= 0):
         raise ModelError(f"{path}: a capacitance is not positive")
-    return NodeTable(bias, c_diodes, c_well, c_couple, c_store, pwell, str(path))
+    return Plates(couple, store, reverse, area, perimeter, str(path))
+
+
+def load_pwells(path: Path, stages: int) -> tuple[list[dict], str]:
+    """The upper diodes' p-wells that the tables were made with, and where they came from."""
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ModelError(f"no p-well file {path}; make build writes it") from None
+    except (OSError, ValueError) as e:
+        raise ModelError(f"{path} can't be read: {e}") from None
+    wells = data.get("pwells") if isinstance(data, dict) else None
+    if not isinstance(wells, list) or len(wells) != stages:
+        raise ModelError(f"{path}: needs one p-well a stage, {stages}")
+    for k, w in enumerate(wells, 1):
+        ok = isinstance(w, dict) and all(isinstance(w.get(key), (int, float)) and not isinstance(w.get(key), bool)
+                                         and w[key] > 0 for key in ("area_um2", "perimeter_um"))
+        if not ok or not isinstance(w.get("source"), str):
+            raise ModelError(f"{path}: p-well {k} needs a source and a positive area_um2 and perimeter_um")
+    return wells, wells[0]["source"]
+
+
+def design_parts(design, models: Path, corner: str) -> tuple[list[StageParts], Plates, str]:
+    """The stages of a built design at a corner, from its tables in `models`."""
+    from .iv import table_names
+
+    plates_name, diode_names = table_names(design, corner)
+    plates = load_plates(models / plates_name)
+    wells, source = load_pwells(models / "pwells.json", design.n)
+    parts = [StageParts(load_diode(models / name), s.fingers, s.couple_units * plates.c_couple_unit,
+                        s.store_units * plates.c_store_unit, w["area_um2"], w["perimeter_um"])
+             for name, s, w in zip(diode_names, design.dickson.stages, wells)]
+    return parts, plates, source
 
 
 # SOLVER
-def mean_current(table: IVTable, v_d: float, amplitude: float, fingers: int = 1) -> float:
+def mean_current(table: DiodeTable, v_d: float, amplitude: float, fingers: int = 1) -> float:
     theta = (np.arange(POINTS) + 0.5) * (2 * math.pi / POINTS)
     return fingers * float(np.mean(table.current(v_d + amplitude * np.cos(theta))))
 
 
-def solve_bias(table: IVTable, amplitude: float, i_out: float, fingers: int = 1) -> float:
+def solve_bias(table: DiodeTable, amplitude: float, i_out: float, fingers: int = 1) -> float:
     """V_D at which the mean diode current over a period equals i_out."""
     if not amplitude > 0:
         raise ModelError(f"the amplitude on the diodes must be above 0, got {amplitude!r}")
@@ -176,40 +254,46 @@ def amplitude_on_diode(v_a: float, c_couple: float, c_par: float, c_node: float)
     return v_a * c_couple / (c_couple + c_par + c_node)
 
 
-def output_ripple(amplitude: float, c_diodes: float, c_well: float, c_store: float, cload: float,
-                  stages: int) -> tuple[float, float]:
-    """The in-phase swing of an inner stage output and of VOUT. An inner output
-    takes half of each neighbouring stage's diode capacitance; VOUT takes half of
-    the last stage's and every upper p-well's junction through the deep n-well."""
-    inner = amplitude * c_diodes / (c_store + c_diodes)
-    coupled = c_diodes / 2 + stages * c_well
-    return inner, amplitude * coupled / (c_store + cload + coupled)
-
-
-def solve(corner: str, iv: IVTable, node: NodeTable, stages: int, fingers: int, v_a: float, i_out: float,
+def solve(corner: str, parts: list[StageParts], plates: Plates | None, v_a: float, i_out: float,
           cload: float = 0.0, c_par: float = 0.0, iterations: int = ITERATIONS) -> Result:
-    """The static condition with the middle-node capacitance taken at the inner
-    diodes' own bias, found by a fixed point on that bias."""
-    if stages < 1:
-        raise ModelError(f"stages must be at least 1, got {stages}")
-    v_d, step = 0.0, float("nan")
+    """The static condition at every diode, each at its own swing, with the diodes'
+    charge swing and the p-wells' junctions taken at the biases found: a fixed point
+    on the 2N biases. Without plates the p-wells are left out."""
+    n = len(parts)
+    if n < 1:
+        raise ModelError("stages must be at least 1, got 0")
+    biases = np.full(2 * n, -0.1)
+    swings = np.full(2 * n, v_a)
+    step = float("nan")
     for _ in range(iterations):
-        c_diodes, c_well = node.at(v_d)
-        amplitude = amplitude_on_diode(v_a, node.c_couple, c_par, c_diodes + c_well)
-        ripple, ripple_last = output_ripple(amplitude, c_diodes, c_well, node.c_store, cload, stages)
-        new = solve_bias(iv, amplitude - ripple, i_out, fingers)
-        if abs(new - v_d) < TOLERANCE_V:
+        c_a = [p.fingers * p.table.capacitance(biases[2 * k], swings[2 * k]) for k, p in enumerate(parts)]
+        c_b = [p.fingers * p.table.capacitance(biases[2 * k + 1], swings[2 * k + 1]) for k, p in enumerate(parts)]
+        # The deep n-well sits on VOUT; stage k's upper p-well on its middle node.
+        wells = []
+        for k, p in enumerate(parts):
+            reverse = -float(np.sum(biases[2 * k + 1:]))
+            wells.append(plates.well(p.pwell_area_um2, p.pwell_perimeter_um, reverse) if plates is not None else 0.0)
+        amplitude = [amplitude_on_diode(v_a, p.c_couple, c_par, c_a[k] + c_b[k] + wells[k])
+                     for k, p in enumerate(parts)]
+        ripple = [(c_b[k] * amplitude[k] + c_a[k + 1] * amplitude[k + 1]) / (parts[k].c_store + c_b[k] + c_a[k + 1])
+                  for k in range(n - 1)]
+        coupled = c_b[-1] * amplitude[-1] + sum(w * a for w, a in zip(wells, amplitude))
+        ripple.append(coupled / (parts[-1].c_store + cload + c_b[-1] + sum(wells)))
+        new_swings = np.array([x for k in range(n) for x in (amplitude[k] - (ripple[k - 1] if k else 0.0),
+                                                             amplitude[k] - ripple[k])])
+        new = np.array([solve_bias(parts[j // 2].table, new_swings[j], i_out, parts[j // 2].fingers)
+                        for j in range(2 * n)])
+        step = float(np.max(np.abs(new - biases)))
+        biases, swings = new, new_swings
+        if step < TOLERANCE_V:
             break
-        step, v_d = abs(new - v_d), new
     else:
-        raise ModelError(f"{corner}: the bias did not settle in {iterations} iterations "
+        raise ModelError(f"{corner}: the biases did not settle in {iterations} iterations "
                          f"(last step {step * 1e3:.3g} mV)")
-    c_diodes, c_well = node.at(new)
-    first = solve_bias(iv, amplitude, i_out, fingers)
-    last = solve_bias(iv, amplitude - ripple_last, i_out, fingers)
-    biases = [first] + [new] * (2 * stages - 2) + [last] if stages > 1 else [first, last]
-    return Result(corner, stages, amplitude, amplitude - ripple, amplitude - ripple_last, node.c_couple,
-                  node.c_store, c_diodes, c_well, new, -sum(biases))
+    stages = tuple(StageResult(*(float(x) for x in (amplitude[k], swings[2 * k], swings[2 * k + 1], biases[2 * k],
+                                                    biases[2 * k + 1], c_a[k], c_b[k], wells[k], parts[k].c_couple,
+                                                    parts[k].c_store))) for k in range(n))
+    return Result(corner, stages, -float(np.sum(biases)), float(ripple[-1]))
 
 
 def least_vout(results: list[Result]) -> Result:

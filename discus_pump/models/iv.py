@@ -18,9 +18,14 @@ from ..design import Design, DesignError, load
 V_FIRST = -1.2
 V_LAST = 0.8
 V_STEP = 0.005
-BIAS_FIRST = -1.0        # the diodes' DC bias V_D for the capacitance table
-BIAS_LAST = 0.0
-BIAS_STEP = 0.02
+# The p-well junction's reverse bias: the deep n-well sits on VOUT, above every p-well.
+WELL_FIRST = 0.0
+WELL_LAST = 5.0
+WELL_STEP = 0.05
+# The junction is linear in area and perimeter, so two probes give any p-well.
+PROBE_AREA_UM2 = 1000.0
+PROBE_PERIMETER_UM = 1000.0
+PROBE_TINY = 1e-9
 
 # Edges of the isolated p-well around one diode's diffusion, measured on the drawn
 # proving layout (25.9 um x 10.34 um for 50 fingers of 8 um): the plan's outline
@@ -33,38 +38,50 @@ class ModelError(Exception):
     """A table, run or input that the model can't use; the message is one line."""
 
 
-def diode_line(design: Design, name: str, anode: str, cathode: str, fingers: int) -> str:
-    """One diode-connected device of the design: drain and gate on the anode, source
-    on the cathode, the body on the anode in its isolated p-well."""
-    d = design.dickson
-    if d.body_tie != "gate":
-        raise ModelError(f"dickson.body_tie {d.body_tie!r}: the integral model takes each diode's body on its "
-                         "anode; with the body on VSS the I-V of each stage differs, which it does not model")
-    geometry = " ".join(f"{k}={v:.6g}" for k, v in kits.finger_diffusion(d.unit_w_um, d.fingers).items())
-    return (f"{name} {anode} {anode} {cathode} {anode} {kits.DIODE[design.kit]} "
-            f"L={d.l_um:.6g} W={d.unit_w_um:.6g} nf=1 m={fingers} {geometry}")
+def diode_line(kit: str, name: str, anode: str, cathode: str, l_um: float, unit_w_um: float,
+               diffusion_fingers: int, m: int = 1) -> str:
+    """One diode-connected device: drain and gate on the anode, source on the cathode,
+    the body on the anode in its isolated p-well. Each finger carries the drawn diffusion
+    of a device of `diffusion_fingers` fingers."""
+    geometry = " ".join(f"{k}={v:.6g}" for k, v in kits.finger_diffusion(unit_w_um, diffusion_fingers).items())
+    return (f"{name} {anode} {anode} {cathode} {anode} {kits.DIODE[kit]} "
+            f"L={l_um:.6g} W={unit_w_um:.6g} nf=1 m={m} {geometry}")
 
 
-def planned_pwell(design: Design) -> dict[str, float]:
-    d = design.dickson
-    x = d.fingers * (d.l_um + kits.STRIP_SHARED_UM) + kits.STRIP_SHARED_UM + 2 * PWELL_EDGE_X_UM
-    y = d.unit_w_um + 2 * PWELL_EDGE_Y_UM
+def body_on_anode(design: Design) -> None:
+    if design.dickson.body_tie != "gate":
+        raise ModelError(f"dickson.body_tie {design.dickson.body_tie!r}: the integral model takes each diode's body "
+                         "on its anode; with the body on VSS the I-V of each stage differs, which it does not model")
+
+
+def planned_pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
+    """The outline of one diode's p-well before any layout: its diffusion and the edges
+    of the drawn proving layout."""
+    x = fingers * (l_um + kits.STRIP_SHARED_UM) + kits.STRIP_SHARED_UM + 2 * PWELL_EDGE_X_UM
+    y = unit_w_um + 2 * PWELL_EDGE_Y_UM
     return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
 
 
-def upper_pwell(design: Design, wells_path: Path | None) -> dict:
-    """The p-well of the upper diode of a stage: drawn when the layout's wells file
-    exists, else the plan's outline."""
-    if wells_path is not None and wells_path.is_file():
-        try:
-            wells = wellbench.load_wells(wells_path)
-        except wellbench.WellError as e:
-            raise ModelError(str(e)) from None
-        if not wells["pwells"]:
-            raise ModelError(f"{wells_path} holds no p-well, but the diodes' bodies sit in isolated p-wells")
-        p = wells["pwells"][0]
-        return {"source": f"drawn ({wells_path})", "area_um2": p["area_um2"], "perimeter_um": p["perimeter_um"]}
-    return {"source": "planned outline (no layout yet)", **planned_pwell(design)}
+def upper_pwells(design: Design, wells_path: Path | None) -> list[dict]:
+    """The p-well of each stage's upper diode DkB, stage 1 first: drawn when the
+    layout's wells file exists, else the plan's outline."""
+    d = design.dickson
+    if wells_path is None or not wells_path.is_file():
+        return [{"source": "planned outline (no layout yet)", **planned_pwell(d.unit_w_um, s.l_um, s.fingers)}
+                for s in d.stages]
+    try:
+        wells = wellbench.load_wells(wells_path)
+    except wellbench.WellError as e:
+        raise ModelError(str(e)) from None
+    drawn = {p["diode"]: p for p in wells["pwells"]}
+    found = []
+    for k in range(1, design.n + 1):
+        p = drawn.get(f"D{k}B")
+        if p is None:
+            raise ModelError(f"{wells_path} holds no p-well of diode D{k}B, but the diodes' bodies sit in "
+                             "isolated p-wells")
+        found.append({"source": f"drawn ({wells_path})", "area_um2": p["area_um2"], "perimeter_um": p["perimeter_um"]})
+    return found
 
 
 # DECKS
@@ -75,62 +92,68 @@ def well_lines(corner: kits.Corner) -> list[str]:
         raise ModelError(str(e)) from None
 
 
-def iv_deck(design: Design, corner: kits.Corner) -> str:
+def _sweep(first: float, last: float, step: float) -> list[float]:
+    return [first + k * step for k in range(round((last - first) / step) + 1)]
+
+
+def finger_deck(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, diffusion_fingers: int,
+                frequency_hz: float) -> str:
+    """One finger, cathode on ground: its DC current over the sweep, then its
+    capacitance at the carrier at every point of the same sweep."""
+    omega = 2 * math.pi * frequency_hz
     return "\n".join([
-        f"* I-V of one finger of the {design.kit} pump diode at {corner.name}",
-        *kits.corner_lines(design.kit, corner),
-        "Va a 0 0",
-        diode_line(design, "XD", "a", "0", 1),
+        f"* I-V and capacitance of one finger of the {kit} pump diode at {corner.name}",
+        *kits.corner_lines(kit, corner),
+        "Va a 0 DC 0 AC 1",
+        diode_line(kit, "XD", "a", "0", l_um, unit_w_um, diffusion_fingers),
         ".control",
+        "set num_threads=1",
         f"dc Va {V_FIRST} {V_LAST} {V_STEP}",
         "wrdata iv.txt -i(Va)",
+        "foreach v " + " ".join(f"{v:.4f}" for v in _sweep(V_FIRST, V_LAST, V_STEP)),
+        "  alter Va dc = $v",
+        f"  ac lin 1 {frequency_hz:.6g} {frequency_hz:.6g}",
+        f"  let c = -imag(i(Va)) / {omega:.9g}",
+        "  echo cap $v $&c",
+        "end",
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def c_deck(design: Design, corner: kits.Corner, pwell: dict) -> str:
-    """Middle node m at 1 V with an AC source; the lower diode's anode at 1 + V_D and
-    the upper diode's cathode at 1 - V_D, both AC grounds, for each bias V_D. The
-    upper diode's p-well (node m) sees the deep n-well at VOUT, which lies |V_D|
-    above m at stage N, the least reverse bias and the largest capacitance. A
-    separate source drives one coupling and one storage capacitor."""
+def plates_deck(design: Design, corner: kits.Corner) -> str:
+    """One unit of each capacitor at the carrier, and the p-well junction by area and
+    by perimeter over its reverse bias."""
     d = design.dickson
     omega = 2 * math.pi * design.frequency_hz
-    steps = round((BIAS_LAST - BIAS_FIRST) / BIAS_STEP)
+    f = f"{design.frequency_hz:.6g}"
     return "\n".join([
-        f"* middle-node capacitance of the {design.kit} pump at {corner.name}",
+        f"* capacitor units and p-well junction of the {design.kit} pump at {corner.name}",
         *kits.corner_lines(design.kit, corner),
         *well_lines(corner),
-        "Vm m 0 DC 1 AC 1",
-        "Va a 0 1",
-        "Vc c 0 1",
-        "Vw w 0 1",
-        "Vjw m mj 0",
-        diode_line(design, "XDA", "a", "m", d.fingers),
-        diode_line(design, "XDB", "m", "c", d.fingers),
-        f"DJW mj w {wellbench.PW2DN} area={pwell['area_um2']:.6g} pj={pwell['perimeter_um']:.6g}",
         "Vcc cc 0 DC 0 AC 1",
-        f"XCC cc 0 {kits.CAPACITOR[design.kit]} W={d.couple_unit_um:.6g} L={d.couple_unit_um:.6g} m={d.couple_units}",
+        f"XCC cc 0 {kits.CAPACITOR[design.kit]} W={d.couple_unit_um:.6g} L={d.couple_unit_um:.6g} m=1",
         "Vcs cs 0 DC 0 AC 1",
-        f"XCS cs 0 {kits.CAPACITOR[design.kit]} W={d.store_unit_um:.6g} L={d.store_unit_um:.6g} m={d.store_units}",
+        f"XCS cs 0 {kits.CAPACITOR[design.kit]} W={d.store_unit_um:.6g} L={d.store_unit_um:.6g} m=1",
+        "Vpa pa 0 DC 0 AC 1",
+        "Vpp pp 0 DC 0 AC 1",
+        "Vn n 0 0",
+        f"DA pa n {wellbench.PW2DN} area={PROBE_AREA_UM2:g} pj=0",
+        f"DP pp n {wellbench.PW2DN} area={PROBE_TINY:g} pj={PROBE_PERIMETER_UM:g}",
         ".control",
-        f"ac lin 1 {design.frequency_hz:.6g} {design.frequency_hz:.6g}",
+        "set num_threads=1",
+        f"ac lin 1 {f} {f}",
         f"let c_couple = -imag(i(Vcc)) / {omega:.9g}",
         f"let c_store = -imag(i(Vcs)) / {omega:.9g}",
-        "echo c_couple_F = $&c_couple",
-        "echo c_store_F = $&c_store",
-        "foreach vd " + " ".join(f"{BIAS_FIRST + k * BIAS_STEP:.4f}" for k in range(steps + 1)),
-        "  let va = 1 + $vd",
-        "  let vc = 1 - $vd",
-        "  alter Va dc = $&va",
-        "  alter Vc dc = $&vc",
-        "  alter Vw dc = $&vc",
-        f"  ac lin 1 {design.frequency_hz:.6g} {design.frequency_hz:.6g}",
-        f"  let c_all = -imag(i(Vm)) / {omega:.9g}",
-        f"  let c_well = imag(i(Vjw)) / {omega:.9g}",
-        "  echo bias $vd $&c_all $&c_well",
+        "echo c_couple_unit_F = $&c_couple",
+        "echo c_store_unit_F = $&c_store",
+        "foreach vr " + " ".join(f"{v:.4f}" for v in _sweep(WELL_FIRST, WELL_LAST, WELL_STEP)),
+        "  alter Vn dc = $vr",
+        f"  ac lin 1 {f} {f}",
+        f"  let c_area = -imag(i(Vpa)) / {omega:.9g} / {PROBE_AREA_UM2:g}",
+        f"  let c_perimeter = -imag(i(Vpp)) / {omega:.9g} / {PROBE_PERIMETER_UM:g}",
+        "  echo well $vr $&c_area $&c_perimeter",
         "end",
         "quit",
         ".endc",
@@ -158,63 +181,101 @@ def numbers(words: list[str], what: str) -> list[float]:
     return values
 
 
-def iv_table(design: Design, corner: kits.Corner, folder: Path, command: str) -> str:
-    """The I-V table of one finger as CSV text."""
-    run_deck(iv_deck(design, corner), folder)
+def charge(v: list[float], c: list[float]) -> list[float]:
+    """The anode's charge, the running trapezoidal integral of its capacitance from the
+    sweep's first point."""
+    q = [0.0]
+    for k in range(1, len(v)):
+        q.append(q[-1] + (c[k] + c[k - 1]) / 2 * (v[k] - v[k - 1]))
+    return q
+
+
+def finger_table(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, diffusion_fingers: int,
+                 frequency_hz: float, folder: Path, command: str) -> str:
+    """The table of one finger as CSV text: anode current, capacitance at the carrier,
+    and charge, over the sweep."""
+    out = run_deck(finger_deck(kit, corner, l_um, unit_w_um, diffusion_fingers, frequency_hz), folder)
     path = folder / "iv.txt"
     try:
         text = path.read_text()
     except OSError as e:
         raise ModelError(f"ngspice wrote no readable {path}: {e.strerror}") from None
-    rows = []
+    v, i = [], []
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
         if len(words) != 2:
             raise ModelError(f"{path}: garbled I-V line {line.strip()!r}, not a voltage and a current")
-        v, i = numbers(words, f"{path}")
-        rows.append(f"{v:.6f},{i:.6e}")
+        a, b = numbers(words, f"{path}")
+        v.append(a)
+        i.append(b)
     expected = round((V_LAST - V_FIRST) / V_STEP) + 1
-    if len(rows) != expected:
-        raise ModelError(f"{folder / 'iv.txt'}: {len(rows)} points, not {expected}")
-    d = design.dickson
+    if len(v) != expected:
+        raise ModelError(f"{path}: {len(v)} points, not {expected}")
+    c = []
+    for line in out.splitlines():
+        words = line.split()
+        if words[:1] == ["cap"]:
+            if len(words) != 3:
+                raise ModelError(f"garbled capacitance line: {line.strip()!r}")
+            at, value = numbers(words[1:], "capacitance line")
+            k = len(c)
+            if k >= len(v) or abs(at - v[k]) > 1e-6:
+                raise ModelError(f"capacitance line {k + 1} at {at:g} V is out of step with the I-V sweep")
+            c.append(value)
+    if len(c) != expected:
+        raise ModelError(f"ngspice printed {len(c)} of {expected} capacitance points; see {folder / 'ngspice.log'}")
+    if any(x <= 0 for x in c):
+        raise ModelError(f"a capacitance at or below zero in {folder / 'ngspice.log'}")
+    q = charge(v, c)
     head = [f"# made by: {command}",
             f"# corner: {corner.name} (process {corner.process}, {corner.temp:g} C)",
-            f"# device: {kits.DIODE[design.kit]} W={d.unit_w_um:g} L={d.l_um:g}, one finger, body on the anode",
-            "v_ak_V,i_a_A"]
+            f"# device: {kits.DIODE[kit]} W={unit_w_um:g} L={l_um:g}, one finger with the drawn diffusion of "
+            f"{diffusion_fingers} fingers, body on the anode",
+            f"# c_a_F at {frequency_hz:g} Hz; q_a_C its running integral from {V_FIRST:g} V",
+            "v_ak_V,i_a_A,c_a_F,q_a_C"]
+    rows = [f"{a:.6f},{b:.6e},{x:.6e},{y:.6e}" for a, b, x, y in zip(v, i, c, q)]
     return "\n".join(head + rows) + "\n"
 
 
-def c_table(design: Design, corner: kits.Corner, pwell: dict, folder: Path, command: str) -> dict:
-    out = run_deck(c_deck(design, corner, pwell), folder)
+def plates_table(design: Design, corner: kits.Corner, folder: Path, command: str) -> dict:
+    out = run_deck(plates_deck(design, corner), folder)
     plates: dict[str, float] = {}
-    bias, c_diodes, c_well = [], [], []
+    reverse, area, perimeter = [], [], []
     for line in out.splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] in ("c_couple_F", "c_store_F") and words[1] == "=":
+        if len(words) == 3 and words[0] in ("c_couple_unit_F", "c_store_unit_F") and words[1] == "=":
             plates[words[0]] = numbers(words[2:], words[0])[0]
-        elif words[:1] == ["bias"]:
+        elif words[:1] == ["well"]:
             if len(words) != 4:
-                raise ModelError(f"garbled capacitance line: {line.strip()!r}")
-            vd, c_all, cw = numbers(words[1:], "capacitance line")
-            bias.append(round(vd, 6))
-            c_diodes.append(c_all - cw)
-            c_well.append(cw)
-    expected = round((BIAS_LAST - BIAS_FIRST) / BIAS_STEP) + 1
-    missing = [k for k in ("c_couple_F", "c_store_F") if k not in plates]
-    if missing or len(bias) != expected:
-        raise ModelError(f"ngspice printed {len(bias)} of {expected} bias points"
+                raise ModelError(f"garbled well line: {line.strip()!r}")
+            vr, ca, cp = numbers(words[1:], "well line")
+            reverse.append(round(vr, 6))
+            area.append(ca)
+            perimeter.append(cp)
+    expected = round((WELL_LAST - WELL_FIRST) / WELL_STEP) + 1
+    missing = [k for k in ("c_couple_unit_F", "c_store_unit_F") if k not in plates]
+    if missing or len(reverse) != expected:
+        raise ModelError(f"ngspice printed {len(reverse)} of {expected} well points"
                          f"{' and no ' + missing[0] if missing else ''}; see {folder / 'ngspice.log'}")
+    d = design.dickson
     return {"made_by": command, "corner": corner.name, "frequency_hz": design.frequency_hz,
-            "fingers": design.dickson.fingers, "pwell": pwell, **plates,
-            "bias_V": bias, "c_diodes_F": c_diodes, "c_well_F": c_well}
+            "couple_unit_um": d.couple_unit_um, "store_unit_um": d.store_unit_um, **plates,
+            "well_reverse_V": reverse, "well_c_area_F_per_um2": area, "well_c_perimeter_F_per_um": perimeter}
+
+
+def table_names(design: Design, corner: str) -> tuple[str, list[str]]:
+    """The plates table of a corner and the diode table of each stage."""
+    return f"plates_{corner}.json", [f"diode_{corner}_s{k}.csv" for k in range(1, design.n + 1)]
 
 
 def write_tables(design: Design, out_dir: Path, command: str, wells_path: Path | None = None,
                  names: list[str] | None = None, workers: int | None = None) -> list[Path]:
-    """Writes models/iv_CORNER.csv and models/cnode_CORNER.json into out_dir for each
-    corner of the kit's specification (or those named), each naming `command`."""
+    """Writes models/plates_CORNER.json, models/diode_CORNER_sK.csv for each stage and
+    models/pwells.json into out_dir, for each corner of the kit's specification (or
+    those named), each naming `command`."""
+    body_on_anode(design)
     corners = kits.corners(design.kit)
     if names:
         known = {c.name for c in corners}
@@ -222,20 +283,27 @@ def write_tables(design: Design, out_dir: Path, command: str, wells_path: Path |
         if unknown:
             raise ModelError(f"corner {unknown[0]!r} is not a corner of {kits.limits_file(design.kit)}")
         corners = [c for c in corners if c.name in names]
-    pwell = upper_pwell(design, wells_path)
+    pwells = upper_pwells(design, wells_path)
+    d = design.dickson
     models = out_dir / "models"
     models.mkdir(parents=True, exist_ok=True)
+    jobs = []
+    for c in corners:
+        plates, diodes = table_names(design, c.name)
+        jobs.append(("plates", c, plates, None))
+        jobs += [("diode", c, name, s) for name, s in zip(diodes, d.stages)]
     with tempfile.TemporaryDirectory(prefix="discus_models_") as tmp:
         def one(job):
-            kind, corner = job
-            folder = Path(tmp) / f"{kind}_{corner.name}"
+            kind, corner, name, stage = job
+            folder = Path(tmp) / name.split(".")[0]
             folder.mkdir()
-            if kind == "iv":
-                return models / f"iv_{corner.name}.csv", iv_table(design, corner, folder, command)
-            return models / f"cnode_{corner.name}.json", json.dumps(c_table(design, corner, pwell, folder, command), indent=1) + "\n"
-        jobs = [(kind, c) for c in corners for kind in ("iv", "c")]
+            if kind == "diode":
+                return models / name, finger_table(design.kit, corner, stage.l_um, d.unit_w_um, stage.fingers,
+                                                   design.frequency_hz, folder, command)
+            return models / name, json.dumps(plates_table(design, corner, folder, command), indent=1) + "\n"
         with ThreadPoolExecutor(max_workers=workers or min(len(jobs), os.cpu_count() or 1)) as pool:
             results = list(pool.map(one, jobs))
+    results.append((models / "pwells.json", json.dumps({"made_by": command, "pwells": pwells}, indent=1) + "\n"))
     written = []
     for path, text in results:
         path.write_text(text)

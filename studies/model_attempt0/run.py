@@ -4,8 +4,6 @@ import dataclasses
 import sys
 from pathlib import Path
 
-import numpy as np
-
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
 sys.path.insert(0, str(ROOT))
@@ -26,21 +24,20 @@ def no_diffusion(w_um, fingers):
 
 def main() -> int:
     kits.finger_diffusion = no_diffusion
-    d = design.load(ROOT / "designs" / "frontend_sky130.toml")
+    d = design.load(ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml")
     iv.write_tables(d, OUT, "python3 studies/model_attempt0/run.py")
     print("corner     V_a'     V_a''    V_D       VOUT     transient  error   VOUT, outputs as AC grounds  error")
     for c in kits.corners(d.kit):
-        table = integral.load_iv(OUT / "models" / f"iv_{c.name}.csv")
-        node = integral.load_node(OUT / "models" / f"cnode_{c.name}.json")
-        node = dataclasses.replace(node, c_well=np.zeros_like(node.c_well))
-        r = integral.solve(c.name, table, node, d.n, d.dickson.fingers, d.amplitude_v, d.load_a,
-                           cload=c.params["cload"])
+        stages, _, _ = integral.design_parts(d, OUT / "models", c.name)
+        # No plates: the p-wells are left out.
+        r = integral.solve(c.name, stages, None, d.amplitude_v, d.load_a, cload=c.params["cload"])
         # A storage capacitor of 1 F leaves no ripple on the stage outputs.
-        grounded = integral.solve(c.name, table, dataclasses.replace(node, c_store=1.0), d.n, d.dickson.fingers,
+        grounded = integral.solve(c.name, [dataclasses.replace(s, c_store=1.0) for s in stages], None,
                                   d.amplitude_v, d.load_a, cload=c.params["cload"])
         error = 100 * (r.vout - TRANSIENT[c.name]) / TRANSIENT[c.name]
         error_grounded = 100 * (grounded.vout - TRANSIENT[c.name]) / TRANSIENT[c.name]
-        print(f"{c.name:<10} {r.amplitude:.4f}   {r.swing:.4f}   {r.v_d:+.4f}   {r.vout:.3f}    "
+        inner = r.stages[len(r.stages) // 2]
+        print(f"{c.name:<10} {inner.amplitude:.4f}   {inner.swing_b:.4f}   {inner.v_d_b:+.4f}   {r.vout:.3f}    "
               f"{TRANSIENT[c.name]:.2f}      {error:+.1f}%   {grounded.vout:.3f}                        "
               f"{error_grounded:+.1f}%")
     return 0

@@ -7,6 +7,12 @@
 * The sink draws {iload} from VOUT and fades to zero below 10 mV, so it cannot pull
 * VOUT below VSS. Vsink is its ammeter, in series.
 * Run: {{ tstop_us }} us, time step at most 1/{{ steps_per_period }} of an RF period.
+{%- if estimates %}
+* The run is four times the longest settle estimate (integral model, eq. 12 tail), at least 100 us:
+{%- for line in estimates %}
+*   {{ line }}
+{%- endfor %}
+{%- endif %}
 * Figures (templates/benches/pump_measure.j2): vout, drift_pct, t_settle_us, eta_pct,
 * and vout_prev, p_rf_uw, p_dc_uw; averages over the last {{ periods }} RF periods,
 * drift_pct against the {{ periods }} periods ending {{ drift_us }} us earlier.

@@ -11,12 +11,16 @@
 {%- else %}
 * Body tie "vss": every diode's body is the substrate, VSS.
 {%- endif %}
+{%- if not uniform %}
+* Sized by stage: each stage's diodes have their own length and finger count, and
+* its capacitors their own unit counts.
+{%- endif %}
 * MIM capacitors: first pin the top plate (capm), second the bottom plate (met3).
 .subckt dickson RF VOUT VSS
 {%- for s in stages_list %}
-XD{{ s.k }}A {{ s.prev }} {{ s.prev }} {{ s.mid }} {{ s.body_a }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }} {{ diffusion }}
-XD{{ s.k }}B {{ s.mid }} {{ s.mid }} {{ s.out }} {{ s.body_b }} sky130_fd_pr__nfet_01v8_lvt L={{ l }} W={{ w }} nf=1 m={{ fingers }} {{ diffusion }}
-XCC{{ s.k }} {{ s.mid }} RF sky130_fd_pr__cap_mim_m3_1 W={{ cc_unit }} L={{ cc_unit }} m={{ cc_units }}
-XCS{{ s.k }} {{ s.out }} VSS sky130_fd_pr__cap_mim_m3_1 W={{ cs_unit }} L={{ cs_unit }} m={{ cs_units }}
+XD{{ s.k }}A {{ s.prev }} {{ s.prev }} {{ s.mid }} {{ s.body_a }} sky130_fd_pr__nfet_01v8_lvt L={{ s.l }} W={{ w }} nf=1 m={{ s.fingers }} {{ s.diffusion }}
+XD{{ s.k }}B {{ s.mid }} {{ s.mid }} {{ s.out }} {{ s.body_b }} sky130_fd_pr__nfet_01v8_lvt L={{ s.l }} W={{ w }} nf=1 m={{ s.fingers }} {{ s.diffusion }}
+XCC{{ s.k }} {{ s.mid }} RF sky130_fd_pr__cap_mim_m3_1 W={{ cc_unit }} L={{ cc_unit }} m={{ s.cc_units }}
+XCS{{ s.k }} {{ s.out }} VSS sky130_fd_pr__cap_mim_m3_1 W={{ cs_unit }} L={{ cs_unit }} m={{ s.cs_units }}
 {%- endfor %}
 .ends dickson

@@ -1,0 +1,367 @@
+"""The design map of the multiplier: the integral model and the settle estimate over
+channel length, diode width and capacitors, uniform and tapered by stage, at every
+corner of the kit's specification; and the point that the map picks."""
+from __future__ import annotations
+
+import math
+import os
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import kits
+from ..design import MAX_SIDE_UM, Design
+from . import integral, iv, settle
+
+# GRID
+L_UM = (0.15, 0.25, 0.5, 1.0, 2.0)
+FINGERS = (13, 25, 50, 75, 100, 150, 200, 300, 400, 800)    # 104 to 6400 um a diode at 8 um a finger
+UNITS = (3, 6, 11, 17, 22, 33, 44, 66, 88, 133, 176)          # about 5 to 320 pF of 30 um units at tt
+STORE_SHARES = (1.0, 0.5, 0.25)                               # storage units against coupling units, by stage
+# (name, ratio of the capacitors from one stage to the next, ratio of the diodes)
+TAPERS = (("uniform", 1.0, 1.0), ("C x0.85", 0.85, 1.0), ("C, W x0.85", 0.85, 0.85),
+          ("C x0.7", 0.7, 1.0), ("C, W x0.7", 0.7, 0.7), ("C x0.5", 0.5, 1.0), ("C, W x0.5", 0.5, 0.5))
+# The diode tables of the map take the drawn diffusion of a device of this many fingers;
+# from 13 to 800 fingers the mean strip changes by under 3 %.
+TABLE_FINGERS = 100
+MARGIN_V = 0.1
+FAILED = float("nan")
+
+
+class MapError(Exception):
+    """A map that can't be made; the message is one line."""
+
+
+@dataclass(frozen=True)
+class Point:
+    l_um: float
+    taper: str
+    store_share: float
+    fingers: tuple[int, ...]
+    couple_units: tuple[int, ...]
+    store_units: tuple[int, ...]
+
+    def key(self) -> tuple:
+        return (self.l_um, self.taper, self.store_share, self.fingers[0], self.couple_units[0])
+
+
+@dataclass(frozen=True)
+class Outcome:
+    point: Point
+    vout: dict[str, float]            # corner -> V, nan where the load pulls the output down
+    settle_us: dict[str, float]       # corner -> us, nan without a DC solution
+    c_eff_pf: float                   # at tt's unit capacitance, with cload
+    cap_area_um2: float
+    diode_area_um2: float
+    drawable: bool                    # within the side that a cell may take
+
+    @property
+    def area_um2(self) -> float:
+        return self.cap_area_um2 + self.diode_area_um2
+
+    def least_vout(self) -> float:
+        values = list(self.vout.values())
+        return FAILED if any(math.isnan(v) for v in values) else min(values)
+
+
+def drawable(point: Point, couple_unit_um: float, store_unit_um: float) -> bool:
+    """The row of 2N diodes and each capacitor's column of units within MAX_SIDE_UM, as
+    the design check counts them."""
+    row = sum(2 * f * (point.l_um + kits.STRIP_SHARED_UM) for f in point.fingers)
+    return (row <= MAX_SIDE_UM and max(point.couple_units) * couple_unit_um <= MAX_SIDE_UM
+            and max(point.store_units) * store_unit_um <= MAX_SIDE_UM)
+
+
+def tapered(first: int, ratio: float, stages: int) -> tuple[int, ...]:
+    """Stage k of N takes first·ratio^(k-1), rounded, at least 1."""
+    return tuple(max(1, round(first * ratio ** k)) for k in range(stages))
+
+
+def grid(stages: int) -> list[Point]:
+    points = []
+    for l in L_UM:
+        for name, c_ratio, w_ratio in TAPERS:
+            for share in STORE_SHARES:
+                for f in FINGERS:
+                    for u in UNITS:
+                        couple = tapered(u, c_ratio, stages)
+                        store = tuple(max(1, round(share * x)) for x in couple)
+                        points.append(Point(l, name, share, tapered(f, w_ratio, stages), couple, store))
+    return points
+
+
+def c_eff_pf(point: Point, c_couple_unit: float, c_store_unit: float, cload: float) -> float:
+    return 1e12 * settle.c_eff([u * c_couple_unit for u in point.couple_units],
+                               [u * c_store_unit for u in point.store_units], cload)
+
+
+def areas_um2(point: Point, couple_unit_um: float, store_unit_um: float, unit_w_um: float) -> tuple[float, float]:
+    """The capacitors' drawn units, and each diode's fingers at one gate length and one
+    shared strip a finger by its p-well's height."""
+    cap = sum(point.couple_units) * couple_unit_um ** 2 + sum(point.store_units) * store_unit_um ** 2
+    height = unit_w_um + 2 * iv.PWELL_EDGE_Y_UM
+    diode = sum(2 * f * (point.l_um + kits.STRIP_SHARED_UM) * height for f in point.fingers)
+    return cap, diode
+
+
+# TABLES
+def write_map_tables(design: Design, folder: Path, command: str, workers: int) -> None:
+    """One diode table a length and corner, and one plates table a corner, each run by
+    ngspice in a folder of its own."""
+    iv.body_on_anode(design)
+    jobs = []
+    for c in kits.corners(design.kit):
+        jobs.append(("plates", c, None))
+        jobs += [("diode", c, l) for l in L_UM]
+
+    def one(job):
+        kind, corner, l = job
+        name = f"plates_{corner.name}" if kind == "plates" else f"diode_{corner.name}_L{l:g}"
+        run = folder / "runs" / name
+        run.mkdir(parents=True)
+        if kind == "plates":
+            import json
+            text = json.dumps(iv.plates_table(design, corner, run, command), indent=1) + "\n"
+            (folder / f"{name}.json").write_text(text)
+        else:
+            text = iv.finger_table(design.kit, corner, l, design.dickson.unit_w_um, TABLE_FINGERS,
+                                   design.frequency_hz, run, command)
+            (folder / f"{name}.csv").write_text(text)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(one, jobs))
+
+
+# MODEL
+_TABLES: dict = {}
+
+
+def _load(folder: str, corners: list[kits.Corner]) -> dict:
+    if folder not in _TABLES:
+        tables = {}
+        for c in corners:
+            tables[c.name] = (integral.load_plates(Path(folder) / f"plates_{c.name}.json"),
+                              {l: integral.load_diode(Path(folder) / f"diode_{c.name}_L{l:g}.csv") for l in L_UM})
+        _TABLES[folder] = tables
+    return _TABLES[folder]
+
+
+def evaluate(point: Point, design: Design, folder: str, corners: list[kits.Corner]) -> Outcome:
+    """The model's VOUT and the settle estimate at every corner; a point whose load pulls
+    the output down (no DC solution) reads nan there."""
+    tables = _load(folder, corners)
+    d = design.dickson
+    vout, settle_us = {}, {}
+    for c in corners:
+        plates, diodes = tables[c.name]
+        table = diodes[point.l_um]
+        parts = []
+        for f, cu, su in zip(point.fingers, point.couple_units, point.store_units):
+            pwell = iv.planned_pwell(d.unit_w_um, point.l_um, f)
+            parts.append(integral.StageParts(table, f, cu * plates.c_couple_unit, su * plates.c_store_unit,
+                                             pwell["area_um2"], pwell["perimeter_um"]))
+        cload, iload = float(c.params["cload"]), float(c.params["iload"])
+        try:
+            v = integral.solve(c.name, parts, plates, float(c.params["vrf"]), iload, cload=cload).vout
+        except iv.ModelError:
+            v = FAILED
+        vout[c.name] = v
+        if math.isnan(v) or v <= 0:
+            settle_us[c.name] = FAILED
+        else:
+            c_eff = settle.c_eff([p.c_couple for p in parts], [p.c_store for p in parts], cload)
+            settle_us[c.name] = 1e6 * settle.estimate(c_eff, v, iload, settle.tail_a(len(parts), c.temp))
+    tt_plates = tables[corners[0].name][0]
+    cap, diode = areas_um2(point, d.couple_unit_um, d.store_unit_um, d.unit_w_um)
+    return Outcome(point, vout, settle_us, c_eff_pf(point, tt_plates.c_couple_unit, tt_plates.c_store_unit,
+                                                   float(corners[0].params["cload"])), cap, diode,
+                   drawable(point, d.couple_unit_um, d.store_unit_um))
+
+
+def _evaluate_all(args) -> list[Outcome]:
+    points, design, folder, corners = args
+    return [evaluate(p, design, folder, corners) for p in points]
+
+
+def run_map(design: Design, folder: Path, workers: int) -> list[Outcome]:
+    corners = kits.corners(design.kit)
+    for c in corners:
+        missing = [k for k in ("vrf", "iload", "cload") if not isinstance(c.params.get(k), (int, float))]
+        if missing:
+            raise MapError(f"corner {c.name} of {kits.limits_file(design.kit)} gives no {missing[0]}")
+    points = grid(design.n)
+    chunks = [points[k::workers] for k in range(workers)]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        done = list(pool.map(_evaluate_all, [(chunk, design, str(folder), corners) for chunk in chunks]))
+    by_key = {o.point.key(): o for chunk in done for o in chunk}
+    return [by_key[p.key()] for p in points]
+
+
+# FINDING
+def target_v(kit: str) -> float:
+    """The vout_dc row's least value in the kit's specification."""
+    path = kits.limits_file(kit)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise MapError(f"{path} can't be read: {e}") from None
+    rows = [s for s in data.get("spec", []) if isinstance(s, dict) and s.get("name") == "vout_dc"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise MapError(f"{path} holds no vout_dc row with a min")
+    return float(rows[0]["min"])
+
+
+def meets(o: Outcome, target: float, margin: float = MARGIN_V) -> bool:
+    least = o.least_vout()
+    return not math.isnan(least) and least >= target + margin
+
+
+def pick(outcomes: list[Outcome], target: float, margin: float = MARGIN_V) -> Outcome | None:
+    """Among the drawable points whose VOUT meets the target with the margin at every
+    corner, the least C_eff, then the least area; None when no point does."""
+    good = [o for o in outcomes if o.drawable and meets(o, target, margin)]
+    if not good:
+        return None
+    return min(good, key=lambda o: (round(o.c_eff_pf, 6), round(o.area_um2, 3)))
+
+
+def worker_count() -> int:
+    return max(1, min(8, os.cpu_count() or 1))
+
+
+def make(design: Design, command: str, workers: int | None = None, keep: Path | None = None) -> list[Outcome]:
+    """Makes the tables in a temporary folder (or `keep`) and evaluates the grid."""
+    workers = workers or worker_count()
+    if keep is not None:
+        keep.mkdir(parents=True, exist_ok=True)
+        write_map_tables(design, keep, command, workers)
+        return run_map(design, keep, workers)
+    with tempfile.TemporaryDirectory(prefix="discus_map_") as tmp:
+        write_map_tables(design, Path(tmp), command, workers)
+        return run_map(design, Path(tmp), workers)
+
+
+# REPORT
+def _v(x: float, digits: int = 3) -> str:
+    return "-" if math.isnan(x) else f"{x:.{digits}f}"
+
+
+def _sizes(values: tuple) -> str:
+    return str(values[0]) if len(set(values)) == 1 else "/".join(str(v) for v in values)
+
+
+def _row(o: Outcome, corners: list[str]) -> str:
+    p = o.point
+    cells = [f"{p.l_um:g}", p.taper, f"{p.store_share:g}", _sizes(p.fingers), _sizes(p.couple_units),
+             _sizes(p.store_units), f"{o.c_eff_pf:.0f}", *(_v(o.vout[c]) for c in corners),
+             *(_v(o.settle_us[c], 1) for c in corners), f"{o.cap_area_um2 / 1e3:.0f}", f"{o.diode_area_um2 / 1e3:.1f}"]
+    return "| " + " | ".join(cells) + " |"
+
+
+def report(outcomes: list[Outcome], design: Design, command: str, target: float, t_max_us: float,
+           margin: float = MARGIN_V) -> str:
+    """The map as Markdown: the best point of each length, taper and storage share, the
+    slow-corner grids of the uniform points, and the point picked."""
+    corners = list(outcomes[0].vout)
+    slow = min(corners, key=lambda c: min((o.vout[c] for o in outcomes if not math.isnan(o.vout[c])), default=0))
+    head = ["| L (um) | taper | store share | fingers | couple units | store units | C_eff (pF) | "
+            + " | ".join(f"VOUT {c} (V)" for c in corners) + " | "
+            + " | ".join(f"settle {c} (us)" for c in corners) + " | caps (1000 um2) | diodes (1000 um2) |",
+            "|" + "---|" * (9 + 2 * len(corners))]
+    out = [
+        "# Design map of the SKY130 multiplier",
+        "",
+        f"Generated by `{command}` (`discus_pump/models/designmap.py`); do not edit.",
+        "",
+        f"The integral model (`doc/models.md`) and the settle estimate (`discus_pump/models/settle.py`) at "
+        f"{', '.join(corners)}, for {design.n} stages at V_a = {design.amplitude_v:g} V and "
+        f"{design.load_a * 1e6:g} uA. Each point is drawable by its counts: fingers of "
+        f"{design.dickson.unit_w_um:g} um, capacitor units of {design.dickson.couple_unit_um:g} um. "
+        f"Stage 1 takes the counts named; a taper multiplies the capacitors (C) or the capacitors and the "
+        f"diodes (C, W) by its ratio from one stage to the next, rounded. The storage units are the coupling "
+        f"units times the store share. C_eff is at tt's unit capacitance, with cload. A dash marks a corner "
+        f"where the load pulls the output down (no DC solution). The areas count the capacitors' units and "
+        f"the diodes' fingers by the p-well's height; wiring is not counted.",
+        "",
+        f"Grid: L {', '.join(f'{l:g}' for l in L_UM)} um; fingers {', '.join(map(str, FINGERS))}; "
+        f"coupling units {', '.join(map(str, UNITS))}; store shares {', '.join(f'{s:g}' for s in STORE_SHARES)}; "
+        f"tapers {', '.join(name for name, *_ in TAPERS)}; {len(outcomes)} points.",
+        "",
+        f"## The least C_eff that reaches {target + margin:g} V at every corner",
+        "",
+        f"For each length, taper and store share: among the drawable points whose VOUT is at least "
+        f"{target:g} V plus {margin:g} V at every corner, the least C_eff, then the least area; where none "
+        f"does, the point with the highest VOUT at {slow}, marked by its VOUT.",
+        "",
+        *head,
+    ]
+    groups: dict = {}
+    for o in outcomes:
+        groups.setdefault((o.point.l_um, o.point.taper, o.point.store_share), []).append(o)
+    for key, group in groups.items():
+        best = pick(group, target, margin)
+        held = [o for o in group if o.drawable and not math.isnan(o.vout[slow])]
+        if best is None and not held:
+            p = group[0].point
+            out.append(f"| {p.l_um:g} | {p.taper} | {p.store_share:g} | no drawable point holds a DC solution "
+                       f"at {slow} |" + " |" * (5 + 2 * len(corners)))
+            continue
+        out.append(_row(best if best is not None else max(held, key=lambda o: o.vout[slow]), corners))
+    for l in L_UM:
+        uniform = {(o.point.fingers[0], o.point.couple_units[0]): o for o in outcomes
+                   if o.point.l_um == l and o.point.taper == "uniform" and o.point.store_share == 1.0}
+        out += ["", f"## L = {l:g} um, uniform, store = couple: VOUT at {slow} (V) / settle at {slow} (us)", "",
+                "| fingers \\ units | " + " | ".join(str(u) for u in UNITS) + " |",
+                "|" + "---|" * (len(UNITS) + 1)]
+        for f in FINGERS:
+            cells = []
+            for u in UNITS:
+                o = uniform[(f, u)]
+                mark = "" if o.drawable else "*"
+                cells.append(f"{_v(o.vout[slow])} / {_v(o.settle_us[slow], 0)}{mark}")
+            out.append(f"| {f} | " + " | ".join(cells) + " |")
+        out.append("")
+        out.append(f"C_eff by units: {', '.join(f'{u}: {uniform[(FINGERS[0], u)].c_eff_pf:.0f} pF' for u in UNITS)}. "
+                   "A star marks a point too large to draw.")
+    chosen = pick(outcomes, target, margin)
+    both = [o for o in outcomes if o.drawable and meets(o, target, 0.0)
+            and all(not math.isnan(s) and s <= t_max_us for s in o.settle_us.values())]
+    out += ["", "## The point picked", ""]
+    if chosen is None:
+        out.append(f"No drawable point reaches {target + margin:g} V at every corner.")
+    else:
+        out += [*head, _row(chosen, corners), ""]
+    out.append(f"Points that meet both {target:g} V and {t_max_us:g} us at every corner: {len(both)}.")
+    slow_corner = next(c for c in kits.corners(design.kit) if c.name == slow)
+    allowed = 1e12 * settle.allowed_c_eff(t_max_us * 1e-6, target, float(slow_corner.params["iload"]),
+                                          settle.tail_a(design.n, slow_corner.temp))
+    lean = [o for o in outcomes if o.drawable and o.c_eff_pf <= allowed and not math.isnan(o.vout[slow])]
+    out += ["", f"At {slow} the settle estimate allows C_eff up to {allowed:.1f} pF for {t_max_us:g} us at "
+            f"VOUT = {target:g} V."]
+    if lean:
+        best = max(lean, key=lambda o: o.vout[slow])
+        out += [f"Of the drawable points within it, the highest VOUT at {slow} is {_v(best.vout[slow])} V:", "",
+                *head, _row(best, corners)]
+    else:
+        out.append(f"No drawable point within it holds a DC solution at {slow}.")
+    if chosen is not None:
+        out += ["", f"C_eff that the settle estimate allows for {t_max_us:g} us at the picked point's VOUT: "
+                + ", ".join(f"{c} {allowed_pf(chosen, c, t_max_us, design):.1f} pF" for c in corners)
+                + f", against its {chosen.c_eff_pf:.0f} pF."]
+    return "\n".join(out) + "\n"
+
+
+def allowed_pf(o: Outcome, corner: str, t_max_us: float, design: Design) -> float:
+    c = next(c for c in kits.corners(design.kit) if c.name == corner)
+    a = settle.tail_a(len(o.point.fingers), c.temp)
+    return 1e12 * settle.allowed_c_eff(t_max_us * 1e-6, o.vout[corner], float(c.params["iload"]), a)
+def settle_limit(kit: str) -> float:
+    """The settle row's largest value in the kit's specification, us."""
+    path = kits.limits_file(kit)
+    data = tomllib.loads(path.read_text())
+    rows = [s for s in data.get("spec", []) if isinstance(s, dict) and s.get("name") == "settle"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise MapError(f"{path} holds no settle row with a max")
+    return float(rows[0]["max"])

@@ -35,34 +35,52 @@ or garbled table, or a solver or fixed point that does not converge stops the
 model with one line naming the cause. The model never extrapolates past a
 table.
 
+### Sizes by stage
+
+Each stage has its own channel length and finger count for both of its
+diodes, and its own coupling and storage capacitors (`[dickson]` takes one
+value for every stage or a list of N). The model solves each of the 2N diodes
+on the table of its stage's device, at its own swing, and VOUT is minus the
+sum of the 2N biases.
+
 ### The amplitude on each diode
 
-A middle node is driven from RF through the coupling capacitor C and loaded by
-the two diodes' capacitance C_diodes and the upper diode's p-well junction
-C_well (SKY130), so it swings by
+Middle node k is driven from RF through its coupling capacitor C_k and loaded
+by its two diodes' charge swing C_A + C_B and its upper diode's p-well junction
+C_well,k (SKY130), so it swings by
 
-    V_a' = V_a·C/(C + C_par + C_diodes + C_well)
+    V_a',k = V_a·C_k/(C_k + C_par + C_A + C_B + C_well,k)
 
 C_par is zero on SKY130, because the coupling capacitors' bottom plates sit on
 RF, where they load the source and not the middle node, and the kit's MIM model
-has no other parasitic. C, C_diodes and C_well come from an ngspice AC run at
-the corner and at the diodes' own bias V_D (a fixed point, at most 50 steps).
-C_well is the kit's pw2dn junction of the upper diode's p-well, reverse-biased
-by |V_D| as at stage N, where its capacitance is largest. Its area and
-perimeter are the drawn ones when the layout exists, and otherwise the plan's
-outline, and the model says which.
+has no other parasitic.
+
+C_A and C_B are each diode's charge swing over its voltage swing, ΔQ/ΔV over
+V_D ± V_a'' (V_a'' the swing across the diode, below), read from the charge
+column of the diode's table. At L = 1 um and a bias of -0.2 V the
+small-signal capacitance at the bias misses a third of it, because the
+channel's charge rises steeply near the forward peak. C_well,k is the kit's
+pw2dn junction of stage k's upper p-well at its own reverse bias: the deep
+n-well sits on VOUT, so that p-well is reverse-biased by the sum of the biases
+of the diodes from DkB up. Its area and perimeter are the drawn ones when the
+layout exists, and otherwise the plan's outline, and the model says which. The
+biases, swings and capacitances are found together by a fixed point, at most
+50 steps.
 
 The architecture takes each stage output as an AC ground. It is not quite one.
-Half of each diode's capacitance runs from a middle node to a stage output,
-and all middle nodes swing in phase, so an inner output ripples in phase by
-V_a'·C_diodes/(C_store + C_diodes). VOUT ripples by
-V_a'·(C_diodes/2 + N·C_well)/(C_store + cload + C_diodes/2 + N·C_well),
-because every upper p-well couples into the deep n-well on VOUT. The first
-diode (anode on VSS) sees the full V_a'. Every other diode sees V_a' less the
-ripple of the output it touches, and each diode is solved at its own swing.
-VOUT is minus the sum of the 2N biases. With 20 pF of storage the ripple is
-about 12 mV, which is worth about 0.1 V of VOUT. Without it the model read 6 %
-to 15 % high against attempt 0 (table below).
+Each diode's capacitance runs from its middle node to the stage output that it
+touches, and all middle nodes swing in phase, so output k (between DkB and
+Dk+1A) ripples in phase by
+
+    (C_B,k·V_a',k + C_A,k+1·V_a',k+1)/(C_store,k + C_B,k + C_A,k+1)
+
+VOUT ripples by (C_B,N·V_a',N + Σ C_well,k·V_a',k)/(C_store,N + cload +
+C_B,N + Σ C_well,k), because every upper p-well couples into the deep n-well on
+VOUT. The first diode (anode on VSS) sees the full V_a',1. Every other diode
+sees its middle node's swing less the ripple of the output it touches. With
+20 pF of storage the ripple is about 12 mV, which is worth about 0.1 V of
+VOUT. Without it the model read 6 % to 15 % high against attempt 0 (table
+below).
 
 ### The tables
 
@@ -73,8 +91,9 @@ that made it.
 
 | file | what it holds |
 |---|---|
-| `iv_CORNER.csv` | anode current of one finger, from -1.2 V to +0.8 V in 5 mV steps, body on the anode as in the isolated p-well |
-| `cnode_CORNER.json` | C and C_store at the corner, and C_diodes and C_well at V_D from -1 V to 0 V in 20 mV steps |
+| `diode_CORNER_sK.csv` | one finger of stage K's device from -1.2 V to +0.8 V in 5 mV steps, body on the anode as in the isolated p-well: the anode current (DC sweep), the capacitance at the carrier (an AC run at every point of the same sweep), and the anode's charge, the running integral of that capacitance |
+| `plates_CORNER.json` | one unit of each capacitor at the carrier, and the pw2dn junction per um2 and per um of perimeter at reverse biases from 0 to 5 V in 50 mV steps |
+| `pwells.json` | the upper p-well of each stage, drawn or planned |
 
 Every corner of the specification (`signoff/frontend_sky130.limits.toml`) is
 modelled with the kit's corner library: its section for the process, with the
@@ -87,6 +106,14 @@ source-to-body junction current of its own: at ss and -40 °C, one finger at
 0.5 V passed 4.18 uA with no diffusion given and 1.89 uA with the drawn one,
 the difference of 2.28 uA being the source junction's current (ngspice
 operating point, `studies/finger_diffusion/run.py`).
+
+The charge swing is held against a second simulation:
+`tests/test_models_kit.py::test_charge_swing_against_a_transient_of_one_finger`
+ramps one finger from -0.67 V to +0.27 V in 1 ns at tt and integrates the
+current that flows into it. Its printed figures (`pytest -s`, on the tree that
+brought the charge table in) are 5.006 fF from the table against 5.005 fF from
+the ramp at L = 0.15 um (4.702 fF small-signal at -0.2 V), and 6.780 fF
+against 6.792 fF at L = 1 um (4.706 fF small-signal).
 
 ## The Bessel test and the misprint
 
