@@ -158,7 +158,8 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         results.append(integral.solve(c.name, parts, plates, d.amplitude_v, d.load_a, cload=float(cload)))
     folder = signoff_dir if signoff_dir is not None else build_root / "signoff" / f"frontend_{d.kit}"
     run = transient.last_run(folder, kits.limits_file(d.kit))
-    sizes = ", ".join(f"{s.fingers} x {d.dickson.unit_w_um:g} um at L = {s.l_um:g} um" for s in d.dickson.stages)
+    sizes = [f"{s.fingers} x {d.dickson.unit_w_um:g} um at L = {s.l_um:g} um" for s in d.dickson.stages]
+    sizes = f"every stage {sizes[0]}" if len(set(sizes)) == 1 else ", ".join(sizes)
     lines = [
         f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A",
         f"diodes by stage: {sizes}",

@@ -187,7 +187,8 @@ def deck(cells: str, corner_lines: list[str], params: dict, stages: int, start_v
             out = "v(VOUT)" if k == stages else f"v(xdut.{node['out']})"
             lines.append(f".ic {mid} {out}={2 * k / (2 * stages) * start_v:.9g}")
     step = f"{{1 / ({steps_per_period} * frf)}}"
-    lines += [".option method=gear",
+    # the pump bench's integration and its 1 Tohm node shunt
+    lines += [".option method=gear rshunt=1e12",
               f".tran {step} {tstop_us:.9g}u 0 {step} uic",
               ".control",
               "set num_threads=1",

@@ -59,21 +59,10 @@ class Dickson:
         return values.pop()
 
     # One value for every stage; raises DesignError, naming the key, when it differs by stage.
-    @property
-    def l_um(self) -> float:
-        return self._same("l_um")
-
-    @property
-    def fingers(self) -> int:
-        return self._same("fingers")
-
-    @property
-    def couple_units(self) -> int:
-        return self._same("couple_units")
-
-    @property
-    def store_units(self) -> int:
-        return self._same("store_units")
+    l_um = property(lambda self: self._same("l_um"))
+    fingers = property(lambda self: self._same("fingers"))
+    couple_units = property(lambda self: self._same("couple_units"))
+    store_units = property(lambda self: self._same("store_units"))
 
     @property
     def uniform(self) -> bool:

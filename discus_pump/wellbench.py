@@ -159,22 +159,38 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
         return []
     cell, nets, carried = wells["cell"], _nets(body), labels(body)
 
-    # each p-well's net
-    placed, held = [], {}
-    for p in wells["pwells"]:
-        net = p["body"] if p["body"] in nets else carried.get(p["body"])
-        if net not in nets:
-            raise WellError(f"the cell {cell} has no net {p['body']}, the body of {p['diode']}'s p-well")
-        placed.append((p, net))
-        held.setdefault(net, []).append(p)
-
     # the device's fingers on each body net
     fingers: dict[str, float] = {}
     for name, nodes, params in found:
-        if nodes[3] not in held:
-            raise WellError(f"the body net {nodes[3]} of {name} ({wells['device']}) has no p-well in the wells file")
         count = _count(params.get("m", "1"), f"{name} m") * _count(params.get("nf", "1"), f"{name} nf")
         fingers[nodes[3]] = fingers.get(nodes[3], 0.0) + count
+
+    # each p-well's net
+    placed, held, lost = [], {}, []
+    for p in wells["pwells"]:
+        net = p["body"] if p["body"] in nets else carried.get(p["body"])
+        if net in nets:
+            placed.append((p, net))
+            held.setdefault(net, []).append(p)
+        else:
+            lost.append(p)
+    # signoff rewrites the extraction without its comment lines, so under a short a body
+    # net's name can be gone with no label. The short joined it to another body net, so
+    # its p-well goes to the one net that already holds a p-well and whose devices hold
+    # that many fingers more than the p-wells placed on it.
+    for p in lost:
+        spare = [net for net, count in fingers.items() if net in held
+                 and count - sum(q["fingers"] for q in held[net]) >= p["fingers"] - 1e-9]
+        if len(spare) != 1:
+            why = "no net" if not spare else f"{len(spare)} nets ({' '.join(sorted(spare))})"
+            raise WellError(f"the cell {cell} has no net {p['body']}, the body of {p['diode']}'s p-well, "
+                            f"and {why} with spare fingers for it")
+        placed.append((p, spare[0]))
+        held.setdefault(spare[0], []).append(p)
+
+    for name, nodes, _ in found:
+        if nodes[3] not in held:
+            raise WellError(f"the body net {nodes[3]} of {name} ({wells['device']}) has no p-well in the wells file")
     for net, pwells in held.items():
         drawn = sum(p["fingers"] for p in pwells)
         if abs(fingers.get(net, 0.0) - drawn) > 1e-9:

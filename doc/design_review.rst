@@ -41,12 +41,16 @@ First round
      - medium
      - The integral model's amplitude includes the diode's own and the
        p-well's capacitance. W and both capacitors are searched together.
-     - Half covered. The integral model takes C_diodes and C_well from an
-       ngspice AC run of the sized devices at their bias
-       (``discus_pump/models/iv.py``), and
-       ``tests/test_models_kit.py::test_middle_node_capacitance_against_hand_calculation``
-       holds it against the gate and junction areas. The search over W and C
-       comes with the design map (step 3) and the sizing (step 9).
+     - The integral model takes each diode's charge swing from its table
+       (``discus_pump/models/iv.py``) and each p-well's junction at its own
+       reverse bias.
+       ``tests/test_models_kit.py::test_finger_capacitance_against_hand_calculation``
+       holds one finger against the gate and junction areas, and
+       ``test_charge_swing_against_a_transient_of_one_finger`` the charge swing
+       against a ramp. The design map (``make map``,
+       ``doc/design_map_sky130.md``) searches L, W and both capacitors by
+       stage together; ``tests/test_designmap.py`` holds its pick. The tool's
+       own sizing comes with step 9.
    * - O3 / L2
      - A step of tau = 2.5 us cut at 8 us crosses the 10% band at 4.97 us and
        passes the settle row, while the true settle is 5.76 us.
@@ -232,8 +236,12 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - medium
      - The settle estimate from the eq. 12 tail into C_eff, held against
        attempt 0.
-     - Not covered yet (step 3). Attempt 0's figures are in
-       ``doc/attempts_sky130.md`` with the run that made them.
+     - ``discus_pump/models/settle.py``. ``tests/test_settle.py`` holds it
+       against a hand calculation and against attempt 0's 18.80, 21.21 and
+       13.96 us (estimates 15.36, 16.74 and 14.49 us, within 25 %), and a
+       C_eff 1 % either side of what the settle row allows. Attempt 1 on the
+       schematic settled in 53.5, 67.4 and 43.4 us against estimates of 48.8,
+       50.4 and 50.6 us (``doc/attempts_sky130.md``).
    * - R3
      - At fast_hot 2 uA takes about 53 us to discharge VOUT from 2.57 V to
        0.78 V, a 9-minute run, and the front-end benches alone need 38
@@ -288,7 +296,13 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
        the target's share, and the check passes only when VOUT rises from
        it. signoff's ``pump`` stays a cold start of at least four times its
        settle estimate.
-     - Not covered yet (step 3, the design map).
+     - ``discus_pump/dccheck.py`` precharges every pump node at its share of
+       each start and fits the final value and time constant from three
+       averages over whole periods; ``tests/test_dccheck.py`` holds it against
+       an RC stand-in of known answer and refuses an undecided fit. The
+       picked point at slow_cold rises from 1.0 V and falls from 1.2 V
+       (``doc/models.md``). The pump bench runs four times the longest settle
+       estimate (``discus_pump/cli.py``, ``tests/test_run_length.py``).
    * - T2
      - A 45 us settle estimate needs a 180 to 230 us run of 5 to 12 minutes,
        three corners and three diode-short replays, about 60 core-minutes
@@ -297,16 +311,21 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
      - One budget line a corner, run length times measured seconds a
        microsecond, checked on two cores. A bench is shortened by its
        conditions only.
-     - Not covered yet (steps 3 and 3a). ``doc/budget.md`` holds the 100 us
-       runs of today's point.
+     - ``doc/budget.md`` gives attempt 1's 210 us run a line a corner, on the
+       schematic and after extraction, and the whole CI on eight and two
+       cores.
    * - T3
      - Sized from the settle row first (8.8 pF a capacitor at L = 1 um),
        400 um reads 0.19 V at 20 us and 1200 um collapses to -0.53 V.
      - high
      - vout_dc first: the least C_eff among the points that meet the target
        with margin at every corner, then the least area.
-     - Not covered yet (steps 3 and 9). ``discus:sizing`` stands in
-       ``signoff/pending``.
+     - The design map's pick (``discus_pump/models/designmap.py``, ``pick``):
+       the least C_eff, then the least area, among the drawable points at
+       1.0 V plus 0.1 V at every corner. ``tests/test_designmap.py`` puts the
+       margin just past and just inside and gives unequal C_eff and areas in
+       both orders. The tool's own sizing (step 9) stays in
+       ``signoff/pending`` as ``discus:sizing``.
    * - T4
      - Sizing runs before any layout, so the wiring capacitance (a factor of
        1.8 at slow_cold) is either left out or read from another layout.
@@ -322,8 +341,12 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
      - medium
      - C_diode as the charge swing over the voltage swing from a charge
        table of the same sweep as the I-V.
-     - Not covered yet (step 3). The model's tables hold the small-signal
-       capacitance at each bias today.
+     - The diode tables hold the capacitance at every point of the I-V sweep
+       and its running integral, the charge; the model takes ΔQ/ΔV over each
+       diode's swing. ``tests/test_models_kit.py::test_charge_swing_against_a_transient_of_one_finger``
+       holds it within 3 % of a 1 ns ramp of one finger at L = 0.15 and 1 um
+       (5.006 against 5.005 fF, 6.780 against 6.792 fF; 4.70 fF
+       small-signal).
    * - T6
      - With the deep n-well tap's via removed from the generator, signoff's
        LVS passes, and the pump bench puts every well junction on VOUT while

@@ -12,7 +12,8 @@ from discus_pump import dccheck, design, render, wellbench
 from discus_pump.dccheck import DcCheckError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROVING = ROOT / "designs" / "frontend_sky130.toml"
+# Attempt 0's sizes: one value for every stage, L = 0.15 um.
+PROVING = ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml"
 
 PARAMS = {"frf": 900e6, "vrf": 0.5, "iload": 2e-6, "cload": 2e-12, "vwake": 0.8}
 

@@ -1,6 +1,7 @@
 """The design file's checks and the all-or-nothing build folder."""
 from __future__ import annotations
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -12,10 +13,16 @@ from .listed import listed_miss
 
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
+# Attempt 0's sizes: one value for every stage, L = 0.15 um.
+ATTEMPT0 = ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml"
 
 
 def proving() -> dict:
     return tomllib.loads(PROVING.read_text())
+
+
+def attempt0() -> dict:
+    return tomllib.loads(ATTEMPT0.read_text())
 
 
 def test_proving_design_reads():
@@ -26,7 +33,10 @@ def test_proving_design_reads():
     assert d.load_a == 2e-6
     assert d.stages == (5, 5) and d.n == 5
     assert d.wake_v == 0.8
-    assert d.dickson.w_total_um == pytest.approx(400.0)
+    assert d.dickson.w_total_um == pytest.approx(1200.0)
+    assert [s.couple_units for s in d.dickson.stages] == [133, 93, 65, 46, 32]
+    assert [s.store_units for s in d.dickson.stages] == [133, 93, 65, 46, 32]
+    assert d.dickson.l_um == 1.0
 
 
 def _edit(data: dict, dotted: str, value) -> dict:
@@ -84,14 +94,14 @@ BAD = [
 @pytest.mark.parametrize("key,value,named", BAD, ids=[f"{k}={v!r}" for k, v, _ in BAD])
 def test_bad_value_names_its_key(key, value, named):
     with pytest.raises(design.DesignError) as e:
-        design.parse(_edit(proving(), key, value))
+        design.parse(_edit(attempt0(), key, value))
     msg = str(e.value)
     assert "\n" not in msg
     assert msg.startswith(named + ":"), msg
 
 
 def test_limits_just_inside_are_accepted():
-    data = proving()
+    data = attempt0()
     data["load_a"] = 0.0                       # no load is a real case (the noload bench)
     data["stages"] = [1, 1]
     data["dickson"]["unit_w_um"] = 0.42
@@ -102,7 +112,7 @@ def test_limits_just_inside_are_accepted():
 
 
 def test_largest_counts_just_inside_are_accepted():
-    data = proving()
+    data = attempt0()
     data["dickson"].update(fingers=833, couple_units=133, store_units=133)
     d = design.parse(data)
     assert design.largest_counts(d.dickson, d.n) == {"fingers": 833, "couple_units": 133, "store_units": 133}
@@ -233,7 +243,7 @@ def test_failed_step_leaves_no_half_build(tmp_path, monkeypatch, capsys):
         (where / "layout" / "half.tcl").write_text("half\n")
         raise RuntimeError("magic: exit 1\nmore detail")
 
-    monkeypatch.setattr(cli, "write_netlists", broken)
+    monkeypatch.setattr(cli, "write_layout", broken)
     rc = cli.main(["build", str(PROVING), "--build-dir", str(out)])
     err = capsys.readouterr().err
     assert rc == 1 and err.count("\n") == 1 and "magic: exit 1" in err
@@ -261,7 +271,9 @@ def test_netlists_only_renames_whole(tmp_path, monkeypatch):
     text = (out / "sky130" / "cells" / "dickson.spice").read_text()
     assert ".subckt dickson RF VOUT VSS" in text
     deck = (out / "sky130" / "benches" / "pump.sp").read_text()
-    assert "* Run: 100 us" in deck and "*   slow_cold: c_eff_pf = " in deck
+    run = int(re.search(r"^\* Run: (\d+) us", deck, re.M).group(1))
+    longest = max(float(x) for x in re.findall(r"t_settle_us = ([0-9.]+)", deck))
+    assert "*   slow_cold: c_eff_pf = " in deck and run >= 4 * longest and run >= 100 and run % 10 == 0
     assert sorted(p.name for p in out.iterdir()) == ["sky130"]
 
 
@@ -275,7 +287,7 @@ def test_layout_for_a_kit_without_generator_fails_by_name(tmp_path):
 @listed_miss("discus:test:wake-v-range")
 def test_wake_v_outside_the_comparator_range_is_refused(tmp_path, capsys):
     # The comparator runs at 1.8 V, so a 5 V threshold can never be compared.
-    path = _write(tmp_path, _edit(proving(), "wake_v", 5.0))
+    path = _write(tmp_path, _edit(attempt0(), "wake_v", 5.0))
     out = tmp_path / "build"
     rc = cli.main(["build", str(path), "--build-dir", str(out)])
     err = capsys.readouterr().err

@@ -19,7 +19,8 @@ from discus_pump.layout import sky130_extract, sky130_magic
 from discus_pump.layout.sky130_magic import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROVING = ROOT / "designs" / "frontend_sky130.toml"
+# Attempt 0's sizes: one value for every stage, L = 0.15 um.
+PROVING = ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml"
 
 
 

@@ -16,7 +16,8 @@ from discus_pump.layout.sky130_magic import LayoutError
 from discus_pump.wellbench import WellError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROVING = ROOT / "designs" / "frontend_sky130.toml"
+# Attempt 0's sizes: one value for every stage, L = 0.15 um.
+PROVING = ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml"
 
 
 def pdk_root() -> str:
@@ -146,6 +147,25 @@ def test_a_short_that_merges_two_body_nets_places_both():
                       "DJPW_D2A": ("m1", "area=30"), "DJPW_D2B": ("m2", "area=30")}
 
 
+def test_a_short_without_its_label_line_places_both_by_the_spare_fingers():
+    """signoff hands the bench its own rewrite of the extraction, without comment lines:
+    o1 is gone, and D2A's p-well goes to m1, which holds D1B's p-well and the fingers
+    of both diodes."""
+    shorted = STAGES.replace("XD1B m1 m1 o1 m1", "XD1B m1 m1 m1 m1").replace("XD2A o1 o1 m2 o1", "XD2A m1 m1 m2 m1")
+    placed = _placed(wellbench.add_junctions(shorted, wells(pwells=STAGE_PWELLS)))
+    assert placed == {"DJPW_D1A": ("VSS", "area=44"), "DJPW_D1B": ("m1", "area=44"),
+                      "DJPW_D2A": ("m1", "area=30"), "DJPW_D2B": ("m2", "area=30")}
+
+
+def test_a_lost_body_net_with_two_nets_to_spare_is_refused():
+    # D1A's p-well of 2 fingers has nowhere named to go, and VSS and m1 each hold 2 spare fingers.
+    cell = CELL.replace("m=2\nXD1B", "m=4\nXD1B").replace("XD1B m1 m1 VOUT m1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 m=2",
+                                                          "XD1B m1 m1 VOUT m1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 m=4")
+    data = wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "m1"), pwell("D2A", "o1")])
+    with pytest.raises(WellError, match=r"no net o1, .* and 2 nets \(VSS m1\) with spare fingers"):
+        wellbench.add_junctions(cell, data)
+
+
 def test_a_line_of_two_diodes_gets_two_pwells():
     """A short can leave two diodes on the same nets, which the merged extraction gives as
     one line: its fingers are those of both p-wells on its body net."""
@@ -197,7 +217,8 @@ def test_a_wells_file_without_pwells_still_names_device_and_substrate(tmp_path, 
     (CELL.replace(".ends dickson\n", ""), wells(), "no .ends"),
     (CELL, wells(well_net="DNW"), "no net DNW"),
     (CELL, wells(substrate="SUB"), "no net SUB"),
-    (CELL, wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]), r"^the cell dickson has no net o1, the body of D1B's p-well$"),
+    (CELL, wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]),
+     r"^the cell dickson has no net o1, the body of D1B's p-well, and no net with spare fingers for it$"),
     (CELL.replace("XCC1", "* label o1 on m7\nXCC1"), wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]), "no net o1"),
     (CELL, wells(pwells=[pwell("D1A", "VSS")]), r"^the body net m1 of XD1B \(sky130_fd_pr__nfet_01v8_lvt\) has no p-well"),
     (CELL, wells(pwells=[pwell("D1A", "VSS", fingers=4), pwell("D1B", "m1")]),

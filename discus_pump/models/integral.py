@@ -160,13 +160,17 @@ def load_diode(path: Path) -> DiodeTable:
     return DiodeTable(v=data[:, 0], i=data[:, 1], c=data[:, 2], q=data[:, 3], source=str(path))
 
 
-def load_plates(path: Path) -> Plates:
+def _json(path: Path, what: str):
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except FileNotFoundError:
-        raise ModelError(f"no capacitor table {path}; make build writes it") from None
+        raise ModelError(f"no {what} {path}; make build writes it") from None
     except (OSError, ValueError) as e:
         raise ModelError(f"{path} can't be read: {e}") from None
+
+
+def load_plates(path: Path) -> Plates:
+    data = _json(path, "capacitor table")
     try:
         couple = float(data["c_couple_unit_F"])
         store = float(data["c_store_unit_F"])
@@ -190,12 +194,7 @@ def load_plates(path: Path) -> Plates:
 
 def load_pwells(path: Path, stages: int) -> tuple[list[dict], str]:
     """The upper diodes' p-wells that the tables were made with, and where they came from."""
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ModelError(f"no p-well file {path}; make build writes it") from None
-    except (OSError, ValueError) as e:
-        raise ModelError(f"{path} can't be read: {e}") from None
+    data = _json(path, "p-well file")
     wells = data.get("pwells") if isinstance(data, dict) else None
     if not isinstance(wells, list) or len(wells) != stages:
         raise ModelError(f"{path}: needs one p-well a stage, {stages}")

@@ -10,11 +10,10 @@ ROOT = STUDY.parents[1]
 sys.path.insert(0, str(STUDY.parent))
 
 import pump_runs  # noqa: E402
-from discus_pump import benches, design, wellbench  # noqa: E402
-from discus_pump.cli import PUMP_TSTOP_US  # noqa: E402
+from discus_pump import wellbench  # noqa: E402
 
 KIT = pump_runs.KIT
-CORNER = "tt"
+CORNERS = ("tt", "slow_cold")
 PATCH = ROOT / "tests" / "faults" / "diode_short.patch"
 RUNS = ROOT / "build" / "studies" / "diode_short"
 TREE = RUNS / "tree"
@@ -35,14 +34,15 @@ def shorted_tree():
                    stdout=subprocess.DEVNULL)
 
 
-def run(name, tree, deck):
+def run(name, tree, deck, corner):
     netlist = (tree / "build" / KIT / "extracted" / "dickson.spice").read_text()
     wells = wellbench.load_wells(tree / "build" / KIT / "layout" / "dickson_wells.json")
-    return pump_runs.run(RUNS / name, deck, wellbench.add_junctions(netlist, wells), CORNER, True)
+    return pump_runs.run(RUNS / name, deck, wellbench.add_junctions(netlist, wells), corner, True)
 
 
 def main():
-    deck = benches.render_pump(design.load(ROOT / "designs" / "frontend_sky130.toml"), tstop_us=PUMP_TSTOP_US)
+    # The built pump bench, whose run is four times the longest settle estimate.
+    deck = (ROOT / "build" / KIT / "benches" / "pump.sp").read_text()
 
     # SHORTED LAYOUT
     began = time.monotonic()
@@ -53,15 +53,16 @@ def main():
     print(f"layout_s = {time.monotonic() - began:.1f}")
 
     # RUNS
-    results = pump_runs.run_all("diode_short", {name: (run, name, tree, deck)
-                                                for name, tree in (("clean", ROOT), ("d3b_short", TREE))}, workers=2)
+    calls = {f"{name}_{corner}": (run, f"{name}_{corner}", tree, deck, corner)
+             for name, tree in (("clean", ROOT), ("d3b_short", TREE)) for corner in CORNERS}
+    results = pump_runs.run_all("diode_short", calls, workers=4)
 
     # TABLE
-    print(f"{CORNER}, {PUMP_TSTOP_US} us, pump bench with the well junctions; runs in {RUNS}")
-    print(f"{'case':10} {'vout':>7} {'drift_pct':>10} {'t_settle_us':>12} {'run_s':>6}")
+    print(f"the built pump bench with the well junctions; runs in {RUNS}")
+    print(f"{'case':20} {'vout':>7} {'drift_pct':>10} {'t_settle_us':>12} {'run_s':>6}")
     for name, (figures, seconds) in results.items():
         settle = f"{figures['t_settle_us']:>12.2f}" if "t_settle_us" in figures else f"{'-':>12}"
-        print(f"{name:10} {figures['vout']:>7.4f} {figures['drift_pct']:>10.4f} {settle} {seconds:>6.1f}")
+        print(f"{name:20} {figures['vout']:>7.4f} {figures['drift_pct']:>10.4f} {settle} {seconds:>6.1f}")
 
 
 if __name__ == "__main__":

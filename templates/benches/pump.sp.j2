@@ -26,7 +26,10 @@ Cload VOUT 0 {cload}
 * 1.3 % when the time step was cut by four (fast_hot, 10 us, studies/pump_integration),
 * and Gear's by 0.02 %. Gear's own damping adds to p_rf_uw (49 uW at this step, 24 uW
 * at a quarter of it), so eta_pct reads low.
-.option method=gear
+* rshunt: a 1 Tohm shunt on every node. Without it the slow_cold run of attempt 1's
+* extraction stopped at 0.77 us on a time step too small at a diode's internal source
+* node; with it the tt run moved by 5 uV (studies/pump_shunt).
+.option method=gear rshunt=1e12
 .tran {1 / ({{ steps_per_period }} * frf)} {{ tstop_us }}u 0 {1 / ({{ steps_per_period }} * frf)} uic
 {{ pm.pump_control(tstop_us=tstop_us, periods=periods, drift_us=drift_us, drift_max=drift_max, out="vout", rf="rf", rf_source="vrf", sink_source="vsink") }}
 .end

@@ -11,27 +11,38 @@ specification is `signoff/frontend_KIT.limits.toml`.
   proving design into `build/sky130/` and lays it out with Magic.
 - `make test`: the test command (pytest); `.ci/run` calls it.
 
+While designing, `make map` writes the design map over L, W and C by stage
+(`doc/design_map_sky130.md`, a few minutes on all cores), and `python3 -m
+discus_pump.dccheck DESIGN --corner C --start V --tstop-us T` checks a point's
+DC output by schematic transients from precharged starts (`doc/models.md`).
+
 A bad design file stops with one line naming the key and exit status 2; a run
 writes into a temporary folder and renames it to `build/KIT/` only when every
-step passed. A drawn cell may take 4 mm on a side, and the generator lays the
-2N diodes in one row and each capacitor in one column. The design check
-counts one gate length and one 0.33 um strip a finger and the unit's side a
-capacitor unit, and it refuses more fingers or units than fit 4 mm (833
-fingers for the proving design's 5 stages at L = 0.15 um, 133 units of
-30 um). The rings and the strips between the diodes come on top, so a row at
-the largest count is a little longer.
+step passed. The `[dickson]` table takes L, fingers
+and the capacitors' unit counts as one value for every stage or a list of one
+a stage; a list of the wrong length, or a value under the kit's least L or W,
+is refused naming the key. A drawn cell may take 4 mm on a side, and the
+generator lays the 2N diodes in one row and each capacitor in one column. The
+design check counts one gate length and one 0.33 um strip a finger and the
+unit's side a capacitor unit, and it refuses a row or a column longer than
+4 mm (at L = 1 um, 300 fingers a diode for 5 stages; 133 units of 30 um). The
+rings and the strips between the diodes come on top, so a row at the largest
+count is a little longer.
 
 ## What is built now
 - `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
-  nfet_01v8_lvt diodes and cap_mim_m3_1 capacitors, no ideal element. A kit
+  nfet_01v8_lvt diodes and cap_mim_m3_1 capacitors, each stage at its own
+  sizes, no ideal element. A kit
   without a folder of its own under `templates/cells/` has no cells yet, so a
   design naming it (SG13G2 today) is refused by `kit`.
 - `discus_pump/layout/sky130_magic.py`: writes the Magic Tcl of the multiplier,
-  which draws each diode and capacitor with the kit's own device generators and
+  which draws each diode and capacitor with the kit's own device generators (one
+  device cell a size) and
   paints the deep n-well (tied to VOUT), the n-well ring and strips that isolate
   each diode's p-well, the substrate tap, the wires and the pins. Magic runs it in
   batch and writes `build/sky130/gds/dickson.gds`. The drawn well boxes go to
-  `build/sky130/layout/dickson_wells.json`.
+  `build/sky130/layout/dickson_wells.json`, each p-well with its diode and body
+  net.
 - `discus_pump/layout/sky130_extract.py`: the merged extraction that signoff
   simulates (`extracted`), with the parallel fingers and capacitor units of each
   device on one line and all of Magic's capacitance kept. LVS cannot see the
@@ -42,10 +53,12 @@ the largest count is a little longer.
   multiplier with its measurements in `templates/benches/pump_measure.j2`.
   signoff runs it through `discus_pump/wellbench.py`, which adds the kit's
   p-well and substrate junctions of the deep n-well to the netlist, sized from
-  the drawn wells, because Magic extracts none.
-- `discus_pump/models/`: the integral model (`doc/models.md`). `make build`
-  tabulates the diode's I-V and the middle node's capacitance at each corner
-  with ngspice (`build/sky130/models/`), and `make model` solves the model and
+  the drawn wells, because Magic extracts none. The run is four times the
+  longest settle estimate, at least 100 us.
+- `discus_pump/models/`: the integral model, the settle estimate and the
+  design map (`doc/models.md`). `make build` tabulates each stage's diode
+  (current, capacitance and charge) and the capacitor units and p-well
+  junction at each corner with ngspice (`build/sky130/models/`), and `make model` solves the model and
   prints it at each corner beside `pump.vout` of the last whole `signoff run`,
   with its error. It refuses a design whose amplitude, load or frequency
   differs from the corners' `vrf`, `iload` or `frf`, because the model and the
@@ -67,7 +80,8 @@ the largest count is a little longer.
 | file | what it holds |
 |---|---|
 | `doc/design_review.rst` | each finding of the design review, its failing case, severity, fix and what covers it |
-| `doc/models.md` | the integral model, the Bessel test point and the model's errors against the transients |
+| `doc/models.md` | the integral model, the Bessel test point, the model's errors against the transients, the settle estimate and the design map's finding |
+| `doc/design_map_sky130.md` | the design map, made by `make map` |
 | `doc/attempts_sky130.md` | each attempt on the SKY130 rows, with the run that made its figures |
 | `doc/budget.md` | CI and bench times, with the commands that measured them |
 | `studies/model_attempt0/` | the integral model of attempt 0's schematic beside its transients (`.venv/bin/python studies/model_attempt0/run.py`, outside CI) |
@@ -77,6 +91,8 @@ the largest count is a little longer.
 | `studies/layout_loss/` | the slow_cold pump deck on the extraction with its junctions, wiring capacitors and diffusion taken out in turn (`.venv/bin/python studies/layout_loss/run.py`, outside CI) |
 | `studies/diode_short/` | the tt pump deck on the clean extraction and on that of the diode-short fault (`.venv/bin/python studies/diode_short/run.py`, outside CI) |
 | `studies/run_length/` | the tt pump deck on the schematic run for 30 us and for the bench's 100 us (`.venv/bin/python studies/run_length/run.py`, outside CI) |
+| `studies/design_map/` | the design files of the map's points that `discus_pump.dccheck` checked (`doc/models.md`) |
+| `studies/pump_shunt/` | the pump bench on the extraction with and without its 1 Tohm node shunt (`.venv/bin/python studies/pump_shunt/run.py`, outside CI) |
 | `studies/finger_diffusion/` | one diode finger with and without its drawn diffusion at slow_cold (`.venv/bin/python studies/finger_diffusion/run.py`, outside CI) |
 
 ## Sign-off

@@ -172,3 +172,82 @@ parallel with the diode and is forward-biased at every peak. Gear's damping,
 though, adds to the RF power at the coarse step, so the bench's eta_pct reads
 low by up to half. The efficiency row is a stretch row, and this stands in
 `signoff/pending` as `discus:bench:pump-integration`.
+
+## Attempt 1: the design map's point, schematic
+
+The design map (`doc/design_map_sky130.md`, `doc/models.md`) showed that at
+L = 0.15 um no drawable point reaches 1.0 V at slow_cold, and picked the least
+C_eff whose modelled VOUT is at least 1.1 V at every corner. The design file
+now holds that point: each diode 150 fingers of 8 um (1200 um) at L = 1 um in
+every stage, and coupling and storage capacitors of 133, 93, 65, 46 and 32
+units of 30 um (about 242, 169, 118, 84 and 58 pF at tt) from stage 1 to 5.
+C_eff is 328 pF at tt. The pump bench now runs four times the longest settle
+estimate, 210 us (`discus_pump/cli.py`, the estimates named in the deck).
+
+The figures come from `make build` and then
+`signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic
+--out build/signoff/sim_CORNER` (schematic with the drawn diffusion, the
+bench's well junctions from the drawn p-wells), the three corners side by side
+on eight cores, on the tree that moved the design file. The model is `make
+model` on the same build; the settle estimate is the one named in the deck.
+
+| corner | vout (V) | model (V) | error | drift_pct | t_settle_us | estimate (us) | error | eta_pct | run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.7733 | 1.7813 | +0.5 % | 0.0196 | 53.49 | 48.76 | -8.8 % | 4.4 | 3 min 29 s |
+| slow_cold | 1.1026 | 1.1054 | +0.3 % | 0.0210 | 67.37 | 50.44 | -25.1 % | 2.5 | 3 min 31 s |
+| fast_hot | 2.6564 | 2.7228 | +2.5 % | 0.0170 | 43.37 | 50.61 | +16.7 % | 7.5 | 3 min 33 s |
+
+The vout_dc row is met on the schematic at every corner, by a cold start that
+has settled (drift at most 0.021 % over the last 2 us, the run at least three
+times the measured settle). The settle row is missed at every corner by about
+ten times, as the map predicted: no point meets both rows, and vout_dc comes
+first. The efficiency stretch row reads lower than attempt 0's, because the
+larger diodes and capacitors draw more RF power for the same load (and Gear's
+damping adds to it, `discus:bench:pump-integration`).
+
+Two DC checks of the map's points by precharged schematic transients are in
+`doc/models.md`: the picked point at slow_cold rises from 1.0 V and falls from
+1.2 V, with fitted final values of 1.101 and 1.114 V against the model's
+1.103 V. The cold start above reads 1.1026 V.
+
+## Attempt 1 laid out
+
+The same sizes, drawn by the Magic generator, which now takes sizes by stage
+(one device cell a size, each capacitor's column at its own height). DRC and
+LVS are clean, and the deep n-well is on VOUT. The figures come from the whole
+`signoff run signoff/frontend_sky130.toml` on the tree that moved the design
+file (`spec/values.csv`, 210 us runs on the merged extraction with the well
+junctions); the model is `make model` beside that run, with the drawn p-wells.
+
+| corner | vout (V) | model (V) | error | drift_pct | t_settle_us | estimate (us) | eta_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1.7267 | 1.781 | +3.2 % | 0.0224 | 58.80 | 48.76 | 2.2 |
+| slow_cold | 1.0615 | 1.105 | +4.1 % | 0.0244 | 75.93 | 50.44 | 1.3 |
+| fast_hot | 2.5955 | 2.723 | +4.9 % | 0.0192 | 47.19 | 50.61 | 3.5 |
+
+The vout_dc row is met after extraction at every corner, for the first time,
+and its row has left `signoff/pending`. The layout costs 0.05 V at tt and
+0.04 V at slow_cold against the schematic; the model holds no wiring
+capacitance yet (`discus:model:wiring`). The settle row is missed at every
+corner, and stays pending with these figures. The drift row is met.
+
+- **The node shunt.** In the first whole run the slow_cold run stopped at
+  0.77 us on a time step too small at the internal source node of D1B. The
+  pump bench now carries `.option rshunt=1e12`, a 1 Tohm shunt on every node
+  (1 pA at 1 V against the 2 uA load). `studies/pump_shunt/run.py` runs the
+  built bench on the extraction with and without it: at tt 1.726683 V with it
+  and 1.726688 V without, and at slow_cold 1.061546 V with it, while the run
+  without it stops at 0.77 us as in signoff. The DC check's deck carries the
+  same option, and its readings of the map's points did not move in the
+  fourth decimal.
+- **Area.** signoff measures the cell at 8.41 mm2 (`dickson.area_um2`): the
+  capacitors take 0.66 mm2 of MIM, but each lies in one column of up to 133
+  units, 4 mm tall, beside the row of diodes. The area row (20,000 um2, a
+  stretch row) is on the whole front end, which is not laid out yet.
+- **The diode-short fault.** LVS catches it. Its vout_dc entry now runs, and
+  signoff refuses to simulate the shorted extraction because it does not
+  match the schematic, so the entry stands as a `tool:` row in
+  `signoff/pending`. `studies/diode_short/run.py` runs the built bench outside
+  signoff on the clean and the shorted extraction: with D3B shorted it reads
+  1.106 V at tt and 0.451 V at slow_cold, against 1.727 and 1.062 V clean, so
+  the row would catch the short at slow_cold.

@@ -211,4 +211,11 @@ C_eff by units: 3: 23 pF, 6: 44 pF, 11: 79 pF, 17: 121 pF, 22: 156 pF, 33: 233 p
 
 Points that meet both 1 V and 5 us at every corner: 0.
 
+At slow_cold the settle estimate allows C_eff up to 34.1 pF for 5 us at VOUT = 1 V.
+Of the drawable points within it, the highest VOUT at slow_cold is 0.414 V:
+
+| L (um) | taper | store share | fingers | couple units | store units | C_eff (pF) | VOUT tt (V) | VOUT slow_cold (V) | VOUT fast_hot (V) | settle tt (us) | settle slow_cold (us) | settle fast_hot (us) | caps (1000 um2) | diodes (1000 um2) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | C x0.7 | 0.5 | 13 | 17/12/8/6/4 | 8/6/4/3/2 | 31 | 0.952 | 0.414 | 1.680 | 7.0 | 7.7 | 7.0 | 63 | 1.8 |
+
 C_eff that the settle estimate allows for 5 us at the picked point's VOUT: tt 33.6 pF, slow_cold 36.4 pF, fast_hot 28.7 pF, against its 328 pF.

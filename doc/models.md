@@ -152,37 +152,143 @@ solver on a 5 mV table of the exponential against the closed form within
 
 Attempt 0's schematic transients (`doc/attempts_sky130.md`) had no source or
 drain diffusion on the diodes and no well junctions. `studies/model_attempt0/run.py`
-runs the model on that device, with C_well = 0, on the tree that brought the
-model in. Its last column takes every stage output as an AC ground.
+runs the model on that device, without the p-wells, on the tree that brought
+the charge table in. Its last column takes every stage output as an AC ground.
 
 | corner | V_a' (V) | V_a'' (V) | model VOUT (V) | transient (V) | error | outputs as AC grounds (V) | error |
 |---|---|---|---|---|---|---|---|
-| tt | 0.4918 | 0.4838 | 1.243 | 1.23 | +1.1 % | 1.309 | +6.4 % |
-| slow_cold | 0.4922 | 0.4845 | 0.477 | 0.47 | +1.5 % | 0.541 | +15.0 % |
-| fast_hot | 0.4916 | 0.4834 | 2.586 | 2.57 | +0.6 % | 2.651 | +3.2 % |
+| tt | 0.4910 | 0.4823 | 1.229 | 1.23 | -0.1 % | 1.301 | +5.8 % |
+| slow_cold | 0.4917 | 0.4836 | 0.469 | 0.47 | -0.2 % | 0.536 | +14.1 % |
+| fast_hot | 0.4906 | 0.4813 | 2.568 | 2.57 | -0.1 % | 2.641 | +2.8 % |
 
-V_a'' is the swing across an inner diode.
+V_a' and V_a'' are stage 3's. With the diodes' capacitance taken at the bias
+alone (the model before the charge table) the errors were +1.1 %, +1.5 % and
++0.6 %.
 
-### The design as it now stands
+### Attempt 0 laid out
 
-The model below is `make model` on the same tree, with the drawn p-well. The
-schematic column is `signoff sim signoff/frontend_sky130.toml pump --schematic`
-on that tree (the pump bench adds the well junctions). The extracted column is
-the whole `signoff run` of that tree, which `make model` names.
+Attempt 0's layout read 1.048, 0.102 and 2.390 V after extraction and 1.127,
+0.174 and 2.477 V on its schematic with the well junctions (the whole
+`signoff run` and `signoff sim ... --schematic` of commit 13ee3e0). The model of
+that design on this tree, with the planned p-wells
+(`tests/test_models_kit.py::test_model_within_10_percent_of_the_extracted_transient`
+and `make model` on a build of `tests/cases/attempt0_extracted/design.toml`),
+reads 1.124, 0.172 and 2.483 V: -0.3 %, -1.1 % and +0.2 % against the
+schematic, and +7.2 %, +68.6 % and +3.9 % against the extraction.
 
-| corner | C (pF) | C_diodes (pF) | C_well (pF) | V_a' (V) | model VOUT (V) | schematic (V) | error | extracted (V) | error |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.00 | 0.488 | 0.121 | 0.4852 | 1.138 | 1.127 | +1.0 % | 1.048 | +8.6 % |
-| slow_cold | 22.44 | 0.539 | 0.135 | 0.4854 | 0.186 | 0.174 | +6.6 % | 0.102 | +82 % |
-| fast_hot | 17.69 | 0.431 | 0.102 | 0.4854 | 2.496 | 2.477 | +0.8 % | 2.390 | +4.4 % |
+Against the extraction it misses at slow_cold. The model holds no wiring
+capacitance, and the extraction puts about 0.25 pF of it on each middle node
+(to the stage outputs, VOUT and VSS) and about 0.9 pF on each stage output. At
+slow_cold VOUT falls by about 10 V for each volt of swing lost, so a few
+millivolts of swing decide the figure there. The 30 us runs of
+`studies/layout_loss/` (`doc/attempts_sky130.md`) put 0.07 V of the slow_cold
+loss in the wiring capacitors. The miss stands in `signoff/pending` as
+`discus:model:wiring`, with a test that holds the model to 10 % of the
+extraction of attempt 0 (`tests/cases/attempt0_extracted/`).
 
-Against the schematic the model holds within 10 % at every corner. Against the
-extraction it misses at slow_cold. The model holds no wiring capacitance,
-and the extraction puts about 0.25 pF of it on each middle node (to the stage
-outputs, VOUT and VSS) and about 0.9 pF on each stage output. At slow_cold
-VOUT falls by about 10 V for each volt of swing lost, so a few millivolts of
-swing decide the figure there. The 30 us runs of `studies/layout_loss/`
-(`doc/attempts_sky130.md`) put 0.07 V of the slow_cold loss in the wiring
-capacitors. The miss stands in `signoff/pending` as `discus:model:wiring`,
-with a test that holds the model to 10 % of the extraction of attempt 0
-(`tests/cases/attempt0_extracted/`).
+### Attempt 1 and the map's checks
+
+The figures of attempt 1, the point that the map picks, are in
+`doc/attempts_sky130.md` beside the model. The DC checks of the map's points
+are in the design map's section below.
+
+## The settle estimate
+
+Near its final value V_f the pump's net output current is the eq. 12 tail,
+iload·(e^((V_f - V)/a) - 1) with a = 2N·n·V_T (n = 1.3), so however wide the
+diodes, inside the last 10 % it is at most 0.88 uA at tt. It charges
+
+    C_eff = Σ C_i·(i/2N)² + cload
+
+over the 2N pump nodes: node 2k-1 is stage k's middle node with its coupling
+capacitor, node 2k its output with its storage capacitor, because a change dV
+of VOUT moves node i by (i/2N)·dV. `discus_pump/models/settle.py` integrates
+dV/dt = iload·(e^((V_f - V)/a) - 1)/C_eff from a cold start to 0.9·V_f:
+
+    t = C_eff·a/iload·(ln(1 - e^(-V_f/a)) - ln(1 - e^(-0.1·V_f/a)))
+
+`tests/test_settle.py` holds it against a hand calculation and against
+attempt 0's schematic (C_eff = 20 pF × 3.85 + 2 pF = 79 pF, V_f the measured
+vout): 15.36, 16.74 and 14.49 us against the 18.80, 21.21 and 13.96 us
+measured at tt, slow_cold and fast_hot, errors of -18.3 %, -21.1 % and +3.8 %.
+The build sets the pump bench's run to four times the longest estimate, at
+least 100 us, from the model's VOUT at each corner; the deck names the
+estimates that set it.
+
+The estimate leaves out the diodes' own capacitance on the middle nodes and
+the early, fast part of the start-up. At slow_cold it reads about a fifth
+short on attempt 0.
+
+## The design map
+
+`make map` (`python3 -m discus_pump.cli map designs/frontend_sky130.toml --out
+doc/design_map_sky130.md`) writes `doc/design_map_sky130.md`: the integral
+model and the settle estimate at the three corners over L of 0.15, 0.25, 0.5, 1
+and 2 um, 13 to 800 fingers a diode (104 to 6400 um), 3 to 176 units of
+coupling capacitor (about 5 to 320 pF), storage at 1, 1/2 or 1/4 of the
+coupling units, uniform or tapered from stage to stage by 0.85, 0.7 or 0.5
+(capacitors, or capacitors and diodes): 11,550 points. It makes one diode table
+a length and corner and one capacitor table a corner, one ngspice thread each
+in a folder of its own, and spreads the points over the cores. The committed file took 3 min 10 s
+on eight cores. Each point names its capacitor and diode areas, and points
+too large to draw (a side over 4 mm) are marked and never picked.
+
+The pick: among the drawable points whose VOUT is at least 1.0 V plus a margin
+of 0.1 V at every corner, the least C_eff, then the least area. The margin
+covers the model's error against the schematic (under 1.5 % at every checked
+point) and the wiring capacitance that the model does not hold yet, which cost
+attempt 0's layout 0.07 V at slow_cold.
+
+### The finding
+
+- At L = 0.15 um no drawable point reaches 1.0 V at slow_cold: the best is
+  0.846 V, with 6400 um diodes and 133 units (242 pF) of each capacitor. L is
+  the lever, as the architecture found: at 0.25 um the best reaches 1.07 V, at
+  0.5 um and 1 um many points pass.
+- The point picked is L = 1 um, 150 fingers (1200 um) a diode in every stage,
+  and coupling and storage capacitors of 133, 93, 65, 46 and 32 units (about
+  242, 169, 118, 84 and 58 pF) from stage 1 to 5. Its model VOUT is 1.779,
+  1.103 and 2.719 V at tt, slow_cold and fast_hot; its C_eff is 328 pF, and
+  its settle estimate 48.8, 50.5 and 50.7 us. It takes 664,000 um2 of MIM and
+  about 21,000 um2 of diodes. The uniform point of the same diodes needs 44
+  units a capacitor (C_eff 310 pF) to reach 1.04 V, and 66 units (464 pF) for
+  the margin: tapering by 0.7 buys the margin for 29 % less C_eff.
+- No point meets both rows at every corner. For 5 us at slow_cold with
+  V_f = 1.0 V the estimate allows C_eff up to 34.1 pF, a tenth of what the
+  swing needs there: the drawable points within it reach 0.414 V at slow_cold
+  at best (L = 1 um, 13 fingers, capacitors tapered from 17 units). At the
+  picked point's VOUT the allowance is 33.6, 36.4 and 28.7 pF at tt, slow_cold
+  and fast_hot, against its 328 pF.
+- So vout_dc comes first, and settle stays unmet at every corner, some ten
+  times over, with its figures in `signoff/pending`.
+
+### Checks of the map by schematic transient
+
+`python3 -m discus_pump.dccheck DESIGN --corner C --start V ... --tstop-us T`
+(`discus_pump/dccheck.py`) renders the point's schematic with the planned
+p-wells' junctions, precharges every pump node at its share of each start, and
+averages VOUT over 50 whole periods at a third, two thirds and the whole of the
+run; three equally spaced averages give the final value and the time constant
+of an exponential. `tests/test_dccheck.py` holds the averaging and the fit
+against an RC stand-in of known final value and time constant. The points are
+`studies/design_map/*.toml`; each line below is one command of that form,
+run on the tree that brought the map in.
+
+| point | corner | start (V) | readings at 20, 40, 60 us (V) | direction | fitted final (V) | tau (us) | model (V) | model error |
+|---|---|---|---|---|---|---|---|---|
+| picked | slow_cold | 1.0 | 1.0176, 1.0472, 1.0662 | rising | 1.1010 | 45.7 | 1.103 | +0.2 % |
+| picked | slow_cold | 1.2 | 1.1237, 1.1178, 1.1156 | falling | 1.1141 | 20.9 | 1.103 | -1.0 % |
+| half_micron | slow_cold | 1.0 | 1.0185, 1.0444, 1.0622 | rising | 1.1009 | 53.0 | 1.104 | +0.3 % |
+| half_micron | slow_cold | 1.2 | 1.1383, 1.1281, 1.1229 | falling | 1.1177 | 29.2 | 1.104 | -1.2 % |
+
+Both points rise from the target's share and fall from 1.2 V, so each final
+value lies between 1.066 and 1.116 V (picked) and 1.062 and 1.123 V
+(half_micron), above 1.0 V. The time constant differs between the starts,
+because the tail is not linear: above V_f the diodes' current falls off
+exponentially, below it grows.
+
+The cold start is the `lean` point (the highest VOUT at slow_cold within the
+settle row's C_eff, 31 pF) at tt, 40 us: it reads 0.9070, 0.9504 and 0.9568 V
+at 13.3, 26.7 and 40 us and leaves the 10 % band for the last time at
+9.24 us, against an estimate of 7.0 us (-24 %); from a start at 0.95 V it rises
+to a fitted 0.9595 V, against the model's 0.952 V (-0.8 %).
