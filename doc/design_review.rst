@@ -312,8 +312,8 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
        microsecond, checked on two cores. A bench is shortened by its
        conditions only.
      - ``doc/budget.md`` gives attempt 1's 210 us run a line a corner, on the
-       schematic and after extraction, and the whole CI on eight and two
-       cores.
+       schematic and after extraction, and the whole CI on six and two
+       cores (20 and 27 minutes).
    * - T3
      - Sized from the settle row first (8.8 pF a capacitor at L = 1 um),
        400 um reads 0.19 V at 20 us and 1200 um collapses to -0.53 V.

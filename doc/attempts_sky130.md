@@ -188,8 +188,10 @@ The figures come from `make build` and then
 `signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic
 --out build/signoff/sim_CORNER` (schematic with the drawn diffusion, the
 bench's well junctions from the drawn p-wells), the three corners side by side
-on eight cores, on the tree that moved the design file. The model is `make
-model` on the same build; the settle estimate is the one named in the deck.
+on eight cores, on the tree that moved the design file, before the bench took
+its node shunt (below; it moved the extracted tt figure by 5 uV). The model is
+`make model` on the same build; the settle estimate is the one named in the
+deck.
 
 | corner | vout (V) | model (V) | error | drift_pct | t_settle_us | estimate (us) | error | eta_pct | run time |
 |---|---|---|---|---|---|---|---|---|---|

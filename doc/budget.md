@@ -5,48 +5,55 @@ times its measured minutes, and the whole CI run is timed on a fresh clone.
 
 ## Whole CI
 
-The last two runs were made on commit 13ee3e0 (the repair of the listed
-misses, the deep n-well check and the design checks), each in a fresh clone
-with a copy of `shared/` beside it, an empty HOME and only PATH and PDK_ROOT
-set, on this eight-core machine. The two-core run was the second, with
-`taskset -c 0,1`.
+The last two runs were made on commit 2585e99 (attempt 1 laid out), each in a
+fresh clone with a copy of `shared/` beside it, an empty HOME and only PATH
+and PDK_ROOT set, on this eight-core machine. The two ran at the same time on
+cores of their own: one on two cores (`taskset -c 0,1`) and one on the other
+six (`taskset -c 2-7`).
 
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time bash .ci/run'
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time taskset -c 0,1 bash .ci/run'
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time taskset -c 2-7 bash .ci/run'
 
-| step | eight cores | two cores |
+| step | six cores | two cores |
 |---|---|---|
-| venv set-up (`make setup`) | 14 s | 13 s |
-| `make test` (252 tests and the listed misses) | 36 s | 39 s |
-| `make build KIT=sky130` (netlists, Magic layout, merged extraction with the deep n-well check, the model's tables) | 8 s | 7 s |
-| `signoff run`: DRC | 75 s | 78 s |
-| `signoff run`: LVS, pex | 19 s and 17 s | 16 s and 13 s |
-| `signoff run`: spec group (three extracted pump runs) | 149 s | 277 s |
-| `signoff run`: faults (the diode short's LVS entry) | 21 s | 21 s |
-| `make model` | 1 s | 1 s |
-| whole `.ci/run` | 229 s | 358 s |
+| venv set-up (`make setup`) | 14 s | 14 s |
+| `make test` (387 tests and the listed misses) | 48 s | 54 s |
+| `make build KIT=sky130` (Magic layout, merged extraction with the deep n-well check, the model's tables, netlists) | 171 s | 166 s |
+| `signoff run`: DRC | 580 s | 577 s |
+| `signoff run`: LVS, pex | 211 s and 202 s | 384 s and 375 s |
+| `signoff run`: spec group (three extracted pump runs of 210 us) | 509 s | 1021 s |
+| `signoff run`: faults (two fault builds; the vout_dc entry runs no simulation, `signoff/pending`) | 394 s | 345 s |
+| whole `.ci/run` | 20 min 10 s | 26 min 43 s |
 
-Both ended `SIGNOFF OPEN` with exit status 0. On two cores the three pump runs
-take two rounds, so the spec group takes longer than on eight. The model's
-tables (six ngspice runs of about a second) are made inside `make build`.
+Both ended `SIGNOFF OPEN` with exit status 0. signoff runs its groups side by
+side, so the whole is less than the sum of the steps. The layout of attempt 1
+is 8.4 mm2 of bounding box with 738 capacitor units and 1500 fingers, which
+makes DRC the longest single step (about 9.6 min on one core) and each of the
+three layout builds (the build and the two fault builds) some 2.5 min.
 
 ## Benches
 
 | bench | netlist | runs | minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| `pump` | merged extraction with the well junctions | 3 (one a corner) | 2.9 (100 us) | 9 |
+| `pump` | merged extraction with the well junctions, 210 us (attempt 1) | 3 (one a corner) | 4.9 to 5.0 | 15 |
 
-One extracted pump run was timed with
-`time signoff sim signoff/frontend_sky130.toml pump --corner tt` while this
-layout was landing (the tree of commit 1815e02), beside one other ngspice run
-on eight cores: 2 min 54 s for 100 us. The same run without the well
-junctions, before they were added, took 3 min 21 s. In the eight-core CI run
-above, the three corners side by side took 149 s. Attempt 0's schematic runs
-took about 1.7 minutes each. `minutes = 10` in `signoff/frontend_sky130.toml`
-leaves room for a slower machine.
+One line a corner of attempt 1's pump bench. The run is four times the
+longest settle estimate, 210 us. The extracted times are those of the six-core
+CI run above (from each run's deck to its log, the three corners side by side
+beside DRC); the schematic times are those of
+`signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic`,
+the three corners side by side (`doc/attempts_sky130.md`).
 
-The fault entry on vout_dc runs no simulation while the clean design misses
-that row (`signoff/pending`). Once it runs, it adds three pump runs on the
-faulted extraction, about 9 CPU-minutes more. The comparator's benches with
-their 40 mismatch samples, `noload` and `wakeup` are not built yet, and each
-adds its line here when it lands.
+| corner | run (us) | extracted | schematic | s a simulated us, extracted |
+|---|---|---|---|---|
+| tt | 210 | 294 s | 209 s | 1.40 |
+| slow_cold | 210 | 297 s | 211 s | 1.42 |
+| fast_hot | 210 | 294 s | 213 s | 1.40 |
+
+`minutes = 30` in `signoff/frontend_sky130.toml`: on two cores the three
+corners share the cores with DRC and the fault builds, and the spec group
+then took 17 min. The vout_dc fault entry builds its layout and then runs no
+simulation, because signoff refuses the shorted extraction (a `tool:` row in
+`signoff/pending`); if it ran, it would add three pump runs, about 15
+CPU-minutes. The comparator's benches with their 40 mismatch samples, `noload`
+and `wakeup` are not built yet, and each adds its line here when it lands.

@@ -271,8 +271,14 @@ averages VOUT over 50 whole periods at a third, two thirds and the whole of the
 run; three equally spaced averages give the final value and the time constant
 of an exponential. `tests/test_dccheck.py` holds the averaging and the fit
 against an RC stand-in of known final value and time constant. The points are
-`studies/design_map/*.toml`; each line below is one command of that form,
-run on the tree that brought the map in.
+`studies/design_map/*.toml`, and the runs below are these commands, on the
+tree that moved the design file (each start a run of its own, side by side):
+
+    python3 -m discus_pump.dccheck studies/design_map/picked.toml --corner slow_cold --start 1.0 --start 1.2 --tstop-us 60
+    python3 -m discus_pump.dccheck studies/design_map/half_micron.toml --corner slow_cold --start 1.0 --start 1.2 --tstop-us 60
+    python3 -m discus_pump.dccheck studies/design_map/lean.toml --corner tt --start 0.95 --cold --tstop-us 40
+
+Each 60 us run took 77 s, and each 40 us run 54 s.
 
 | point | corner | start (V) | readings at 20, 40, 60 us (V) | direction | fitted final (V) | tau (us) | model (V) | model error |
 |---|---|---|---|---|---|---|---|---|
