@@ -17,7 +17,7 @@ from pathlib import Path
 
 from . import kits, ngspice, render, wellbench
 from .design import Design, DesignError, load
-from .models.iv import PWELL_EDGE_X_UM, PWELL_EDGE_Y_UM
+from .models.iv import PWELL_EDGE_Y_UM, planned_pwell
 
 # Near its final value the output relaxes with C_eff * 2N * n * V_T / iload, some
 # 40 us at large capacitors, so a short run started at the expected level only
@@ -289,13 +289,14 @@ def planned_wells(design: Design) -> dict:
     pwells = []
     length = 0.0
     for node, stage in zip(render.dickson_nodes(design.n), d.stages):
-        x = stage.fingers * (stage.l_um + kits.STRIP_SHARED_UM) + kits.STRIP_SHARED_UM + 2 * PWELL_EDGE_X_UM
+        pwell = planned_pwell(d.unit_w_um, stage.l_um, stage.fingers)
+        x = pwell["area_um2"] / y
         for diode, body in ((f"D{node['k']}A", node["prev"]), (f"D{node['k']}B", node["mid"])):
             pwells.append({"diode": diode, "body": body, "fingers": stage.fingers,
-                           "area_um2": round(x * y, 6), "perimeter_um": round(2 * (x + y), 6)})
+                           "area_um2": round(pwell["area_um2"], 6), "perimeter_um": round(pwell["perimeter_um"], 6)})
             length += x + OUTLINE_X_PER_DIODE_UM
     height = y + OUTLINE_Y_EXTRA_UM
-    return {**wells, "well_net": "VOUT", "fingers": d.stages[0].fingers,
+    return {**wells, "well_net": "VOUT",
             "outline": {"area_um2": round(length * height, 6), "perimeter_um": round(2 * (length + height), 6)},
             "pwells": pwells}
 

@@ -26,8 +26,6 @@ PW2DN_FACTORS = ("sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult",
 
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
 NOT_MEASURED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*: not measured\b")
-# The merged extraction's line for a label that a short joined to another net.
-LABEL = re.compile(r"^\*\s*label\s+(\S+)\s+on\s+(\S+)\s*$")
 
 
 class WellError(Exception):
@@ -136,18 +134,12 @@ def devices(body: list[str], device: str) -> list[tuple[str, list[str], dict[str
     return found
 
 
-def labels(body: list[str]) -> dict[str, str]:
-    """The labels that the merged extraction lists as joined to another net (a short
-    in the layout), each with the net that carries them."""
-    return {m.group(1): m.group(2) for m in map(LABEL.match, body) if m}
-
-
 def junction_lines(body: list[str], wells: dict) -> list[str]:
     """The junction instances, in the cell's own nets: each p-well from its diode's body
     net to the well net, and the substrate to the well net over the well's outline.
-    A p-well is placed on the net that carries its body net's name, or its label after
-    a short, so two p-wells may share a net; the fingers of the wells' device on each
-    body net must be those of the p-wells placed on it. A wells file without p-wells
+    A p-well is placed on the net that carries its body net's name, or after a short on
+    the net that took it over, so two p-wells may share a net; the fingers of the wells'
+    device on each body net must be those of the p-wells placed on it. A wells file without p-wells
     is taken only for a cell whose devices all sit on the substrate."""
     found = devices(body, wells["device"])
     if not wells["pwells"]:
@@ -157,7 +149,7 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
                             f"({wells['device']}) is {off[0][1]}, not {wells['substrate']} "
                             f"({len(off)} such devices)")
         return []
-    cell, nets, carried = wells["cell"], _nets(body), labels(body)
+    cell, nets = wells["cell"], _nets(body)
 
     # the device's fingers on each body net
     fingers: dict[str, float] = {}
@@ -168,16 +160,14 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
     # each p-well's net
     placed, held, lost = [], {}, []
     for p in wells["pwells"]:
-        net = p["body"] if p["body"] in nets else carried.get(p["body"])
-        if net in nets:
-            placed.append((p, net))
-            held.setdefault(net, []).append(p)
+        if p["body"] in nets:
+            placed.append((p, p["body"]))
+            held.setdefault(p["body"], []).append(p)
         else:
             lost.append(p)
-    # signoff rewrites the extraction without its comment lines, so under a short a body
-    # net's name can be gone with no label. The short joined it to another body net, so
-    # its p-well goes to the one net that already holds a p-well and whose devices hold
-    # that many fingers more than the p-wells placed on it.
+    # A short joins two body nets under one name, so the other name is gone. Its p-well
+    # goes to the one net that already holds a p-well and whose devices hold that many
+    # fingers more than the p-wells placed on it.
     for p in lost:
         spare = [net for net, count in fingers.items() if net in held
                  and count - sum(q["fingers"] for q in held[net]) >= p["fingers"] - 1e-9]

@@ -190,7 +190,6 @@ def test_planned_wells_of_the_proving_design():
         assert p["fingers"] == 50
         assert p["area_um2"] == pytest.approx(25.9 * 10.34)
         assert p["perimeter_um"] == pytest.approx(2 * (25.9 + 10.34))
-    assert wells["fingers"] == 50
     assert wells["well_net"] == "VOUT"
     assert wells["outline"]["area_um2"] == pytest.approx(10 * (25.9 + 3) * (10.34 + 10))
 
@@ -205,7 +204,6 @@ def test_planned_wells_by_stage():
     assert wells["pwells"][0]["area_um2"] == pytest.approx(2082.476)
     # stage 5: x = 40 * (0.5 + 0.33) + 1.9 = 35.1 um, area 362.934 um2
     assert wells["pwells"][9]["area_um2"] == pytest.approx(362.934)
-    assert wells["fingers"] == 150
     length = 2 * (201.4 + 161.5 + 121.6 + 51.7 + 35.1) + 10 * 3
     assert wells["outline"]["perimeter_um"] == pytest.approx(2 * (length + 20.34))
 

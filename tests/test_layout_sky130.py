@@ -272,27 +272,12 @@ def test_tidy_merges_fingers_and_orders_ports():
         sky130_extract.tidy(magic, "dickson", ["RF", "VDD"])
 
 
-def test_tidy_keeps_a_label_that_a_short_joined_to_another_net():
-    ext = 'node "m3" 0 0 0 0 m2\nequiv "m3" "o3"\nnode "VOUT" 0 0 1 1 m4\nequiv "VOUT" "m4"\nnode "a_1_2#" 0 0 2 2 m1\n'
-    groups = sky130_extract.label_groups(ext)
-    assert sorted(map(sorted, groups)) == [["VOUT", "m4"], ["m3", "o3"]]
-    magic = "\n".join([
-        ".subckt dickson_flat RF VOUT VSS",
-        "X0 m3 m3 m3 m3 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15",
-        "X1 VOUT a_1_2# m3 a_1_2# sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15",
-        ".ends"])
-    lines = sky130_extract.tidy(magic, "dickson", ["RF", "VOUT", "VSS"], groups)[0].splitlines()
-    assert lines[1:4] == [".subckt dickson RF VOUT VSS", "* label m4 on VOUT", "* label o3 on m3"]
-    assert wellbench.labels(lines) == {"m4": "VOUT", "o3": "m3"}
-    assert "* label" not in sky130_extract.tidy(magic, "dickson", ["RF", "VOUT", "VSS"])[0]
-
-
 def test_diode_short_patch_shorts_d3b(tmp_path):
     """tests/faults/diode_short.patch, applied to a copy of the generator as signoff
     applies it, joins D3B's anode and cathode: in a 4-stage extraction one diode runs
     from a net to itself, and a clean copy has none. m3 and o3 become one net, which
-    keeps one name and lists the other as a label, so the bench still places the
-    p-wells of D3B and D4A (of two sizes) on that net, each once."""
+    keeps one name, and the bench still places the p-wells of D3B and D4A (of two
+    sizes) on that net, each once."""
     patch = ROOT / "tests" / "faults" / "diode_short.patch"
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     script = (
@@ -422,7 +407,6 @@ def test_per_stage_extraction_sizes_each_diode_and_capacitor(per_stage):
         assert f"l={l}" in nfets[body] and f"m={m}" in nfets[body] and "w=8" in nfets[body]
     caps = sorted((words[1], words[2], words[-1]) for words in _devices(text, "sky130_fd_pr__cap_mim_m3_1"))
     assert caps == [("VOUT", "VSS", "m=1"), ("m1", "RF", "m=2"), ("m2", "RF", "m=1"), ("o1", "VSS", "m=2")]
-    assert "* label" not in text
 
 
 def test_per_stage_deep_nwell_is_on_vout(per_stage):

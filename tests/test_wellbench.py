@@ -139,18 +139,8 @@ def test_pwells_of_unequal_size_are_placed_by_body_net(order):
 
 def test_a_short_that_merges_two_body_nets_places_both():
     """Extracted under the diode-short fault, D1B's anode and cathode are one net: Magic
-    keeps m1 and lists o1 as its label, and both p-wells go on m1."""
-    shorted = STAGES.replace("XD1B m1 m1 o1 m1", "XD1B m1 m1 m1 m1").replace("XD2A o1 o1 m2 o1", "XD2A m1 m1 m2 m1")
-    shorted = shorted.replace(".subckt dickson RF VOUT VSS\n", ".subckt dickson RF VOUT VSS\n* label o1 on m1\n")
-    placed = _placed(wellbench.add_junctions(shorted, wells(pwells=STAGE_PWELLS)))
-    assert placed == {"DJPW_D1A": ("VSS", "area=44"), "DJPW_D1B": ("m1", "area=44"),
-                      "DJPW_D2A": ("m1", "area=30"), "DJPW_D2B": ("m2", "area=30")}
-
-
-def test_a_short_without_its_label_line_places_both_by_the_spare_fingers():
-    """signoff hands the bench its own rewrite of the extraction, without comment lines:
-    o1 is gone, and D2A's p-well goes to m1, which holds D1B's p-well and the fingers
-    of both diodes."""
+    keeps m1, o1 is gone, and D2A's p-well goes to m1, which holds D1B's p-well and the
+    fingers of both diodes."""
     shorted = STAGES.replace("XD1B m1 m1 o1 m1", "XD1B m1 m1 m1 m1").replace("XD2A o1 o1 m2 o1", "XD2A m1 m1 m2 m1")
     placed = _placed(wellbench.add_junctions(shorted, wells(pwells=STAGE_PWELLS)))
     assert placed == {"DJPW_D1A": ("VSS", "area=44"), "DJPW_D1B": ("m1", "area=44"),
@@ -169,7 +159,7 @@ def test_a_lost_body_net_with_two_nets_to_spare_is_refused():
 def test_a_line_of_two_diodes_gets_two_pwells():
     """A short can leave two diodes on the same nets, which the merged extraction gives as
     one line: its fingers are those of both p-wells on its body net."""
-    merged = ".subckt dickson RF VOUT VSS\n* label m1 on VSS\nX0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4\n.ends dickson\n"
+    merged = ".subckt dickson RF VOUT VSS\nX0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=4\n.ends dickson\n"
     placed = _placed(wellbench.add_junctions(merged, wells()))
     assert placed == {"DJPW_D1A": ("VSS", "area=100"), "DJPW_D1B": ("VSS", "area=100")}
 
@@ -219,7 +209,6 @@ def test_a_wells_file_without_pwells_still_names_device_and_substrate(tmp_path, 
     (CELL, wells(substrate="SUB"), "no net SUB"),
     (CELL, wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]),
      r"^the cell dickson has no net o1, the body of D1B's p-well, and no net with spare fingers for it$"),
-    (CELL.replace("XCC1", "* label o1 on m7\nXCC1"), wells(pwells=[pwell("D1A", "VSS"), pwell("D1B", "o1")]), "no net o1"),
     (CELL, wells(pwells=[pwell("D1A", "VSS")]), r"^the body net m1 of XD1B \(sky130_fd_pr__nfet_01v8_lvt\) has no p-well"),
     (CELL, wells(pwells=[pwell("D1A", "VSS", fingers=4), pwell("D1B", "m1")]),
      r"^the cell dickson holds 2 fingers of sky130_fd_pr__nfet_01v8_lvt on body net VSS, its p-wells \(D1A\) 4$"),

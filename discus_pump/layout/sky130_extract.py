@@ -96,12 +96,9 @@ def _node(name: str, ports: set[str], taken: dict[str, str]) -> str:
     return taken[name]
 
 
-def tidy(text: str, cell: str, ports: list[str] | None = None,
-         joined: list[set[str]] | None = None) -> tuple[str, dict]:
+def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dict]:
     """Magic's flat netlist as `.subckt CELL <ports>`: devices that differ only in name and
-    multiplier are one line (m = the sum), capacitors are kept as they are. joined holds the
-    names of each node (see label_groups); a label that lost its name to another of its node
-    is kept as a comment line `* label NAME on NET` inside the .subckt. Returns the text
+    multiplier are one line (m = the sum), capacitors are kept as they are. Returns the text
     and a summary (devices, capacitors, farads)."""
     found = _magic_ports(text, cell)
     if ports is None:
@@ -110,7 +107,6 @@ def tidy(text: str, cell: str, ports: list[str] | None = None,
     if missing:
         raise LayoutError(f"the extracted {cell} has no port {missing[0]} (Magic's ports: {' '.join(found) or 'none'})")
     pset, taken = set(ports), {}
-    seen: set[str] = set(found)
     devices: OrderedDict[tuple, float] = OrderedDict()
     caps: list[tuple[str, str, float]] = []
     others: list[str] = []
@@ -121,7 +117,6 @@ def tidy(text: str, cell: str, ports: list[str] | None = None,
             params = [w for w in words[1:] if "=" in w]
             pos = [w for w in words[1:] if "=" not in w]
             model, nodes = pos[-1], [_node(n, pset, taken) for n in pos[:-1]]
-            seen.update(pos[:-1])
             mult, rest = 1.0, []
             for p in params:
                 key, _, value = p.partition("=")
@@ -133,7 +128,6 @@ def tidy(text: str, cell: str, ports: list[str] | None = None,
             devices[key] = devices.get(key, 0.0) + mult
         elif letter == "C" and len(words) >= 4:
             a, b = _node(words[1], pset, taken), _node(words[2], pset, taken)
-            seen.update(words[1:3])
             farads = spice_number(words[3])
             if farads is None:
                 raise LayoutError(f"the extracted {cell} has a capacitor whose value can't be read: {line[:80]}")
@@ -143,17 +137,8 @@ def tidy(text: str, cell: str, ports: list[str] | None = None,
             others.append(line)
     if others:
         raise LayoutError(f"the extracted {cell} holds an element that is no device or capacitor: {others[0][:80]}")
-    # A short joins two labelled nets under one name; the benches still look the other up.
-    labels, nets = [], pset | set(taken.values())
-    for group in joined or ():
-        named = [name for name in group if name in seen]
-        if len(named) != 1:
-            continue
-        net = _node(named[0], pset, taken)
-        labels += [f"* label {name} on {net}" for name in sorted(group)
-                   if re.fullmatch(r"[A-Za-z_]\w*", name) and name not in nets]
     out = [f"* {cell}: merged extraction by discus_pump.layout.sky130_extract (Magic, flat, c parasitics)",
-           f".subckt {cell} {' '.join(ports)}", *sorted(labels)]
+           f".subckt {cell} {' '.join(ports)}"]
     for n, ((model, nodes, rest), mult) in enumerate(devices.items()):
         m = f"{mult:g}"
         out.append(f"X{n} {' '.join(nodes)} {model} {' '.join(rest)} m={m}".replace("  ", " "))
@@ -192,14 +177,6 @@ def node_names(ext_text: str) -> dict[str, str]:
                     names[other] = node
                     todo.append(other)
     return names
-
-
-def label_groups(ext_text: str) -> list[set[str]]:
-    """The names of each node of Magic's .ext file that has more than one (see node_names)."""
-    groups: dict[str, set[str]] = {}
-    for name, node in node_names(ext_text).items():
-        groups.setdefault(node, set()).add(name)
-    return [names for names in groups.values() if len(names) > 1]
 
 
 def check_well_net(log_text: str, ext_text: str, cell: str, well_net: str | None) -> None:
@@ -241,7 +218,7 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
     ext_text = ext.read_text(errors="replace")
     check_well_net(tcl.with_suffix(".log").read_text(errors="replace"), ext_text, cell, well_net)
     raw = tcl.parent / f"{cell}_flat.spice"
-    text, _ = tidy(raw.read_text(errors="replace"), cell, list(ports) if ports else None, label_groups(ext_text))
+    text, _ = tidy(raw.read_text(errors="replace"), cell, list(ports) if ports else None)
     path = out_dir / "extracted" / f"{cell}.spice"
     path.write_text(text)
     return path

@@ -3,6 +3,7 @@ channel length, diode width and capacitors, uniform and tapered by stage, at eve
 corner of the kit's specification; and the point that the map picks."""
 from __future__ import annotations
 
+import json
 import math
 import os
 import tempfile
@@ -122,7 +123,6 @@ def write_map_tables(design: Design, folder: Path, command: str, workers: int) -
         run = folder / "runs" / name
         run.mkdir(parents=True)
         if kind == "plates":
-            import json
             text = json.dumps(iv.plates_table(design, corner, run, command), indent=1) + "\n"
             (folder / f"{name}.json").write_text(text)
         else:
@@ -231,13 +231,9 @@ def worker_count() -> int:
     return max(1, min(8, os.cpu_count() or 1))
 
 
-def make(design: Design, command: str, workers: int | None = None, keep: Path | None = None) -> list[Outcome]:
-    """Makes the tables in a temporary folder (or `keep`) and evaluates the grid."""
+def make(design: Design, command: str, workers: int | None = None) -> list[Outcome]:
+    """Makes the tables in a temporary folder and evaluates the grid."""
     workers = workers or worker_count()
-    if keep is not None:
-        keep.mkdir(parents=True, exist_ok=True)
-        write_map_tables(design, keep, command, workers)
-        return run_map(design, keep, workers)
     with tempfile.TemporaryDirectory(prefix="discus_map_") as tmp:
         write_map_tables(design, Path(tmp), command, workers)
         return run_map(design, Path(tmp), workers)
