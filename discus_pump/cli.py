@@ -140,22 +140,27 @@ def same_operating_point(d: design_mod.Design, corner) -> None:
 
 
 def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> str:
-    """The integral model at each corner beside pump.vout of the last signoff run."""
+    """The integral model at each corner beside pump.vout of the last signoff run, with
+    the placement plan's wiring (the laid-out cell) and without it (the schematic), and
+    the plan's wiring beside that of the built extraction."""
     from . import kits
+    from .layout import plan
     from .models import integral, transient
 
     models = build_root / d.kit / "models"
     corners = kits.corners(d.kit)
     for c in corners:
         same_operating_point(d, c)
-    results, wells = [], set()
+    results, bare, wells = [], {}, set()
     for c in corners:
-        parts, plates, source = integral.design_parts(d, models, c.name)
-        wells.add(source.split(" (")[0] + " p-wells")
         cload = c.params.get("cload")
         if isinstance(cload, bool) or not isinstance(cload, (int, float)) or cload < 0:
             raise kits.KitError(f"corner {c.name} of {kits.limits_file(d.kit)} gives no cload")
+        parts, plates, source = integral.design_parts(d, models, c.name)
+        wells.add(source.split(" (")[0] + " p-wells")
         results.append(integral.solve(c.name, parts, plates, d.amplitude_v, d.load_a, cload=float(cload)))
+        unwired, _, _ = integral.design_parts(d, models, c.name, wired=False)
+        bare[c.name] = integral.solve(c.name, unwired, plates, d.amplitude_v, d.load_a, cload=float(cload)).vout
     folder = signoff_dir if signoff_dir is not None else build_root / "signoff" / f"frontend_{d.kit}"
     run = transient.last_run(folder, kits.limits_file(d.kit))
     sizes = [f"{s.fingers} x {d.dickson.unit_w_um:g} um at L = {s.l_um:g} um" for s in d.dickson.stages]
@@ -164,26 +169,57 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A",
         f"diodes by stage: {sizes}",
         f"tables: {models} (C_well from the {', '.join(sorted(wells))}; C_par = 0, the coupling "
-        "capacitors' bottom plates sit on RF; wiring capacitance is not in the model)",
+        "capacitors' bottom plates sit on RF; C_wire from the placement plan, discus_pump/layout/plan.py)",
         f"transient: pump.vout of {run.said}",
-        "by stage: C_couple, C_store, C_diodes (both diodes' charge swing over their voltage swing), C_well,",
+        "VOUT with the plan's wiring (the laid-out cell) and without it (the schematic); the error is that of "
+        "the one whose netlist the run used",
+        "by stage: C_couple, C_store, C_diodes (both diodes' charge swing over their voltage swing), C_well, "
+        "C_wire (the middle node's wiring but that to RF),",
         "V_a' (the middle node's swing), V_a'' (the upper diode's swing, less the output's ripple), V_D (its bias)",
-        "{:<10} {:>8} {:>10} {:>9} {:>8} {:>8}".format("corner", "VOUT", "transient", "netlist", "error", "ripple"),
+        "{:<10} {:>8} {:>10} {:>10} {:>9} {:>8} {:>8}".format("corner", "VOUT", "no wiring", "transient", "netlist",
+                                                          "error", "ripple"),
     ]
     for r in results:
         measured = run.vout.get(r.corner)
+        netlist = run.netlist.get(r.corner, "")
         if measured is None:
             tail = f"{'none':>10} {'':>9} {'':>8}"
         else:
-            tail = (f"{measured:>8.3f} V {run.netlist.get(r.corner, ''):>9} "
-                    f"{transient.error_pct(r.vout, measured):>+7.1f}%")
-        lines.append(f"{r.corner:<10} {r.vout:>6.3f} V {tail} {r.ripple_out * 1e3:>5.1f} mV")
+            compared = bare[r.corner] if netlist == "schematic" else r.vout
+            tail = f"{measured:>8.3f} V {netlist:>9} {transient.error_pct(compared, measured):>+7.1f}%"
+        lines.append(f"{r.corner:<10} {r.vout:>6.3f} V {bare[r.corner]:>8.3f} V {tail} {r.ripple_out * 1e3:>5.1f} mV")
         for k, s in enumerate(r.stages, 1):
             lines.append(f"  stage {k}: {s.c_couple * 1e12:>7.2f} pF {s.c_store * 1e12:>7.2f} pF "
-                         f"{s.c_diodes * 1e12:>7.3f} pF {s.c_well * 1e12:>6.3f} pF {s.amplitude:>6.4f} V "
-                         f"{s.swing_b:>6.4f} V {s.v_d_b:>+7.4f} V")
+                         f"{s.c_diodes * 1e12:>7.3f} pF {s.c_well * 1e12:>6.3f} pF {s.c_wire * 1e12:>6.3f} pF "
+                         f"{s.amplitude:>6.4f} V {s.swing_b:>6.4f} V {s.v_d_b:>+7.4f} V")
     lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
+    lines += wiring_lines(d, build_root / d.kit / "extracted" / "dickson.spice")
     return "\n".join(lines)
+
+
+def wiring_lines(d: design_mod.Design, extraction: Path) -> list[str]:
+    """The plan's wiring of each middle node beside the extraction's, in pF."""
+    from .layout import plan
+    from .models.iv import ModelError
+
+    try:
+        planned = plan.wiring(d)
+        found = plan.read_extracted_wiring(extraction, d.n) if extraction.is_file() else None
+    except plan.PlanError as e:
+        raise ModelError(str(e)) from None
+    if found is None:
+        head = f"wiring by stage (the plan; no extraction {extraction} to set beside it)"
+    else:
+        head = f"wiring by stage, the plan against the extraction {extraction}"
+    lines = [head + ": the middle node to everything but RF, then to RF, in pF"]
+    for k, p in enumerate(planned, 1):
+        line = f"  stage {k}: C_wire {p.middle * 1e12:6.3f} pF, to RF {p.rf * 1e12:7.3f} pF"
+        if found is not None:
+            e = found[k - 1]
+            line += (f"; extracted {e.middle * 1e12:6.3f} pF ({100 * (p.middle / e.middle - 1):+.0f} %), "
+                     f"to RF {e.rf * 1e12:7.3f} pF ({100 * (p.rf / e.rf - 1):+.0f} %)")
+        lines.append(line)
+    return lines
 
 
 def design_map(d: design_mod.Design, out: Path | None, workers: int | None, command: str) -> str:

@@ -17,7 +17,8 @@ from pathlib import Path
 
 from . import kits, ngspice, render, wellbench
 from .design import Design, DesignError, load
-from .models.iv import PWELL_EDGE_Y_UM, planned_pwell
+from .layout.plan import PWELL_EDGE_Y_UM
+from .models.iv import planned_pwell
 
 # Near its final value the output relaxes with C_eff * 2N * n * V_T / iload, some
 # 40 us at large capacitors, so a short run started at the expected level only

@@ -332,9 +332,17 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
      - medium
      - C_wire from the placement plan's wire geometry and the kit's
        coefficients, held once against Magic's extraction.
-     - Not covered yet (step 3a). The listed miss ``discus:model:wiring``
-       stands in ``signoff/pending`` with the model's error against the
-       extraction.
+     - The placement plan (``discus_pump/layout/plan.py``) gives each
+       node's wiring from the generator's geometry and the coefficients of
+       the kit's Magic technology file; the integral model and the design map
+       take it. ``tests/test_plan.py`` holds each term against a hand
+       calculation and the plan against two cells that it draws and extracts
+       (within 10 % at L = 0.15 um, 25 % at L = 1 um); the model is held to
+       10 % of the extracted transient of attempts 0 and 1
+       (``tests/test_models_kit.py``: -3.2 % to +2.9 %), and ``make model``
+       prints the plan beside the built extraction in CI. The listed miss
+       ``discus:model:wiring`` has left ``signoff/pending``. The plan reads a
+       middle node 16 % low at L = 1 um (``doc/models.md``).
    * - T5
      - An 8 x 1 um finger holds 6.7 fF at its DC bias but 9.3 fF averaged
        over its swing, about 0.8 pF a middle node missed at 1200 um.

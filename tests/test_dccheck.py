@@ -183,15 +183,15 @@ BODIES = ["VSS", "m1", "o1", "m2", "o2", "m3", "o3", "m4", "o4", "m5"]
 
 def test_planned_wells_of_the_proving_design():
     wells = dccheck.planned_wells(design.load(PROVING))
-    # x = 50 * (0.15 + 0.33) + 0.33 + 2 * 0.785 = 25.9 um, y = 8 + 2 * 1.17 = 10.34 um
+    # x = 50 * 0.48 + 2 * 0.955 = 25.91 um (the plan's pitch and edges), y = 8 + 2 * 1.17 = 10.34 um
     assert [p["body"] for p in wells["pwells"]] == BODIES
     assert [p["diode"] for p in wells["pwells"]][:3] == ["D1A", "D1B", "D2A"]
     for p in wells["pwells"]:
         assert p["fingers"] == 50
-        assert p["area_um2"] == pytest.approx(25.9 * 10.34)
-        assert p["perimeter_um"] == pytest.approx(2 * (25.9 + 10.34))
+        assert p["area_um2"] == pytest.approx(25.91 * 10.34)
+        assert p["perimeter_um"] == pytest.approx(2 * (25.91 + 10.34))
     assert wells["well_net"] == "VOUT"
-    assert wells["outline"]["area_um2"] == pytest.approx(10 * (25.9 + 3) * (10.34 + 10))
+    assert wells["outline"]["area_um2"] == pytest.approx(10 * (25.91 + 3) * (10.34 + 10))
 
 
 def test_planned_wells_by_stage():
@@ -200,16 +200,16 @@ def test_planned_wells_by_stage():
     wells = dccheck.planned_wells(dataclasses.replace(proving, dickson=resized))
     assert [p["body"] for p in wells["pwells"]] == BODIES
     assert [p["fingers"] for p in wells["pwells"]] == [150, 150, 120, 120, 90, 90, 60, 60, 40, 40]
-    # stage 1: x = 150 * (1 + 0.33) + 0.33 + 1.57 = 201.4 um, area 201.4 * 10.34 = 2082.476 um2
-    assert wells["pwells"][0]["area_um2"] == pytest.approx(2082.476)
-    # stage 5: x = 40 * (0.5 + 0.33) + 1.9 = 35.1 um, area 362.934 um2
-    assert wells["pwells"][9]["area_um2"] == pytest.approx(362.934)
-    length = 2 * (201.4 + 161.5 + 121.6 + 51.7 + 35.1) + 10 * 3
+    # stage 1: x = 150 * 1.29 + 1.91 = 195.41 um, area 195.41 * 10.34 = 2020.5394 um2 (as drawn)
+    assert wells["pwells"][0]["area_um2"] == pytest.approx(2020.5394)
+    # stage 5: x = 40 * 0.79 + 1.91 = 33.51 um, area 346.4934 um2
+    assert wells["pwells"][9]["area_um2"] == pytest.approx(346.4934)
+    length = 2 * (195.41 + 156.71 + 118.01 + 49.31 + 33.51) + 10 * 3
     assert wells["outline"]["perimeter_um"] == pytest.approx(2 * (length + 20.34))
 
     cells = wellbench.add_junctions(render.render_dickson(dataclasses.replace(proving, dickson=resized)), wells)
-    assert "DJPW_D1A VSS VOUT" in cells and "area=2082.48" in cells
-    assert "DJPW_D5B m5 VOUT" in cells and "area=362.934" in cells
+    assert "DJPW_D1A VSS VOUT" in cells and "area=2020.54" in cells
+    assert "DJPW_D5B m5 VOUT" in cells and "area=346.493" in cells
 
 
 def test_planned_wells_with_the_body_on_vss():

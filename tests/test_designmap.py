@@ -56,11 +56,11 @@ def test_c_eff_by_hand():
 
 
 def test_areas_by_hand():
-    # Caps: (44 + 44) x 5 units of 900 um2 = 396,000 um2. Diodes: 10 x 150 fingers x (1 + 0.33) um
-    # x (8 + 2 x 1.17) um = 1995 um x 10.34 um = 20,628.3 um2.
+    # Caps: (44 + 44) x 5 units of 900 um2 = 396,000 um2. Diodes: 10 x 150 fingers x (1 + 0.29) um
+    # (the plan's finger pitch) x (8 + 2 x 1.17) um = 1935 um x 10.34 um = 20,007.9 um2.
     cap, diode = dm.areas_um2(point(), 30.0, 30.0, 8.0)
     assert cap == pytest.approx(396000.0)
-    assert diode == pytest.approx(20628.3, rel=1e-4)
+    assert diode == pytest.approx(20007.9, rel=1e-4)
 
 
 def test_drawable_at_the_side_that_a_cell_may_take():

@@ -1,6 +1,8 @@
 """The integral model's solver on I-V tables of known answer (no ngspice)."""
 from __future__ import annotations
 
+import dataclasses
+
 import json
 import math
 from pathlib import Path
@@ -174,6 +176,39 @@ def test_a_stage_sized_apart_swings_apart():
     assert other.stages[0].amplitude == pytest.approx(0.471698, abs=1e-6)
     assert abs(other.vout - r.vout) < 1e-3
     assert r.vout < integral.solve("tt", parts(), plates(), 0.5, I_OUT, cload=2e-12).vout
+
+
+def test_wiring_by_hand():
+    """Stage 3 wired: 1 pF to RF, 0.4 pF to VSS, 0.1 pF across each diode, 0.2 pF to
+    VOUT. V_a' = 0.5 x 21 / (21 + 0.4 + 0.35 + 0.35 + 0.3) = 0.468750 V; o3 ripples by
+    (0.35 x 0.468750 + 0.25 x 0.485437) / (20 + 0.35 + 0.25) = 13.855 mV."""
+    wired = parts()
+    wired[2] = dataclasses.replace(wired[2], wiring=integral.Wiring(rf=1e-12, ground=0.4e-12, across_a=0.1e-12,
+                                                                     across_b=0.1e-12, vout=0.2e-12))
+    r = integral.solve("tt", wired, plates(), 0.5, I_OUT, cload=2e-12)
+    assert r.stages[2].amplitude == pytest.approx(0.468750, abs=1e-6)
+    assert r.stages[2].amplitude - r.stages[2].swing_b == pytest.approx(0.013855, abs=1e-6)
+    assert r.stages[3].amplitude - r.stages[3].swing_a == pytest.approx(0.013855, abs=1e-6)
+    assert r.stages[2].c_wire == pytest.approx(0.8e-12)
+    assert r.vout < integral.solve("tt", parts(), plates(), 0.5, I_OUT, cload=2e-12).vout
+
+
+def test_wiring_to_rf_is_coupling_and_to_vss_is_c_par():
+    base = parts()
+    to_rf = [dataclasses.replace(p, wiring=integral.Wiring(rf=2e-12)) for p in base]
+    larger = [dataclasses.replace(p, c_couple=p.c_couple + 2e-12) for p in base]
+    assert integral.solve("tt", to_rf, plates(), 0.5, I_OUT).vout == pytest.approx(
+        integral.solve("tt", larger, plates(), 0.5, I_OUT).vout, abs=1e-9)
+    to_vss = [dataclasses.replace(p, wiring=integral.Wiring(ground=0.7e-12)) for p in base]
+    assert integral.solve("tt", to_vss, plates(), 0.5, I_OUT).vout == pytest.approx(
+        integral.solve("tt", base, plates(), 0.5, I_OUT, c_par=0.7e-12).vout, abs=1e-9)
+
+
+def test_more_wiring_reads_less_vout():
+    one = [dataclasses.replace(p, wiring=integral.Wiring(across_a=0.2e-12, across_b=0.2e-12)) for p in parts()]
+    two = [dataclasses.replace(p, wiring=integral.Wiring(across_a=0.4e-12, across_b=0.4e-12)) for p in parts()]
+    v0, v1, v2 = (integral.solve("tt", x, plates(), 0.5, I_OUT, cload=2e-12).vout for x in (parts(), one, two))
+    assert v0 > v1 > v2
 
 
 def test_charge_swing_of_a_capacitance_that_rises_with_the_voltage():

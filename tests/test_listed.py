@@ -74,9 +74,9 @@ def test_a_listed_test_without_its_row_must_pass(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["ngspice", "PDK_ROOT"])
-def test_the_wiring_miss_without_its_tools_fails(tmp_path, missing):
-    """The listed miss of the integral model, run with no ngspice on PATH or with
-    PDK_ROOT unset."""
+def test_the_model_against_the_extraction_without_its_tools_fails(tmp_path, missing):
+    """The integral model's test against attempt 0's extraction (once a listed miss),
+    run with no ngspice on PATH or with PDK_ROOT unset."""
     root = PENDING.parent.parent
     env = dict(os.environ, PATH=str(tmp_path)) if missing == "ngspice" else \
         {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}

@@ -16,7 +16,6 @@ import pytest
 from discus_pump import design, kits
 from discus_pump.models import integral, iv, transient
 from discus_pump.models.iv import ModelError
-from tests.listed import listed_miss
 
 ROOT = Path(__file__).resolve().parent.parent
 PROVING = ROOT / "designs" / "frontend_sky130.toml"
@@ -181,10 +180,13 @@ def test_well_capacitance_against_hand_calculation(built):
                                                            rel=0.02)
 
 
-def test_planned_pwell_is_near_the_drawn_one():
-    # The drawn proving layout: 267.9 um2 and 72.5 um (doc/attempts_sky130.md).
+def test_planned_pwell_is_the_drawn_one():
+    # Magic's well boxes of the drawn cells: attempt 0's p-well 267.9094 um2 and 72.5 um,
+    # attempt 1's 2020.5394 um2 and 411.5 um (dickson_wells.json of each build).
     p = iv.planned_pwell(8.0, 0.15, 50)
-    assert p["area_um2"] == pytest.approx(267.9, rel=0.01) and p["perimeter_um"] == pytest.approx(72.5, rel=0.01)
+    assert p["area_um2"] == pytest.approx(267.9094, abs=1e-3) and p["perimeter_um"] == pytest.approx(72.5)
+    p = iv.planned_pwell(8.0, 1.0, 150)
+    assert p["area_um2"] == pytest.approx(2020.5394, abs=1e-3) and p["perimeter_um"] == pytest.approx(411.5)
 
 
 def test_tables_refuse_body_on_vss(tmp_path):
@@ -367,10 +369,31 @@ def test_model_command_prints_each_corner_beside_the_run(built, tmp_path):
     assert set(rows) == {"tt", "slow_cold", "fast_hot"}
     for corner, measured in (("tt", 1.0), ("slow_cold", 0.2), ("fast_hot", 2.4)):
         words = rows[corner].split()
-        model, printed = float(words[1]), float(words[3])
-        assert printed == measured
+        model, bare, printed = float(words[1]), float(words[3]), float(words[5])
+        assert printed == measured and words[7] == "layout"
+        # The run is of the laid-out cell, so the error is that of the model with its wiring.
         assert float(words[-3].rstrip("%")) == pytest.approx(100 * (model - measured) / measured, abs=0.06 + 0.05 / measured)
+        assert bare > model
     assert "least VOUT of the model: slow_cold" in done.stdout
+    assert "wiring by stage (the plan; no extraction" in done.stdout
+    assert len([line for line in done.stdout.splitlines() if line.startswith("  stage ") and "C_wire" in line]) == 5
+
+
+def test_model_command_sets_the_plan_beside_the_extraction(built, tmp_path):
+    root = tmp_path / "build"
+    (root / "sky130").mkdir(parents=True)
+    (root / "sky130" / "models").symlink_to(built / "models")
+    extraction = root / "sky130" / "extracted" / "dickson.spice"
+    extraction.parent.mkdir()
+    caps = [f"C{k} m{k} VOUT 1p" for k in range(1, 6)] + [f"C{k + 5} m{k} RF 10p" for k in range(1, 6)]
+    extraction.write_text(".subckt dickson RF VOUT VSS\n" + "\n".join(caps) + "\n.ends dickson\n")
+    done = _cli("model", str(PROVING), "--build-dir", str(root), "--signoff-dir", str(tmp_path / "none"))
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if "extracted" in line and line.startswith("  stage ")]
+    assert len(lines) == 5 and all("extracted  1.000 pF" in line and "to RF  10.000 pF" in line for line in lines)
+    extraction.write_text(extraction.read_text().replace("C1 m1 VOUT 1p", "C1 m1 VOUT 1x2"))
+    done = _cli("model", str(PROVING), "--build-dir", str(root), "--signoff-dir", str(tmp_path / "none"))
+    assert done.returncode == 1 and done.stderr.count("\n") == 1 and "can't be read" in done.stderr
 
 
 def test_model_command_without_a_run_says_so(built, tmp_path):
@@ -409,20 +432,38 @@ def test_model_command_refuses_a_bad_design(tmp_path):
 
 # AGAINST THE EXTRACTION
 ATTEMPT0 = ROOT / "tests" / "cases" / "attempt0_extracted"
+ATTEMPT1 = ROOT / "tests" / "cases" / "attempt1_extracted"
 
 
-@listed_miss("discus:model:wiring")
-def test_model_within_10_percent_of_the_extracted_transient(tmp_path):
-    """Attempt 0 as laid out. The model holds no wiring capacitance and reads
-    +82 % at slow_cold (doc/models.md)."""
-    d = design.load(ATTEMPT0 / "design.toml")
-    iv.write_tables(d, tmp_path, MADE_BY)
-    with (ATTEMPT0 / "values.csv").open(newline="") as f:
-        extracted = {row["where"]: float(row["value"]) for row in csv.DictReader(f)}
+def _extracted(case: Path) -> dict[str, float]:
+    with (case / "values.csv").open(newline="") as f:
+        return {row["where"]: float(row["value"]) for row in csv.DictReader(f) if row["row"] == "vout_dc"}
+
+
+def _errors(d: design.Design, models: Path, extracted: dict[str, float], wired: bool = True) -> dict[str, float]:
     errors = {}
     for c in kits.corners(d.kit):
-        stages, plates, _ = integral.design_parts(d, tmp_path / "models", c.name)
+        stages, plates, _ = integral.design_parts(d, models, c.name, wired=wired)
         r = integral.solve(c.name, stages, plates, d.amplitude_v, d.load_a, cload=c.params["cload"])
         errors[c.name] = transient.error_pct(r.vout, extracted[c.name])
     assert set(errors) == {"tt", "slow_cold", "fast_hot"}
+    return errors
+
+
+def test_model_within_10_percent_of_the_extracted_transient(tmp_path):
+    """Attempt 0 as laid out (L = 0.15 um, 20 pF capacitors). With the placement plan's
+    wiring the model reads +0.2, +2.1 and +0.5 %; without it +7.2, +68.5 and +3.9 %
+    (doc/models.md)."""
+    d = design.load(ATTEMPT0 / "design.toml")
+    iv.write_tables(d, tmp_path, MADE_BY)
+    errors = _errors(d, tmp_path / "models", _extracted(ATTEMPT0))
+    assert all(abs(e) <= 10 for e in errors.values()), errors
+    bare = _errors(d, tmp_path / "models", _extracted(ATTEMPT0), wired=False)
+    assert bare["slow_cold"] > 50, bare
+
+
+def test_model_within_10_percent_of_attempt_1_extracted(built):
+    """Attempt 1 as laid out (L = 1 um, tapered capacitors), with the planned p-wells:
+    +1.0, +1.0 and +3.3 % with the plan's wiring, +3.2, +4.1 and +4.9 % without."""
+    errors = _errors(design.load(PROVING), built / "models", _extracted(ATTEMPT1))
     assert all(abs(e) <= 10 for e in errors.values()), errors

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kits
-from ..design import MAX_SIDE_UM, Design
+from ..design import MAX_SIDE_UM, Design, Stage
+from ..layout import plan
 from . import integral, iv, settle
 
 # GRID
@@ -99,11 +100,11 @@ def c_eff_pf(point: Point, c_couple_unit: float, c_store_unit: float, cload: flo
 
 
 def areas_um2(point: Point, couple_unit_um: float, store_unit_um: float, unit_w_um: float) -> tuple[float, float]:
-    """The capacitors' drawn units, and each diode's fingers at one gate length and one
-    shared strip a finger by its p-well's height."""
+    """The capacitors' drawn units, and each diode's fingers at the plan's finger pitch by
+    its p-well's height."""
     cap = sum(point.couple_units) * couple_unit_um ** 2 + sum(point.store_units) * store_unit_um ** 2
-    height = unit_w_um + 2 * iv.PWELL_EDGE_Y_UM
-    diode = sum(2 * f * (point.l_um + kits.STRIP_SHARED_UM) * height for f in point.fingers)
+    height = unit_w_um + 2 * plan.PWELL_EDGE_Y_UM
+    diode = sum(2 * f * plan.finger_pitch(point.l_um) * height for f in point.fingers)
     return cap, diode
 
 
@@ -148,20 +149,38 @@ def _load(folder: str, corners: list[kits.Corner]) -> dict:
     return _TABLES[folder]
 
 
+_COEFFICIENTS: dict = {}
+
+
+def _coefficients(kit: str) -> dict:
+    """The kit's parasitic coefficients for the placement plan's wiring, read once a process."""
+    if kit not in _COEFFICIENTS:
+        try:
+            _COEFFICIENTS[kit] = plan.kit_coefficients(kit)
+        except plan.PlanError as e:
+            raise MapError(str(e)) from None
+    return _COEFFICIENTS[kit]
+
+
 def evaluate(point: Point, design: Design, folder: str, corners: list[kits.Corner]) -> Outcome:
     """The model's VOUT and the settle estimate at every corner; a point whose load pulls
     the output down (no DC solution) reads nan there."""
     tables = _load(folder, corners)
+    coefficients = _coefficients(design.kit)
     d = design.dickson
     vout, settle_us = {}, {}
     for c in corners:
         plates, diodes = tables[c.name]
         table = diodes[point.l_um]
+        stages = [Stage(point.l_um, f, cu, su)
+                  for f, cu, su in zip(point.fingers, point.couple_units, point.store_units)]
+        wires = plan.stage_wiring(d.unit_w_um, d.couple_unit_um, d.store_unit_um, stages, coefficients)
         parts = []
-        for f, cu, su in zip(point.fingers, point.couple_units, point.store_units):
-            pwell = iv.planned_pwell(d.unit_w_um, point.l_um, f)
-            parts.append(integral.StageParts(table, f, cu * plates.c_couple_unit, su * plates.c_store_unit,
-                                             pwell["area_um2"], pwell["perimeter_um"]))
+        for s, wire in zip(stages, wires):
+            pwell = iv.planned_pwell(d.unit_w_um, s.l_um, s.fingers)
+            parts.append(integral.StageParts(table, s.fingers, s.couple_units * plates.c_couple_unit,
+                                             s.store_units * plates.c_store_unit, pwell["area_um2"],
+                                             pwell["perimeter_um"], wire))
         cload, iload = float(c.params["cload"]), float(c.params["iload"])
         try:
             v = integral.solve(c.name, parts, plates, float(c.params["vrf"]), iload, cload=cload).vout

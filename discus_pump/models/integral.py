@@ -81,15 +81,45 @@ class Plates:
 
 
 @dataclass(frozen=True)
+class Wiring:
+    """The wiring capacitance of one stage's two nodes, F, by where its far end sits.
+    Middle node mk: to RF (beside the coupling capacitor), across the lower diode DkA
+    (to o(k-1); VSS for k = 1 goes in `ground`), across the upper diode DkB (to ok), to
+    VOUT (the upper p-well over the deep n-well) and to VSS. Output ok: to VSS (beside
+    the storage capacitor) and to VOUT."""
+    rf: float = 0.0
+    across_a: float = 0.0
+    across_b: float = 0.0
+    vout: float = 0.0
+    ground: float = 0.0
+    out_ground: float = 0.0
+    out_vout: float = 0.0
+
+    @property
+    def middle(self) -> float:
+        """All of the middle node's wiring but that to RF."""
+        return self.across_a + self.across_b + self.vout + self.ground
+
+    @property
+    def output(self) -> float:
+        """All of the output's wiring but that across the diodes, which `middle` holds."""
+        return self.out_ground + self.out_vout
+
+
+NO_WIRING = Wiring()
+
+
+@dataclass(frozen=True)
 class StageParts:
     """What the model takes of one stage: both diodes' table and fingers, its two
-    capacitors, and its upper diode's p-well."""
+    capacitors, its upper diode's p-well, and its wiring."""
     table: DiodeTable
     fingers: int
     c_couple: float
     c_store: float
     pwell_area_um2: float = 0.0
     pwell_perimeter_um: float = 0.0
+    wiring: Wiring = NO_WIRING
 
 
 @dataclass(frozen=True)
@@ -104,6 +134,7 @@ class StageResult:
     c_well: float          # DkB's p-well junction, F
     c_couple: float
     c_store: float
+    c_wire: float = 0.0    # the middle node's wiring but that to RF, F
 
     @property
     def c_diodes(self) -> float:
@@ -206,16 +237,23 @@ def load_pwells(path: Path, stages: int) -> tuple[list[dict], str]:
     return wells, wells[0]["source"]
 
 
-def design_parts(design, models: Path, corner: str) -> tuple[list[StageParts], Plates, str]:
-    """The stages of a built design at a corner, from its tables in `models`."""
+def design_parts(design, models: Path, corner: str, wired: bool = True) -> tuple[list[StageParts], Plates, str]:
+    """The stages of a built design at a corner, from its tables in `models`; with
+    `wired`, each stage carries the placement plan's wiring (the laid-out cell), and
+    without it none (the schematic)."""
+    from ..layout import plan
     from .iv import table_names
 
     plates_name, diode_names = table_names(design, corner)
     plates = load_plates(models / plates_name)
     wells, source = load_pwells(models / "pwells.json", design.n)
+    try:
+        wires = plan.wiring(design) if wired else [NO_WIRING] * design.n
+    except plan.PlanError as e:
+        raise ModelError(str(e)) from None
     parts = [StageParts(load_diode(models / name), s.fingers, s.couple_units * plates.c_couple_unit,
-                        s.store_units * plates.c_store_unit, w["area_um2"], w["perimeter_um"])
-             for name, s, w in zip(diode_names, design.dickson.stages, wells)]
+                        s.store_units * plates.c_store_unit, w["area_um2"], w["perimeter_um"], wire)
+             for name, s, w, wire in zip(diode_names, design.dickson.stages, wells, wires)]
     return parts, plates, source
 
 
@@ -264,20 +302,28 @@ def solve(corner: str, parts: list[StageParts], plates: Plates | None, v_a: floa
     biases = np.full(2 * n, -0.1)
     swings = np.full(2 * n, v_a)
     step = float("nan")
+    wire = [p.wiring for p in parts]
     for _ in range(iterations):
+        # The wiring across a diode stands beside its charge swing; that to VOUT beside
+        # the p-well; that to RF beside the coupling capacitor.
         c_a = [p.fingers * p.table.capacitance(biases[2 * k], swings[2 * k]) for k, p in enumerate(parts)]
         c_b = [p.fingers * p.table.capacitance(biases[2 * k + 1], swings[2 * k + 1]) for k, p in enumerate(parts)]
+        a_side = [c_a[k] + wire[k].across_a for k in range(n)]
+        b_side = [c_b[k] + wire[k].across_b for k in range(n)]
         # The deep n-well sits on VOUT; stage k's upper p-well on its middle node.
         wells = []
         for k, p in enumerate(parts):
             reverse = -float(np.sum(biases[2 * k + 1:]))
             wells.append(plates.well(p.pwell_area_um2, p.pwell_perimeter_um, reverse) if plates is not None else 0.0)
-        amplitude = [amplitude_on_diode(v_a, p.c_couple, c_par, c_a[k] + c_b[k] + wells[k])
+        to_vout = [wells[k] + wire[k].vout for k in range(n)]
+        amplitude = [amplitude_on_diode(v_a, p.c_couple + wire[k].rf, c_par + wire[k].ground,
+                                        a_side[k] + b_side[k] + to_vout[k])
                      for k, p in enumerate(parts)]
-        ripple = [(c_b[k] * amplitude[k] + c_a[k + 1] * amplitude[k + 1]) / (parts[k].c_store + c_b[k] + c_a[k + 1])
+        ripple = [(b_side[k] * amplitude[k] + a_side[k + 1] * amplitude[k + 1])
+                  / (parts[k].c_store + wire[k].output + b_side[k] + a_side[k + 1])
                   for k in range(n - 1)]
-        coupled = c_b[-1] * amplitude[-1] + sum(w * a for w, a in zip(wells, amplitude))
-        ripple.append(coupled / (parts[-1].c_store + cload + c_b[-1] + sum(wells)))
+        coupled = b_side[-1] * amplitude[-1] + sum(c * a for c, a in zip(to_vout, amplitude))
+        ripple.append(coupled / (parts[-1].c_store + wire[-1].out_ground + cload + b_side[-1] + sum(to_vout)))
         new_swings = np.array([x for k in range(n) for x in (amplitude[k] - (ripple[k - 1] if k else 0.0),
                                                              amplitude[k] - ripple[k])])
         new = np.array([solve_bias(parts[j // 2].table, new_swings[j], i_out, parts[j // 2].fingers)
@@ -291,7 +337,7 @@ def solve(corner: str, parts: list[StageParts], plates: Plates | None, v_a: floa
                          f"(last step {step * 1e3:.3g} mV)")
     stages = tuple(StageResult(*(float(x) for x in (amplitude[k], swings[2 * k], swings[2 * k + 1], biases[2 * k],
                                                     biases[2 * k + 1], c_a[k], c_b[k], wells[k], parts[k].c_couple,
-                                                    parts[k].c_store))) for k in range(n))
+                                                    parts[k].c_store, wire[k].middle))) for k in range(n))
     return Result(corner, stages, -float(np.sum(biases)), float(ripple[-1]))
 
 

@@ -27,13 +27,6 @@ PROBE_AREA_UM2 = 1000.0
 PROBE_PERIMETER_UM = 1000.0
 PROBE_TINY = 1e-9
 
-# Edges of the isolated p-well around one diode's diffusion, measured on the drawn
-# proving layout (25.9 um x 10.34 um for 50 fingers of 8 um): the plan's outline
-# when no layout has been drawn yet.
-PWELL_EDGE_X_UM = 0.785
-PWELL_EDGE_Y_UM = 1.17
-
-
 class ModelError(Exception):
     """A table, run or input that the model can't use; the message is one line."""
 
@@ -55,11 +48,11 @@ def body_on_anode(design: Design) -> None:
 
 
 def planned_pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
-    """The outline of one diode's p-well before any layout: its diffusion and the edges
-    of the drawn proving layout."""
-    x = fingers * (l_um + kits.STRIP_SHARED_UM) + kits.STRIP_SHARED_UM + 2 * PWELL_EDGE_X_UM
-    y = unit_w_um + 2 * PWELL_EDGE_Y_UM
-    return {"area_um2": x * y, "perimeter_um": 2 * (x + y)}
+    """The outline of one diode's p-well before any layout, from the placement plan."""
+    from ..layout import plan
+
+    well = plan.pwell(unit_w_um, l_um, fingers)
+    return {"area_um2": well["area_um2"], "perimeter_um": well["perimeter_um"]}
 
 
 def upper_pwells(design: Design, wells_path: Path | None) -> list[dict]:

@@ -28,8 +28,8 @@ def main() -> int:
     iv.write_tables(d, OUT, "python3 studies/model_attempt0/run.py")
     print("corner     V_a'     V_a''    V_D       VOUT     transient  error   VOUT, outputs as AC grounds  error")
     for c in kits.corners(d.kit):
-        stages, _, _ = integral.design_parts(d, OUT / "models", c.name)
-        # No plates: the p-wells are left out.
+        # The schematic: no wiring, and no plates, so the p-wells are left out.
+        stages, _, _ = integral.design_parts(d, OUT / "models", c.name, wired=False)
         r = integral.solve(c.name, stages, None, d.amplitude_v, d.load_a, cload=c.params["cload"])
         # A storage capacitor of 1 F leaves no ripple on the stage outputs.
         grounded = integral.solve(c.name, [dataclasses.replace(s, c_store=1.0) for s in stages], None,

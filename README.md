@@ -60,9 +60,14 @@ count is a little longer.
   (current, capacitance and charge) and the capacitor units and p-well
   junction at each corner with ngspice (`build/sky130/models/`), and `make model` solves the model and
   prints it at each corner beside `pump.vout` of the last whole `signoff run`,
-  with its error. It refuses a design whose amplitude, load or frequency
+  with its error, and each middle node's wiring beside the built extraction's.
+  It refuses a design whose amplitude, load or frequency
   differs from the corners' `vrf`, `iload` or `frf`, because the model and the
   run would then stand at two operating points.
+- `discus_pump/layout/plan.py`: the placement plan, the generator's geometry
+  before any layout, and the wiring capacitance of each pump node from it and
+  the coefficients of the kit's Magic technology file, which the model and the
+  design map take (`doc/models.md`).
 - `discus_pump/ngspice.py`: the one ngspice runner (one thread, its log kept)
   and the pattern of ngspice's error lines, which the pump bench and the model's
   tables share.
@@ -93,6 +98,7 @@ count is a little longer.
 | `studies/run_length/` | the tt pump deck on the schematic run for 30 us and for the bench's 100 us (`.venv/bin/python studies/run_length/run.py`, outside CI) |
 | `studies/design_map/` | the design files of the map's points that `discus_pump.dccheck` checked (`doc/models.md`) |
 | `studies/pump_shunt/` | the pump bench on the extraction with and without its 1 Tohm node shunt (`.venv/bin/python studies/pump_shunt/run.py`, outside CI) |
+| `studies/wiring_plan/` | the placement plan's wiring against Magic's extraction of nine cells that the generator draws (`.venv/bin/python studies/wiring_plan/run.py`, outside CI) |
 | `studies/finger_diffusion/` | one diode finger with and without its drawn diffusion at slow_cold (`.venv/bin/python studies/finger_diffusion/run.py`, outside CI) |
 
 ## Sign-off

@@ -219,20 +219,54 @@ The same sizes, drawn by the Magic generator, which now takes sizes by stage
 LVS are clean, and the deep n-well is on VOUT. The figures come from the whole
 `signoff run signoff/frontend_sky130.toml` on the tree that moved the design
 file (`spec/values.csv`, 210 us runs on the merged extraction with the well
-junctions); the model is `make model` beside that run, with the drawn p-wells.
+junctions); the model is `make model` beside that run, with the drawn p-wells,
+without wiring as it stood then, and with the placement plan's wiring
+(`doc/models.md`) on the tree that brought the plan in.
 
-| corner | vout (V) | model (V) | error | drift_pct | t_settle_us | estimate (us) | eta_pct |
-|---|---|---|---|---|---|---|---|
-| tt | 1.7267 | 1.781 | +3.2 % | 0.0224 | 58.80 | 48.76 | 2.2 |
-| slow_cold | 1.0615 | 1.105 | +4.1 % | 0.0244 | 75.93 | 50.44 | 1.3 |
-| fast_hot | 2.5955 | 2.723 | +4.9 % | 0.0192 | 47.19 | 50.61 | 3.5 |
+| corner | vout (V) | model, no wiring (V) | error | model with wiring (V) | error | drift_pct | t_settle_us | estimate (us) | eta_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.7267 | 1.781 | +3.2 % | 1.734 | +0.4 % | 0.0224 | 58.80 | 48.76 | 2.2 |
+| slow_cold | 1.0615 | 1.105 | +4.1 % | 1.062 | +0.1 % | 0.0244 | 75.93 | 50.44 | 1.3 |
+| fast_hot | 2.5955 | 2.723 | +4.9 % | 2.671 | +2.9 % | 0.0192 | 47.19 | 50.61 | 3.5 |
 
 The vout_dc row is met after extraction at every corner, for the first time,
 and its row has left `signoff/pending`. The layout costs 0.05 V at tt and
-0.04 V at slow_cold against the schematic; the model holds no wiring
-capacitance yet (`discus:model:wiring`). The settle row is missed at every
-corner, and stays pending with these figures. The drift row is met.
+0.04 V at slow_cold against the schematic, and the model with the plan's
+wiring reads that loss within 3 % at every corner. The settle row is missed at
+every corner, and stays pending with these figures. The drift row is met. The
+estimates are those of the run's deck, from the model without wiring; with the
+wiring they read 49.60, 51.54 and 51.30 us, and the run stays 210 us.
 
+- **The wiring.** `studies/wiring_plan/run.py` draws attempts 0 and 1 and
+  seven smaller cells with the generator, extracts them, and sets the
+  placement plan's wiring of each middle node beside Magic's. The run below
+  took 2 min 57 s (attempt 1's layout the longest, the others 4 to 10 s each,
+  four at a time). Stages 1 and 2; stage 1's figure holds D1A's wiring to VSS:
+
+  | cell | W (um) | L (um) | fingers | stage | plan (fF) | extracted (fF) | error | to RF: error | run |
+  |---|---|---|---|---|---|---|---|---|---|
+  | attempt 0 | 8 | 0.15 | 50 | 1 | 243.5 | 247.9 | -2 % | +5.2 % | 7 s |
+  | attempt 0 | 8 | 0.15 | 50 | 2 | 243.5 | 252.0 | -3 % | +5.2 % | 7 s |
+  | attempt 1 | 8 | 1 | 150 | 1 | 794.4 | 1004.5 | -21 % | +5.3 % | 176 s |
+  | attempt 1 | 8 | 1 | 150 | 2 | 794.4 | 947.5 | -16 % | +5.3 % | 176 s |
+  | B | 4 | 0.15 | 50 | 1 | 129.2 | 147.5 | -12 % | +5.2 % | 4 s |
+  | B | 4 | 0.15 | 50 | 2 | 129.2 | 151.7 | -15 % | +5.2 % | 4 s |
+  | C | 8 | 0.5 | 20 | 1 | 96.8 | 119.2 | -19 % | +5.2 % | 4 s |
+  | C | 8 | 0.5 | 20 | 2 | 96.8 | 123.4 | -22 % | +5.2 % | 4 s |
+  | D | 8 | 1 | 40 | 1 | 214.0 | 253.4 | -16 % | +5.3 % | 7 s |
+  | D | 8 | 1 | 40 | 2 | 214.0 | 253.4 | -16 % | +5.3 % | 7 s |
+  | E | 2 | 1 | 40 | 1 | 77.1 | 112.6 | -32 % | +5.2 % | 4 s |
+  | E | 2 | 1 | 40 | 2 | 77.1 | 112.6 | -32 % | +5.2 % | 4 s |
+  | F | 8 | 0.15 | 100 | 1 | 483.8 | 508.9 | -5 % | +5.3 % | 10 s |
+  | F | 8 | 0.15 | 100 | 2 | 483.8 | 509.0 | -5 % | +5.3 % | 10 s |
+  | G | 6 | 0.25 | 60 | 1 | 220.6 | 236.1 | -7 % | +5.2 % | 5 s |
+  | G | 6 | 0.25 | 60 | 2 | 220.6 | 235.2 | -6 % | +5.2 % | 5 s |
+  | H | 8 | 2 | 30 | 1 | 210.0 | 266.1 | -21 % | +5.3 % | 9 s |
+  | H | 8 | 2 | 30 | 2 | 210.0 | 266.1 | -21 % | +5.3 % | 9 s |
+
+  The plan reads low wherever L is long or W narrow: it leaves out a middle
+  node's wires to VSS and the ends of the strips. The model with the plan's
+  wiring reads within 3.3 % of both attempts' extractions (`doc/models.md`).
 - **The node shunt.** In the first whole run the slow_cold run stopped at
   0.77 us on a time step too small at the internal source node of D1B. The
   pump bench now carries `.option rshunt=1e12`, a 1 Tohm shunt on every node

@@ -1,9 +1,11 @@
 # Models of the multiplier
 
 The tool predicts the multiplier's DC output before any transient runs, from
-the kit's models and the drawn geometry only. Nothing in a model is fitted to a
-transient. `make model` prints the integral model (`discus_pump/models/`) at
-each corner beside `pump.vout` of the last whole `signoff run`.
+the kit's models and the planned or drawn geometry only. Nothing in a model is
+fitted to a transient. `make model` prints the integral model
+(`discus_pump/models/`) at each corner beside `pump.vout` of the last whole
+`signoff run`, with the placement plan's wiring and without it, and the plan's
+wiring beside that of the built extraction.
 
 ## The integral model
 
@@ -46,10 +48,14 @@ sum of the 2N biases.
 ### The amplitude on each diode
 
 Middle node k is driven from RF through its coupling capacitor C_k and loaded
-by its two diodes' charge swing C_A + C_B and its upper diode's p-well junction
-C_well,k (SKY130), so it swings by
+by its two diodes' charge swing C_A + C_B, its upper diode's p-well junction
+C_well,k (SKY130) and its wiring C_wire,k, so it swings by
 
-    V_a',k = V_a·C_k/(C_k + C_par + C_A + C_B + C_well,k)
+    V_a',k = V_a·(C_k + C_rf,k)/(C_k + C_rf,k + C_par + C_A + C_B + C_well,k + C_wire,k)
+
+C_wire,k and C_rf,k (the wiring to RF, beside the coupling capacitor) come
+from the placement plan, below. Without them (`wired=False`, the schematic)
+the formula is the architecture's.
 
 C_par is zero on SKY130, because the coupling capacitors' bottom plates sit on
 RF, where they load the source and not the middle node, and the kit's MIM model
@@ -74,6 +80,8 @@ Dk+1A) ripples in phase by
 
     (C_B,k·V_a',k + C_A,k+1·V_a',k+1)/(C_store,k + C_B,k + C_A,k+1)
 
+(with the wiring across each diode added to its C_A or C_B, and the output's
+wiring to VSS and VOUT to C_store,k)
 VOUT ripples by (C_B,N·V_a',N + Σ C_well,k·V_a',k)/(C_store,N + cload +
 C_B,N + Σ C_well,k), because every upper p-well couples into the deep n-well on
 VOUT. The first diode (anode on VSS) sees the full V_a',1. Every other diode
@@ -114,6 +122,61 @@ current that flows into it. Its printed figures (`pytest -s`, on the tree that
 brought the charge table in) are 5.006 fF from the table against 5.005 fF from
 the ramp at L = 0.15 um (4.702 fF small-signal at -0.2 V), and 6.780 fF
 against 6.792 fF at L = 1 um (4.706 fF small-signal).
+
+## The wiring from the placement plan
+
+Sizing runs before any layout, and no extraction is committed, so the wiring
+capacitance comes from the plan (`discus_pump/layout/plan.py`, finding T4 of
+the design review): the geometry that the Magic generator draws, each piece
+times one of the kit's parasitic coefficients. The coefficients are read from
+the nominal variants of the extraction section of the kit's Magic technology
+file (`sky130A.tech`, "Parasitic capacitance values"), the ones Magic's own
+extraction uses; a missing or garbled line stops the model with one line.
+
+| node | term | geometry | coefficient |
+|---|---|---|---|
+| across each diode | a bar over a strip of the other net | 0.23 um x (W/2 - 0.15 um), its two edges and the bar's inner edge | metal 2 over metal 1, area and both edges |
+| | the cathode bar over each gate | L x (W/2 - 0.15 um) and the gate's two edges | metal 2 over poly |
+| | each source strip beside its gates | the strip's li and metal 1 edges 0.06 to 0.08 um from a gate L wide, W long | li and metal 1 to poly, with Magic's share of the fringe |
+| | neighbouring strips | W of facing edge in metal 1 and li at the pitch less the strips | sidewall, cap/(separation + offset) |
+| | the two bars | the diode's width at 0.3 um | metal 2 sidewall |
+| middle node to VOUT | the upper p-well | its outline, area | p-well over deep n-well, 120 aF/um2 |
+| | its tap ring | the outline's perimeter (li), its long sides (metal 1) | li and metal 1 fringe onto the well |
+| middle node to RF, output to VSS | each MIM unit | its metal-4 plate, the unit less 0.1 um a side, area and edges | metal 4 over metal 3 |
+
+A fringe onto a wide shape is counted whole. Only the fringe onto a gate, L
+wide, takes Magic's share of it, (2/π)(atan(m·d_far) - atan(m·d_near)) with
+m = 0.02/um times the pair's overlap coefficient (Magic's extraction code,
+`ExtTech.c` and `ExtCouple.c` of the Magic repository), clipped at the next
+strip; at L = 1 um that share is about 0.6, at L = 0.15 um about 0.17. Magic's
+extraction puts a further capacitor on each middle node that the plan leaves
+out: 13 to 157 fF to VSS (21 fF on attempt 0), from the junction's drop and the
+columns' edges. Magic also counts metal 4 over metal 3 across the whole MIM
+unit, some 4 % of the MIM's own capacitance beside it, so the plan counts it
+too, because signoff simulates that extraction.
+
+`studies/wiring_plan/run.py` draws nine cells with the generator and sets the
+plan beside Magic's extraction (`doc/attempts_sky130.md` has its table). The
+middle node's wiring but that to RF reads 2 % to 3 % low on attempt 0
+(L = 0.15 um), 16 % to 21 % low on attempt 1 (L = 1 um), and 5 % to 32 % low
+on the seven smaller cells from L = 0.15 to 2 um and W = 2 to 8 um (the most
+at W = 2 um); the wiring to RF reads 5 % high everywhere. The terms were
+chosen while reading these extractions (a first plan without the strips
+beside the gates read 25 % to 40 % low at L = 0.5 um and above), so this is no
+held-out check. `tests/test_plan.py` holds each term against a hand
+calculation and the plan against two cells that it draws and extracts: within
+10 % at L = 0.15 um and within 25 % at L = 1 um.
+
+`make model` prints C_wire of every stage beside the extraction's and the
+model's VOUT with and without the wiring. With the plan's wiring the model
+reads -0.4 %, -3.2 % and +0.2 % against attempt 0's extraction and +0.4 %,
++0.1 % and +2.9 % against attempt 1's, at tt, slow_cold and fast_hot (the
+tests `test_model_within_10_percent_of_the_extracted_transient` and
+`test_model_within_10_percent_of_attempt_1_extracted`; the extracted figures
+are the whole signoff runs of commits 72d064c and 2585e99). With the
+extraction's own capacitors in place of the plan's, the model reads -0.3 %,
+-2.2 % and +0.2 %, and +0.2 %, -0.2 % and +2.7 %, so the plan's shortfall
+costs at most 1 % of VOUT on these two designs.
 
 ## The Bessel test and the misprint
 
@@ -176,21 +239,20 @@ and `make model` on a build of `tests/cases/attempt0_extracted/design.toml`),
 reads 1.124, 0.172 and 2.483 V: -0.3 %, -1.1 % and +0.2 % against the
 schematic, and +7.2 %, +68.6 % and +3.9 % against the extraction.
 
-Against the extraction it misses at slow_cold. The model holds no wiring
-capacitance, and the extraction puts about 0.25 pF of it on each middle node
-(to the stage outputs, VOUT and VSS) and about 0.9 pF on each stage output. At
-slow_cold VOUT falls by about 10 V for each volt of swing lost, so a few
-millivolts of swing decide the figure there. The 30 us runs of
-`studies/layout_loss/` (`doc/attempts_sky130.md`) put 0.07 V of the slow_cold
-loss in the wiring capacitors. The miss stands in `signoff/pending` as
-`discus:model:wiring`, with a test that holds the model to 10 % of the
-extraction of attempt 0 (`tests/cases/attempt0_extracted/`).
+Without the wiring it misses at slow_cold: the extraction puts about 0.25 pF
+on each middle node (to the stage outputs, VOUT and VSS) and about 0.9 pF on
+each stage output. At slow_cold VOUT falls by about 10 V for each volt of
+swing lost, so a few millivolts of swing decide the figure there. The 30 us
+runs of `studies/layout_loss/` (`doc/attempts_sky130.md`) put 0.07 V of the
+slow_cold loss in the wiring capacitors. With the placement plan's wiring
+(above) the model reads 1.044, 0.0988 and 2.395 V: -0.4 %, -3.2 % and +0.2 %
+against the extraction (`tests/cases/attempt0_extracted/`).
 
 ### Attempt 1 and the map's checks
 
-The figures of attempt 1, the point that the map picks, are in
-`doc/attempts_sky130.md` beside the model. The DC checks of the map's points
-are in the design map's section below.
+The figures of attempt 1, the point that the map picked before the wiring
+entered the model, are in `doc/attempts_sky130.md` beside the model. The DC
+checks of the map's points are in the design map's section below.
 
 ## The settle estimate
 
@@ -229,36 +291,44 @@ coupling capacitor (about 5 to 320 pF), storage at 1, 1/2 or 1/4 of the
 coupling units, uniform or tapered from stage to stage by 0.85, 0.7 or 0.5
 (capacitors, or capacitors and diodes): 11,550 points. It makes one diode table
 a length and corner and one capacitor table a corner, one ngspice thread each
-in a folder of its own, and spreads the points over the cores. The committed file took 3 min 10 s
-on eight cores. Each point names its capacitor and diode areas, and points
+in a folder of its own, and spreads the points over the cores. Each point names its capacitor and diode areas, and points
 too large to draw (a side over 4 mm) are marked and never picked.
 
-The pick: among the drawable points whose VOUT is at least 1.0 V plus a margin
-of 0.1 V at every corner, the least C_eff, then the least area. The margin
-covers the model's error against the schematic (under 1.5 % at every checked
-point) and the wiring capacitance that the model does not hold yet, which cost
-attempt 0's layout 0.07 V at slow_cold.
+The map models every point with the placement plan's wiring, as it would be
+laid out. The pick: among the drawable points whose VOUT is at least 1.0 V
+plus a margin of 0.1 V at every corner, the least C_eff, then the least area.
+The margin covers the model's error against the extraction (at most 3.3 % on
+the two laid-out attempts).
 
 ### The finding
 
+The committed map is `make map` on the tree that brought the wiring into the
+model (3 min 9 s on eight cores).
+
 - At L = 0.15 um no drawable point reaches 1.0 V at slow_cold: the best is
-  0.846 V, with 6400 um diodes and 133 units (242 pF) of each capacitor. L is
-  the lever, as the architecture found: at 0.25 um the best reaches 1.07 V, at
-  0.5 um and 1 um many points pass.
-- The point picked is L = 1 um, 150 fingers (1200 um) a diode in every stage,
-  and coupling and storage capacitors of 133, 93, 65, 46 and 32 units (about
-  242, 169, 118, 84 and 58 pF) from stage 1 to 5. Its model VOUT is 1.779,
-  1.103 and 2.719 V at tt, slow_cold and fast_hot; its C_eff is 328 pF, and
-  its settle estimate 48.8, 50.5 and 50.7 us. It takes 664,000 um2 of MIM and
-  about 21,000 um2 of diodes. The uniform point of the same diodes needs 44
-  units a capacitor (C_eff 310 pF) to reach 1.04 V, and 66 units (464 pF) for
-  the margin: tapering by 0.7 buys the margin for 29 % less C_eff.
+  0.772 V, with 3200 um diodes and 133 units (242 pF) of each capacitor; more
+  fingers add more wiring across each diode than they take off its bias (6400
+  um reads 0.751 V). L is the lever, as the architecture found: at 0.25 um the
+  best reaches 1.019 V, and at 0.5, 1 and 2 um many points pass.
+- The point picked is L = 1 um, 100 fingers (800 um) a diode in every stage,
+  and coupling and storage capacitors of 133, 113, 96, 82 and 69 units from
+  stage 1 to 5 (tapered by 0.85). Its model VOUT is 1.764, 1.109 and 2.671 V
+  at tt, slow_cold and fast_hot; its C_eff is 567 pF, and its settle estimate
+  85.0, 87.0 and 89.0 us. It takes 887,000 um2 of MIM and about 13,300 um2 of
+  diodes. The least uniform point that meets the margin has 100 fingers and
+  88 units a capacitor (618 pF): tapering saves 8 % of C_eff.
+- Attempt 1 (L = 1 um, 150 fingers, capacitors tapered by 0.7 from 133 units,
+  C_eff 328 pF) was the pick before the wiring entered the model. The map now
+  reads it at 1.734, 1.062 and 2.669 V, under the pick's 1.1 V at slow_cold,
+  and its extraction read 1.727, 1.062 and 2.596 V (`doc/attempts_sky130.md`):
+  it meets vout_dc, with the margin that the pick asks of a design not yet
+  drawn spent on the wiring. It stays the proving design.
 - No point meets both rows at every corner. For 5 us at slow_cold with
-  V_f = 1.0 V the estimate allows C_eff up to 34.1 pF, a tenth of what the
-  swing needs there: the drawable points within it reach 0.414 V at slow_cold
-  at best (L = 1 um, 13 fingers, capacitors tapered from 17 units). At the
-  picked point's VOUT the allowance is 33.6, 36.4 and 28.7 pF at tt, slow_cold
-  and fast_hot, against its 328 pF.
+  V_f = 1.0 V the estimate allows C_eff up to 34.1 pF: the drawable points
+  within it reach 0.345 V at slow_cold at best (L = 0.5 um, 13 fingers,
+  capacitors tapered by 0.7 from 17 units, storage at half). At the picked
+  point's VOUT the allowance is 33.4, 36.6 and 28.2 pF at tt, slow_cold and
+  fast_hot, against its 567 pF.
 - So vout_dc comes first, and settle stays unmet at every corner, some ten
   times over, with its figures in `signoff/pending`.
 
@@ -272,7 +342,10 @@ run; three equally spaced averages give the final value and the time constant
 of an exponential. `tests/test_dccheck.py` holds the averaging and the fit
 against an RC stand-in of known final value and time constant. The points are
 `studies/design_map/*.toml`, and the runs below are these commands, on the
-tree that moved the design file (each start a run of its own, side by side):
+tree that moved the design file (each start a run of its own, side by side).
+They check schematics, so the model beside them is the one without wiring, as
+the map stood then (the picked point was attempt 1's, the lean point the best
+within the settle row's C_eff):
 
     python3 -m discus_pump.dccheck studies/design_map/picked.toml --corner slow_cold --start 1.0 --start 1.2 --tstop-us 60
     python3 -m discus_pump.dccheck studies/design_map/half_micron.toml --corner slow_cold --start 1.0 --start 1.2 --tstop-us 60
