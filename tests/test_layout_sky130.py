@@ -272,6 +272,19 @@ def test_tidy_merges_fingers_and_orders_ports():
         sky130_extract.tidy(magic, "dickson", ["RF", "VDD"])
 
 
+def test_tidy_writes_the_capacitors_in_one_order():
+    """Magic writes its coupling capacitors in an order of its own each run; the merged
+    extraction is the same text whatever that order and each capacitor's orientation."""
+    head = [".subckt dickson_flat VSS RF VOUT", "X3 m1 RF sky130_fd_pr__cap_mim_m3_1 l=30 w=30"]
+    caps = ["C0 m1 VOUT 0.5p", "C1 RF VSS 41.5f", "C2 o1 m1 2f", "C3 VOUT o1 3f"]
+    flipped = ["C0 VSS RF 41.5f", "C1 VOUT m1 0.5p", "C2 o1 VOUT 3f", "C3 m1 o1 2f"]
+    one, _ = sky130_extract.tidy("\n".join(head + caps + [".ends"]), "dickson", ["RF", "VOUT", "VSS"])
+    other, _ = sky130_extract.tidy("\n".join(head + flipped[::-1] + [".ends"]), "dickson", ["RF", "VOUT", "VSS"])
+    assert one == other
+    assert [line.split()[1:3] for line in one.splitlines() if line.startswith("C")] == [
+        ["RF", "VSS"], ["VOUT", "m1"], ["VOUT", "o1"], ["m1", "o1"]]
+
+
 def test_diode_short_patch_shorts_d3b(tmp_path):
     """tests/faults/diode_short.patch, applied to a copy of the generator as signoff
     applies it, joins D3B's anode and cathode: in a 4-stage extraction one diode runs

@@ -76,7 +76,7 @@ def tech_file(kit: str = "sky130") -> Path:
 
 @dataclass(frozen=True)
 class Sidewall:
-    cap: float     # aF/um at zero separation less the offset
+    cap: float     # aF; cap / (separation + offset) is aF per um of facing edge
     offset: float  # um
 
     def per_um(self, separation_um: float) -> float:

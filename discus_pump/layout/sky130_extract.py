@@ -98,8 +98,8 @@ def _node(name: str, ports: set[str], taken: dict[str, str]) -> str:
 
 def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dict]:
     """Magic's flat netlist as `.subckt CELL <ports>`: devices that differ only in name and
-    multiplier are one line (m = the sum), capacitors are kept as they are. Returns the text
-    and a summary (devices, capacitors, farads)."""
+    multiplier are one line (m = the sum), capacitors are kept, sorted by their nodes.
+    Returns the text and a summary (devices, capacitors, farads)."""
     found = _magic_ports(text, cell)
     if ports is None:
         ports = found
@@ -132,7 +132,7 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
             if farads is None:
                 raise LayoutError(f"the extracted {cell} has a capacitor whose value can't be read: {line[:80]}")
             if a != b:
-                caps.append((a, b, farads))
+                caps.append((min(a, b), max(a, b), farads))
         else:
             others.append(line)
     if others:
@@ -142,7 +142,9 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     for n, ((model, nodes, rest), mult) in enumerate(devices.items()):
         m = f"{mult:g}"
         out.append(f"X{n} {' '.join(nodes)} {model} {' '.join(rest)} m={m}".replace("  ", " "))
-    for n, (a, b, farads) in enumerate(caps):
+    # Magic writes its coupling capacitors in an order that differs from run to run, and
+    # the slow_cold pump run moved by 1.5 % or stopped with it (studies/pump_order).
+    for n, (a, b, farads) in enumerate(sorted(caps)):
         out.append(f"C{n} {a} {b} {farads:.6g}")
     out += [f".ends {cell}", ""]
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}

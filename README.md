@@ -98,6 +98,7 @@ count is a little longer.
 | `studies/run_length/` | the tt pump deck on the schematic run for 30 us and for the bench's 100 us (`.venv/bin/python studies/run_length/run.py`, outside CI) |
 | `studies/design_map/` | the design files of the map's points that `discus_pump.dccheck` checked (`doc/models.md`) |
 | `studies/pump_shunt/` | the pump bench on the extraction with and without its 1 Tohm node shunt (`.venv/bin/python studies/pump_shunt/run.py`, outside CI) |
+| `studies/pump_order/` | the slow_cold pump bench on the extraction with its capacitors in other orders, a tighter reltol and half the time step (`.venv/bin/python studies/pump_order/run.py`, outside CI) |
 | `studies/wiring_plan/` | the placement plan's wiring against Magic's extraction of nine cells that the generator draws (`.venv/bin/python studies/wiring_plan/run.py`, outside CI) |
 | `studies/finger_diffusion/` | one diode finger with and without its drawn diffusion at slow_cold (`.venv/bin/python studies/finger_diffusion/run.py`, outside CI) |
 

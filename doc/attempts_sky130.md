@@ -267,6 +267,16 @@ wiring they read 49.60, 51.54 and 51.30 us, and the run stays 210 us.
   The plan reads low wherever L is long or W narrow: it leaves out a middle
   node's wires to VSS and the ends of the strips. The model with the plan's
   wiring reads within 3.3 % of both attempts' extractions (`doc/models.md`).
+- **The order of the capacitors.** The first CI build of the wiring plan
+  (commit 84d155d) read 1.0457 V and 72.44 us at slow_cold, with tt and
+  fast_hot unchanged to the last digit. Its merged extraction held the same
+  capacitors in another order, because Magic writes them in an order of its own
+  each run. `studies/pump_order/run.py` runs that corner with the capacitors
+  sorted (1.0615 V), reversed (1.0615 V), shuffled (the run stops at 0.77 us on
+  a time step too small), sorted with reltol = 1e-4 (stops at 17 ns) and sorted
+  at half the time step (1.0637 V). The merged extraction now writes its
+  capacitors sorted, so every build gives signoff the same netlist; the
+  fragility stands in `signoff/pending` as `discus:bench:pump-numerics`.
 - **The node shunt.** In the first whole run the slow_cold run stopped at
   0.77 us on a time step too small at the internal source node of D1B. The
   pump bench now carries `.option rshunt=1e12`, a 1 Tohm shunt on every node

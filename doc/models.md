@@ -153,7 +153,13 @@ extraction puts a further capacitor on each middle node that the plan leaves
 out: 13 to 157 fF to VSS (21 fF on attempt 0), from the junction's drop and the
 columns' edges. Magic also counts metal 4 over metal 3 across the whole MIM
 unit, some 4 % of the MIM's own capacitance beside it, so the plan counts it
-too, because signoff simulates that extraction.
+too, because signoff simulates that extraction. For the same reason the plan
+counts Magic's p-well over deep n-well capacitor, although the pump bench
+adds the kit's pw2dn junction of the same p-well, so that junction's
+capacitance stands twice in every signoff run. Without Magic's share the
+model reads VOUT 1.0 %, 1.5 % and 0.7 % higher on attempt 1 at tt, slow_cold
+and fast_hot (8.8 % at slow_cold on attempt 0). The double count stands in
+`signoff/pending` as `discus:extraction:pwell-twice`.
 
 `studies/wiring_plan/run.py` draws nine cells with the generator and sets the
 plan beside Magic's extraction (`doc/attempts_sky130.md` has its table). The
