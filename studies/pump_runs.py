@@ -40,6 +40,14 @@ def run(folder, deck, cells, corner_name, junctions, required=("vout", "drift_pc
     return benches.parse_figures(out, required=required), time.monotonic() - began
 
 
+def attempt(folder, deck, cells, corner_name, junctions):
+    """As run, but a run that the simulator stops gives its one-line reason and no seconds."""
+    try:
+        return run(folder, deck, cells, corner_name, junctions)
+    except ngspice.NgspiceFailed as e:
+        return str(e), None
+
+
 def run_all(study, calls, workers=4):
     """Runs each call (a function and its arguments) in a pool of `workers`, one
     ngspice run each; returns the results by key, or stops the study with one line."""

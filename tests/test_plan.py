@@ -104,7 +104,7 @@ def test_sidewall_law():
     assert Sidewall(44.0, 0.25).per_um(0.995) == pytest.approx(35.341, abs=1e-3)
 
 
-# TERMS BY HAND
+# HAND CALCULATIONS
 K = plan.read_coefficients(SMALL)
 
 

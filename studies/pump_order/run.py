@@ -10,7 +10,7 @@ ROOT = STUDY.parents[1]
 sys.path.insert(0, str(STUDY.parent))
 
 import pump_runs  # noqa: E402
-from discus_pump import ngspice, wellbench  # noqa: E402
+from discus_pump import wellbench  # noqa: E402
 
 KIT = pump_runs.KIT
 BUILD = ROOT / "build" / KIT
@@ -36,14 +36,6 @@ def reordered(text, order):
     return "\n".join(others[:end] + caps + others[end:]) + "\n"
 
 
-def run(name, deck, cells):
-    """The figures and seconds of one run, or the simulator's one-line reason."""
-    try:
-        return pump_runs.run(RUNS / name, deck, cells, CORNER, True)
-    except ngspice.NgspiceFailed as e:
-        return str(e), None
-
-
 def main():
     deck = (BUILD / "benches" / "pump.sp").read_text()
     if OPTION not in deck:
@@ -56,7 +48,8 @@ def main():
         sys.exit(f"pump_order: the .tran line of {BUILD / 'benches' / 'pump.sp'} is not at 20 steps an RF period")
     cases = {"sorted": ("sorted", deck), "reversed": ("reversed", deck), "shuffled": ("shuffled", deck),
              "sorted_reltol": ("sorted", tight), "sorted_fine": ("sorted", fine)}
-    calls = {name: (run, name, text, wellbench.add_junctions(reordered(extracted, order), wells))
+    calls = {name: (pump_runs.attempt, RUNS / name, text, wellbench.add_junctions(reordered(extracted, order), wells),
+                    CORNER, True)
              for name, (order, text) in cases.items()}
     results = pump_runs.run_all("pump_order", calls, workers=5)
     print(f"{CORNER} pump bench of {BUILD / 'benches' / 'pump.sp'} on the merged extraction with the well junctions; "

@@ -8,20 +8,12 @@ ROOT = STUDY.parents[1]
 sys.path.insert(0, str(STUDY.parent))
 
 import pump_runs  # noqa: E402
-from discus_pump import ngspice, wellbench  # noqa: E402
+from discus_pump import wellbench  # noqa: E402
 
 KIT = pump_runs.KIT
 BUILD = ROOT / "build" / KIT
 RUNS = ROOT / "build" / "studies" / "pump_shunt"
 SHUNT = "rshunt=1e12"
-
-
-def run(name, corner, deck, cells):
-    """The figures and seconds of one run, or the simulator's one-line reason."""
-    try:
-        return pump_runs.run(RUNS / name, deck, cells, corner, True)
-    except ngspice.NgspiceFailed as e:
-        return str(e), None
 
 
 def main():
@@ -31,7 +23,7 @@ def main():
     wells = wellbench.load_wells(BUILD / "layout" / "dickson_wells.json")
     cells = wellbench.add_junctions((BUILD / "extracted" / "dickson.spice").read_text(), wells)
     decks = {"shunt": deck, "none": deck.replace(f" {SHUNT}", "")}
-    calls = {f"{corner}_{kind}": (run, f"{corner}_{kind}", corner, text, cells)
+    calls = {f"{corner}_{kind}": (pump_runs.attempt, RUNS / f"{corner}_{kind}", text, cells, corner, True)
              for corner in ("tt", "slow_cold") for kind, text in decks.items()}
     results = pump_runs.run_all("pump_shunt", calls, workers=4)
 

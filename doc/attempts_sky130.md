@@ -229,6 +229,10 @@ without wiring as it stood then, and with the placement plan's wiring
 | slow_cold | 1.0615 | 1.105 | +4.1 % | 1.062 | +0.1 % | 0.0244 | 75.93 | 50.44 | 1.3 |
 | fast_hot | 2.5955 | 2.723 | +4.9 % | 2.671 | +2.9 % | 0.0192 | 47.19 | 50.61 | 3.5 |
 
+The clean-clone CI run of commit 71bdea6 (the capacitors of the extraction
+sorted) read the same figures within 2 uV: 1.726683, 1.061548 and
+2.595523 V, settle 58.80, 75.92 and 47.19 us.
+
 The vout_dc row is met after extraction at every corner, for the first time,
 and its row has left `signoff/pending`. The layout costs 0.05 V at tt and
 0.04 V at slow_cold against the schematic, and the model with the plan's
@@ -283,7 +287,9 @@ wiring they read 49.60, 51.54 and 51.30 us, and the run stays 210 us.
   (1 pA at 1 V against the 2 uA load). `studies/pump_shunt/run.py` runs the
   built bench on the extraction with and without it: at tt 1.726683 V with it
   and 1.726688 V without, and at slow_cold 1.061546 V with it, while the run
-  without it stops at 0.77 us as in signoff. The DC check's deck carries the
+  without it stops at 0.77 us as in signoff (the build of commit 2585e99). On
+  the build of commit 71bdea6, with the capacitors sorted, it read the same at
+  tt, 1.061548 V at slow_cold with the shunt, and the same stop without it. The DC check's deck carries the
   same option, and its readings of the map's points did not move in the
   fourth decimal.
 - **Area.** signoff measures the cell at 8.41 mm2 (`dickson.area_um2`): the

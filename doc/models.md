@@ -131,7 +131,7 @@ the design review): the geometry that the Magic generator draws, each piece
 times one of the kit's parasitic coefficients. The coefficients are read from
 the nominal variants of the extraction section of the kit's Magic technology
 file (`sky130A.tech`, "Parasitic capacitance values"), the ones Magic's own
-extraction uses; a missing or garbled line stops the model with one line.
+extraction uses. A missing or garbled line stops the model with one line.
 
 | node | term | geometry | coefficient |
 |---|---|---|---|
@@ -142,7 +142,7 @@ extraction uses; a missing or garbled line stops the model with one line.
 | | the two bars | the diode's width at 0.3 um | metal 2 sidewall |
 | middle node to VOUT | the upper p-well | its outline, area | p-well over deep n-well, 120 aF/um2 |
 | | its tap ring | the outline's perimeter (li), its long sides (metal 1) | li and metal 1 fringe onto the well |
-| middle node to RF, output to VSS | each MIM unit | its metal-4 plate, the unit less 0.1 um a side, area and edges | metal 4 over metal 3 |
+| middle node to RF, output to VSS | each MIM unit | its metal-4 plate (29.9 um square in a 30 um unit), area and edges | metal 4 over metal 3 |
 
 A fringe onto a wide shape is counted whole. Only the fringe onto a gate, L
 wide, takes Magic's share of it, (2/π)(atan(m·d_far) - atan(m·d_near)) with
@@ -166,7 +166,7 @@ plan beside Magic's extraction (`doc/attempts_sky130.md` has its table). The
 middle node's wiring but that to RF reads 2 % to 3 % low on attempt 0
 (L = 0.15 um), 16 % to 21 % low on attempt 1 (L = 1 um), and 5 % to 32 % low
 on the seven smaller cells from L = 0.15 to 2 um and W = 2 to 8 um (the most
-at W = 2 um); the wiring to RF reads 5 % high everywhere. The terms were
+at W = 2 um). The wiring to RF reads 5 % high everywhere. The terms were
 chosen while reading these extractions (a first plan without the strips
 beside the gates read 25 % to 40 % low at L = 0.5 um and above), so this is no
 held-out check. `tests/test_plan.py` holds each term against a hand
@@ -176,10 +176,11 @@ calculation and the plan against two cells that it draws and extracts: within
 `make model` prints C_wire of every stage beside the extraction's and the
 model's VOUT with and without the wiring. With the plan's wiring the model
 reads -0.4 %, -3.2 % and +0.2 % against attempt 0's extraction and +0.4 %,
-+0.1 % and +2.9 % against attempt 1's, at tt, slow_cold and fast_hot (the
++0.1 % and +2.9 % against attempt 1's, at tt, slow_cold and fast_hot. The
 tests `test_model_within_10_percent_of_the_extracted_transient` and
-`test_model_within_10_percent_of_attempt_1_extracted`; the extracted figures
-are the whole signoff runs of commits 72d064c and 2585e99). With the
+`test_model_within_10_percent_of_attempt_1_extracted` hold these figures
+within 10 %, and the extracted figures are the whole signoff runs of commits
+72d064c and 2585e99. With the
 extraction's own capacitors in place of the plan's, the model reads -0.3 %,
 -2.2 % and +0.2 %, and +0.2 %, -0.2 % and +2.7 %, so the plan's shortfall
 costs at most 1 % of VOUT on these two designs.
