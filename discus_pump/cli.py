@@ -144,7 +144,6 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
     the placement plan's wiring (the laid-out cell) and without it (the schematic), and
     the plan's wiring beside that of the built extraction."""
     from . import kits
-    from .layout import plan
     from .models import integral, transient
 
     models = build_root / d.kit / "models"
@@ -216,6 +215,9 @@ def wiring_lines(d: design_mod.Design, extraction: Path) -> list[str]:
         line = f"  stage {k}: C_wire {p.middle * 1e12:6.3f} pF, to RF {p.rf * 1e12:7.3f} pF"
         if found is not None:
             e = found[k - 1]
+            if e.middle <= 0 or e.rf <= 0:
+                raise ModelError(f"{extraction}: middle node m{k} holds no capacitor "
+                                 f"{'to RF' if e.rf <= 0 else 'but to RF'}, so the plan has nothing to stand beside")
             line += (f"; extracted {e.middle * 1e12:6.3f} pF ({100 * (p.middle / e.middle - 1):+.0f} %), "
                      f"to RF {e.rf * 1e12:7.3f} pF ({100 * (p.rf / e.rf - 1):+.0f} %)")
         lines.append(line)

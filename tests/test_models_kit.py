@@ -391,9 +391,13 @@ def test_model_command_sets_the_plan_beside_the_extraction(built, tmp_path):
     assert done.returncode == 0, done.stderr
     lines = [line for line in done.stdout.splitlines() if "extracted" in line and line.startswith("  stage ")]
     assert len(lines) == 5 and all("extracted  1.000 pF" in line and "to RF  10.000 pF" in line for line in lines)
-    extraction.write_text(extraction.read_text().replace("C1 m1 VOUT 1p", "C1 m1 VOUT 1x2"))
+    good = extraction.read_text()
+    extraction.write_text(good.replace("C1 m1 VOUT 1p", "C1 m1 VOUT 1x2"))
     done = _cli("model", str(PROVING), "--build-dir", str(root), "--signoff-dir", str(tmp_path / "none"))
     assert done.returncode == 1 and done.stderr.count("\n") == 1 and "can't be read" in done.stderr
+    extraction.write_text(good.replace("C8 m3 RF 10p\n", ""))
+    done = _cli("model", str(PROVING), "--build-dir", str(root), "--signoff-dir", str(tmp_path / "none"))
+    assert done.returncode == 1 and done.stderr.count("\n") == 1 and "m3 holds no capacitor to RF" in done.stderr
 
 
 def test_model_command_without_a_run_says_so(built, tmp_path):
