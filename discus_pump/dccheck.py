@@ -17,8 +17,7 @@ from pathlib import Path
 
 from . import kits, ngspice, render, wellbench
 from .design import Design, DesignError, load
-from .layout.plan import PWELL_EDGE_Y_UM
-from .models.iv import planned_pwell
+from .layout import plan
 
 # Near its final value the output relaxes with C_eff * 2N * n * V_T / iload, some
 # 40 us at large capacitors, so a short run started at the expected level only
@@ -286,17 +285,15 @@ def planned_wells(design: Design) -> dict:
     wells = {"cell": "dickson", "substrate": "VSS", "device": kits.DIODE[design.kit]}
     if d.body_tie != "gate":
         return {**wells, "pwells": []}
-    y = d.unit_w_um + 2 * PWELL_EDGE_Y_UM
     pwells = []
-    length = 0.0
+    length = height = 0.0
     for node, stage in zip(render.dickson_nodes(design.n), d.stages):
-        pwell = planned_pwell(d.unit_w_um, stage.l_um, stage.fingers)
-        x = pwell["area_um2"] / y
+        pwell = plan.pwell(d.unit_w_um, stage.l_um, stage.fingers)
         for diode, body in ((f"D{node['k']}A", node["prev"]), (f"D{node['k']}B", node["mid"])):
             pwells.append({"diode": diode, "body": body, "fingers": stage.fingers,
                            "area_um2": round(pwell["area_um2"], 6), "perimeter_um": round(pwell["perimeter_um"], 6)})
-            length += x + OUTLINE_X_PER_DIODE_UM
-    height = y + OUTLINE_Y_EXTRA_UM
+            length += pwell["x_um"] + OUTLINE_X_PER_DIODE_UM
+        height = pwell["y_um"] + OUTLINE_Y_EXTRA_UM
     return {**wells, "well_net": "VOUT",
             "outline": {"area_um2": round(length * height, 6), "perimeter_um": round(2 * (length + height), 6)},
             "pwells": pwells}

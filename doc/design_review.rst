@@ -342,7 +342,7 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
        (``tests/test_models_kit.py``: -3.2 % to +2.9 %), and ``make model``
        prints the plan beside the built extraction in CI. The listed miss
        ``discus:model:wiring`` has left ``signoff/pending``. The plan reads a
-       middle node 16 % low at L = 1 um (``doc/models.md``).
+       middle node 16 % to 21 % low at L = 1 um (``doc/models.md``).
    * - T5
      - An 8 x 1 um finger holds 6.7 fF at its DC bias but 9.3 fF averaged
        over its swing, about 0.8 pF a middle node missed at 1200 um.
