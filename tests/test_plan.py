@@ -4,6 +4,8 @@ from __future__ import annotations
 import dataclasses
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -279,3 +281,10 @@ def test_plan_against_the_extraction_at_one_micron(long_gate):
     d, found = long_gate
     assert all(-0.25 <= e <= 0 for e in _errors(d, found, "middle"))
     assert all(0 <= e <= 0.08 for e in _errors(d, found, "rf"))
+
+
+def test_the_plan_imports_no_model():
+    code = ("import sys, discus_pump.layout.plan; "
+            "print(sorted(m for m in sys.modules if m.startswith('discus_pump.models')))")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True)
+    assert out.stdout.strip() == "[]"

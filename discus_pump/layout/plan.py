@@ -9,8 +9,6 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..models.integral import Wiring
-
 AF = 1e-18
 
 # Strip and plate sizes as the kit's generators draw them for this cell (measured on
@@ -37,6 +35,35 @@ M4_INSET_UM = 0.05
 
 class PlanError(Exception):
     """The plan can't be made; the message is one line."""
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """The wiring capacitance of one stage's two nodes, F, by where its far end sits.
+    Middle node mk: to RF (beside the coupling capacitor), across the lower diode DkA
+    (to o(k-1); VSS for k = 1 goes in `ground`), across the upper diode DkB (to ok), to
+    VOUT (the upper p-well over the deep n-well) and to VSS. Output ok: to VSS (beside
+    the storage capacitor) and to VOUT."""
+    rf: float = 0.0
+    across_a: float = 0.0
+    across_b: float = 0.0
+    vout: float = 0.0
+    ground: float = 0.0
+    out_ground: float = 0.0
+    out_vout: float = 0.0
+
+    @property
+    def middle(self) -> float:
+        """All of the middle node's wiring but that to RF."""
+        return self.across_a + self.across_b + self.vout + self.ground
+
+    @property
+    def output(self) -> float:
+        """All of the output's wiring but that across the diodes, which `middle` holds."""
+        return self.out_ground + self.out_vout
+
+
+NO_WIRING = Wiring()
 
 
 # COEFFICIENTS

@@ -17,7 +17,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .iv import ModelError, numbers
+from ..layout import plan
+from ..layout.plan import NO_WIRING, Wiring
+from .iv import ModelError, numbers, table_names
 
 # QUADRATURE
 # The midpoint rule over a whole period converges fast for a periodic integrand.
@@ -78,35 +80,6 @@ class Plates:
                              f"{self.reverse[0]:.3f} to {self.reverse[-1]:.3f} V")
         return float(area_um2 * np.interp(reverse_v, self.reverse, self.c_area)
                      + perimeter_um * np.interp(reverse_v, self.reverse, self.c_perimeter))
-
-
-@dataclass(frozen=True)
-class Wiring:
-    """The wiring capacitance of one stage's two nodes, F, by where its far end sits.
-    Middle node mk: to RF (beside the coupling capacitor), across the lower diode DkA
-    (to o(k-1); VSS for k = 1 goes in `ground`), across the upper diode DkB (to ok), to
-    VOUT (the upper p-well over the deep n-well) and to VSS. Output ok: to VSS (beside
-    the storage capacitor) and to VOUT."""
-    rf: float = 0.0
-    across_a: float = 0.0
-    across_b: float = 0.0
-    vout: float = 0.0
-    ground: float = 0.0
-    out_ground: float = 0.0
-    out_vout: float = 0.0
-
-    @property
-    def middle(self) -> float:
-        """All of the middle node's wiring but that to RF."""
-        return self.across_a + self.across_b + self.vout + self.ground
-
-    @property
-    def output(self) -> float:
-        """All of the output's wiring but that across the diodes, which `middle` holds."""
-        return self.out_ground + self.out_vout
-
-
-NO_WIRING = Wiring()
 
 
 @dataclass(frozen=True)
@@ -241,9 +214,6 @@ def design_parts(design, models: Path, corner: str, wired: bool = True) -> tuple
     """The stages of a built design at a corner, from its tables in `models`; with
     `wired`, each stage carries the placement plan's wiring (the laid-out cell), and
     without it none (the schematic)."""
-    from ..layout import plan
-    from .iv import table_names
-
     plates_name, diode_names = table_names(design, corner)
     plates = load_plates(models / plates_name)
     wells, source = load_pwells(models / "pwells.json", design.n)

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import kits, ngspice, wellbench
 from ..design import Design, DesignError, load
+from ..layout import plan
 
 # SWEEPS
 V_FIRST = -1.2
@@ -49,8 +50,6 @@ def body_on_anode(design: Design) -> None:
 
 def planned_pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
     """The outline of one diode's p-well before any layout, from the placement plan."""
-    from ..layout import plan
-
     well = plan.pwell(unit_w_um, l_um, fingers)
     return {"area_um2": well["area_um2"], "perimeter_um": well["perimeter_um"]}
 
