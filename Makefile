@@ -10,7 +10,7 @@ DESIGN  := designs/frontend_$(KIT).toml
 # code that runs (also in the copies that signoff's fault runs make).
 CLI     := $(PY) -m discus_pump.cli
 
-.PHONY: setup run build netlists layout models model map test signoff clean
+.PHONY: setup run build netlists layout models model map test fault-vout signoff clean
 
 setup: $(VENV)/.done
 
@@ -43,6 +43,11 @@ map: setup
 
 test: setup
 	$(PY) -m pytest -q
+
+# The diode short's vout_dc, which signoff can't run on a shorted extraction: the pump
+# bench on the shorted layout at slow_cold (several minutes; needs make build).
+fault-vout: setup
+	$(PY) -m pytest -q -s -m long tests/test_diode_short_vout.py
 
 signoff: build
 	signoff run signoff/frontend_$(KIT).toml

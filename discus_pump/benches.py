@@ -13,8 +13,10 @@ import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
+from . import kits
 from .design import Design
 from .render import environment
 from .ngspice import NGSPICE_ERROR
@@ -132,3 +134,18 @@ def run_ngspice(deck: str, workdir: str | os.PathLike | None = None,
         return _run(folder)
     with tempfile.TemporaryDirectory(prefix="discus_ngspice_") as tmp:
         return _run(Path(tmp))
+
+
+def corner_header(kit: str, corner_name: str) -> tuple[kits.Corner, str]:
+    """The corner and a header in place of signoff's own, for a bench run outside it:
+    the kit's models at the corner, a fixed seed, vdd and the params of every bench."""
+    corner = next((c for c in kits.corners(kit) if c.name == corner_name), None)
+    if corner is None:
+        raise kits.KitError(f"corner {corner_name!r} is not a corner of {kits.limits_file(kit)}")
+    limits = tomllib.loads(kits.limits_file(kit).read_text())
+    vdd = next((c.get("vdd") for c in limits.get("corner", []) if c.get("name") == corner_name), None)
+    if not isinstance(vdd, (int, float)):
+        raise kits.KitError(f"corner {corner_name}: {kits.limits_file(kit)} gives no vdd")
+    lines = [f"* {corner_name}", *kits.corner_lines(kit, corner), ".option seed=1", f".param vdd={vdd:g}"]
+    lines += [f".param {key}={value:g}" for key, value in corner.params.items()]
+    return corner, "\n".join(lines) + "\n"

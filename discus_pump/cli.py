@@ -77,7 +77,9 @@ def write_layout(d: design_mod.Design, out: Path) -> None:
     wells = json.loads(sky130_magic.write_wells(d, out).read_text())
     # Parallel gate fingers merged: signoff simulates this netlist (extracted = ...).
     # The deep n-well must lie on the net that the wells file gives the benches.
-    sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS, well_net=wells.get("well_net"))
+    # Each p-well's capacitor over the deep n-well goes, because the pump bench adds its junction.
+    sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS, well_net=wells.get("well_net"),
+                                  wells=wells)
 
 
 def write_models(d: design_mod.Design, out: Path) -> None:

@@ -3,7 +3,6 @@ and the corner's params in place of signoff's own, and one ngspice run a folder.
 import concurrent.futures
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,12 +17,7 @@ FAILURES = (wellbench.WellError, ngspice.NgspiceFailed, kits.KitError, ValueErro
 def header(name):
     """The corner and the header text: the kit's models at the corner, vdd and the
     params that signoff gives every bench."""
-    corner = next(c for c in kits.corners(KIT) if c.name == name)
-    limits = tomllib.loads(kits.limits_file(KIT).read_text())
-    vdd = next(c["vdd"] for c in limits["corner"] if c["name"] == name)
-    lines = [f"* {name}", *kits.corner_lines(KIT, corner), ".option seed=1", f".param vdd={vdd:g}"]
-    lines += [f".param {key}={value:g}" for key, value in corner.params.items()]
-    return corner, "\n".join(lines) + "\n"
+    return benches.corner_header(KIT, name)
 
 
 def run(folder, deck, cells, corner_name, junctions, required=("vout", "drift_pct")):

@@ -236,7 +236,7 @@ def diode_wiring(unit_w_um: float, l_um: float, fingers: int, k: dict) -> DiodeW
     return DiodeWiring(bars_over_strips=crossings * per_crossing * AF, bar_over_gates=gates * per_gate * AF,
                        strips_by_gates=fingers * per_gate_side * AF,
                        strip_sidewalls=fingers * per_gap * AF, bar_sidewalls=bars_facing * AF,
-                       pwell_to_dnwell=(well["area_um2"] * k["pwell_over_dnwell"] + ring_fringe) * AF)
+                       pwell_to_dnwell=ring_fringe * AF)
 
 
 def plate_wiring(unit_um: float, units: int, k: dict) -> float:

@@ -150,6 +150,43 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}
 
 
+def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float) -> str:
+    """The merged netlist without Magic's capacitor of each p-well over the deep n-well
+    (its drawn area times af_per_um2, the kit's Magic coefficient), taken off the
+    capacitors between the p-well's body net and the well's net. The pump bench adds
+    the kit's pw2dn junction of the same p-well, which would otherwise count twice."""
+    if not wells.get("pwells"):
+        return text
+    well = wells.get("well_net")
+    if not well:
+        raise LayoutError("the wells file gives p-wells but no well_net")
+    if not af_per_um2 > 0:
+        raise LayoutError(f"the p-well over deep n-well coefficient {af_per_um2!r} aF/um2 is not positive")
+    owed: dict[tuple[str, str], float] = {}
+    for p in wells["pwells"]:
+        key = tuple(sorted((p["body"], well)))
+        owed[key] = owed.get(key, 0.0) + p["area_um2"] * af_per_um2 * 1e-18
+    lines = text.splitlines()
+    held: dict[tuple[str, str], list[int]] = {}
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 4 and words[0].startswith("C"):
+            held.setdefault(tuple(sorted(words[1:3])), []).append(i)
+    for key, farads in owed.items():
+        found = sum(float(lines[i].split()[3]) for i in held.get(key, []))
+        # Magic's own total rounds to 6 figures in each written value.
+        if found < farads * (1 - 1e-5):
+            raise LayoutError(f"the extraction holds {found * 1e15:.3f} fF between {key[0]} and {key[1]}, "
+                              f"less than the {farads * 1e15:.3f} fF of the p-well over the deep n-well")
+        left = max(found - farads, 0.0)
+        for i in held[key]:
+            words = lines[i].split()
+            lines[i] = f"{words[0]} {words[1]} {words[2]} {left:.6g}" if left > 0 else None
+            left = 0.0
+    note = "* without Magic's p-well over deep n-well capacitors: the pump bench adds each p-well's pw2dn junction"
+    return "\n".join([lines[0], note] + [line for line in lines[1:] if line is not None]) + "\n"
+
+
 def well_nets(log_text: str, cell: str) -> list[str]:
     """The nets that Magic's getnode gives for the deep n-well paint of the flattened cell,
     one name a net, from the extraction log's `DICKSON dnwell_nets` line; none without a
@@ -203,10 +240,11 @@ def check_well_net(log_text: str, ext_text: str, cell: str, well_net: str | None
 
 
 def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] | None = None, *,
-                   well_net: str | None) -> Path:
+                   well_net: str | None, wells: dict | None = None) -> Path:
     """Extracts out_dir/gds/CELL.gds into out_dir/extracted/CELL.spice (see the module's doc).
     ports gives the .subckt's order; by default the layout's port order. well_net is the net
-    that every deep n-well must be on, or None for a cell without one. Raises LayoutError."""
+    that every deep n-well must be on, or None for a cell without one. With the wells file's
+    data, each p-well's capacitor over the deep n-well is taken out. Raises LayoutError."""
     out_dir = Path(out_dir).resolve()
     gds = out_dir / "gds" / f"{cell}.gds"
     if not gds.exists() or gds.stat().st_size == 0:
@@ -221,6 +259,14 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
     check_well_net(tcl.with_suffix(".log").read_text(errors="replace"), ext_text, cell, well_net)
     raw = tcl.parent / f"{cell}_flat.spice"
     text, _ = tidy(raw.read_text(errors="replace"), cell, list(ports) if ports else None)
+    if wells and wells.get("pwells"):
+        from . import plan
+
+        try:
+            coefficient = plan.kit_coefficients()["pwell_over_dnwell"]
+        except plan.PlanError as e:
+            raise LayoutError(str(e)) from None
+        text = drop_pwell_overlap(text, wells, coefficient)
     path = out_dir / "extracted" / f"{cell}.spice"
     path.write_text(text)
     return path

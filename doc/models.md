@@ -153,13 +153,17 @@ extraction puts a further capacitor on each middle node that the plan leaves
 out: 13 to 157 fF to VSS (21 fF on attempt 0), from the junction's drop and the
 columns' edges. Magic also counts metal 4 over metal 3 across the whole MIM
 unit, some 4 % of the MIM's own capacitance beside it, so the plan counts it
-too, because signoff simulates that extraction. For the same reason the plan
-counts Magic's p-well over deep n-well capacitor, although the pump bench
-adds the kit's pw2dn junction of the same p-well, so that junction's
-capacitance stands twice in every signoff run. Without Magic's share the
-model reads VOUT 1.0 %, 1.5 % and 0.7 % higher on attempt 1 at tt, slow_cold
-and fast_hot (8.8 % at slow_cold on attempt 0). The double count stands in
-`signoff/pending` as `discus:extraction:pwell-twice`.
+too, because signoff simulates that extraction.
+
+Magic's extraction holds a linear capacitor of each p-well over the deep
+n-well (120 aF/um2 of its area, 0.24 pF a p-well on attempt 1), and the pump
+bench adds the kit's pw2dn junction of the same p-well. The merged extraction
+therefore takes each p-well's area times that coefficient off the capacitor
+between its body net and VOUT (`sky130_extract.drop_pwell_overlap`), so the
+junction counts once, as the kit's diode. The plan counts only the p-well's
+tap ring on that node. On attempt 1's first layout the double count had cost
+VOUT 1.0 %, 1.5 % and 0.7 % at tt, slow_cold and fast_hot in the model
+(8.8 % at slow_cold on attempt 0).
 
 `studies/wiring_plan/run.py` draws nine cells with the generator and sets the
 plan beside Magic's extraction (`doc/attempts_sky130.md` has its table). The
