@@ -10,6 +10,7 @@ import shlex
 import sys
 import tempfile
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import ExitStack
 from dataclasses import dataclass
@@ -28,9 +29,11 @@ PERIODS = 50                  # RF periods in each mean
 STEPS_PER_PERIOD = 20
 BAND = 0.1                    # settling band of the cold start, a share of its last period's mean
 SPACING_TOLERANCE = 1e-6      # of the sample times, relative to their spacing
-# Below this share of the whole change the three readings lie on a line, whose
-# exponential has no final value within reach.
-MIN_CURVATURE = 1e-3
+# The cold start's drift is read over the window of the specification's vout_drift
+# row (its "about" line), as the pump bench reads it, and held to that row's max.
+DRIFT_US = 2.0
+# The fit extrapolates no further than its readings moved: they then span at least a half-life.
+MAX_REMAINING = 1.0           # change still to come over the change seen
 # Planning estimate of the deep n-well with its ring: 3 um of n-well strip and ring
 # a diode along the row, 10 um across it. The drawn outline replaces it once laid out.
 OUTLINE_X_PER_DIODE_UM = 3.0
@@ -56,6 +59,7 @@ class Check:
     times_us: tuple[float, float, float]
     readings_v: tuple[float, float, float]
     fit: Fit | None               # none for a cold start
+    drift_pct: float | None       # cold start only
     t_settle_us: float | None     # cold start only
     run_s: float
 
@@ -79,21 +83,61 @@ def fit(times, values) -> Fit:
         raise DcCheckError(f"fit: times {t1:g}, {t2:g}, {t3:g} us do not increase")
     if abs((t3 - t2) - spacing) > SPACING_TOLERANCE * spacing:
         raise DcCheckError(f"fit: times {t1:g}, {t2:g}, {t3:g} us are not equally spaced")
-    readings = f"readings {v1:.6g}, {v2:.6g}, {v3:.6g} V"
+    readings = f"readings {v1:.6f}, {v2:.6f}, {v3:.6f} V"
     if v1 < v2 < v3:
         rising = True
     elif v1 > v2 > v3:
         rising = False
     else:
         raise DcCheckError(f"fit undecided: {readings} are not monotone")
-    ratio = (v1 - v2) / (v2 - v3)
+    first, second = v2 - v1, v3 - v2
+    ratio = first / second
     if ratio <= 1:
         raise DcCheckError(f"fit undecided: {readings} change by a ratio of {ratio:.6g}, not above 1, so they do not settle")
-    curvature = v1 + v3 - 2 * v2
-    if abs(curvature) <= MIN_CURVATURE * abs(v3 - v1):
-        raise DcCheckError(f"fit undecided: {readings} lie on a line; the run is too short for its time constant")
-    # (V1 * V3 - V2^2) / (V1 + V3 - 2 * V2), written without the difference of products
-    return Fit(final_v=v3 - (v3 - v2) ** 2 / curvature, tau_us=spacing / math.log(ratio), rising=rising)
+    # V_f - V3 = (V3 - V2)^2 / (V2 - V1 - (V3 - V2)), of the sign of the steps
+    remaining = second ** 2 / (first - second)
+    share = remaining / (v3 - v1)
+    if share > MAX_REMAINING:
+        raise DcCheckError(f"fit undecided: {readings} leave {share:.6g} times the change they saw still to come, "
+                           f"more than {MAX_REMAINING:g}; the run is too short for its time constant")
+    return Fit(final_v=v3 + remaining, tau_us=spacing / math.log(ratio), rising=rising)
+
+
+# SETTLING
+def drift_limit(kit: str, path: Path | None = None) -> float:
+    """The vout_drift row's largest value in the kit's specification, %."""
+    path = kits.limits_file(kit) if path is None else path
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise DcCheckError(f"{path} can't be read: {e}") from None
+    rows = [s for s in data.get("spec", []) if isinstance(s, dict) and s.get("name") == "vout_drift"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise DcCheckError(f"{path} holds no vout_drift row with a max")
+    return _finite(rows[0]["max"], f"{path}: vout_drift max")
+
+
+def previous_time(last_us: float, frf: float, periods: int = PERIODS) -> float:
+    """End of the cold start's earlier mean, DRIFT_US before its last reading, us."""
+    end_us = last_us - DRIFT_US
+    if end_us * 1e-6 < periods / frf * (1 - 1e-9):
+        raise DcCheckError(f"tstop_us: a cold start of {last_us:g} us can't read its drift, because the mean of "
+                           f"{periods} periods ending {DRIFT_US:g} us before its end would start before 0")
+    return end_us
+
+
+def drift(last_v: float, previous_v: float, limit_pct: float) -> float:
+    """The change from the earlier mean to the last, a share of the last, %. Raises
+    DcCheckError above limit_pct, because the run has then not settled."""
+    last_v = _finite(last_v, "drift: last mean")
+    previous_v = _finite(previous_v, "drift: earlier mean")
+    if last_v <= 0:
+        raise DcCheckError(f"unsettled: the output ends at {last_v:.6f} V, not above 0")
+    pct = 100 * abs(last_v - previous_v) / last_v
+    if pct > limit_pct:
+        raise DcCheckError(f"unsettled: the output moves {pct:.3g} % in its last {DRIFT_US:g} us "
+                           f"({previous_v:.6f} to {last_v:.6f} V), more than vout_drift's {limit_pct:g} %; run longer")
+    return pct
 
 
 # DECK
@@ -165,6 +209,8 @@ def deck(cells: str, corner_lines: list[str], params: dict, stages: int, start_v
     if times[0] * 1e-6 < window_s * (1 - 1e-9):
         raise DcCheckError(f"sample_us: the mean of {periods} periods ending at {times[0]:g} us would start before 0")
     cold = start_v == 0
+    if cold:
+        previous_us = previous_time(times[2], c["frf"], periods)
 
     lines = [f"* dccheck: {stages}-stage Dickson multiplier "
              + ("from a cold start" if cold else f"precharged to VOUT = {start_v:g} V")
@@ -206,6 +252,9 @@ def deck(cells: str, corner_lines: list[str], params: dict, stages: int, start_v
         lines += _mean_lines(f"vout_{i}", t * 1e-6 - window_s, t * 1e-6)
         lines += [f"echo t_{i}_us = {t:.9g}", f"print vout_{i}"]
     if cold:
+        lines.append(f"* MEAN BEFORE: {periods} periods ending at {previous_us:g} us")
+        lines += _mean_lines("vout_prev", previous_us * 1e-6 - window_s, previous_us * 1e-6)
+        lines.append("print vout_prev")
         # The output's RF ripple spans more than the band at slow_cold, so the band is
         # held against one-period means, on an even grid of steps_per_period a period.
         lines += ["* SETTLING: last one-period mean outside the band around the last one",
@@ -251,11 +300,11 @@ def figures(out: str, names: list[str], log: Path | str) -> dict[str, float]:
 
 
 def run_check(cells: str, corner_lines: list[str], params: dict, stages: int, start_v: float, tstop_us: float,
-              folder: Path, steps_per_period: int = STEPS_PER_PERIOD,
+              folder: Path, drift_max_pct: float, steps_per_period: int = STEPS_PER_PERIOD,
               sample_us: tuple[float, float, float] | None = None, periods: int = PERIODS) -> Check:
     """Runs one start in folder and reads it. A precharged start is fitted, and an
     undecided fit raises DcCheckError. A cold start (start_v = 0) is not fitted and
-    gives t_settle_us."""
+    gives t_settle_us, once its drift is at most drift_max_pct."""
     text = deck(cells, corner_lines, params, stages, start_v, tstop_us, steps_per_period, sample_us, periods)
     folder = Path(folder)
     began = time.monotonic()
@@ -266,12 +315,30 @@ def run_check(cells: str, corner_lines: list[str], params: dict, stages: int, st
     run_s = time.monotonic() - began
     cold = start_v == 0
     names = [f"{kind}_{i}{unit}" for i in (1, 2, 3) for kind, unit in (("t", "_us"), ("vout", ""))]
-    found = figures(out, names + (["t_settle_us"] if cold else []), folder / "ngspice.log")
+    found = figures(out, names + (["vout_prev", "t_settle_us"] if cold else []), folder / "ngspice.log")
     times = tuple(found[f"t_{i}_us"] for i in (1, 2, 3))
     readings = tuple(found[f"vout_{i}"] for i in (1, 2, 3))
-    return Check(start_v=start_v, times_us=times, readings_v=readings,
-                 fit=None if cold else fit(times, readings),
-                 t_settle_us=found["t_settle_us"] if cold else None, run_s=run_s)
+    if cold:
+        return Check(start_v=start_v, times_us=times, readings_v=readings, fit=None,
+                     drift_pct=drift(readings[2], found["vout_prev"], drift_max_pct),
+                     t_settle_us=found["t_settle_us"], run_s=run_s)
+    return Check(start_v=start_v, times_us=times, readings_v=readings, fit=fit(times, readings),
+                 drift_pct=None, t_settle_us=None, run_s=run_s)
+
+
+def bracket(checks: list[Check]) -> tuple[Check, Check] | None:
+    """The rising start that ends highest and the falling start that ends lowest, none
+    unless both ran. Raises DcCheckError when the rising one does not end below the falling one."""
+    rising = [c for c in checks if c.fit is not None and c.fit.rising]
+    falling = [c for c in checks if c.fit is not None and not c.fit.rising]
+    if not rising or not falling:
+        return None
+    low = max(rising, key=lambda c: c.readings_v[2])
+    high = min(falling, key=lambda c: c.readings_v[2])
+    if low.readings_v[2] >= high.readings_v[2]:
+        raise DcCheckError(f"no bracket: the start from {low.start_v:g} V rises to {low.readings_v[2]:.6f} V, "
+                           f"not below the {high.readings_v[2]:.6f} V that the start from {high.start_v:g} V falls to")
+    return low, high
 
 
 # PLANNED WELLS
@@ -315,7 +382,7 @@ def _line(corner: str, check: Check, command: str) -> str:
     readings = " ".join(f"vout_{i} = {v:.6f}" for i, v in enumerate(check.readings_v, 1))
     times = "/".join(f"{t:.4g}" for t in check.times_us)
     if check.fit is None:
-        result = f"t_settle_us = {check.t_settle_us:.3f}"
+        result = f"drift_pct = {check.drift_pct:.3f}, t_settle_us = {check.t_settle_us:.3f}"
         start = "cold start"
     else:
         result = (f"{'rising' if check.fit.rising else 'falling'}, final_v = {check.fit.final_v:.6f}, "
@@ -353,10 +420,13 @@ def main(argv: list[str] | None = None) -> int:
                                f"one of {', '.join(corners)}")
         corner = corners[args.corner]
         try:
-            conditions(corner.params)
+            frf = conditions(corner.params)["frf"]
         except DcCheckError as e:
             raise DcCheckError(f"corner {corner.name}: {e}") from None
-        sample_times(args.tstop_us)
+        last_us = sample_times(args.tstop_us)[2]
+        if args.cold:
+            previous_time(last_us, frf)
+        drift_max_pct = drift_limit(design.kit)
         wells = planned_wells(design)
     except (DcCheckError, DesignError, kits.KitError) as e:
         print(f"dccheck: {e}", file=sys.stderr)
@@ -381,7 +451,8 @@ def main(argv: list[str] | None = None) -> int:
                 folder = root / f"{corner.name}_{name}"
                 folder.mkdir(exist_ok=True)
                 try:
-                    return run_check(cells, lines, corner.params, design.n, start_v, args.tstop_us, folder)
+                    return run_check(cells, lines, corner.params, design.n, start_v, args.tstop_us, folder,
+                                     drift_max_pct)
                 except DcCheckError as e:
                     raise DcCheckError(f"{'cold start' if start_v == 0 else f'start {start_v:g} V'}: {e}") from None
 
@@ -396,11 +467,13 @@ def main(argv: list[str] | None = None) -> int:
     for check in checks:
         print(_line(corner.name, check, _command(args.design, corner.name, args.tstop_us,
                                                  None if check.fit is None else check.start_v)))
-    rising = [c for c in checks if c.fit is not None and c.fit.rising]
-    falling = [c for c in checks if c.fit is not None and not c.fit.rising]
-    if rising and falling:
-        low = max(rising, key=lambda c: c.readings_v[2])
-        high = min(falling, key=lambda c: c.readings_v[2])
+    try:
+        found = bracket(checks)
+    except DcCheckError as e:
+        print(f"dccheck: {corner.name}: {e}", file=sys.stderr)
+        return 1
+    if found is not None:
+        low, high = found
         print(f"{corner.name}: the output settles between vout_low = {low.readings_v[2]:.6f} "
               f"(rising from {low.start_v:g} V) and vout_high = {high.readings_v[2]:.6f} (falling from {high.start_v:g} V)")
     return 0

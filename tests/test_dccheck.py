@@ -1,5 +1,6 @@
 """The DC check from precharged starts (discus_pump.dccheck): its fit, its deck held
-against an RC whose answer is known, its failures and the planned wells."""
+against an RC whose answer is known, the cold start's settling, the bracket, its
+failures and the planned wells."""
 from __future__ import annotations
 
 import dataclasses
@@ -35,6 +36,7 @@ Rrf RF VSS 10k
 RC_FINAL_V = 1.0
 RC_TAU_US = 2.05
 RC_TSTOP_US = 6.0
+DRIFT_MAX_PCT = dccheck.drift_limit("sky130")
 
 
 def window_mean(start_v: float, t_us: float, window_us: float) -> float:
@@ -55,12 +57,22 @@ def test_fit_a_rising_exponential_by_hand():
 
 
 def test_fit_a_falling_exponential_by_hand():
-    # V = 0.2 + 0.4 exp(-t / 5 us) at 1, 2 and 3 us: ratio 0.05936428 / 0.04860337 = 1.2214025,
-    # tau = 1 / ln 1.2214025 = 5.0000 us; V_f = 0.00215218 / 0.01076091 = 0.2000 V.
-    f = dccheck.fit((1.0, 2.0, 3.0), (0.52749230, 0.46812802, 0.41952465))
+    # V = 0.2 + 0.4 exp(-t / 5 us) at 2, 4 and 6 us: ratio 0.08839643 / 0.05925391 = 1.4918244,
+    # tau = 2 / ln 1.4918244 = 5.0000 us; V_f = 0.00582850 / 0.02914252 = 0.2000 V.
+    f = dccheck.fit((2.0, 4.0, 6.0), (0.46812802, 0.37973159, 0.32047768))
     assert not f.rising
     assert f.final_v == pytest.approx(0.2, abs=1e-6)
     assert f.tau_us == pytest.approx(5.0, rel=1e-5)
+
+
+# With steps of 0.1 and 0.07071 V, V_f - V3 = 0.07071^2 / 0.02929 = 0.170703 V against
+# 0.17071 V seen (0.99996 of it); with 0.07072 V, 0.170810 against 0.17072 V (1.00053).
+@pytest.mark.parametrize("values, final_v", [
+    ((0.5, 0.6, 0.67071), 0.841413),
+    ((0.9, 0.8, 0.72929), 0.558587),
+])
+def test_fit_extrapolates_just_inside_the_change_it_saw(values, final_v):
+    assert dccheck.fit((1.0, 2.0, 3.0), values).final_v == pytest.approx(final_v, abs=1e-6)
 
 
 @pytest.mark.parametrize("times, values, says", [
@@ -68,7 +80,14 @@ def test_fit_a_falling_exponential_by_hand():
     ((2.0, 4.0, 6.0), (0.8, 0.8, 0.9), "not monotone"),
     ((2.0, 4.0, 6.0), (0.8, 0.85, 0.95), "not above 1"),
     ((2.0, 4.0, 6.0), (0.8, 0.85, 0.9), "not above 1"),
-    ((2.0, 4.0, 6.0), (0.8, 0.8500001, 0.9), "lie on a line"),
+    ((2.0, 4.0, 6.0), (0.8, 0.8500001, 0.9), "leave 124999 times"),
+    ((1.0, 2.0, 3.0), (0.5, 0.6, 0.67072), "leave 1.00053 times"),
+    ((1.0, 2.0, 3.0), (0.9, 0.8, 0.72928), "leave 1.00053 times"),
+    # 2 mV seen, 331 mV (V_f = 1.333 V) or with 1 uV less 248 mV (1.25 V) to come
+    ((1.0, 2.0, 3.0), (1.0, 1.001, 1.001997), "leave 165.917 times"),
+    ((1.0, 2.0, 3.0), (1.0, 1.001, 1.001996), "leave 124.251 times"),
+    # 0.2 + 0.4 exp(-t / 5 us) read only 2 us long, 0.4 of tau
+    ((1.0, 2.0, 3.0), (0.52749230, 0.46812802, 0.41952465), "leave 2.03325 times"),
     ((2.0, 4.0, 7.0), (0.81606028, 0.93233236, 0.97510647), "not equally spaced"),
     ((2.0, 2.0, 2.0), (0.81606028, 0.93233236, 0.97510647), "do not increase"),
     ((2.0, 4.0), (0.8, 0.9), "three"),
@@ -111,7 +130,7 @@ def test_deck_refuses_a_first_window_before_zero():
 # RC OF KNOWN ANSWER
 @pytest.mark.parametrize("start_v, rising", [(0.6, True), (1.4, False)])
 def test_run_check_reads_and_fits_an_rc(tmp_path, start_v, rising):
-    check = dccheck.run_check(RC, [], PARAMS, 1, start_v, RC_TSTOP_US, tmp_path)
+    check = dccheck.run_check(RC, [], PARAMS, 1, start_v, RC_TSTOP_US, tmp_path, DRIFT_MAX_PCT)
     assert check.times_us == pytest.approx((2.0, 4.0, 6.0))
     window_us = dccheck.PERIODS / PARAMS["frf"] * 1e6
     for t, v in zip(check.times_us, check.readings_v):
@@ -122,14 +141,107 @@ def test_run_check_reads_and_fits_an_rc(tmp_path, start_v, rising):
 
 
 def test_run_check_settles_an_rc_from_cold(tmp_path):
-    check = dccheck.run_check(RC, [], PARAMS, 1, 0.0, RC_TSTOP_US, tmp_path)
+    # At 14 us the RC lies 0.1 % short of its final value, so the band around its last
+    # mean moves the 90 % crossing at tau ln 10 = 4.720 us by 0.02 us.
+    check = dccheck.run_check(RC, [], PARAMS, 1, 0.0, 14.0, tmp_path, DRIFT_MAX_PCT)
     assert check.fit is None
-    # The last one-period mean, then the time its exponential reaches 90 % of it,
-    # half a period after the window's middle.
-    period_us = 1e6 / PARAMS["frf"]
-    last = window_mean(0.0, RC_TSTOP_US, period_us)
-    expected = -RC_TAU_US * math.log(1 - 0.9 * last / RC_FINAL_V) + period_us / 2
-    assert check.t_settle_us == pytest.approx(expected, rel=0.01)
+    assert check.t_settle_us == pytest.approx(RC_TAU_US * math.log(10), rel=0.01)
+    window_us = dccheck.PERIODS / PARAMS["frf"] * 1e6
+    last, before = window_mean(0.0, 14.0, window_us), window_mean(0.0, 14.0 - dccheck.DRIFT_US, window_us)
+    assert check.drift_pct == pytest.approx(100 * (last - before) / last, abs=0.01)
+
+
+@pytest.mark.parametrize("tstop_us, says", [
+    (2 * RC_TAU_US, "unsettled: the output moves 26"),
+    (0.5, "can't read its drift"),
+])
+def test_run_check_refuses_an_unsettled_cold_start(tmp_path, tstop_us, says):
+    with pytest.raises(DcCheckError, match=says):
+        dccheck.run_check(RC, [], PARAMS, 1, 0.0, tstop_us, tmp_path, DRIFT_MAX_PCT)
+
+
+# SETTLING
+@pytest.mark.parametrize("previous_v, drift_pct", [(0.9901, 0.99), (1.0099, 0.99)])
+def test_drift_just_inside_its_limit(previous_v, drift_pct):
+    assert dccheck.drift(1.0, previous_v, 1.0) == pytest.approx(drift_pct)
+
+
+@pytest.mark.parametrize("last_v, previous_v, says", [
+    (1.0, 0.9899, "moves 1.01 %"),
+    (1.0, 1.0101, "moves 1.01 %"),
+    (0.0, 0.0, "not above 0"),
+    (math.nan, 0.9, "finite"),
+])
+def test_drift_refuses_an_unsettled_run(last_v, previous_v, says):
+    with pytest.raises(DcCheckError, match=says):
+        dccheck.drift(last_v, previous_v, 1.0)
+
+
+def test_drift_limit_is_the_specification_row(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "vout_dc"\nmin = 1.0\n\n[[spec]]\nname = "vout_drift"\nmax = 2.5\n')
+    assert dccheck.drift_limit("sky130", limits) == 2.5
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[spec]]\nname = "vout_dc"\nmin = 1.0\n', "no vout_drift row"),
+    ('[[spec]]\nname = "vout_drift"\nmin = 1.0\n', "no vout_drift row"),
+    ('[[spec]]\nname = "vout_drift"\nmax = "one"\n', "finite"),
+    ('[[spec]\nname = "vout_drift"\n', "can't be read"),
+])
+def test_drift_limit_refuses_a_missing_or_garbled_row(tmp_path, text, says):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(DcCheckError, match=says):
+        dccheck.drift_limit("sky130", limits)
+
+
+# BRACKET
+def ended(start_v: float, last_v: float, rising: bool) -> dccheck.Check:
+    return dccheck.Check(start_v=start_v, times_us=(20.0, 40.0, 60.0), readings_v=(0.0, 0.0, last_v),
+                         fit=dccheck.Fit(final_v=last_v, tau_us=1.0, rising=rising),
+                         drift_pct=None, t_settle_us=None, run_s=0.0)
+
+
+RISING = [ended(0.9, 1.05, True), ended(1.0, 1.08, True)]
+FALLING = [ended(1.2, 1.12, False), ended(1.3, 1.11, False)]
+
+
+@pytest.mark.parametrize("rising", [RISING, RISING[::-1]])
+@pytest.mark.parametrize("falling", [FALLING, FALLING[::-1]])
+def test_bracket_picks_the_highest_rising_and_the_lowest_falling(rising, falling):
+    low, high = dccheck.bracket(rising + falling)
+    assert (low.start_v, high.start_v) == (1.0, 1.3)
+
+
+@pytest.mark.parametrize("rising_v, falling_v, says", [
+    (1.109999, 1.11, None),
+    (1.11, 1.11, "rises to 1.110000 V, not below the 1.110000 V"),
+    (1.110001, 1.11, "rises to 1.110001 V, not below the 1.110000 V"),
+    (1.12, 1.11, "rises to 1.120000 V, not below the 1.110000 V"),
+])
+def test_bracket_refuses_a_rising_start_that_ends_above_the_falling(rising_v, falling_v, says):
+    checks = [ended(1.0, rising_v, True), ended(1.2, falling_v, False)]
+    if says is None:
+        assert dccheck.bracket(checks) == (checks[0], checks[1])
+    else:
+        with pytest.raises(DcCheckError, match=says):
+            dccheck.bracket(checks)
+
+
+def test_bracket_needs_both_directions():
+    assert dccheck.bracket(RISING) is None
+    assert dccheck.bracket(FALLING) is None
+
+
+def test_command_line_fails_on_a_contradicting_bracket(capsys, monkeypatch):
+    finals = {1.0: ended(1.0, 1.12, True), 1.2: ended(1.2, 1.11, False)}
+    monkeypatch.setattr(dccheck, "run_check", lambda *args, **kwargs: finals[args[4]])
+    args = [str(PROVING), "--corner", "tt", "--start", "1.0", "--start", "1.2", "--tstop-us", "60"]
+    assert dccheck.main(args) == 1
+    err = capsys.readouterr().err
+    assert err == ("dccheck: tt: no bracket: the start from 1 V rises to 1.120000 V, "
+                   "not below the 1.110000 V that the start from 1.2 V falls to\n")
 
 
 # FAILURES
@@ -154,12 +266,24 @@ def test_figures_refuse_a_garbled_value():
 def test_run_check_fails_on_bad_output(tmp_path, monkeypatch, out, says):
     monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder: out)
     with pytest.raises(DcCheckError, match=says):
-        dccheck.run_check(RC, [], PARAMS, 1, 0.6, RC_TSTOP_US, tmp_path)
+        dccheck.run_check(RC, [], PARAMS, 1, 0.6, RC_TSTOP_US, tmp_path, DRIFT_MAX_PCT)
+
+
+@pytest.mark.parametrize("out, says", [
+    (GOOD + "t_settle_us = 1\n", "no vout_prev"),
+    (GOOD + "vout_prev = 0.94\n", "no t_settle_us"),
+    (GOOD + "vout_prev = 0.9x4\nt_settle_us = 1\n", "garbled vout_prev"),
+])
+def test_cold_start_fails_on_bad_output(tmp_path, monkeypatch, out, says):
+    monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder: out)
+    with pytest.raises(DcCheckError, match=says):
+        dccheck.run_check(RC, [], PARAMS, 1, 0.0, RC_TSTOP_US, tmp_path, DRIFT_MAX_PCT)
 
 
 def test_run_check_fails_on_a_bad_deck(tmp_path):
     with pytest.raises(DcCheckError, match="ngspice failed"):
-        dccheck.run_check(RC.replace("Cout VOUT VSS 18p", "XCout VOUT VSS no_such_cell"), [], PARAMS, 1, 0.6, RC_TSTOP_US, tmp_path)
+        dccheck.run_check(RC.replace("Cout VOUT VSS 18p", "XCout VOUT VSS no_such_cell"), [], PARAMS, 1, 0.6, RC_TSTOP_US,
+                          tmp_path, DRIFT_MAX_PCT)
 
 
 @pytest.mark.parametrize("args, says", [
@@ -169,6 +293,7 @@ def test_run_check_fails_on_a_bad_deck(tmp_path):
     ([str(PROVING), "--corner", "tt", "--tstop-us", "20"], "at least one"),
     ([str(PROVING), "--corner", "tt", "--start", "0.2", "--tstop-us", "0"], "tstop-us"),
     ([str(PROVING), "--corner", "tt", "--start", "0.2"], "tstop-us"),
+    ([str(PROVING), "--corner", "tt", "--cold", "--tstop-us", "2"], "can't read its drift"),
 ])
 def test_command_line_refuses_bad_input(capsys, args, says):
     assert dccheck.main(args) == 2

@@ -346,8 +346,14 @@ model (3 min 9 s on eight cores).
 p-wells' junctions, precharges every pump node at its share of each start, and
 averages VOUT over 50 whole periods at a third, two thirds and the whole of the
 run; three equally spaced averages give the final value and the time constant
-of an exponential. `tests/test_dccheck.py` holds the averaging and the fit
-against an RC stand-in of known final value and time constant. The points are
+of an exponential. A fit is refused when the change still to come exceeds the
+change that its readings saw, because the readings then span less than a
+half-life. Two starts bracket the final value only when the rising one ends
+below the falling one, and the check fails otherwise. A cold start gives
+t_settle_us only from a run that has settled, so its output may drift no more
+than the vout_drift row allows, read as the pump bench reads it.
+`tests/test_dccheck.py` holds the averaging and the fit against an RC
+stand-in of known final value and time constant. The points are
 `studies/design_map/*.toml`, and the runs below are these commands, on the
 tree that moved the design file (each start a run of its own, side by side).
 They check schematics, so the model beside them is the one without wiring, as
