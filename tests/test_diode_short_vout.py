@@ -4,8 +4,10 @@ for the built bench's own run length. Run by `make fault-vout`, not by `make tes
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -26,11 +28,19 @@ def limit(name: str, bound: str) -> float:
     return next(s[bound] for s in specs if s["name"] == name)
 
 
-def test_a_shorted_diode_leaves_vout_under_the_row(tmp_path):
-    # The copy sits outside the project, so that signoff's own fault copies never take it.
-    tree = patched_tree(PATCH, tmp_path / "tree", KIT)
+@pytest.fixture
+def runs():
+    """A folder of the run's own outside the project, so that signoff's fault copies never
+    take it, and outside pytest's base folder, which other pytest runs prune."""
+    folder = Path(tempfile.mkdtemp(prefix="discus-fault-", dir="/var/tmp"))
+    yield folder
+    shutil.rmtree(folder, ignore_errors=True)
+
+
+def test_a_shorted_diode_leaves_vout_under_the_row(runs):
+    tree = patched_tree(PATCH, runs / "tree", KIT)
     built = tree / "build" / KIT
-    folder = tmp_path / CORNER
+    folder = runs / CORNER
     folder.mkdir(parents=True, exist_ok=True)
     corner, header = benches.corner_header(KIT, CORNER)
     (folder / "header.spice").write_text(header)

@@ -73,3 +73,11 @@ def test_no_pwell_leaves_the_netlist():
 
 def test_the_kit_coefficient_is_magics():
     assert kit_coefficients()["pwell_over_dnwell"] == pytest.approx(120.0)
+
+
+def test_a_short_puts_both_pwells_on_the_net_that_holds_their_labels():
+    # D2A's body o1 joined to m1 by a short: 100 + 150 fF come off m1's 300 fF to VOUT
+    joined = NETLIST.replace("C2 VOUT o1 1e-13\nC3 VOUT o1 5e-14\n", "")
+    out = drop_pwell_overlap(joined, wells(("D1B", "m1", 1000.0), ("D2A", "o1", 1500.0)), 100.0,
+                             {"o1": "m1", "m1": "m1", "VOUT": "VOUT"})
+    assert caps(out)[("VOUT", "m1")] == pytest.approx(50e-15, rel=1e-6)

@@ -150,11 +150,14 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}
 
 
-def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float) -> str:
+def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float, names: dict[str, str] | None = None) -> str:
     """The merged netlist without Magic's capacitor of each p-well over the deep n-well
     (its drawn area times af_per_um2, the kit's Magic coefficient), taken off the
     capacitors between the p-well's body net and the well's net. The pump bench adds
-    the kit's pw2dn junction of the same p-well, which would otherwise count twice."""
+    the kit's pw2dn junction of the same p-well, which would otherwise count twice.
+    names maps a label to the net that holds it (node_names), for a net that a short
+    has joined to another under that other's name."""
+    names = names or {}
     if not wells.get("pwells"):
         return text
     well = wells.get("well_net")
@@ -164,7 +167,7 @@ def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float) -> str:
         raise LayoutError(f"the p-well over deep n-well coefficient {af_per_um2!r} aF/um2 is not positive")
     owed: dict[tuple[str, str], float] = {}
     for p in wells["pwells"]:
-        key = tuple(sorted((p["body"], well)))
+        key = tuple(sorted((names.get(p["body"], p["body"]), names.get(well, well))))
         owed[key] = owed.get(key, 0.0) + p["area_um2"] * af_per_um2 * 1e-18
     lines = text.splitlines()
     held: dict[tuple[str, str], list[int]] = {}
@@ -266,7 +269,7 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
             coefficient = plan.kit_coefficients()["pwell_over_dnwell"]
         except plan.PlanError as e:
             raise LayoutError(str(e)) from None
-        text = drop_pwell_overlap(text, wells, coefficient)
+        text = drop_pwell_overlap(text, wells, coefficient, node_names(ext_text))
     path = out_dir / "extracted" / f"{cell}.spice"
     path.write_text(text)
     return path
