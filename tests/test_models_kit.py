@@ -216,6 +216,8 @@ def test_tables_by_stage_take_each_stage_its_own_length(tmp_path):
     heads = [(tmp_path / "models" / f"diode_tt_s{k}.csv").read_text().splitlines()[2] for k in (1, 3, 5)]
     assert "L=1," in heads[0] and "diffusion of 150 fingers" in heads[0]
     assert "L=0.5," in heads[1] and "L=0.15," in heads[2]
+    made_for = json.loads((tmp_path / "models" / "plates_tt.json").read_text())["dickson"]["stages"]
+    assert [s["l_um"] for s in made_for] == [1.0, 1.0, 0.5, 0.5, 0.15] and made_for[4]["fingers"] == 30
     wells = json.loads((tmp_path / "models" / "pwells.json").read_text())["pwells"]
     assert wells[0]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 1.0, 150)["area_um2"])
     assert wells[4]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 0.15, 30)["area_um2"])
@@ -282,6 +284,7 @@ def test_finger_table_refuses_short_or_garbled_output(tmp_path, monkeypatch, tex
 def test_plates_table_reads_every_well_point(tmp_path, monkeypatch):
     table = _fake_plates(tmp_path, monkeypatch, _plates_text())
     assert len(table["well_reverse_V"]) == 101 and table["c_store_unit_F"] == 1.8e-12
+    assert table["dickson"] == dataclasses.asdict(design.load(PROVING).dickson)
 
 
 @pytest.mark.parametrize("text, says", [

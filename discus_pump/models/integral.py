@@ -19,6 +19,7 @@ from scipy.optimize import brentq
 
 from ..layout import plan
 from ..layout.plan import NO_WIRING, Wiring
+from ..design import STAGE_KEYS
 from .iv import ModelError, numbers, table_names
 
 # QUADRATURE
@@ -210,11 +211,41 @@ def load_pwells(path: Path, stages: int) -> tuple[list[dict], str]:
     return wells, wells[0]["source"]
 
 
+def same_sizes(design, path: Path) -> None:
+    """Raises ModelError naming the first key of the design whose value differs from
+    the one that the plates table at `path` and the diode tables beside it were made
+    for, so that the model never solves one design on another's tables."""
+    data = _json(path, "capacitor table")
+    made = data.get("dickson") if isinstance(data, dict) else None
+    stages = made.get("stages") if isinstance(made, dict) else None
+    if not isinstance(stages, list) or not all(isinstance(s, dict) for s in stages):
+        raise ModelError(f"{path}: names no sizes of the design it was made for; make build writes them")
+
+    def differs(key: str, ours, theirs, where: str = "") -> ModelError:
+        shown = f"{ours:g}" if isinstance(ours, (int, float)) else repr(ours)
+        return ModelError(f"{key} = {shown}{where} of {design.path} differs from {theirs!r} of the tables "
+                          f"{path}, which were made for another design; make build makes this design's tables")
+
+    if data.get("frequency_hz") != design.frequency_hz:
+        raise differs("frequency_hz", design.frequency_hz, data.get("frequency_hz"))
+    if len(stages) != design.n:
+        raise differs("stages", design.n, len(stages))
+    d = design.dickson
+    for key in STAGE_KEYS:
+        for k, (ours, theirs) in enumerate(zip(d.stages, stages), 1):
+            if getattr(ours, key) != theirs.get(key):
+                raise differs(f"dickson.{key}", getattr(ours, key), theirs.get(key), f" (stage {k})")
+    for key in ("unit_w_um", "body_tie", "couple_unit_um", "store_unit_um"):
+        if getattr(d, key) != made.get(key):
+            raise differs(f"dickson.{key}", getattr(d, key), made.get(key))
+
+
 def design_parts(design, models: Path, corner: str, wired: bool = True) -> tuple[list[StageParts], Plates, str]:
     """The stages of a built design at a corner, from its tables in `models`; with
     `wired`, each stage carries the placement plan's wiring (the laid-out cell), and
-    without it none (the schematic)."""
+    without it none (the schematic). Tables made for other sizes raise ModelError."""
     plates_name, diode_names = table_names(design, corner)
+    same_sizes(design, models / plates_name)
     plates = load_plates(models / plates_name)
     wells, source = load_pwells(models / "pwells.json", design.n)
     try:

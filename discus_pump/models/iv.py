@@ -2,6 +2,7 @@
 library: `python3 -m discus_pump.models.iv DESIGN OUT_DIR [CORNER ...]`."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import os
@@ -252,9 +253,11 @@ def plates_table(design: Design, corner: kits.Corner, folder: Path, command: str
         raise ModelError(f"ngspice printed {len(reverse)} of {expected} well points"
                          f"{' and no ' + missing[0] if missing else ''}; see {folder / 'ngspice.log'}")
     d = design.dickson
+    # The sizes of every stage, so that the model refuses another design on these tables.
     return {"made_by": command, "corner": corner.name, "frequency_hz": design.frequency_hz,
             "couple_unit_um": d.couple_unit_um, "store_unit_um": d.store_unit_um, **plates,
-            "well_reverse_V": reverse, "well_c_area_F_per_um2": area, "well_c_perimeter_F_per_um": perimeter}
+            "well_reverse_V": reverse, "well_c_area_F_per_um2": area, "well_c_perimeter_F_per_um": perimeter,
+            "dickson": dataclasses.asdict(d)}
 
 
 def table_names(design: Design, corner: str) -> tuple[str, list[str]]:

@@ -100,8 +100,13 @@ that made it.
 | file | what it holds |
 |---|---|
 | `diode_CORNER_sK.csv` | one finger of stage K's device from -1.2 V to +0.8 V in 5 mV steps, body on the anode as in the isolated p-well: the anode current (DC sweep), the capacitance at the carrier (an AC run at every point of the same sweep), and the anode's charge, the running integral of that capacitance |
-| `plates_CORNER.json` | one unit of each capacitor at the carrier, and the pw2dn junction per um2 and per um of perimeter at reverse biases from 0 to 5 V in 50 mV steps |
+| `plates_CORNER.json` | one unit of each capacitor at the carrier, and the pw2dn junction per um2 and per um of perimeter at reverse biases from 0 to 5 V in 50 mV steps, with the carrier and every size of the `[dickson]` table that the corner's tables were made for |
 | `pwells.json` | the upper p-well of each stage, drawn or planned |
+
+The model refuses a design whose carrier, stage count or any size of
+`[dickson]` differs from the one that a plates table names, with one line
+naming the key. Otherwise it would solve that design on the diodes and p-wells
+of the built one and set the result beside the built design's transient.
 
 Every corner of the specification (`signoff/frontend_sky130.limits.toml`) is
 modelled with the kit's corner library: its section for the process, with the
