@@ -7,8 +7,10 @@ import json
 import math
 import os
 import shutil
+import signal
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 from . import design as design_mod
@@ -19,6 +21,13 @@ PARTS = ("netlists", "layout", "models")
 
 class StepError(Exception):
     """A build step that failed; the message is one line naming the step."""
+
+
+class Stopped(BaseException):
+    """A stop signal during a build; its argument is the signal's number."""
+
+
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
 # The pump bench runs at least four times the slowest corner's settle estimate, so
@@ -67,17 +76,29 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
                                                                  estimates=[e.line() for e in estimates]))
 
 
-def write_layout(d: design_mod.Design, out: Path) -> None:
+def draw_layout(d: design_mod.Design, out: Path) -> None:
     if d.kit != "sky130":
         raise StepError(f"layout: no layout generator for kit {d.kit!r} yet")
-    from .layout import sky130_extract, sky130_magic
+    from .layout import sky130_magic
 
     tcl = sky130_magic.write_dickson_tcl(d, out)
     sky130_magic.run_magic(tcl, out)
-    wells = json.loads(sky130_magic.write_wells(d, out).read_text())
+    sky130_magic.write_wells(d, out)
+
+
+def write_extraction(d: design_mod.Design, out: Path) -> None:
+    from .layout import sky130_extract, sky130_magic
+
+    wells = json.loads((out / "layout" / f"{sky130_magic.CELL}_wells.json").read_text())
     # Parallel gate fingers merged: signoff simulates this netlist (extracted = ...).
     # The deep n-well must lie on the net that the wells file gives the benches.
     sky130_extract.extract_merged("dickson", out, ports=sky130_magic.PORTS, well_net=wells.get("well_net"))
+
+
+def write_layout(d: design_mod.Design, out: Path) -> None:
+    """The drawn cell and its merged extraction, as the build's layout part makes them."""
+    draw_layout(d, out)
+    write_extraction(d, out)
 
 
 def write_models(d: design_mod.Design, out: Path) -> None:
@@ -90,8 +111,55 @@ def write_models(d: design_mod.Design, out: Path) -> None:
         raise StepError(f"models: {e}") from None
 
 
-def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Path:
-    """Builds the design into build_root/KIT; returns that folder."""
+def steps(only: str | None) -> list[tuple[str, str, object]]:
+    """The steps of a build or of one part, in order, each with a line for the user.
+    The models' tables take the drawn p-wells, and the pump's run length takes the models."""
+    found = []
+    if only in (None, "layout"):
+        found += [("layout", "renders layout/dickson.tcl, and Magic draws the multiplier into gds/dickson.gds",
+                   draw_layout),
+                  ("extraction", "Magic extracts the drawn cell into extracted/dickson.spice", write_extraction)]
+    if only in (None, "models"):
+        found.append(("tables", "ngspice tabulates the diodes, capacitor units and p-wells at every corner "
+                                "into models/", write_models))
+    if only in (None, "netlists"):
+        found.append(("netlists", "renders cells/dickson.spice and benches/pump.sp, the bench's run from the "
+                                  "settle estimate", write_netlists))
+    return found
+
+
+def name_final(tmp: Path, final: Path) -> None:
+    """Rewrites every text file under tmp that names tmp so that it names final: the
+    steps write into tmp, and their scripts and logs must stay true after the rename.
+    A file holding a NUL byte is binary and is left as it is."""
+    old, new = tmp.name.encode(), final.name.encode()
+    for path in tmp.rglob("*"):
+        if path.is_symlink() or not path.is_file():
+            continue
+        data = path.read_bytes()
+        if old in data and b"\0" not in data:
+            path.write_bytes(data.replace(old, new))
+
+
+def swap(tmp: Path, final: Path) -> None:
+    """Puts tmp in final's place. The stop signals wait until both renames and the
+    removal of the earlier build are done, so a stop never leaves final missing."""
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    try:
+        old = None
+        if final.exists():
+            old = final.with_name(f".{final.name}.old-{os.getpid()}")
+            final.rename(old)
+        tmp.rename(final)
+        if old is not None:
+            shutil.rmtree(old, ignore_errors=True)
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+
+
+def build(d: design_mod.Design, build_root: Path, only: str | None = None, say=lambda line: None) -> Path:
+    """Builds the design into build_root/KIT, giving `say` a line as each step starts;
+    returns that folder. On any failure or stop the temporary folder is removed."""
     final = build_root / d.kit
     build_root.mkdir(parents=True, exist_ok=True)
     if only is not None and not final.is_dir():
@@ -101,24 +169,28 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None) -> Pa
         if only is not None:
             shutil.rmtree(tmp)
             shutil.copytree(final, tmp, symlinks=True)
-        # The models' tables take the drawn p-wells, and the pump's run length takes the models.
-        if only in (None, "layout"):
-            write_layout(d, tmp)
-        if only in (None, "models"):
-            write_models(d, tmp)
-        if only in (None, "netlists"):
-            write_netlists(d, tmp)
-        old = None
-        if final.exists():
-            old = build_root / f".{d.kit}.old-{os.getpid()}"
-            final.rename(old)
-        tmp.rename(final)
-        if old is not None:
-            shutil.rmtree(old, ignore_errors=True)
+        todo = steps(only)
+        for k, (name, what, step) in enumerate(todo, 1):
+            say(f"{name} ({k}/{len(todo)}): {what}")
+            step(d, tmp)
+        name_final(tmp, final)
+        swap(tmp, final)
     except BaseException:
         shutil.rmtree(tmp, ignore_errors=True)
         raise
     return final
+
+
+def stop(signum: int, frame) -> None:
+    # The clean-up after the first stop signal runs to its end: later ones are ignored.
+    for s in STOP_SIGNALS:
+        signal.signal(s, signal.SIG_IGN)
+    raise Stopped(signum)
+
+
+def model_vout(d: design_mod.Design, models: Path) -> str:
+    """The integral model's VOUT at each corner on the built tables, with the plan's wiring."""
+    return ", ".join(f"{e.corner} {e.v_f:.3f} V" for e in settle_estimates(d, models))
 
 
 # The design's keys and the corner's params that set the pump's operating point.
@@ -291,8 +363,29 @@ def main(argv: list[str] | None = None) -> int:
             print(f"discus-pump: model: {e}", file=sys.stderr)
             return 1
         return 0
+    return run_build(d, args)
+
+
+def run_build(d: design_mod.Design, args) -> int:
+    from . import kits
+    from .models.iv import ModelError
+
+    def say(line: str) -> None:
+        print(f"discus-pump: {line}", flush=True)
+
+    start = time.monotonic()
+    say(f"building {d.path} into {Path(args.build_dir) / d.kit}" + (f", {args.only} only" if args.only else ""))
+    # A signal that the caller set to be ignored (nohup, a background job) stays ignored.
+    previous = {s: signal.getsignal(s) for s in STOP_SIGNALS}
+    for s, handler in previous.items():
+        if handler is not signal.SIG_IGN:
+            signal.signal(s, stop)
     try:
-        out = build(d, Path(args.build_dir), args.only)
+        out = build(d, Path(args.build_dir), args.only, say)
+    except Stopped as e:
+        print(f"discus-pump: build stopped by {signal.Signals(e.args[0]).name}; its temporary folder is removed",
+              file=sys.stderr)
+        return 128 + e.args[0]
     except StepError as e:
         print(f"discus-pump: {e}", file=sys.stderr)
         return 1
@@ -300,7 +393,16 @@ def main(argv: list[str] | None = None) -> int:
         first = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
         print(f"discus-pump: build failed: {first}", file=sys.stderr)
         return 1
-    print(f"discus-pump: built {out}")
+    finally:
+        for s, handler in previous.items():
+            signal.signal(s, handler)
+    say(f"built {out} in {time.monotonic() - start:.0f} s: the layout in gds/ and layout/, the extraction in "
+        "extracted/, the tables in models/, the netlists in cells/ and benches/")
+    try:
+        say(f"integral model VOUT with the plan's wiring: {model_vout(d, out / 'models')} "
+            "(make model sets it beside the last signoff run)")
+    except (ModelError, kits.KitError, ValueError) as e:
+        say(f"integral model: not solved on the built tables: {e}")
     return 0
 
 

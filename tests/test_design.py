@@ -243,7 +243,7 @@ def test_failed_step_leaves_no_half_build(tmp_path, monkeypatch, capsys):
         (where / "layout" / "half.tcl").write_text("half\n")
         raise RuntimeError("magic: exit 1\nmore detail")
 
-    monkeypatch.setattr(cli, "write_layout", broken)
+    monkeypatch.setattr(cli, "draw_layout", broken)
     rc = cli.main(["build", str(PROVING), "--build-dir", str(out)])
     err = capsys.readouterr().err
     assert rc == 1 and err.count("\n") == 1 and "magic: exit 1" in err

@@ -296,8 +296,18 @@ def write_tables(design: Design, out_dir: Path, command: str, wells_path: Path |
                 return models / name, finger_table(design.kit, corner, stage.l_um, d.unit_w_um, stage.fingers,
                                                    design.frequency_hz, folder, command)
             return models / name, json.dumps(plates_table(design, corner, folder, command), indent=1) + "\n"
-        with ThreadPoolExecutor(max_workers=workers or min(len(jobs), os.cpu_count() or 1)) as pool:
+        pool = ThreadPoolExecutor(max_workers=workers or min(len(jobs), os.cpu_count() or 1))
+        try:
             results = list(pool.map(one, jobs))
+        except BaseException as e:
+            # A stop (KeyboardInterrupt or the build's signal) drops the runs not yet started
+            # and kills those running, so that the process exits at once.
+            if not isinstance(e, Exception):
+                pool.shutdown(wait=False, cancel_futures=True)
+                ngspice.stop_all()
+            raise
+        finally:
+            pool.shutdown()
     results.append((models / "pwells.json", json.dumps({"made_by": command, "pwells": pwells}, indent=1) + "\n"))
     written = []
     for path, text in results:
