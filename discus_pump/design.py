@@ -12,15 +12,21 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kits import STRIP_SHARED_UM
+from .kits import CAPACITOR_DENSITY, DIODE, DIODE_RATED_V
+from .layout import plan
 
 KITS = ("sky130", "sg13g2")
 BODY_TIES = ("gate", "vss")
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-# The largest side a drawn cell may take. The generator lays the 2N diodes in one
-# row and each capacitor's units in one column, so this bounds the finger and unit
-# counts. A count far past it kept Magic drawing for minutes with no output.
+# The largest side a drawn cell may take. The check counts the cell as the layout
+# generator draws it (the placement plan, discus_pump/layout/plan.py): the 2N diodes in
+# one row, and each capacitor a near-square array of its units at the kit's drawn
+# pitch, 33.06 um across and 31.6 um along a column for a 30 um unit. A count far past
+# it kept Magic drawing for minutes with no output.
 MAX_SIDE_UM = 4000.0
+# The carrier range: the UHF band, for which the thesis derives the multiplier's
+# models and within which the kit's quasi-static device models are used.
+FREQUENCY_RANGE_HZ = (300e6, 3e9)
 
 
 class DesignError(Exception):
@@ -201,29 +207,81 @@ def _dickson(table: object, n: int) -> Dickson:
                    stages=stages)
 
 
+def _unit_area_um2(side: float) -> float:
+    """One unit as drawn, at the kit's pitch both ways."""
+    return (side + plan.MIM_STEP_X_UM) * (side + plan.MIM_STEP_Y_UM)
+
+
+def largest_load(kit: str, d: Dickson, amplitude_v: float, frequency_hz: float) -> tuple[float, int]:
+    """The load that the least coupling capacitor carries with ideal diodes, and its
+    stage: each carrier period it moves at most C times the 2 amplitude_v swing, and
+    the load's charge passes every stage."""
+    area, perimeter = CAPACITOR_DENSITY[kit]
+    unit = area * d.couple_unit_um ** 2 + perimeter * 4 * d.couple_unit_um
+    stage = min(range(1, len(d.stages) + 1), key=lambda k: d.stages[k - 1].couple_units)
+    return 2 * amplitude_v * frequency_hz * unit * d.stages[stage - 1].couple_units, stage
+
+
+def _overflow(d: Dickson) -> tuple[str, str] | None:
+    """The key that takes the drawn cell past MAX_SIDE_UM and what its sizes make; None
+    when the cell fits. Sizes far past it are refused before the floorplan is sought."""
+    n = len(d.stages)
+    row = plan.row_um(d.unit_w_um, min(d.couple_unit_um, d.store_unit_um), d.stages)
+    fingers = f"{'+'.join(str(2 * s.fingers) for s in d.stages)} fingers make a row of {2 * n} diodes {row:.0f} um long"
+    side_limit = f"more than the {MAX_SIDE_UM:g} um a side may take"
+    if row > MAX_SIDE_UM:
+        return "fingers", f"{fingers}, {side_limit}"
+    units = {}
+    for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
+        units[key] = (f"{'/'.join(str(getattr(s, key)) for s in d.stages)} units of {side:g} um, drawn at "
+                      f"{side + plan.MIM_STEP_X_UM:g} x {side + plan.MIM_STEP_Y_UM:g} um a unit,")
+        if sum(getattr(s, key) for s in d.stages) * _unit_area_um2(side) > MAX_SIDE_UM ** 2:
+            return key, (f"{units[key]} need more than {MAX_SIDE_UM ** 2 / 1e6:g} mm2, "
+                         f"the area of a cell {MAX_SIDE_UM:g} um a side")
+    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+    if max(floor.width_um, floor.height_um) <= MAX_SIDE_UM:
+        return None
+    if floor.height_um > MAX_SIDE_UM:
+        sides = {"couple_units": floor.couple_height_um, "store_units": floor.store_height_um}
+    else:
+        sides = {"fingers": row, "couple_units": floor.couple_width_um, "store_units": floor.store_width_um}
+    key = max(sides, key=sides.get)
+    cell = f"a cell of {floor.width_um:.0f} x {floor.height_um:.0f} um, {side_limit}"
+    return key, f"{fingers} and {cell}" if key == "fingers" else f"{units[key]} make {cell}"
+
+
+def fits(d: Dickson) -> bool:
+    """The drawn cell within MAX_SIDE_UM a side."""
+    return _overflow(d) is None
+
+
 def largest_counts(d: Dickson, n: int) -> dict[str, int]:
-    """The most fingers and capacitor units that fit MAX_SIDE_UM, each stage at its own
-    length: the row of 2N diodes at one gate length and one shared strip a finger, and
-    a column of square units. Fingers: the most for every stage at the longest L."""
-    finger_pitch = max(s.l_um for s in d.stages) + STRIP_SHARED_UM
-    return {"fingers": int(MAX_SIDE_UM // (2 * n * finger_pitch)),
-            "couple_units": int(MAX_SIDE_UM // d.couple_unit_um),
-            "store_units": int(MAX_SIDE_UM // d.store_unit_um)}
+    """The most fingers and capacitor units that the drawn cell holds within
+    MAX_SIDE_UM, the same for every stage and the other sizes as they are; fingers with
+    every diode at the longest L."""
+    def most(fits, high: int) -> int:
+        low = 0
+        while low < high:
+            middle = (low + high + 1) // 2
+            low, high = (middle, high) if fits(middle) else (low, middle - 1)
+        return low
+
+    longest = max(s.l_um for s in d.stages)
+    found = {"fingers": most(lambda f: fits(d.resized(n, l_um=longest, fingers=f)),
+                             int(MAX_SIDE_UM // (2 * n * plan.finger_pitch(longest))))}
+    for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
+        found[key] = most(lambda u: fits(d.resized(n, **{key: u})),
+                          int(MAX_SIDE_UM ** 2 // (n * _unit_area_um2(side))))
+    return found
 
 
 def _fits(d: Dickson, n: int) -> None:
-    row = sum(2 * s.fingers * (s.l_um + STRIP_SHARED_UM) for s in d.stages)
-    if row > MAX_SIDE_UM:
-        most = largest_counts(d, n)
-        raise DesignError(f"dickson.fingers: {'+'.join(str(2 * s.fingers) for s in d.stages)} fingers make a row of "
-                          f"{2 * n} diodes {row:.0f} um long, more than the {MAX_SIDE_UM:g} um a cell may take "
-                          f"(every diode at the longest L); at most {most['fingers']} here")
-    for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
-        most = int(MAX_SIDE_UM // side)
-        for k, s in enumerate(d.stages, 1):
-            if getattr(s, key) > most:
-                raise DesignError(f"dickson.{key}: {getattr(s, key)} units of {side:g} um (stage {k}) make a column "
-                                  f"longer than the {MAX_SIDE_UM:g} um a cell may take; at most {most} here")
+    over = _overflow(d)
+    if over is not None:
+        key, made = over
+        most = largest_counts(d, n)[key]
+        tail = f"at most {most} a diode here, every diode at the longest L" if key == "fingers" else f"at most {most} a stage here"
+        raise DesignError(f"dickson.{key}: {made}; {tail}")
 
 
 def parse(data: dict, path: Path = Path("<design>")) -> Design:
@@ -244,9 +302,17 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     frequency = _number(data, "frequency_hz")
     if frequency <= 0:
         raise DesignError(f"frequency_hz: must be above 0, got {frequency}")
+    low, high = FREQUENCY_RANGE_HZ
+    if not low <= frequency <= high:
+        raise DesignError(f"frequency_hz: {frequency:g} is outside {low:g} to {high:g}, the UHF band that the "
+                          "thesis's models and the kit's quasi-static device models are meant for")
     amplitude = _number(data, "amplitude_v")
     if amplitude <= 0:
         raise DesignError(f"amplitude_v: must be above 0, got {amplitude}")
+    # A diode's reverse peak reaches about twice the amplitude.
+    if amplitude > DIODE_RATED_V[kit] / 2:
+        raise DesignError(f"amplitude_v: {amplitude:g} is above {DIODE_RATED_V[kit] / 2:g}, half the "
+                          f"{DIODE_RATED_V[kit]:g} V rating of {DIODE[kit]}, whose reverse peak is twice the amplitude")
     source = _number(data, "source_ohm")
     if source <= 0:
         raise DesignError(f"source_ohm: must be above 0, got {source}")
@@ -275,6 +341,14 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
         raise DesignError(f"{extra[0]}: unknown key")
     dickson = _dickson(data.get("dickson"), hi)
     _fits(dickson, hi)
+    # Even ideal diodes with no load give at most 2N times the amplitude (thesis section 3.1, eq. 7).
+    if 2 * hi * amplitude <= wake:
+        raise DesignError(f"amplitude_v: {amplitude:g} gives at most {2 * hi * amplitude:g} V with {hi} stages "
+                          f"and ideal diodes, not above wake_v = {wake:g}, so the comparator can never wake")
+    most, stage = largest_load(kit, dickson, amplitude, frequency)
+    if load > most:
+        raise DesignError(f"load_a: {load:g} is above {most:g}, the most that stage {stage}'s coupling capacitor "
+                          "can carry with ideal diodes (2 amplitude_v frequency_hz C)")
     return Design(path=path, kit=kit, frequency_hz=frequency, amplitude_v=amplitude,
                   source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake, dickson=dickson)
 

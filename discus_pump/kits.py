@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # DIODE DEVICE
 DIODE = {"sky130": "sky130_fd_pr__nfet_01v8_lvt"}
+DIODE_RATED_V = {"sky130": 1.8}
 CAPACITOR = {"sky130": "sky130_fd_pr__cap_mim_m3_1"}
+# F/um2 of area and F/um of perimeter of a capacitor unit, the kit's Magic generator figures.
+CAPACITOR_DENSITY = {"sky130": (2.0e-15, 0.19e-15)}
 
 # Source and drain strips of the kit generator's nfet, as Magic extracts them: a
 # strip between two gates is shared by both fingers, an end strip belongs to one.

@@ -423,3 +423,136 @@ copy of the tree, found these faults. Each is mended.
        ``iload`` or ``frf``.
      - ``tests/test_models_kit.py::test_model_command_refuses_another_operating_point``,
        for an amplitude above and below, the load and the frequency.
+
+Faults in the landed work, second reading
+-----------------------------------------
+
+A reading of the work landed from b338d1b to 8177424, with runs on clean
+clones and a new user's first run, found these faults. Each names what now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5
+     - A copy of the proving design with L = 0.15 um and 50 fingers, given to
+       ``make model``, printed 1.526 V at tt and -11.6 % against the built
+       design's transient, from the L = 1 um, 150-finger tables.
+     - medium
+     - Each plates table names the carrier and every size of ``[dickson]``;
+       the model refuses a design of other sizes with one line naming the
+       key, before any signoff report is read.
+     - ``tests/test_model_sizes.py``: one size above and one below in L,
+       fingers and both capacitors' units, another stage count, tables that
+       name no sizes and tables of another frequency.
+   * - F6
+     - Attempt 1 was drawn 1.99 x 4.23 mm (8.41 mm2) for 0.664 mm2 of MIM,
+       one column a capacitor, over the 4 mm side, because the design check
+       counted 30 um a unit against a drawn pitch of 31.6 um. DRC took 643 s
+       and the GDS 255 MB.
+     - medium
+     - Each capacitor is a near-square array (aspect at most 2), coupling
+       arrays above the diode row and storage arrays below, stages side by
+       side. The placement plan gives the floorplan to the generator, the
+       design check and the map, at the kit's drawn pitch.
+     - ``tests/test_design.py`` (largest counts just inside and past, as
+       drawn), ``tests/test_designmap.py``, ``tests/test_layout_sky130.py``
+       (the drawn arrays against the plan) and ``tests/test_plan.py`` (the
+       plan against two drawn cells, within 10 % and 25 % as before). The
+       whole signoff run of this change gives the new area, DRC time and
+       vout figures (``doc/attempts_sky130.md``, ``doc/budget.md``).
+   * - F7
+     - The DC check's fit of (1, 2, 3) s and (1.0, 1.001, 1.001997) V gave a
+       final value of 1.333 V from readings that span 2 mV.
+     - medium
+     - A fit whose change still to come exceeds the change its readings saw
+       (``MAX_REMAINING = 1``, a half-life) is undecided and fails.
+     - ``tests/test_dccheck.py``: readings at 0.99996 and 1.00053 of the
+       bound, rising and falling, and both failing cases of the finding.
+   * - F8
+     - A cold start reported a settle time from a run that had not settled:
+       an RC read at 0.067, 0.140 and 0.207 V of 1.0 V gave 0.444 us against
+       4.72 us.
+     - medium
+     - A cold start is refused when its output moves more over its last
+       2 us than the ``vout_drift`` row allows, read from the limits file.
+     - ``tests/test_dccheck.py``: an RC step run to its end against
+       tau·ln 10, the same RC cut at 2 tau refused, drift just inside and past
+       the limit in both directions.
+   * - F9
+     - The bracket printed a rising start ending at 1.12 V above a falling
+       one at 1.11 V and exited 0; swapping max and min left every test
+       passing.
+     - medium
+     - ``dccheck.bracket`` fails when the rising start ends at or above the
+       falling one.
+     - ``tests/test_dccheck.py``: the pick in all four orders of unequal
+       values, equal and just-past cases, and the command's exit status.
+   * - F10
+     - The diode short's vout_dc entry could not run in signoff, and its
+       stand-in was a study outside CI, at tt, where a short still leaves
+       SG13G2 over 1.0 V (finding U1).
+     - high
+     - ``make fault-vout`` applies the patch to a copy, remakes its layout
+       and merged extraction, runs the built pump bench at slow_cold for its
+       own run length, and fails unless the run settles within the
+       ``vout_drift`` bound and VOUT is under 1.0 V. CI runs it beside
+       signoff and prints signoff's clean slow_cold figure next to it.
+     - ``tests/test_diode_short_vout.py`` in CI, and
+       ``tests/test_faultcopy.py`` for the copy (a missing build or patch, a
+       patch that does not apply, a failed layout).
+   * - F11
+     - The merged extraction kept Magic's capacitor of each p-well over the
+       deep n-well (0.24 pF a p-well) while the pump bench added the kit's
+       pw2dn junction of the same p-well.
+     - medium
+     - The merged extraction takes each p-well's area times Magic's
+       coefficient off the capacitor between its body net and VOUT, and the
+       plan counts only the p-well's tap ring there. The deep n-well's own
+       area capacitor to the substrate is counted twice in the same way; it
+       stands in ``signoff/pending`` as ``discus:extraction:dnwell-twice``.
+     - ``tests/test_extract_wells.py``: hand calculations, a pair on two
+       lines, less capacitance than the p-well refused, a short that joins
+       two body nets; ``tests/test_plan.py::test_pwell_term_by_hand``.
+   * - F12
+     - ``layout/plan.py``, ``models/integral.py`` and ``models/iv.py``
+       imported one another.
+     - low
+     - The plan holds ``Wiring``; the models import the plan and the plan
+       imports no model.
+     - ``tests/test_plan.py::test_the_plan_imports_no_model``.
+   * - F13
+     - ``make run`` was silent for 162 s; a stopped build left a 255 MB
+       temporary folder, and the built logs named it; README's DC check
+       command failed outside the venv.
+     - low
+     - The build prints a line a step and ends with its folders and the
+       model's VOUT at each corner; a stop signal removes the temporary
+       folder; the built files name the final folder; README gives the
+       venv's command, the run time and the size of ``build/``.
+     - ``tests/test_build.py``: the step lines, the final folder named in
+       text files and not in binary ones, and SIGTERM during Magic and
+       SIGINT during ngspice leaving no temporary folder and the earlier
+       build whole.
+   * - F14
+     - ``amplitude_v = 50``, ``frequency_hz = 1e15``, ``amplitude_v = 1e-9``
+       and ``load_a = 10`` were accepted.
+     - medium
+     - Ranges with reasons (README): the UHF band, twice the amplitude under
+       the diode's rating, 2N times the amplitude above ``wake_v``, and the
+       load under what the least coupling capacitor moves.
+     - ``tests/test_design.py``: each bound just inside and just past, the
+       load bound by hand and with the least capacitor in either order.
+   * - F15
+     - ``doc/attempts_sky130.md`` gave settle estimates with wiring of 49.60,
+       51.54 and 51.30 us and named no run.
+     - low
+     - Each estimate in the notes names the build that wrote it into the
+       pump deck.
+     - ``doc/attempts_sky130.md``, attempt 1 redrawn.

@@ -83,11 +83,12 @@ BAD = [
     ("dickson.body_tie", "source", "dickson.body_tie"),
     ("dickson.couple_unit_um", 30.01, "dickson.couple_unit_um"),
     ("dickson.store_units", KeyError, "dickson.store_units"),
-    # 4000 um a side: 10 diodes at 0.48 um a finger hold 833 fingers, a column 133 units of 30 um
-    ("dickson.fingers", 834, "dickson.fingers"),
+    # 4000 um a side, as drawn: at most 808 fingers and 1200 units a stage here
+    ("dickson.fingers", 809, "dickson.fingers"),
     ("dickson.fingers", 100000000, "dickson.fingers"),
-    ("dickson.couple_units", 134, "dickson.couple_units"),
-    ("dickson.store_units", 134, "dickson.store_units"),
+    ("dickson.couple_units", 1201, "dickson.couple_units"),
+    ("dickson.store_units", 1201, "dickson.store_units"),
+    ("dickson.store_units", 100000000, "dickson.store_units"),
 ]
 
 
@@ -111,17 +112,58 @@ def test_limits_just_inside_are_accepted():
     assert d.n == 1 and d.load_a == 0.0
 
 
-def test_largest_counts_just_inside_are_accepted():
-    data = attempt0()
-    data["dickson"].update(fingers=833, couple_units=133, store_units=133)
-    d = design.parse(data)
-    assert design.largest_counts(d.dickson, d.n) == {"fingers": 833, "couple_units": 133, "store_units": 133}
-    data["stages"] = [1, 1]
-    data["dickson"].update(fingers=4166, store_unit_um=2.0, store_units=2000)
-    assert design.parse(data).dickson.fingers == 4166
-    data["dickson"]["fingers"] = 4167
-    with pytest.raises(design.DesignError, match=r"^dickson.fingers: .* at most 4166 here"):
+def _refusal(data: dict) -> str:
+    with pytest.raises(design.DesignError) as e:
         design.parse(data)
+    assert "\n" not in str(e.value)
+    return str(e.value)
+
+
+def test_largest_counts_just_inside_are_accepted():
+    """Attempt 0 (5 stages, L = 0.15 um, 11 units of 30 um a capacitor), counted as drawn:
+    808 fingers make a row of 3926 um and, with the arrays beyond its ends, a cell 3993 um
+    wide; 1200 units a stage make a cell 3991 um wide."""
+    data = attempt0()
+    d = design.parse(data)
+    assert design.largest_counts(d.dickson, d.n) == {"fingers": 808, "couple_units": 1200, "store_units": 1200}
+    for key, most in (("fingers", 808), ("couple_units", 1200), ("store_units", 1200)):
+        data = attempt0()
+        data["dickson"][key] = most
+        assert getattr(design.parse(data).dickson, key) == most
+        data["dickson"][key] = most + 1
+        assert re.match(rf"^dickson.{key}: .*, more than the 4000 um a side may take; at most {most} a ",
+                        _refusal(data))
+
+
+def test_each_bound_names_what_it_counted():
+    # The row alone: 822 fingers fill 3999.5 um, 823 take 4004 um.
+    data = attempt0()
+    data["dickson"]["fingers"] = 823
+    assert "make a row of 10 diodes 4004 um long, more than" in _refusal(data)
+    data["dickson"]["fingers"] = 822
+    assert "make a row of 10 diodes 4000 um long and a cell of 4066 x 221 um" in _refusal(data)
+    # The units at the drawn pitch, 33.06 x 31.6 um a unit of 30 um: 5 x 3063 of them cover
+    # 15.999 mm2 and are laid out, 5 x 3064 cover 16.005 mm2 and are not.
+    data = attempt0()
+    data["dickson"]["store_units"] = 3063
+    assert "drawn at 33.06 x 31.6 um a unit, make a cell of" in _refusal(data)
+    data["dickson"]["store_units"] = 3064
+    assert "drawn at 33.06 x 31.6 um a unit, need more than 16 mm2" in _refusal(data)
+
+
+@pytest.mark.parametrize("large, small", [("couple_units", "store_units"), ("store_units", "couple_units")])
+def test_a_cell_too_tall_names_the_taller_side(large, small):
+    """One stage: 12000 units on one side and 11 on the other make the cell too tall; the
+    key named is the side of the taller array, in either order."""
+    data = attempt0()
+    data["stages"] = [1, 1]
+    data["dickson"].update({large: 12000, small: 11})
+    message = _refusal(data)
+    assert message.startswith(f"dickson.{large}: 12000 units of 30 um")
+    height = float(re.search(r"a cell of \d+ x (\d+) um", message).group(1))
+    assert height > 4000
+    data["dickson"][large] = design.largest_counts(design.parse(attempt0()).dickson.resized(1), 1)[large]
+    design.parse(data)
 
 
 PER_STAGE_BAD = [
@@ -132,7 +174,7 @@ PER_STAGE_BAD = [
     ("fingers", [150, 100, 0, 50, 25], "must be at least 1, got 0 (stage 3)"),
     ("fingers", [150, 100, 75.5, 50, 25], "must be a whole number"),
     ("couple_units", [40, 30, "20", 10, 5], "must be a whole number"),
-    ("store_units", [40, 30, 20, 10, 134], "134 units of 30 um (stage 5)"),
+    ("store_units", [40, 30, 20, 10, 100000], "40/30/20/10/100000 units of 30 um"),
     ("l_um", [], "a list must hold one value a stage, 5, got 0"),
 ]
 
@@ -163,14 +205,16 @@ def test_sizes_by_stage_are_read_in_stage_order():
 
 
 def test_a_row_too_long_by_stage_is_refused():
-    # 4000 um: at L = 1 um a finger takes 1.33 um, so 2 x (300 + 300 + 300 + 300 + 304) fingers
-    # take 4000.64 um, and one finger fewer fits.
+    # Attempt 1 at L = 1 um: a finger takes 1.29 um as drawn, so 2 x (300 + 300 + 300 + 300 +
+    # 304) fingers make a row of 3934 um, and the arrays beyond its ends a cell 4001 um wide,
+    # while one finger fewer fits. 2 x (4 x 305 + 310) fingers take 4002 um in the row alone.
     data = proving()
     data["dickson"].update(l_um=1.0, fingers=[300, 300, 300, 300, 304])
-    with pytest.raises(design.DesignError, match=r"^dickson.fingers: .*4001 um long"):
-        design.parse(data)
+    assert re.match(r"^dickson.fingers: .* 3934 um long and a cell of 4001 x 600 um", _refusal(data))
     data["dickson"]["fingers"] = [300, 300, 300, 300, 303]
     assert design.parse(data).dickson.stages[4].fingers == 303
+    data["dickson"]["fingers"] = [305, 305, 305, 305, 310]
+    assert re.match(r"^dickson.fingers: .* 4002 um long, more than", _refusal(data))
 
 
 def test_unknown_key_is_refused():
@@ -286,10 +330,46 @@ def test_layout_for_a_kit_without_generator_fails_by_name(tmp_path):
 
 @listed_miss("discus:test:wake-v-range")
 def test_wake_v_outside_the_comparator_range_is_refused(tmp_path, capsys):
-    # The comparator runs at 1.8 V, so a 5 V threshold can never be compared.
-    path = _write(tmp_path, _edit(attempt0(), "wake_v", 5.0))
+    # The comparator runs at 1.8 V, so a 2.5 V threshold can never be compared, though five
+    # stages at 0.5 V could reach it. The refusal must name wake_v as its key.
+    path = _write(tmp_path, _edit(attempt0(), "wake_v", 2.5))
     out = tmp_path / "build"
     rc = cli.main(["build", str(path), "--build-dir", str(out)])
     err = capsys.readouterr().err
-    assert rc == 2 and err.count("\n") == 1 and "wake_v" in err
+    assert rc == 2 and err.count("\n") == 1 and "wake_v:" in err
     assert not out.exists()
+
+
+# RANGES OF THE INPUT
+def test_the_issue_inputs_out_of_range_are_refused():
+    for key, value in (("amplitude_v", 50.0), ("frequency_hz", 1e15), ("amplitude_v", 1e-9), ("load_a", 10.0)):
+        assert _refusal(_edit(attempt0(), key, value)).startswith(key + ":")
+
+
+@pytest.mark.parametrize("key, inside, past", [
+    ("frequency_hz", 300e6, 299.9e6),         # the UHF band's lower edge
+    ("frequency_hz", 3e9, 3.001e9),           # and its upper edge
+    ("amplitude_v", 0.9, 0.9001),             # half the 1.8 V rating: the reverse peak is twice the amplitude
+    ("amplitude_v", 0.0801, 0.08),            # 2N x amplitude must exceed wake_v = 0.8 V with N = 5
+])
+def test_each_range_just_inside_and_just_past(key, inside, past):
+    assert getattr(design.parse(_edit(attempt0(), key, inside)), key) == inside
+    assert _refusal(_edit(attempt0(), key, past)).startswith(key + ":")
+
+
+def test_the_load_bound_by_hand():
+    # Attempt 0's least coupling capacitor: 11 units of 30 um at 2 fF/um2 and 0.19 fF/um,
+    # 11 x 1.8228 pF = 20.051 pF, moves at most 2 x 0.5 V x 900 MHz x 20.051 pF = 18.046 mA.
+    most, stage = design.largest_load("sky130", design.load(ATTEMPT0).dickson, 0.5, 900e6)
+    assert most == pytest.approx(18.046e-3, rel=1e-4)
+    assert design.parse(_edit(attempt0(), "load_a", 18.04e-3)).load_a == 18.04e-3
+    assert "stage 1's coupling capacitor" in _refusal(_edit(attempt0(), "load_a", 18.05e-3))
+
+
+def test_the_load_bound_takes_the_least_coupling_capacitor_in_either_order():
+    d = design.load(PROVING).dickson
+    tapered = design.largest_load("sky130", d, 0.5, 900e6)
+    rising = design.largest_load("sky130", d.resized(couple_units=[32, 46, 65, 93, 133]), 0.5, 900e6)
+    assert tapered[1] == 5 and rising[1] == 1
+    assert tapered[0] == pytest.approx(rising[0])
+    assert tapered[0] == pytest.approx(2 * 0.5 * 900e6 * 32 * 1.8228e-12, rel=1e-4)

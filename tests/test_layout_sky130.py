@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from discus_pump import design, kits, render, wellbench
-from discus_pump.layout import sky130_extract, sky130_magic
+from discus_pump.layout import plan, sky130_extract, sky130_magic
 from discus_pump.layout.sky130_magic import LayoutError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,9 +67,10 @@ def test_tcl_takes_every_size_from_the_design(tmp_path):
     text = sky130_magic.write_dickson_tcl(tiny(), tmp_path).read_text()
     assert (tmp_path / "layout" / "dickson.tcl").exists()
     for line in ("set N 1", "set W 8", "set BODY gate",
-                 "nfet_cell dickson_nfet_l0p15_nf2 0.15 2", "cap_cell dickson_cc_ny1 3 1", "cap_cell dickson_cs_ny1 3 1",
+                 "set PLAN {step_x 3.06 step_y 1.6 left 0.2 right 1.66 end 0.2 margin 3 bar 2 bar_gap 1.6}",
+                 "nfet_cell dickson_nfet_l0p15_nf2 0.15 2", "cap_cell dickson_mim_u3_1x1 3 1 1",
                  "set DIODE(1) {D1A dickson_nfet_l0p15_nf2}", "set DIODE(2) {D1B dickson_nfet_l0p15_nf2}",
-                 "set COLUMN(1) {CC1 cc dickson_cc_ny1}", "set COLUMN(2) {CS1 cs dickson_cs_ny1}"):
+                 "set ARRAY(1) {CC1 cc 3 1 1 dickson_mim_u3_1x1 {}}", "set ARRAY(2) {CS1 cs 3 1 1 dickson_mim_u3_1x1 {}}"):
         assert line in text.splitlines()
     assert f"set GDS {{{(tmp_path / 'gds' / 'dickson.gds').resolve()}}}" in text
     assert "sky130::sky130_fd_pr__nfet_01v8_lvt_draw" in text
@@ -79,23 +80,27 @@ def test_tcl_takes_every_size_from_the_design(tmp_path):
     # A later sizing redraws it: other sizes give other lines.
     other = sky130_magic.dickson_tcl(tiny(fingers=7, unit_w_um=2.5, store_units=4), Path("x.gds"))
     assert "nfet_cell dickson_nfet_l0p15_nf7 0.15 7" in other and "set W 2.5" in other
-    assert "cap_cell dickson_cs_ny4 3 4" in other
+    assert "cap_cell dickson_mim_u3_2x2 3 2 2" in other and "set ARRAY(2) {CS1 cs 3 2 2 dickson_mim_u3_2x2 {}}" in other
+    # Attempt 0's 11 units a capacitor: 3 columns of 3 full rows and a last row of 2, one pair
+    # of kit cells for all ten capacitors.
     five = sky130_magic.dickson_tcl(design.load(PROVING), Path("x.gds")).splitlines()
     assert "set N 5" in five and "set DIODE(10) {D5B dickson_nfet_l0p15_nf50}" in five
     assert [line for line in five if line.startswith("nfet_cell")] == ["nfet_cell dickson_nfet_l0p15_nf50 0.15 50"]
+    assert [line for line in five if line.startswith("cap_cell")] == [
+        "cap_cell dickson_mim_u30_3x3 30 3 3", "cap_cell dickson_mim_u30_2x1 30 2 1"]
+    assert "set ARRAY(9) {CC5 cc 30 3 2 dickson_mim_u30_3x3 dickson_mim_u30_2x1}" in five
 
 
 def test_tcl_draws_one_cell_for_each_size():
     lines = sky130_magic.dickson_tcl(tiny(2, **PER_STAGE), Path("x.gds")).splitlines()
     assert [line for line in lines if line.startswith(("nfet_cell", "cap_cell"))] == [
         "nfet_cell dickson_nfet_l0p5_nf3 0.5 3", "nfet_cell dickson_nfet_l0p15_nf2 0.15 2",
-        "cap_cell dickson_cc_ny2 3 2", "cap_cell dickson_cs_ny2 3 2",
-        "cap_cell dickson_cc_ny1 3 1", "cap_cell dickson_cs_ny1 3 1"]
-    assert [line for line in lines if line.startswith(("set DIODE", "set COLUMN"))] == [
+        "cap_cell dickson_mim_u3_1x2 3 1 2", "cap_cell dickson_mim_u3_1x1 3 1 1"]
+    assert [line for line in lines if line.startswith(("set DIODE", "set ARRAY"))] == [
         "set DIODE(1) {D1A dickson_nfet_l0p5_nf3}", "set DIODE(2) {D1B dickson_nfet_l0p5_nf3}",
-        "set COLUMN(1) {CC1 cc dickson_cc_ny2}", "set COLUMN(2) {CS1 cs dickson_cs_ny2}",
+        "set ARRAY(1) {CC1 cc 3 1 1 dickson_mim_u3_1x2 {}}", "set ARRAY(2) {CS1 cs 3 1 1 dickson_mim_u3_1x2 {}}",
         "set DIODE(3) {D2A dickson_nfet_l0p15_nf2}", "set DIODE(4) {D2B dickson_nfet_l0p15_nf2}",
-        "set COLUMN(3) {CC2 cc dickson_cc_ny1}", "set COLUMN(4) {CS2 cs dickson_cs_ny1}"]
+        "set ARRAY(3) {CC2 cc 3 1 1 dickson_mim_u3_1x1 {}}", "set ARRAY(4) {CS2 cs 3 1 1 dickson_mim_u3_1x1 {}}"]
 
 
 def test_refuses_what_it_cannot_draw():
@@ -117,6 +122,49 @@ def test_gds_holds_the_three_ports_on_metal(drawn):
         layers = {layer for layer, text in texts if text == port}
         assert layers and layers <= set(range(67, 73)), (port, layers)  # li1 .. met5
     assert (drawn / "layout" / "dickson.log").exists()
+
+
+def _logged(log: str, key: str) -> list[float]:
+    lines = [line.split()[2:] for line in log.splitlines() if line.startswith(f"DICKSON {key} ")]
+    assert len(lines) == 1, key
+    return [float(w) for w in lines[0]]
+
+
+def assert_drawn_as_planned(d: design.Design, out: Path) -> None:
+    """Magic's junctions, array centres and bounding box are the plan's floorplan."""
+    log = (out / "layout" / "dickson.log").read_text()
+    floor = plan.floorplan(d.dickson.unit_w_um, d.dickson.couple_unit_um, d.dickson.store_unit_um, d.dickson.stages)
+    assert _logged(log, "junctions") == pytest.approx(floor.junctions_um, abs=0.005)
+    assert _logged(log, "centres") == pytest.approx(floor.centres_um, abs=0.005)
+    assert _logged(log, "edges")[:2] == pytest.approx([plan.COUPLE_EDGE_UM, plan.STORE_EDGE_UM], abs=0.005)
+    x1, y1, x2, y2 = _logged(log, "bbox_um")
+    assert (x2 - x1, y2 - y1) == (pytest.approx(floor.width_um, abs=0.01), pytest.approx(floor.height_um, abs=0.01))
+
+
+def test_drawn_cell_is_the_plans_floorplan(drawn):
+    assert_drawn_as_planned(tiny(), drawn)
+
+
+def test_kit_arrays_are_drawn_at_the_plans_pitch(drawn, per_stage, short_rows):
+    """Every kit array that a layout drew logs its pitch and plate edges, and they are the
+    plan's: the design check counts them."""
+    found = {}
+    for out in (drawn, per_stage[1], short_rows[1]):
+        for line in (out / "layout" / "dickson.log").read_text().splitlines():
+            if line.startswith("DICKSON mim "):
+                words = line.split()
+                found[words[2]] = dict(zip(words[3::2], map(float, words[4::2])))
+    assert set(found) >= {"dickson_mim_u3_1x1", "dickson_mim_u3_1x2", "dickson_mim_u3_2x2", "dickson_mim_u3_2x1"}
+    assert found["dickson_mim_u3_2x2"] == {"left": plan.MIM_LEFT_UM, "right": plan.MIM_RIGHT_UM, "end": plan.MIM_END_UM,
+                                           "step_x": plan.MIM_STEP_X_UM, "step_y": plan.MIM_STEP_Y_UM}
+
+
+def test_a_kit_array_off_the_plans_pitch_stops_the_run(tmp_path):
+    tcl = sky130_magic.write_dickson_tcl(tiny(store_units=4), tmp_path)
+    tcl.write_text(tcl.read_text().replace("step_x 3.06 ", "step_x 3.065 "))
+    with pytest.raises(LayoutError, match=r"the kit draws dickson_mim_u3_2x2 with step_x 3.060 um, "
+                                          r"where the plan counts 3.065 um"):
+        sky130_magic.run_magic(tcl, tmp_path / "layout")
 
 
 def test_body_tie_vss_draws_too(tmp_path):
@@ -407,6 +455,32 @@ def per_stage(tmp_path_factory) -> tuple[design.Design, Path]:
     sky130_magic.write_wells(d, out)
     sky130_extract.extract_merged("dickson", out, sky130_magic.PORTS, well_net=sky130_magic.WELL_NET)
     return d, out
+
+
+def test_per_stage_cell_is_the_plans_floorplan(per_stage):
+    assert_drawn_as_planned(*per_stage)
+
+
+# SHORT LAST ROWS
+@pytest.fixture(scope="module")
+def short_rows(tmp_path_factory) -> tuple[design.Design, Path]:
+    """One stage of 5 coupling units (2 columns, the last row of 1) and 3 storage units
+    (2 columns, the last row of 1)."""
+    out = tmp_path_factory.mktemp("short_rows")
+    d = tiny(couple_units=5, store_units=3)
+    sky130_magic.run_magic(sky130_magic.write_dickson_tcl(d, out), out / "layout")
+    sky130_extract.extract_merged("dickson", out, sky130_magic.PORTS, well_net=sky130_magic.WELL_NET)
+    return d, out
+
+
+def test_short_rows_keep_every_unit_on_its_nets(short_rows):
+    d, out = short_rows
+    floor = plan.floorplan(8.0, 3.0, 3.0, d.dickson.stages)
+    assert [(a.nx, a.rows, a.last) for a in (floor.couple[0], floor.store[0])] == [(2, 3, 1), (2, 2, 1)]
+    assert_drawn_as_planned(d, out)
+    text = (out / "extracted" / "dickson.spice").read_text()
+    caps = sorted((words[1], words[2], words[-1]) for words in _devices(text, "sky130_fd_pr__cap_mim_m3_1"))
+    assert caps == [("VOUT", "VSS", "m=3"), ("m1", "RF", "m=5")]
 
 
 def test_per_stage_extraction_sizes_each_diode_and_capacitor(per_stage):

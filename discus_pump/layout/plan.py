@@ -1,6 +1,6 @@
-"""The wiring capacitance of each pump node of `dickson` on SKY130 before any layout:
-the geometry that the Magic generator draws, times the parasitic coefficients of the
-kit's Magic technology file (doc/models.md)."""
+"""The placement plan of `dickson` on SKY130 before any layout: the floorplan that the
+Magic generator draws, and the wiring capacitance of each pump node from its geometry
+times the parasitic coefficients of the kit's Magic technology file (doc/models.md)."""
 from __future__ import annotations
 
 import math
@@ -31,6 +31,30 @@ FRINGE_MULT_PER_UM = 0.02
 # A MIM unit's metal-4 top plate is the unit less this on each of its sides (894 um2 of a
 # 30 um unit on the drawn layout).
 M4_INSET_UM = 0.05
+
+# The kit's MIM generator (sky130::cap_draw) steps a unit of side u by u + 3.06 um along a
+# row (0.2 um of bottom plate, 1.2 um to the via3 column of the bottom plate, 0.32 um of
+# via with 0.1 um of plate beyond, 1.2 um to the next unit) and by u + 1.6 um along a
+# column (0.2 um of plate each side, 1.2 um between): 33.06 and 31.6 um for a 30 um unit.
+# The layout script checks every array that it draws against these figures.
+MIM_STEP_X_UM = 3.06
+MIM_STEP_Y_UM = 1.6
+MIM_LEFT_UM = 0.2        # an array's bottom plate beyond its first column
+MIM_RIGHT_UM = 1.66      # and beyond its last, round the via3 column
+MIM_END_UM = 0.2         # and beyond its first and last row
+ASPECT_MAX = 2.0         # of each capacitor's array
+# The bottom plate's metal 3 runs this far round each array, so that the top plates'
+# fringe ends on it rather than on the substrate.
+PLATE_MARGIN_UM = 3.0
+# From the p-well's top edge to the coupling arrays: the n-tap, then the RF bus with the
+# bar that joins the top plates' columns over it. From the p-well's bottom edge to the
+# storage arrays: the n-tap, the substrate tap, then the VSS bus with its bar.
+COUPLE_EDGE_UM = 8.6
+STORE_EDGE_UM = 8.7
+BAR_UM = 2.0             # the top plates' bar
+ROW_STRIP_UM = 0.52      # the strip of top plate that joins two rows of an array
+BAR_TO_ARRAY_UM = 1.6    # from the bar to the array's bottom plate
+WELL_END_UM = 1.5        # the n-well beyond the first and last junction
 
 
 class PlanError(Exception):
@@ -184,6 +208,166 @@ def pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
     return {"x_um": x, "y_um": y, "area_um2": x * y, "perimeter_um": 2 * (x + y)}
 
 
+# FLOORPLAN
+def _q(x: float) -> float:
+    """The layout script's grid, 5 nm."""
+    return round(x * 200.0) / 200.0
+
+
+def _ceil(x: float) -> float:
+    """Up to a whole hundredth, as the layout script takes each diode's space."""
+    return math.ceil(x * 100.0 - 1e-6) / 100.0
+
+
+@dataclass(frozen=True)
+class Array:
+    """One capacitor's units in rows of nx, the last row holding the rest (1 to nx): the
+    kit draws the full rows as one array and a short last row as a second one."""
+    units: int
+    nx: int
+    unit_um: float
+
+    @property
+    def rows(self) -> int:
+        return -(-self.units // self.nx)
+
+    @property
+    def last(self) -> int:
+        return self.units - self.nx * (self.rows - 1)
+
+    @property
+    def span_um(self) -> float:
+        """From the first column's MIM to the last column's."""
+        return (self.nx - 1) * (self.unit_um + MIM_STEP_X_UM) + self.unit_um
+
+    @property
+    def width_um(self) -> float:
+        """The bottom plate across, without the margin round it."""
+        return self.span_um + MIM_LEFT_UM + MIM_RIGHT_UM
+
+    @property
+    def height_um(self) -> float:
+        return (self.rows - 1) * (self.unit_um + MIM_STEP_Y_UM) + self.unit_um + 2 * MIM_END_UM
+
+
+def cap_array(units: int, unit_um: float, rows_max: int | None = None) -> Array | None:
+    """The narrowest array of `units` in at most rows_max rows whose sides differ by at
+    most ASPECT_MAX (without rows_max, the tallest); None when each is too wide."""
+    if units < 1 or unit_um <= 0:
+        raise PlanError(f"no capacitor of {units} units of {unit_um:g} um to plan")
+    a = Array(units, 1 if rows_max is None else -(-units // rows_max), unit_um)
+    while a.height_um > ASPECT_MAX * a.width_um:
+        a = Array(units, a.nx + 1, unit_um)
+    return a if a.width_um <= ASPECT_MAX * a.height_um else None
+
+
+def junction_um(unit_um: float) -> float:
+    """The width of a junction's via stack and of each top plate's stub, within the
+    smallest unit."""
+    return _q(max(0.6, min(2.0, unit_um - 1.0)))
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    """The drawn cell: the 2N diodes in a row, each coupling array above its middle node's
+    junction and each storage array below its output's, centred on it or pushed along the
+    row clear of the array before it on its side. A junction lies under its array's first
+    column at least: where an array is pushed, its stage moves along the row, and the
+    space of the stage's lower diode stretches. Junction 0 (VSS) is at x = 0; array j
+    sits at junction j (coupling for odd j)."""
+    couple: tuple[Array, ...]
+    store: tuple[Array, ...]
+    junction_width_um: float
+    junctions_um: tuple[float, ...]
+    centres_um: tuple[float, ...]
+    row_um: float              # the diodes with their wells, unstretched
+    width_um: float
+    height_um: float
+    couple_width_um: float     # from the first coupling array to the last, with their margins
+    store_width_um: float
+
+    @property
+    def area_um2(self) -> float:
+        return self.width_um * self.height_um
+
+    @property
+    def couple_height_um(self) -> float:
+        return max(a.height_um for a in self.couple)
+
+    @property
+    def store_height_um(self) -> float:
+        return max(a.height_um for a in self.store)
+
+    def array(self, j: int) -> Array:
+        return self.couple[(j - 1) // 2] if j % 2 else self.store[j // 2 - 1]
+
+
+def _place(spaces: list[float], arrays: list[Array], jw: float, hole_um: float) -> Floorplan:
+    x, junctions, centres = 0.0, [0.0], []
+    right, left = {"couple": -1e9, "store": -1e9}, {}
+
+    def least(a: Array, side: str) -> float:
+        """The junction over the first column of an array pushed clear of the one before it."""
+        return _ceil(right[side] + MIM_LEFT_UM + PLATE_MARGIN_UM + a.unit_um / 2)
+
+    for k in range(len(arrays) // 2):
+        couple, store = arrays[2 * k], arrays[2 * k + 1]
+        # Only the lower diode's space stretches, so the middle node's bars keep their length.
+        middle = max(x + spaces[2 * k], least(couple, "couple"), least(store, "store") - spaces[2 * k + 1])
+        x = middle + spaces[2 * k + 1]
+        for a, side, at in ((couple, "couple", middle), (store, "store", x)):
+            half = a.span_um / 2
+            centre = _q(max(at, right[side] + half + MIM_LEFT_UM + PLATE_MARGIN_UM))
+            junctions.append(at)
+            centres.append(centre)
+            left.setdefault(side, centre - half - MIM_LEFT_UM - PLATE_MARGIN_UM)
+            right[side] = centre + half + MIM_RIGHT_UM + PLATE_MARGIN_UM
+    ends = (-jw / 2 - WELL_END_UM, junctions[-1] + jw / 2 + WELL_END_UM)
+    low, high = min(ends[0], *left.values()), max(ends[1], *right.values())
+    couple, store = tuple(arrays[0::2]), tuple(arrays[1::2])
+    height = (2 * hole_um + COUPLE_EDGE_UM + STORE_EDGE_UM + max(a.height_um for a in couple)
+              + max(a.height_um for a in store) + 2 * PLATE_MARGIN_UM)
+    return Floorplan(couple=couple, store=store, junction_width_um=jw, junctions_um=tuple(junctions),
+                     centres_um=tuple(centres), row_um=sum(spaces) + jw + 2 * WELL_END_UM, width_um=high - low,
+                     height_um=height, couple_width_um=right["couple"] - left["couple"],
+                     store_width_um=right["store"] - left["store"])
+
+
+def _spaces(unit_w_um: float, jw: float, stages) -> list[float]:
+    """Each diode's space along the row: its p-well and the n-well strip to the next."""
+    strip = max(jw + 1.0, 2.0)
+    return [_ceil(pwell(unit_w_um, s.l_um, s.fingers)["x_um"] + strip) for s in stages for _ in "AB"]
+
+
+def row_um(unit_w_um: float, unit_um: float, stages) -> float:
+    """The row of 2N diodes with its wells, unstretched; unit_um is the smallest unit."""
+    jw = junction_um(unit_um)
+    return sum(_spaces(unit_w_um, jw, stages)) + jw + 2 * WELL_END_UM
+
+
+def floorplan(unit_w_um: float, couple_unit_um: float, store_unit_um: float, stages) -> Floorplan:
+    """The floorplan of least area over the most rows that an array may take; `stages`
+    holds each stage's l_um, fingers, couple_units and store_units (design.Stage)."""
+    if not stages:
+        raise PlanError("no stage to plan")
+    jw = junction_um(min(couple_unit_um, store_unit_um))
+    spaces = _spaces(unit_w_um, jw, stages)
+    units = [u for s in stages for u in ((s.couple_units, couple_unit_um), (s.store_units, store_unit_um))]
+    tallest = [cap_array(count, side) for count, side in units]
+    if None in tallest:
+        raise PlanError("a capacitor has no array within the aspect ratio")
+    hole = unit_w_um / 2 + PWELL_EDGE_Y_UM
+    best = None
+    for rows in range(1, max(a.rows for a in tallest) + 1):
+        arrays = [cap_array(count, side, rows) for count, side in units]
+        if None in arrays:
+            continue
+        candidate = _place(spaces, arrays, jw, hole)
+        if best is None or candidate.area_um2 < best.area_um2 - 1e-6:
+            best = candidate
+    return best
+
+
 @dataclass(frozen=True)
 class DiodeWiring:
     """The wiring of one diode, F, by term."""
@@ -247,6 +431,16 @@ def plate_wiring(unit_um: float, units: int, k: dict) -> float:
     return units * (side * side * k["m4_over_m3"] + 4 * side * k["m4_edge_over_m3"]) * AF
 
 
+def array_wiring(a: Array, junction_width_um: float, k: dict) -> float:
+    """The joins of one capacitor's top plates over its bottom plate's metal 3, F: the bar
+    over the bus, a stub from it into each column, and a strip between each two rows."""
+    bar = (a.nx - 1) * (a.unit_um + MIM_STEP_X_UM) + junction_width_um
+    stub = BAR_TO_ARRAY_UM + MIM_END_UM
+    return (bar * (BAR_UM * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])
+            + a.nx * stub * (junction_width_um * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])
+            + (a.units - a.nx) * MIM_STEP_Y_UM * (ROW_STRIP_UM * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])) * AF
+
+
 def stage_wiring(unit_w_um: float, couple_unit_um: float, store_unit_um: float, stages, k: dict) -> list[Wiring]:
     """The plan's wiring of each stage, stage 1 first; `stages` holds each stage's
     l_um, fingers, couple_units and store_units (design.Stage)."""
@@ -254,15 +448,17 @@ def stage_wiring(unit_w_um: float, couple_unit_um: float, store_unit_um: float, 
     n = len(diodes)
     if n < 1:
         raise PlanError("no stage to plan")
+    floor = floorplan(unit_w_um, couple_unit_um, store_unit_um, stages)
+    jw = floor.junction_width_um
     out = []
     for i, s in enumerate(stages):
         here, last = diodes[i], i == n - 1
         # Stage i+1's output: its storage plates, and the next stage's lower p-well on it
         # (to VOUT). VOUT's storage also carries stage 1's lower p-well, whose body is VSS.
-        out_ground = plate_wiring(store_unit_um, s.store_units, k)
+        out_ground = plate_wiring(store_unit_um, s.store_units, k) + array_wiring(floor.store[i], jw, k)
         if last:
             out_ground += diodes[0].pwell_to_dnwell
-        out.append(Wiring(rf=plate_wiring(couple_unit_um, s.couple_units, k),
+        out.append(Wiring(rf=plate_wiring(couple_unit_um, s.couple_units, k) + array_wiring(floor.couple[i], jw, k),
                           across_a=here.across if i else 0.0,
                           across_b=here.across, vout=here.pwell_to_dnwell,
                           ground=0.0 if i else here.across,
@@ -311,11 +507,21 @@ def extracted_wiring(netlist: str, n: int, source: str = "<extraction>") -> list
         farads = spice_number(value)
         if farads is None or farads < 0:
             raise PlanError(f"{source}:{number}: a capacitance that can't be read: {value!r}")
+        if farads == 0:
+            # Magic writes a coupling that its halo cut to nothing as a capacitor of 0.
+            continue
         seen += 1
         middles = [x for x in (a, b) if _MIDDLE.fullmatch(x) and 1 <= int(x[1:]) <= n]
         if len(middles) == 2:
-            raise PlanError(f"{source}:{number}: a capacitor between two middle nodes, {a} and {b}, "
-                            "which the model has no place for")
+            # Neighbouring coupling arrays face each other. Every middle node swings in
+            # phase with RF, so each takes the coupling as it takes its wiring to RF.
+            k, j = sorted(int(x[1:]) for x in middles)
+            if j != k + 1:
+                raise PlanError(f"{source}:{number}: a capacitor between two middle nodes, {a} and {b}, "
+                                "which are no neighbours and which the model has no place for")
+            sums[k - 1]["rf"] += farads
+            sums[j - 1]["rf"] += farads
+            continue
         if middles:
             k = int(middles[0][1:])
             other = b if a == middles[0] else a
@@ -337,7 +543,15 @@ def extracted_wiring(netlist: str, n: int, source: str = "<extraction>") -> list
             continue
         outs = [(x, output(x)) for x in (a, b) if output(x) not in (None, 0, n)]
         if len(outs) == 2:
-            raise PlanError(f"{source}:{number}: a capacitor between two stage outputs, {a} and {b}")
+            # Neighbouring storage arrays face each other. Each output holds still against
+            # its storage, so each takes the coupling as its own to ground.
+            k, j = sorted(index for _, index in outs)
+            if j != k + 1:
+                raise PlanError(f"{source}:{number}: a capacitor between two stage outputs, {a} and {b}, "
+                                "which are no neighbours")
+            sums[k - 1]["out_ground"] += farads
+            sums[j - 1]["out_ground"] += farads
+            continue
         if outs:
             name, j = outs[0]
             other = b if a == name else a

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from ..design import Design, Stage
+from . import plan
 
 CELL = "dickson"
 PORTS = ("RF", "VOUT", "VSS")
@@ -51,15 +52,22 @@ def nfet_cell(l_um: float, fingers: int) -> str:
     return f"dickson_nfet_l{_num(l_um).replace('.', 'p')}_nf{fingers}"
 
 
-def cap_cell(kind: str, units: int) -> str:
-    """The cell of a column of `units` MIM units, kind cc or cs (dickson_cc_ny11)."""
-    return f"dickson_{kind}_ny{units}"
+def cap_cell(unit_um: float, nx: int, ny: int) -> str:
+    """The cell of an array of nx by ny MIM units (dickson_mim_u30_15x8)."""
+    return f"dickson_mim_u{_num(unit_um).replace('.', 'p')}_{nx}x{ny}"
 
 
 def _stages(design: Design) -> tuple[Stage, ...]:
     if len(design.dickson.stages) != design.n:
         raise LayoutError(f"dickson: the design sizes {len(design.dickson.stages)} stages, not {design.n}")
     return design.dickson.stages
+
+
+def _shapes(a: plan.Array) -> list[tuple[float, int, int]]:
+    """The kit arrays of one capacitor: its full rows, and its short last row if any."""
+    if a.last == a.nx:
+        return [(a.unit_um, a.nx, a.rows)]
+    return [(a.unit_um, a.nx, a.rows - 1), (a.unit_um, a.last, 1)]
 
 
 def dickson_tcl(design: Design, gds: Path) -> str:
@@ -71,6 +79,13 @@ def dickson_tcl(design: Design, gds: Path) -> str:
         # The diode's anode and cathode bars run along the fingers, one in each half.
         raise LayoutError(f"dickson.unit_w_um: {d.unit_w_um} is below 1.0, too short for the layout's two bars over each finger")
     n = len(_stages(design))
+    try:
+        floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+    except plan.PlanError as e:
+        raise LayoutError(f"dickson: {e}") from None
+    figures = {"step_x": plan.MIM_STEP_X_UM, "step_y": plan.MIM_STEP_Y_UM, "left": plan.MIM_LEFT_UM,
+               "right": plan.MIM_RIGHT_UM, "end": plan.MIM_END_UM, "margin": plan.PLATE_MARGIN_UM,
+               "bar": plan.BAR_UM, "bar_gap": plan.BAR_TO_ARRAY_UM}
     head = [
         f"# Magic script for the cell {CELL}, written by discus_pump.layout.sky130_magic from {design.path}; do not edit.",
         f"set N {n}",
@@ -78,27 +93,29 @@ def dickson_tcl(design: Design, gds: Path) -> str:
         f"set BODY {d.body_tie}",
         f"set GDS {{{gds}}}",
         f"set TOP {CELL}",
+        "set PLAN {" + " ".join(f"{key} {_num(value)}" for key, value in figures.items()) + "}",
     ]
     # device cells, one for each distinct size
     body = ["internal_units"]
     for l_um, fingers in dict.fromkeys((s.l_um, s.fingers) for s in d.stages):
         body.append(f"nfet_cell {nfet_cell(l_um, fingers)} {_num(l_um)} {fingers}")
-    units = {"cc": d.couple_unit_um, "cs": d.store_unit_um}
-    for kind, count in dict.fromkeys((kind, count) for s in d.stages
-                                     for kind, count in (("cc", s.couple_units), ("cs", s.store_units))):
-        body.append(f"cap_cell {cap_cell(kind, count)} {_num(units[kind])} {count}")
+    arrays = [floor.array(j) for j in range(1, 2 * n + 1)]
+    for shape in dict.fromkeys(shape for a in arrays for shape in _shapes(a)):
+        body.append(f"cap_cell {cap_cell(*shape)} {_num(shape[0])} {shape[1]} {shape[2]}")
 
-    # what sits at each place of the row
+    # what sits at each place of the row: diode j, and the array at junction j
     for k, s in enumerate(d.stages, start=1):
         body += [f"set DIODE({2 * k - 1}) {{D{k}A {nfet_cell(s.l_um, s.fingers)}}}",
-                 f"set DIODE({2 * k}) {{D{k}B {nfet_cell(s.l_um, s.fingers)}}}",
-                 f"set COLUMN({2 * k - 1}) {{CC{k} cc {cap_cell('cc', s.couple_units)}}}",
-                 f"set COLUMN({2 * k}) {{CS{k} cs {cap_cell('cs', s.store_units)}}}"]
+                 f"set DIODE({2 * k}) {{D{k}B {nfet_cell(s.l_um, s.fingers)}}}"]
+        for j, name, kind in ((2 * k - 1, f"CC{k}", "cc"), (2 * k, f"CS{k}", "cs")):
+            a = arrays[j - 1]
+            cells = [cap_cell(*shape) for shape in _shapes(a)] + ["{}"]
+            body.append(f"set ARRAY({j}) {{{name} {kind} {_num(a.unit_um)} {a.nx} {a.last} {cells[0]} {cells[1]}}}")
 
     body += ["floorplan", f"load {CELL}", "snap internal"]
     for j in range(1, 2 * n + 1):
         body += [f"place_diode {j}", f"diode_wires {j}"]
-    body += [f"place_cap {j}" for j in range(1, 2 * n + 1)]
+    body += [f"place_array {j}" for j in range(1, 2 * n + 1)]
     body += [f"junction {j}" for j in range(0, 2 * n + 1)]
     body += ["wells", "substrate_tap", "buses", "pins", "net_labels"]
     body += ["finish"]
@@ -208,8 +225,8 @@ def write_wells(design: Design, out_dir: Path) -> Path:
     return path
 
 
-# The Tcl that does the drawing. Lengths in um; the top cell's origin is the centre
-# of the first diode.
+# The Tcl that does the drawing. Lengths in um; the top cell's origin is junction 0
+# (VSS) on the row's centre line.
 _LIBRARY = r"""
 # ---------------------------------------------------------------- helpers
 proc fail {msg} { puts "DICKSON ERROR: $msg"; quit -noprompt }
@@ -242,10 +259,10 @@ proc measure {types} {
     return $found
 }
 proc bb {dict type i} { return [lindex [dict get $dict $type] $i] }
-# The diode or column at place j of the row: {name cell} and {name kind cell}.
+# The diode at place j of the row, {name cell}; the array at junction j is
+# {name kind unit nx last full_rows_cell last_row_cell}.
 proc diode_name {j} { return [lindex $::DIODE($j) 0] }
 proc diode_cell {j} { return [lindex $::DIODE($j) 1] }
-proc column_cell {j} { return [lindex $::COLUMN($j) 2] }
 
 # ---------------------------------------------------------------- devices
 proc internal_units {} {
@@ -273,30 +290,49 @@ proc nfet_cell {cell l nf} {
         - 2 * [dict get $rs diff_surround]) / $nf}]
     puts "DICKSON cell $cell finger_pitch $G($cell.dx)"
 }
-# One capacitor: a column of count units.
-proc cap_cell {cell unit count} {
+# One kit array of nx by ny MIM units. The plan counts the kit's pitch and the bottom
+# plate's edges, so an array drawn otherwise stops the run.
+proc cap_cell {cell unit nx ny} {
     global G
     load $cell
     snap internal
     box values 0 0 0 0
-    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit nx 1 ny $count]]
+    set p [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $unit l $unit nx $nx ny $ny]]
     sky130::sky130_fd_pr__cap_mim_m3_1_draw $p
     snap internal
-    set G($cell) [measure {m3 m4 mimcap}]
+    set G($cell) [measure {m3 mimcap}]
+    set c $G($cell)
+    set drawn [list left [expr {[bb $c mimcap 0] - [bb $c m3 0]}] right [expr {[bb $c m3 2] - [bb $c mimcap 2]}] \
+        end [expr {[bb $c mimcap 1] - [bb $c m3 1]}] end [expr {[bb $c m3 3] - [bb $c mimcap 3]}]]
+    if {$nx > 1} {
+        lappend drawn step_x [expr {([bb $c mimcap 2] - [bb $c mimcap 0] - $unit) / ($nx - 1) - $unit}]
+    }
+    if {$ny > 1} {
+        lappend drawn step_y [expr {([bb $c mimcap 3] - [bb $c mimcap 1] - $unit) / ($ny - 1) - $unit}]
+    }
+    foreach {key value} $drawn {
+        if {abs($value - [dict get $::PLAN $key]) > 0.003} {
+            fail "the kit draws $cell with $key [format %.3f $value] um, where the plan counts [dict get $::PLAN $key] um"
+        }
+    }
+    puts "DICKSON mim $cell [join [lmap {key value} $drawn {format "%s %.3f" $key $value}]]"
 }
 
 # ---------------------------------------------------------------- floorplan
-# Rows from the top: the RF bus (met3) over the coupling columns; one column of
-# MIM units a capacitor (CC1 CS1 CC2 CS2 ...); the VSS bus with the substrate tap
-# under it; the diodes in a row (D1A D1B D2A D2B ...). Diode j runs from junction
-# j-1 (its anode) to junction j (its cathode): junction 0 is VSS, 2k-1 is mk and
-# 2k is ok (VOUT for the last). Column j brings its top plate down to junction j
-# in met4. Every cell is measured: the space from junction j-1 to junction j holds
-# diode j in its p-well and keeps column j clear of column j-1.
+# The diodes lie in a row along y = 0 (D1A D1B D2A D2B ...). Diode j runs from junction
+# j-1 (its anode) to junction j (its cathode): junction 0 is VSS at x = 0, 2k-1 is mk
+# and 2k is ok (VOUT for the last). Above the row run the RF bus, the bar that joins the
+# top plates of each coupling array over it, and the coupling arrays (CCk over junction
+# 2k-1); below it the substrate tap, the VSS bus with the storage arrays' bars, and the
+# storage arrays (CSk under junction 2k). Each array is centred on its junction, or
+# pushed along the row clear of the array before it on its side; the junction then
+# follows where it must, so that it always lies under the array's first column at
+# least. discus_pump.layout.plan makes the same sums from its figures.
 proc floorplan {} {
     global G
     set rs $sky130::ruleset
     set n2 [expr {2 * $::N}]
+    set margin [dict get $::PLAN margin]
     set G(cont) [dict get $rs contact_size]
     set G(sw) [expr {[dict get $rs via_size] / 2.0 + 0.03}]   ;# half width of a strip's met1
     set G(ns) 0.3                             ;# p-tap ring to n-well
@@ -305,80 +341,93 @@ proc floorplan {} {
     set G(ring) -1e9                          ;# outer edge of the rings' met1 (top side)
     set psd_t -1e9
     set psd_b 1e9
+    set umin 1e9
     for {set j 1} {$j <= $n2} {incr j} {
         set d $G([diode_cell $j])
         set G(hs) [expr {max($G(hs), [bb $d ndiff 3])}]
         set G(ring) [expr {max($G(ring), [bb $d m1 3])}]
         set psd_t [expr {max($psd_t, [bb $d psd 3])}]
         set psd_b [expr {min($psd_b, [bb $d psd 1])}]
+        set umin [expr {min($umin, [lindex $::ARRAY($j) 2])}]
     }
-    # The junction's width (met2 jog, via stack, met4 drop) fits in the smallest top plate.
-    set capw 1e9
-    for {set j 1} {$j <= $n2} {incr j} {
-        set c $G([column_cell $j])
-        set capw [expr {min($capw, [bb $c mimcap 2] - [bb $c mimcap 0])}]
-    }
-    set G(jw) [q [expr {max(0.6, min(2.0, $capw - 1.0))}]]
+    # The junction's via stack and each top plate's stub fit in the smallest unit.
+    set G(jw) [q [expr {max(0.6, min(2.0, $umin - 1.0))}]]
     set G(strip) [expr {max($G(jw) + 1.0, 2.0)}]  ;# n-well strip between two diodes' p-wells
-    # Column j's origin sits o left of junction j, so that the drop lands in every
-    # column's top plate, clear of its bottom-plate strip on the right.
-    set o 1e9
-    set olo -1e9
-    for {set j 1} {$j <= $n2} {incr j} {
-        set c $G([column_cell $j])
-        set o [expr {min($o, [bb $c mimcap 2] - 0.5 - $G(jw) / 2.0)}]
-        set olo [expr {max($olo, [bb $c mimcap 0] + 0.5 + $G(jw) / 2.0)}]
-    }
-    if {$o < $olo} { fail "the cap units are too small for the junction's via stack" }
-    set G(o) [q $o]
-    # Junctions along the row, from the space that each diode and column takes: diode j
-    # in its p-well, and column j 1.2 um clear of column j-1. The first space takes
-    # column 1's own width and gap. The spaces are whole hundredths, so that every
-    # diode's centre is on the grid.
-    set spaces {}
+    # Junctions along the row, a stage at a time. Each space is whole hundredths, so that
+    # every diode's centre is on the grid. Only the lower diode's space stretches, with
+    # the diode at its cathode's end, so that the middle node's bars keep their length.
+    set x 0.0
+    set G(xj,0) 0.0
+    set right(cc) -1e9
+    set right(cs) -1e9
     for {set j 1} {$j <= $n2} {incr j} {
         set d $G([diode_cell $j])
-        set before $G([column_cell [expr {max($j - 1, 1)}]])
-        set s [expr {max([bb $d psd 2] - [bb $d psd 0] + 2 * $G(ns) + $G(strip),
-                         [bb $before m3 2] - [bb $G([column_cell $j]) m3 0] + 1.2)}]
-        lappend spaces [expr {ceil($s * 100.0 - 1e-6) / 100.0}]
+        set s [expr {[bb $d psd 2] - [bb $d psd 0] + 2 * $G(ns) + $G(strip)}]
+        set G(space,$j) [expr {ceil($s * 100.0 - 1e-6) / 100.0}]
     }
-    set G(xj,0) [q [expr {-[lindex $spaces 0] / 2.0}]]
+    for {set k 1} {$k <= $::N} {incr k} {
+        set a [expr {2 * $k - 1}]
+        set least {}
+        foreach j [list $a [expr {$a + 1}]] {
+            lassign $::ARRAY($j) name kind unit nx last main
+            set m $G($main)
+            lappend least [expr {ceil(($right($kind) + [bb $m mimcap 0] - [bb $m m3 0] + $margin + $unit / 2.0) \
+                * 100.0 - 1e-6) / 100.0}]
+        }
+        set G(xj,$a) [expr {max($x + $G(space,$a), [lindex $least 0], [lindex $least 1] - $G(space,[expr {$a + 1}]))}]
+        set x [expr {$G(xj,$a) + $G(space,[expr {$a + 1}])}]
+        set G(xj,[expr {$a + 1}]) $x
+        foreach j [list $a [expr {$a + 1}]] {
+            lassign $::ARRAY($j) name kind unit nx last main
+            set m $G($main)
+            set half [expr {([bb $m mimcap 2] - [bb $m mimcap 0]) / 2.0}]
+            set c [q [expr {max($G(xj,$j), $right($kind) + $half + [bb $m mimcap 0] - [bb $m m3 0] + $margin)}]]
+            set G(c,$j) $c
+            set G(half,$j) $half
+            set G(lo,$j) [expr {$c - $half - [bb $m mimcap 0] + [bb $m m3 0] - $margin}]
+            set G(hi,$j) [expr {$c + $half - [bb $m mimcap 2] + [bb $m m3 2] + $margin}]
+            set right($kind) $G(hi,$j)
+        }
+    }
+    set junctions {}
+    set centres {}
     for {set j 1} {$j <= $n2} {incr j} {
-        set s [lindex $spaces [expr {$j - 1}]]
-        set G(xd,$j) [q [expr {$G(xj,[expr {$j - 1}]) + $s / 2.0}]]
-        set G(xj,$j) [q [expr {$G(xj,[expr {$j - 1}]) + $s}]]
+        set G(xd,$j) [q [expr {$G(xj,$j) - $G(space,$j) / 2.0}]]
+        lappend junctions [format %.3f $G(xj,$j)]
+        lappend centres [format %.3f $G(c,$j)]
     }
-    # Rows, bottom up: diodes at y = 0, the substrate tap and VSS bus, the columns, the RF bus.
+    # Heights, each as a distance from y = 0: up on the coupling side, down on the
+    # storage side.
     set G(hole_t) [expr {$psd_t + $G(ns)}]
     set G(hole_b) [expr {$psd_b - $G(ns)}]
-    set G(tap) [q [expr {$G(hole_t) + 1.5 + 0.5 + 0.6}]]
-    set G(vss0) [q [expr {$G(ring) - 0.5}]]
-    set G(vss1) [q [expr {$G(tap) + 0.2 + 1.5}]]
-    set G(stack1) [q [expr {min(0.8, $G(vss0) - 1.2)}]]
-    set G(stack0) [q [expr {$G(stack1) - 1.8}]]
-    set G(colbot) [q [expr {$G(vss1) + 1.5}]]
-    set top -1e9
-    for {set j 1} {$j <= $n2} {incr j} {
-        set cell [column_cell $j]
-        set c $G($cell)
-        set G(y,$cell) [q [expr {$G(colbot) - [bb $c m3 1]}]]
-        set top [expr {max($top, $G(y,$cell) + [bb $c m3 3], $G(y,$cell) + [bb $c m4 3])}]
-    }
-    set G(rf0) [q [expr {$top + 1.5}]]
-    set G(rf1) [q [expr {$G(rf0) + 3.0}]]
+    set G(vss0) [q [expr {$G(ring) - 0.5}]]     ;# the VSS bus's edge nearest the row, down
+    set G(stack0) [q [expr {max(-1.0, 1.2 - $G(vss0))}]]
+    set G(stack1) [q [expr {$G(stack0) + 1.8}]]
     set G(nt_t) [q [expr {$G(hole_t) + 0.9}]]
     set G(nt_b) [q [expr {min($G(hole_b) - 0.9, $G(stack0) - 1.6)}]]
-    puts "DICKSON spaces $spaces junction $G(jw) column_offset $G(o)"
+    # The RF bus starts 0.5 um beyond the n-well and runs 2.5 um on under the bar, so
+    # that it takes the bar's fringe. The substrate tap lies 0.6 um beyond the n-well,
+    # under the VSS bus, and the bar starts 0.5 um beyond the tap's ties.
+    set G(rf0) [q [expr {$G(nt_t) + 1.6}]]
+    set G(tap) [q [expr {2.0 - $G(nt_b)}]]
+    set G(bar0,cc) [q [expr {$G(rf0) + 2.5}]]
+    set G(bar0,cs) [q [expr {$G(tap) + 1.7 + 0.5}]]
+    foreach kind {cc cs} {
+        set G(bar1,$kind) [q [expr {$G(bar0,$kind) + [dict get $::PLAN bar]}]]
+        set G(edge,$kind) [q [expr {$G(bar1,$kind) + [dict get $::PLAN bar_gap]}]]
+    }
+    set G(up,cc) 1
+    set G(up,cs) -1
+    puts "DICKSON junctions 0.000 $junctions"
+    puts "DICKSON centres $centres"
+    puts "DICKSON edges [format %.3f [expr {$G(edge,cc) - $G(hole_t)}]] [format %.3f [expr {$G(edge,cs) + $G(hole_b)}]]"
 }
 proc xd {j} { return $::G(xd,$j) }                              ;# centre of diode j
 proc xj {j} { return $::G(xj,$j) }                              ;# junction j
-proc xcol {j} { return [q [expr {[xj $j] - $::G(o)}]] }         ;# origin of column j
 proc strip {j i} {
     set cell [diode_cell $j]
     return [q [expr {[xd $j] + ($i - $::G($cell.nf) / 2.0) * $::G($cell.dx)}]]
 }
-
 # ---------------------------------------------------------------- diodes
 proc place_diode {j} {
     box values 0 0 0 0
@@ -426,43 +475,76 @@ proc diode_wires {j} {
     wire $name anode m2 [xj [expr {$j - 1}]] 0.15 [expr {[strip $j $last] + 0.18}] [expr {$hs + 0.05}]
     wire $name cathode m2 [expr {[strip $j 1] - 0.18}] [expr {-$hs - 0.05}] [xj $j] -0.15
     if {$::BODY ne "gate"} {
-        # p-tap ring (body) to the VSS bus above: via1 and via2 on its top side
-        set y1 $ring
-        rect via1 [expr {$xc - 0.3}] [expr {$y1 - 0.23}] [expr {$xc + 0.3}] [expr {$y1 + 0.03}]
-        rect m1 [expr {$xc - 0.35}] [expr {$y1 - 0.23}] [expr {$xc + 0.35}] [expr {$y1 + 0.03}]
-        rect m2 [expr {$xc - 0.35}] [expr {$y1 - 0.3}] [expr {$xc + 1.35}] [expr {$y1 + 0.1}]
-        rect via2 [expr {$xc + 0.6}] [expr {$y1 - 0.25}] [expr {$xc + 1.3}] [expr {$y1 + 0.05}]
-        rect m3 [expr {$xc + 0.5}] [expr {$y1 - 0.3}] [expr {$xc + 1.4}] [expr {$y1 + 0.1}]
+        # p-tap ring (body) to the VSS bus below: via1 and via2 on its bottom side
+        set y1 [expr {-$ring}]
+        rect via1 [expr {$xc - 0.3}] [expr {$y1 - 0.03}] [expr {$xc + 0.3}] [expr {$y1 + 0.23}]
+        rect m1 [expr {$xc - 0.35}] [expr {$y1 - 0.03}] [expr {$xc + 0.35}] [expr {$y1 + 0.23}]
+        rect m2 [expr {$xc - 0.35}] [expr {$y1 - 0.1}] [expr {$xc + 1.35}] [expr {$y1 + 0.3}]
+        rect via2 [expr {$xc + 0.6}] [expr {$y1 - 0.05}] [expr {$xc + 1.3}] [expr {$y1 + 0.25}]
+        rect m3 [expr {$xc + 0.5}] [expr {$y1 - 0.1}] [expr {$xc + 1.4}] [expr {$y1 + 0.3}]
     }
 }
 
 # ---------------------------------------------------------------- capacitors
-proc place_cap {j} {
-    lassign $::COLUMN($j) name kind cell
-    set c $::G($cell)
-    set y $::G(y,$cell)
+# Array j: the kit array of its full rows, its near row on the bus, and the short last
+# row (if any) one pitch beyond its far row, column for column, each unit of it joined
+# to the unit below by a strip of top plate as the kit joins its own rows. The bottom
+# plate's met3 fills the array and runs the plan's margin round it, so that all its
+# bottom plates are one plate that meets the bus (RF for coupling, VSS for storage).
+# A stub from the bar enters each column's near top plate, and the bar takes the
+# junction's drop in met4.
+proc place_array {j} {
+    global G
+    lassign $::ARRAY($j) name kind unit nx last main short
+    set up $G(up,$kind)
+    set m $G($main)
+    set margin [dict get $::PLAN margin]
+    set px [expr {$unit + [dict get $::PLAN step_x]}]
+    set py [expr {$unit + [dict get $::PLAN step_y]}]
+    set edge [expr {$up * $G(edge,$kind)}]
+    set dx [q [expr {$G(c,$j) - $G(half,$j) - [bb $m mimcap 0]}]]
+    set dy [q [expr {$edge - [bb $m m3 [expr {$up > 0 ? 1 : 3}]]}]]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um [xcol $j]] [um $y]
+    getcell $main child 0 0 parent [um $dx] [um $dy]
     identify $name
     select clear
-    # bottom plate: coupling caps up to the RF bus, storage caps down to the VSS bus
-    set x0 [expr {[xcol $j] + [bb $c m3 0]}]
-    set x1 [expr {[xcol $j] + [bb $c m3 2]}]
-    if {$kind eq "cc"} {
-        set yt [expr {$y + [bb $c m3 3]}]
-        wire $name bottom m3 $x0 [expr {$yt - 0.1}] $x1 [expr {$::G(rf0) + 0.1}]
-    } else {
-        wire $name bottom m3 $x0 [expr {$::G(vss1) - 0.1}] $x1 [expr {$::G(colbot) + 0.1}]
+    rect m3 [expr {$dx + [bb $m m3 0] - $margin}] [expr {$dy + [bb $m m3 1] - $margin}] \
+        [expr {$dx + [bb $m m3 2] + $margin}] [expr {$dy + [bb $m m3 3] + $margin}]
+    set x0 [expr {$G(c,$j) - $G(half,$j) + $unit / 2.0}]     ;# centre of the first column
+    if {$short ne ""} {
+        set s $G($short)
+        set far [expr {$dy + ($up > 0 ? [bb $m mimcap 3] - $unit / 2.0 : [bb $m mimcap 1] + $unit / 2.0)}]
+        set next [expr {$far + $up * $py}]
+        set sdx [q [expr {$G(c,$j) - $G(half,$j) - [bb $s mimcap 0]}]]
+        set sdy [q [expr {$next - ([bb $s mimcap 1] + [bb $s mimcap 3]) / 2.0}]]
+        box values 0 0 0 0
+        getcell $short child 0 0 parent [um $sdx] [um $sdy]
+        identify ${name}_last
+        select clear
+        rect m3 [expr {$sdx + [bb $s m3 0] - $margin}] [expr {$sdy + [bb $s m3 1] - $margin}] \
+            [expr {$sdx + [bb $s m3 2] + $margin}] [expr {$sdy + [bb $s m3 3] + $margin}]
+        for {set i 0} {$i < $last} {incr i} {
+            set x [expr {$x0 + $i * $px}]
+            rect m4 [expr {$x - 0.26}] $far [expr {$x + 0.26}] $next
+        }
     }
-    # top plate down to junction j in met4
+    # stubs 1.5 um into the near row's MIM, the bar over the bus, the drop to junction j
+    set h [expr {$G(jw) / 2.0}]
+    set bar0 [expr {$up * $G(bar0,$kind)}]
+    set bar1 [expr {$up * $G(bar1,$kind)}]
+    set reach [expr {$edge + $up * ([dict get $::PLAN end] + 1.5)}]
+    for {set i 0} {$i < $nx} {incr i} {
+        set x [expr {$x0 + $i * $px}]
+        rect m4 [expr {$x - $h}] $bar0 [expr {$x + $h}] $reach
+    }
     set xm [xj $j]
-    set h [expr {$::G(jw) / 2.0}]
-    wire $name top m4 [expr {$xm - $h}] $::G(stack0) [expr {$xm + $h}] [expr {$y + [bb $c mimcap 1] + 1.0}]
+    wire $name bar m4 [expr {min($x0, $xm) - $h}] $bar0 [expr {max($x0 + ($nx - 1) * $px, $xm) + $h}] $bar1
+    wire $name top m4 [expr {$xm - $h}] [expr {$up > 0 ? $G(stack0) : $G(stack1)}] [expr {$xm + $h}] $bar1
 }
 
 # ---------------------------------------------------------------- junctions
 # Junction j joins diode j's cathode bar and diode j+1's anode bar with a met2 jog;
-# 0 (VSS) rises to the VSS bus, 1..2N take column j's top plate through via2 and via3.
+# 0 (VSS) drops to the VSS bus, 1..2N take array j's drop through via2 and via3.
 proc junction {j} {
     global G
     set x [xj $j]
@@ -470,11 +552,11 @@ proc junction {j} {
     set v [expr {$h - 0.2}]
     set n2 [expr {2 * $::N}]
     if {$j == 0} {
-        wire J0 jog m2 [expr {$x - $h}] 0.15 [expr {$x + $h}] [expr {$G(vss0) + 1.0}]
-        rect via2 [expr {$x - $v}] [expr {$G(vss0) + 0.3}] [expr {$x + $v}] [expr {$G(vss0) + 0.8}]
+        wire J0 jog m2 [expr {$x - $h}] [expr {-$G(vss0) - 1.0}] [expr {$x + $h}] [expr {$G(hs) + 0.05}]
+        rect via2 [expr {$x - $v}] [expr {-$G(vss0) - 0.8}] [expr {$x + $v}] [expr {-$G(vss0) - 0.3}]
         return
     }
-    set top [expr {$j < $n2 ? $G(hs) + 0.05 : -0.15}]
+    set top [expr {$j < $n2 ? $G(hs) + 0.05 : max(-0.15, $G(stack0) + 0.85)}]
     set bot [expr {min($G(stack0), -$G(hs) - 0.05)}]
     if {$j == $n2 && $::BODY eq "gate"} {
         set bot [expr {$G(nt_b) + 0.3}]   ;# down to the n-well taps' via (see wells)
@@ -542,8 +624,8 @@ proc substrate_tap {} {
     set n2 [expr {2 * $::N}]
     set x0 [expr {[xj 0] - $G(jw) / 2.0}]
     set x1 [expr {[xj $n2] + $G(jw) / 2.0}]
-    set y0 $G(tap)
-    set y1 [expr {$y0 + 0.17}]
+    set y1 [expr {-$G(tap)}]
+    set y0 [expr {$y1 - 0.17}]
     setbox $x0 $y0 $x1 $y1
     sky130::subconn_draw
     setbox $x0 $y0 $x1 $y1
@@ -556,17 +638,24 @@ proc substrate_tap {} {
         rect via2 [expr {$x + 0.6}] [expr {$y0 - 0.055}] [expr {$x + 1.3}] [expr {$y1 + 0.055}]
     }
 }
+# RF under the coupling arrays' margins, over their whole run; VSS over the storage
+# arrays' margins, from junction 0 on.
 proc buses {} {
     global G
     set n2 [expr {2 * $::N}]
-    # VSS: from junction 0 to the last column
-    set x0 [expr {[xj 0] - $G(jw) / 2.0 - 0.5}]
-    set x1 [expr {max([xj $n2] + $G(jw) / 2.0 + 0.5, [xcol $n2] + [bb $G([column_cell $n2]) m3 2])}]
-    wire VSS bus m3 $x0 $G(vss0) $x1 $G(vss1)
-    # RF: over the coupling columns
-    set x0 [expr {[xcol 1] + [bb $G([column_cell 1]) m3 0]}]
-    set x1 [expr {[xcol [expr {$n2 - 1}]] + [bb $G([column_cell [expr {$n2 - 1}]]) m3 2]}]
-    wire RF bus m3 $x0 $G(rf0) $x1 $G(rf1)
+    foreach kind {cc cs} {
+        set lo($kind) 1e9
+        set hi($kind) -1e9
+    }
+    for {set j 1} {$j <= $n2} {incr j} {
+        set kind [lindex $::ARRAY($j) 1]
+        set lo($kind) [expr {min($lo($kind), $G(lo,$j))}]
+        set hi($kind) [expr {max($hi($kind), $G(hi,$j))}]
+    }
+    wire RF bus m3 $lo(cc) $G(rf0) $hi(cc) $G(edge,cc)
+    set x0 [expr {min($lo(cs), [xj 0] - $G(jw) / 2.0 - 0.5)}]
+    set x1 [expr {max($hi(cs), [xj $n2] + $G(jw) / 2.0 + 0.5)}]
+    wire VSS bus m3 $x0 [expr {-$G(vss0)}] $x1 [expr {-$G(edge,cs)}]
 }
 proc pin {name index layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
@@ -574,16 +663,18 @@ proc pin {name index layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     port make $index
 }
+# RF and VSS at the left ends of their buses, clear of the bars; VOUT on the last
+# storage array's bar, over its junction.
 proc pins {} {
     global G
     set n2 [expr {2 * $::N}]
     lassign $::WIRE(RF.bus) l x0 y0 x1 y1
-    pin RF 1 m3 $x0 $y0 [expr {$x0 + 1.0}] $y1
+    pin RF 1 m3 $x0 $y0 [expr {$x0 + 1.0}] [expr {$y0 + 2.0}]
     set x [xj $n2]
-    set ym [expr {($G(vss1) + $G(colbot)) / 2.0}]
-    pin VOUT 2 m4 [expr {$x - 0.25}] [expr {$ym - 0.25}] [expr {$x + 0.25}] [expr {$ym + 0.25}]
+    set y [expr {-($G(bar0,cs) + $G(bar1,cs)) / 2.0}]
+    pin VOUT 2 m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     lassign $::WIRE(VSS.bus) l x0 y0 x1 y1
-    pin VSS 3 m3 $x0 $y0 [expr {$x0 + 1.0}] $y1
+    pin VSS 3 m3 $x0 [expr {$y0 - 1.5}] [expr {$x0 + 1.0}] $y0
 }
 # The inner nets carry the schematic's names (mk, ok), so the extraction and the
 # benches that add the well junctions can name them.

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kits
-from ..design import MAX_SIDE_UM, Design, Stage
+from ..design import Design, Dickson, Stage
+from ..design import fits as design_fits
 from ..layout import plan
 from . import integral, iv, settle
 
@@ -55,25 +56,27 @@ class Outcome:
     vout: dict[str, float]            # corner -> V, nan where the load pulls the output down
     settle_us: dict[str, float]       # corner -> us, nan without a DC solution
     c_eff_pf: float                   # at tt's unit capacitance, with cload
-    cap_area_um2: float
+    cap_area_um2: float               # the units at the kit's drawn pitch
     diode_area_um2: float
+    cell_area_um2: float              # the drawn cell's bounding box
     drawable: bool                    # within the side that a cell may take
 
     @property
     def area_um2(self) -> float:
-        return self.cap_area_um2 + self.diode_area_um2
+        return self.cell_area_um2
 
     def least_vout(self) -> float:
         values = list(self.vout.values())
         return FAILED if any(math.isnan(v) for v in values) else min(values)
 
 
-def drawable(point: Point, couple_unit_um: float, store_unit_um: float) -> bool:
-    """The row of 2N diodes and each capacitor's column of units within MAX_SIDE_UM, as
-    the design check counts them."""
-    row = sum(2 * f * (point.l_um + kits.STRIP_SHARED_UM) for f in point.fingers)
-    return (row <= MAX_SIDE_UM and max(point.couple_units) * couple_unit_um <= MAX_SIDE_UM
-            and max(point.store_units) * store_unit_um <= MAX_SIDE_UM)
+def stages_of(point: Point) -> list[Stage]:
+    return [Stage(point.l_um, f, cu, su) for f, cu, su in zip(point.fingers, point.couple_units, point.store_units)]
+
+
+def drawable(point: Point, unit_w_um: float, couple_unit_um: float, store_unit_um: float) -> bool:
+    """The drawn cell within MAX_SIDE_UM a side, as the design check counts it."""
+    return design_fits(Dickson(unit_w_um, "gate", couple_unit_um, store_unit_um, tuple(stages_of(point))))
 
 
 def tapered(first: int, ratio: float, stages: int) -> tuple[int, ...]:
@@ -99,13 +102,18 @@ def c_eff_pf(point: Point, c_couple_unit: float, c_store_unit: float, cload: flo
                                [u * c_store_unit for u in point.store_units], cload)
 
 
-def areas_um2(point: Point, couple_unit_um: float, store_unit_um: float, unit_w_um: float) -> tuple[float, float]:
-    """The capacitors' drawn units, and each diode's fingers at the plan's finger pitch by
-    its p-well's height."""
-    cap = sum(point.couple_units) * couple_unit_um ** 2 + sum(point.store_units) * store_unit_um ** 2
+def areas_um2(point: Point, couple_unit_um: float, store_unit_um: float,
+              unit_w_um: float) -> tuple[float, float, float]:
+    """The capacitors' units at the kit's drawn pitch, each diode's fingers at the plan's
+    finger pitch by its p-well's height, and the bounding box of the plan's floorplan."""
+    def drawn(side: float) -> float:
+        return (side + plan.MIM_STEP_X_UM) * (side + plan.MIM_STEP_Y_UM)
+
+    cap = sum(point.couple_units) * drawn(couple_unit_um) + sum(point.store_units) * drawn(store_unit_um)
     height = unit_w_um + 2 * plan.PWELL_EDGE_Y_UM
     diode = sum(2 * f * plan.finger_pitch(point.l_um) * height for f in point.fingers)
-    return cap, diode
+    cell = plan.floorplan(unit_w_um, couple_unit_um, store_unit_um, stages_of(point)).area_um2
+    return cap, diode, cell
 
 
 # TABLES
@@ -169,12 +177,11 @@ def evaluate(point: Point, design: Design, folder: str, corners: list[kits.Corne
     coefficients = _coefficients(design.kit)
     d = design.dickson
     vout, settle_us = {}, {}
+    stages = stages_of(point)
+    wires = plan.stage_wiring(d.unit_w_um, d.couple_unit_um, d.store_unit_um, stages, coefficients)
     for c in corners:
         plates, diodes = tables[c.name]
         table = diodes[point.l_um]
-        stages = [Stage(point.l_um, f, cu, su)
-                  for f, cu, su in zip(point.fingers, point.couple_units, point.store_units)]
-        wires = plan.stage_wiring(d.unit_w_um, d.couple_unit_um, d.store_unit_um, stages, coefficients)
         parts = []
         for s, wire in zip(stages, wires):
             pwell = iv.planned_pwell(d.unit_w_um, s.l_um, s.fingers)
@@ -193,10 +200,10 @@ def evaluate(point: Point, design: Design, folder: str, corners: list[kits.Corne
             c_eff = settle.c_eff([p.c_couple for p in parts], [p.c_store for p in parts], cload)
             settle_us[c.name] = 1e6 * settle.estimate(c_eff, v, iload, settle.tail_a(len(parts), c.temp))
     tt_plates = tables[corners[0].name][0]
-    cap, diode = areas_um2(point, d.couple_unit_um, d.store_unit_um, d.unit_w_um)
+    cap, diode, cell = areas_um2(point, d.couple_unit_um, d.store_unit_um, d.unit_w_um)
     return Outcome(point, vout, settle_us, c_eff_pf(point, tt_plates.c_couple_unit, tt_plates.c_store_unit,
-                                                   float(corners[0].params["cload"])), cap, diode,
-                   drawable(point, d.couple_unit_um, d.store_unit_um))
+                                                   float(corners[0].params["cload"])), cap, diode, cell,
+                   drawable(point, d.unit_w_um, d.couple_unit_um, d.store_unit_um))
 
 
 def _evaluate_all(args) -> list[Outcome]:
@@ -271,7 +278,8 @@ def _row(o: Outcome, corners: list[str]) -> str:
     p = o.point
     cells = [f"{p.l_um:g}", p.taper, f"{p.store_share:g}", _sizes(p.fingers), _sizes(p.couple_units),
              _sizes(p.store_units), f"{o.c_eff_pf:.0f}", *(_v(o.vout[c]) for c in corners),
-             *(_v(o.settle_us[c], 1) for c in corners), f"{o.cap_area_um2 / 1e3:.0f}", f"{o.diode_area_um2 / 1e3:.1f}"]
+             *(_v(o.settle_us[c], 1) for c in corners), f"{o.cap_area_um2 / 1e3:.0f}", f"{o.diode_area_um2 / 1e3:.1f}",
+             f"{o.cell_area_um2 / 1e3:.0f}"]
     return "| " + " | ".join(cells) + " |"
 
 
@@ -283,8 +291,8 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
     slow = min(corners, key=lambda c: min((o.vout[c] for o in outcomes if not math.isnan(o.vout[c])), default=0))
     head = ["| L (um) | taper | store share | fingers | couple units | store units | C_eff (pF) | "
             + " | ".join(f"VOUT {c} (V)" for c in corners) + " | "
-            + " | ".join(f"settle {c} (us)" for c in corners) + " | caps (1000 um2) | diodes (1000 um2) |",
-            "|" + "---|" * (9 + 2 * len(corners))]
+            + " | ".join(f"settle {c} (us)" for c in corners) + " | caps (1000 um2) | diodes (1000 um2) | cell (1000 um2) |",
+            "|" + "---|" * (10 + 2 * len(corners))]
     out = [
         "# Design map of the SKY130 multiplier",
         "",
@@ -292,13 +300,14 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
         "",
         f"The integral model (`doc/models.md`) and the settle estimate (`discus_pump/models/settle.py`) at "
         f"{', '.join(corners)}, for {design.n} stages at V_a = {design.amplitude_v:g} V and "
-        f"{design.load_a * 1e6:g} uA. Each point is drawable by its counts: fingers of "
+        f"{design.load_a * 1e6:g} uA. Each point is drawable by its counts, as the design check counts them: fingers of "
         f"{design.dickson.unit_w_um:g} um, capacitor units of {design.dickson.couple_unit_um:g} um. "
         f"Stage 1 takes the counts named; a taper multiplies the capacitors (C) or the capacitors and the "
         f"diodes (C, W) by its ratio from one stage to the next, rounded. The storage units are the coupling "
         f"units times the store share. C_eff is at tt's unit capacitance, with cload. A dash marks a corner "
-        f"where the load pulls the output down (no DC solution). The areas count the capacitors' units and "
-        f"the diodes' fingers by the p-well's height; wiring is not counted.",
+        f"where the load pulls the output down (no DC solution). The areas count the capacitors' units at the "
+        f"kit's drawn pitch, the diodes' fingers by the p-well's height, and the bounding box of the cell that "
+        f"the placement plan lays out (`discus_pump/layout/plan.py`), which breaks a tie in C_eff.",
         "",
         f"Grid: L {', '.join(f'{l:g}' for l in L_UM)} um; fingers {', '.join(map(str, FINGERS))}; "
         f"coupling units {', '.join(map(str, UNITS))}; store shares {', '.join(f'{s:g}' for s in STORE_SHARES)}; "
@@ -321,7 +330,7 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
         if best is None and not held:
             p = group[0].point
             out.append(f"| {p.l_um:g} | {p.taper} | {p.store_share:g} | no drawable point holds a DC solution "
-                       f"at {slow} |" + " |" * (5 + 2 * len(corners)))
+                       f"at {slow} |" + " |" * (6 + 2 * len(corners)))
             continue
         out.append(_row(best if best is not None else max(held, key=lambda o: o.vout[slow]), corners))
     for l in L_UM:

@@ -8,26 +8,42 @@ specification is `signoff/frontend_KIT.limits.toml`.
 ## Two commands
 - `make run`: sets up a local venv (`.venv`, numpy scipy jinja2 pytest) if it is
   missing, then reads and checks `designs/frontend_sky130.toml`, renders the
-  proving design into `build/sky130/` and lays it out with Magic.
+  proving design into `build/sky130/`, lays it out with Magic, extracts it and
+  tabulates the model's devices. It prints a line as each step starts, and ends
+  with the output folders and the integral model's VOUT at each corner.
+  RUN_TIME_LINE
 - `make test`: the test command (pytest); `.ci/run` calls it.
 
 While designing, `make map` writes the design map over L, W and C by stage
-(`doc/design_map_sky130.md`, a few minutes on all cores), and `python3 -m
-discus_pump.dccheck DESIGN --corner C --start V --tstop-us T` checks a point's
-DC output by schematic transients from precharged starts (`doc/models.md`).
+(`doc/design_map_sky130.md`, a few minutes on all cores), and
+`.venv/bin/python -m discus_pump.dccheck DESIGN --corner C --start V --tstop-us T`
+(after `make setup`) checks a point's DC output by schematic transients from
+precharged starts (`doc/models.md`). `make fault-vout` runs the diode short's
+vout_dc check, which signoff cannot run (Sign-off below).
 
+## The design file
 A bad design file stops with one line naming the key and exit status 2; a run
 writes into a temporary folder and renames it to `build/KIT/` only when every
-step passed. The `[dickson]` table takes L, fingers
-and the capacitors' unit counts as one value for every stage or a list of one
-a stage; a list of the wrong length, or a value under the kit's least L or W,
-is refused naming the key. A drawn cell may take 4 mm on a side, and the
-generator lays the 2N diodes in one row and each capacitor in one column. The
-design check counts one gate length and one 0.33 um strip a finger and the
-unit's side a capacitor unit, and it refuses a row or a column longer than
-4 mm (at L = 1 um, 300 fingers a diode for 5 stages; 133 units of 30 um). The
-rings and the strips between the diodes come on top, so a row at the largest
-count is a little longer.
+step passed, and a run stopped by a signal removes that folder. Besides the
+physical bounds (frequency and amplitude above 0, load not negative), each
+input keeps to a range:
+
+| key | range | why |
+|---|---|---|
+| `frequency_hz` | 300 MHz to 3 GHz | the UHF band, for which the thesis's models and the kit's quasi-static device models are meant |
+| `amplitude_v` | above wake_v / 2N | even ideal diodes with no load give at most 2N times the amplitude, so the comparator could never wake |
+| `amplitude_v` | at most 0.9 V on SKY130 | each diode's reverse peak is about twice the amplitude, and nfet_01v8_lvt is rated 1.8 V |
+| `load_a` | at most 2·amplitude_v·frequency_hz·C of the least coupling capacitor | the most charge that capacitor moves each period with ideal diodes, and the load's charge passes every stage |
+
+The `[dickson]` table takes L, fingers and the capacitors' unit counts as one
+value for every stage or a list of one a stage; a list of the wrong length, or
+a value under the kit's least L or W, is refused naming the key. A drawn cell
+may take 4 mm on a side. The design check counts the cell as the generator
+draws it, through the placement plan: the 2N diodes in one row, and each
+capacitor a near-square array of its units at the kit's drawn pitch (33.06 um
+across and 31.6 um along a column for a 30 um unit), coupling capacitors on
+one side of the row and storage capacitors on the other. A count that takes a
+side past 4 mm is refused, naming the key and the largest count that fits.
 
 ## What is built now
 - `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
@@ -37,7 +53,9 @@ count is a little longer.
   design naming it (SG13G2 today) is refused by `kit`.
 - `discus_pump/layout/sky130_magic.py`: writes the Magic Tcl of the multiplier,
   which draws each diode and capacitor with the kit's own device generators (one
-  device cell a size) and
+  device cell a size). The diodes lie in one row, each coupling capacitor a
+  near-square array (aspect at most 2) above its middle node and each storage
+  capacitor one below its output, stages side by side. The script also
   paints the deep n-well (tied to VOUT), the n-well ring and strips that isolate
   each diode's p-well, the substrate tap, the wires and the pins. Magic runs it in
   batch and writes `build/sky130/gds/dickson.gds`. The drawn well boxes go to
@@ -45,7 +63,9 @@ count is a little longer.
   net.
 - `discus_pump/layout/sky130_extract.py`: the merged extraction that signoff
   simulates (`extracted`), with the parallel fingers and capacitor units of each
-  device on one line and all of Magic's capacitance kept. LVS cannot see the
+  device on one line and Magic's capacitance kept, less each p-well's capacitor
+  over the deep n-well, because the pump bench adds the kit's junction of the
+  same p-well. LVS cannot see the
   deep n-well's tie, because the well is no device terminal, so this step asks
   Magic for the net of every deep n-well and fails the build unless it is the
   net that the wells file gives the benches (VOUT).
@@ -67,13 +87,17 @@ count is a little longer.
 - `discus_pump/layout/plan.py`: the placement plan, the generator's geometry
   before any layout, and the wiring capacitance of each pump node from it and
   the coefficients of the kit's Magic technology file, which the model and the
-  design map take (`doc/models.md`).
+  design map take (`doc/models.md`). The generator, the design check and
+  the map take the floorplan from it.
 - `discus_pump/ngspice.py`: the one ngspice runner (one thread, its log kept)
   and the pattern of ngspice's error lines, which the pump bench and the model's
   tables share.
 - `tests/faults/diode_short.patch`: a deliberate test bug that shorts one pump
-  diode in the layout. signoff applies it to a copy, and LVS and the vout_dc
-  row must then fail.
+  diode in the layout. signoff applies it to a copy, and LVS must then fail.
+  signoff cannot simulate the shorted extraction for the vout_dc row, so
+  `make fault-vout` (`tests/test_diode_short_vout.py`, outside `make test`)
+  applies the patch to a copy of its own, runs the built pump bench on it at
+  slow_cold, and fails unless the run settles and VOUT is under 1.0 V.
 - Until the tool's own sizing lands, the multiplier's sizes (unit width, L,
   fingers, coupling and storage capacitor units, body tie) come from the
   `[dickson]` table of the design file.
@@ -104,7 +128,8 @@ count is a little longer.
 
 ## Sign-off
 The project needs the `signoff` command (on PATH; `signoff help`). CI runs
-`signoff run signoff/frontend_sky130.toml` whole and prints `signoff/pending`.
+`signoff run signoff/frontend_sky130.toml` whole, with `make fault-vout` beside
+it, and prints `signoff/pending`.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failing item stands in `signoff/pending` with its reason.
 

@@ -145,9 +145,9 @@ extraction uses. A missing or garbled line stops the model with one line.
 | | each source strip beside its gates | the strip's li and metal 1 edges 0.06 to 0.08 um from a gate L wide, W long | li and metal 1 to poly, with Magic's share of the fringe |
 | | neighbouring strips | W of facing edge in metal 1 and li at the pitch less the strips | sidewall, cap/(separation + offset) |
 | | the two bars | the diode's width at 0.3 um | metal 2 sidewall |
-| middle node to VOUT | the upper p-well | its outline, area | p-well over deep n-well, 120 aF/um2 |
-| | its tap ring | the outline's perimeter (li), its long sides (metal 1) | li and metal 1 fringe onto the well |
+| middle node to VOUT | the upper p-well's tap ring | the outline's perimeter (li), its long sides (metal 1) | li and metal 1 fringe onto the well |
 | middle node to RF, output to VSS | each MIM unit | its metal-4 plate (29.9 um square in a 30 um unit), area and edges | metal 4 over metal 3 |
+| | the joins of its array's top plates | the bar over the bus, a stub into each column, a strip between each two rows | metal 4 over metal 3, area and edges |
 
 A fringe onto a wide shape is counted whole. Only the fringe onto a gate, L
 wide, takes Magic's share of it, (2/π)(atan(m·d_far) - atan(m·d_near)) with

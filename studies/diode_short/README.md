@@ -53,3 +53,10 @@ so the vout_dc row would fail there; at tt it still reads 1.106 V. The clean
 figures equal those of the whole signoff run of attempt 1
 (`doc/attempts_sky130.md`). On attempt 0 the short read 0.491 V at tt against
 1.048 V clean.
+
+These runs were made on attempt 1's first layout, whose merged extraction
+still held Magic's p-well capacitors over the deep n-well. CI now runs the
+slow_cold case on every build as `make fault-vout`
+(`tests/test_diode_short_vout.py`), which fails unless the shorted run settles
+and reads under 1.0 V. This study keeps the tt case and the clean runs beside
+it.
