@@ -318,33 +318,35 @@ the two laid-out attempts).
 
 ### The finding
 
-The committed map is `make map` on the tree that brought the wiring into the
-model (3 min 9 s on eight cores).
+The committed map is `make map` on the tree that drew the compact floorplan
+and took the p-wells' capacitors out of the extraction (16 min 42 s with two
+workers, beside a whole signoff run). The design check and the map count the
+cell as the placement plan lays it out, so every point is drawable in 4 mm a
+side.
 
 - At L = 0.15 um no drawable point reaches 1.0 V at slow_cold: the best is
-  0.772 V, with 3200 um diodes and 133 units (242 pF) of each capacitor; more
-  fingers add more wiring across each diode than they take off its bias (6400
-  um reads 0.751 V). L is the lever, as the architecture found: at 0.25 um the
-  best reaches 1.019 V, and at 0.5, 1 and 2 um many points pass.
-- The point picked is L = 1 um, 100 fingers (800 um) a diode in every stage,
-  and coupling and storage capacitors of 133, 113, 96, 82 and 69 units from
-  stage 1 to 5 (tapered by 0.85). Its model VOUT is 1.764, 1.109 and 2.671 V
-  at tt, slow_cold and fast_hot; its C_eff is 567 pF, and its settle estimate
-  85.0, 87.0 and 89.0 us. It takes 887,000 um2 of MIM and about 13,300 um2 of
-  diodes. The least uniform point that meets the margin has 100 fingers and
-  88 units a capacitor (618 pF): tapering saves 8 % of C_eff.
-- Attempt 1 (L = 1 um, 150 fingers, capacitors tapered by 0.7 from 133 units,
-  C_eff 328 pF) was the pick before the wiring entered the model. The map now
-  reads it at 1.734, 1.062 and 2.669 V, under the pick's 1.1 V at slow_cold,
-  and its extraction read 1.727, 1.062 and 2.596 V (`doc/attempts_sky130.md`):
-  it meets vout_dc, with the margin that the pick asks of a design not yet
-  drawn spent on the wiring. It stays the proving design.
+  0.828 V, with 3200 um diodes and 176 units (1234 pF of C_eff) of each
+  capacitor. L is the lever, as the architecture found: at 0.25 um the best
+  reaches 1.076 V, and at 0.5, 1 and 2 um many points pass.
+- The point picked is L = 1 um, diodes of 400, 280, 196, 137 and 96 fingers
+  from stage 1 to 5 and coupling and storage capacitors of 133, 93, 65, 46 and
+  32 units (diodes and capacitors tapered by 0.7). Its model VOUT is 1.791,
+  1.102 and 2.746 V at tt, slow_cold and fast_hot; its C_eff is 328 pF, and
+  its settle estimate 48.5, 50.5 and 50.2 us. It takes 771,000 um2 of MIM at
+  the drawn pitch, about 29,600 um2 of diodes, and a planned cell of
+  1.79 mm2. The least uniform point that meets the margin has 150 fingers and
+  66 units a capacitor (464 pF): tapering saves 29 % of C_eff.
+- Attempt 1 (L = 1 um, 150 fingers in every stage, the same capacitors,
+  C_eff 328 pF) reads 1.752, 1.078 and 2.690 V in the model with the plan's
+  wiring (the build's own line), under the pick's 1.1 V at slow_cold, and its
+  extraction meets vout_dc at every corner (`doc/attempts_sky130.md`). It
+  stays the proving design.
 - No point meets both rows at every corner. For 5 us at slow_cold with
   V_f = 1.0 V the estimate allows C_eff up to 34.1 pF: the drawable points
-  within it reach 0.345 V at slow_cold at best (L = 0.5 um, 13 fingers,
+  within it reach 0.392 V at slow_cold at best (L = 1 um, 13 fingers,
   capacitors tapered by 0.7 from 17 units, storage at half). At the picked
-  point's VOUT the allowance is 33.4, 36.6 and 28.2 pF at tt, slow_cold and
-  fast_hot, against its 567 pF.
+  point's VOUT the allowance is 33.8, 36.4 and 28.9 pF at tt, slow_cold and
+  fast_hot, against its 328 pF.
 - So vout_dc comes first, and settle stays unmet at every corner, some ten
   times over, with its figures in `signoff/pending`.
 
