@@ -514,12 +514,14 @@ covers it.
      - medium
      - The merged extraction takes each p-well's area times Magic's
        coefficient off the capacitor between its body net and VOUT, and the
-       plan counts only the p-well's tap ring there. The deep n-well's own
-       area capacitor to the substrate is counted twice in the same way; it
-       stands in ``signoff/pending`` as ``discus:extraction:dnwell-twice``.
+       plan counts only the p-well's tap ring there. The deep n-well's area
+       capacitor to the substrate (3.25 pF on VOUT), counted twice in the
+       same way beside the bench's ps2dn junction, is taken off VOUT to VSS.
      - ``tests/test_extract_wells.py``: hand calculations, a pair on two
-       lines, less capacitance than the p-well refused, a short that joins
-       two body nets; ``tests/test_plan.py::test_pwell_term_by_hand``.
+       lines, less capacitance than the wells refused, a short that joins
+       two body nets; ``tests/test_plan.py::test_pwell_term_by_hand``;
+       ``tests/test_layout_sky130.py::test_wells_file_against_the_drawn_gds``
+       holds the deep n-well's box against the GDS.
    * - F12
      - ``layout/plan.py``, ``models/integral.py`` and ``models/iv.py``
        imported one another.

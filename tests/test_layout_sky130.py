@@ -433,7 +433,8 @@ def gds_areas(path: Path, cell: str, layer: int, datatype: int) -> tuple[float, 
 
 def test_wells_file_against_the_drawn_gds(drawn):
     """The wells file against the GDS itself: the outline is the n-well's bounding box,
-    and the n-well's drawn area is the outline less the p-well holes."""
+    the n-well's drawn area is the outline less the p-well holes, and the deep n-well's
+    box is its drawn area."""
     path = sky130_magic.write_wells(tiny(), drawn)
     data = json.loads(path.read_text())
     assert [(p["diode"], p["fingers"], p["body"]) for p in data["pwells"]] == [("D1A", 2, "VSS"), ("D1B", 2, "m1")]
@@ -444,6 +445,7 @@ def test_wells_file_against_the_drawn_gds(drawn):
     assert nwell == pytest.approx(data["outline"]["area_um2"] - holes, rel=1e-4)
     dnw, _ = gds_areas(drawn / "gds" / "dickson.gds", "dickson", 64, 18)
     assert 0 < holes < dnw
+    assert data["dnwell"]["area_um2"] == pytest.approx(dnw, rel=1e-6)
 
 
 # SIZES BY STAGE
@@ -504,7 +506,7 @@ def test_per_stage_deep_nwell_is_on_vout(per_stage):
 def test_per_stage_wells_file_has_a_size_for_each_stage(per_stage):
     _, out = per_stage
     log = (out / "layout" / "dickson.log").read_text().splitlines()
-    assert sorted(line.split()[2] for line in log if line.startswith("DICKSON well ")) == ["D1A", "D1B", "D2A", "D2B", "outline"]
+    assert sorted(line.split()[2] for line in log if line.startswith("DICKSON well ")) == ["D1A", "D1B", "D2A", "D2B", "dnwell", "outline"]
     data = json.loads((out / "layout" / "dickson_wells.json").read_text())
     pwells = {p["diode"]: p for p in data["pwells"]}
     assert [(p["fingers"], p["body"]) for p in pwells.values()] == [(3, "VSS"), (3, "m1"), (2, "o1"), (2, "m2")]

@@ -25,7 +25,7 @@ def kit_text() -> str:
 # COEFFICIENTS
 def test_coefficients_are_the_kits_nominal_ones():
     k = plan.kit_coefficients("sky130")
-    assert k["pwell_over_dnwell"] == 120.0
+    assert k["pwell_over_dnwell"] == 120.0 and k["dnwell_area"] == 120.0
     assert k["m2_over_m1"] == 133.86 and k["m1_edge_under_m2"] == 48.19 and k["m2_edge_over_m1"] == 67.05
     assert k["m4_over_m3"] == 84.03 and k["m4_edge_over_m3"] == 70.52
     assert k["m1_sidewall"] == Sidewall(44.0, 0.25) and k["li_sidewall"] == Sidewall(25.5, 0.14)
@@ -38,7 +38,9 @@ variants (hrhc),(lrhc)
  defaultoverlap allm2 metal2 allm1 metal1 999
 variants (),(orig),(si)
 # Nominal capacitances
+ defaultareacap dnwell dwell 120
  defaultoverlap pwell well dnwell dwell 120
+ defaultareacap nwell well dnwell dwell 7
  defaultoverlap allm2 metal2 allm1 metal1 133.86
  defaultsideoverlap allm1 metal1 allm2 metal2 48.19
  defaultsideoverlap allm2 metal2 allm1 metal1 67.05
@@ -66,12 +68,15 @@ end
 def test_coefficients_come_from_the_nominal_section_only():
     k = plan.read_coefficients(SMALL)
     assert k["m2_over_m1"] == 133.86 and k["m4_over_m3"] == 84.03
+    # the n-well's area over the deep n-well is another rule, of six words
+    assert k["dnwell_area"] == 120
 
 
 @pytest.mark.parametrize("change, says", [
     (lambda t: t.replace(" defaultoverlap allm4 metal4 allm3 metal3 84.03\n", ""), "defaultoverlap allm4 allm3"),
     (lambda t: t.replace("133.86", "1x3.86"), "garbled value"),
     (lambda t: t.replace("allm1 metal1 44 0.25", "allm1 metal1 44"), "gives no offset"),
+    (lambda t: t.replace(" defaultareacap dnwell dwell 120\n", ""), "no 'defaultareacap dnwell' line"),
     (lambda t: t.replace("pwell well dnwell dwell 120", "pwell well dnwell dwell -120"), "at or below zero"),
     (lambda t: t.replace("variants (),(orig),(si)", "variants (si)"), "no 'variants (),(orig),(si)' section"),
     (lambda t: "", "no 'variants (),(orig),(si)' section"),

@@ -317,8 +317,9 @@ def one_stage(body_tie="gate"):
 
 
 def test_read_wells_sizes_each_pwell_and_the_outline():
-    data = sky130_magic.read_wells(one_stage(), _log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)))
+    data = sky130_magic.read_wells(one_stage(), _log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)))
     assert data["outline"] == {"area_um2": 300.0, "perimeter_um": 80.0}
+    assert data["dnwell"] == {"area_um2": 261.0, "perimeter_um": 76.0}
     fingers = one_stage().dickson.stages[0].fingers
     assert data["pwells"] == [
         {"diode": "D1A", "area_um2": 50.0, "perimeter_um": 30.0, "fingers": fingers, "body": "VSS"},
@@ -331,7 +332,7 @@ def test_read_wells_gives_each_stage_its_fingers_and_body_nets():
     import dataclasses
     d = design.load(PROVING)
     d = dataclasses.replace(d, stages=(3, 3), dickson=d.dickson.resized(n=3, fingers=[5, 4, 3]))
-    boxes = [("outline", -1, -2, 99, 8)] + [(name, 10 * j, 0, 10 * j + 4 + j, 5)
+    boxes = [("outline", -1, -2, 99, 8), ("dnwell", -0.5, -1.5, 98.5, 7.5)] + [(name, 10 * j, 0, 10 * j + 4 + j, 5)
                                             for j, name in enumerate(sky130_magic.diode_names(3))]
     data = sky130_magic.read_wells(d, _log(*boxes))
     assert [(p["diode"], p["fingers"], p["body"]) for p in data["pwells"]] == [
@@ -340,11 +341,12 @@ def test_read_wells_gives_each_stage_its_fingers_and_body_nets():
 
 
 @pytest.mark.parametrize("log, says", [
-    (_log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5)), "no well box for D1B"),
+    (_log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5)), "no well box for D1B"),
     (_log(("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)), "no well box for outline"),
-    (_log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5), ("D2A", 0, 0, 1, 1)), "no diode"),
-    (_log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1A", 15, 0, 27, 5)), "drawn twice"),
-    (_log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 15, 5)), "empty well box"),
+    (_log(("outline", -1, -2, 29, 8), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)), "no well box for dnwell"),
+    (_log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5), ("D2A", 0, 0, 1, 1)), "no diode"),
+    (_log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5), ("D1A", 15, 0, 27, 5)), "drawn twice"),
+    (_log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 15, 5)), "empty well box"),
     ("DICKSON well D1A 0 0 x 5", "garbled"),
     ("DICKSON well D1A 0 0 5", "garbled"),
 ])

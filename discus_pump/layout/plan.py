@@ -94,6 +94,7 @@ NO_WIRING = Wiring()
 # (kind, the edge's or upper layer's types, the other layer's types): aF/um2 or aF/um.
 NEEDED = {
     "pwell_over_dnwell": ("defaultoverlap", "pwell", "dnwell"),
+    "dnwell_area": ("defaultareacap", "dnwell", None),
     "m2_over_m1": ("defaultoverlap", "allm2", "allm1"),
     "m1_edge_under_m2": ("defaultsideoverlap", "allm1", "allm2"),
     "m2_edge_over_m1": ("defaultsideoverlap", "allm2", "allm1"),
@@ -153,6 +154,8 @@ def read_coefficients(text: str, source: str = "<tech>") -> dict[str, float | Si
         kind = words[0]
         if kind in ("defaultoverlap", "defaultsideoverlap") and len(words) == 6:
             rules.setdefault((kind, words[1], words[3]), words[5:])
+        elif kind == "defaultareacap" and len(words) == 4:
+            rules.setdefault((kind, words[1], None), words[3:])
         elif kind == "defaultsidewall" and len(words) in (4, 5):
             rules.setdefault((kind, words[1], None), words[3:])
     if not sections:

@@ -150,25 +150,34 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}
 
 
-def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float, names: dict[str, str] | None = None) -> str:
-    """The merged netlist without Magic's capacitor of each p-well over the deep n-well
-    (its drawn area times af_per_um2, the kit's Magic coefficient), taken off the
-    capacitors between the p-well's body net and the well's net. The pump bench adds
-    the kit's pw2dn junction of the same p-well, which would otherwise count twice.
-    names maps a label to the net that holds it (node_names), for a net that a short
-    has joined to another under that other's name."""
-    names = names or {}
+def drop_well_capacitors(text: str, wells: dict, coefficients: dict[str, float],
+                         names: dict[str, str] | None = None) -> str:
+    """The merged netlist without Magic's linear capacitors of the wells whose junctions
+    the pump bench adds as the kit's diodes, each of which would otherwise count twice:
+    each p-well over the deep n-well (its drawn area times `pwell_over_dnwell`, off the
+    capacitors between its body net and the well's net), and the deep n-well over the
+    substrate (its drawn area times `dnwell_area`, off those between the well's net and
+    the substrate's). Coefficients in aF/um2, the kit's Magic ones. names maps a label
+    to the net that holds it (node_names), for a net that a short has joined to another
+    under that other's name."""
     if not wells.get("pwells"):
         return text
+    names = names or {}
     well = wells.get("well_net")
     if not well:
         raise LayoutError("the wells file gives p-wells but no well_net")
-    if not af_per_um2 > 0:
-        raise LayoutError(f"the p-well over deep n-well coefficient {af_per_um2!r} aF/um2 is not positive")
+    if not isinstance(wells.get("dnwell"), dict):
+        raise LayoutError("the wells file gives p-wells but no dnwell box")
+    for key in ("pwell_over_dnwell", "dnwell_area"):
+        if not coefficients.get(key, 0) > 0:
+            raise LayoutError(f"the {key} coefficient {coefficients.get(key)!r} aF/um2 is not positive")
+    net = lambda name: names.get(name, name)
     owed: dict[tuple[str, str], float] = {}
     for p in wells["pwells"]:
-        key = tuple(sorted((names.get(p["body"], p["body"]), names.get(well, well))))
-        owed[key] = owed.get(key, 0.0) + p["area_um2"] * af_per_um2 * 1e-18
+        key = tuple(sorted((net(p["body"]), net(well))))
+        owed[key] = owed.get(key, 0.0) + p["area_um2"] * coefficients["pwell_over_dnwell"] * 1e-18
+    key = tuple(sorted((net(well), net(wells["substrate"]))))
+    owed[key] = owed.get(key, 0.0) + wells["dnwell"]["area_um2"] * coefficients["dnwell_area"] * 1e-18
     lines = text.splitlines()
     held: dict[tuple[str, str], list[int]] = {}
     for i, line in enumerate(lines):
@@ -180,13 +189,14 @@ def drop_pwell_overlap(text: str, wells: dict, af_per_um2: float, names: dict[st
         # Magic's own total rounds to 6 figures in each written value.
         if found < farads * (1 - 1e-5):
             raise LayoutError(f"the extraction holds {found * 1e15:.3f} fF between {key[0]} and {key[1]}, "
-                              f"less than the {farads * 1e15:.3f} fF of the p-well over the deep n-well")
+                              f"less than the {farads * 1e15:.3f} fF of the wells between them")
         left = max(found - farads, 0.0)
         for i in held[key]:
             words = lines[i].split()
             lines[i] = f"{words[0]} {words[1]} {words[2]} {left:.6g}" if left > 0 else None
             left = 0.0
-    note = "* without Magic's p-well over deep n-well capacitors: the pump bench adds each p-well's pw2dn junction"
+    note = ("* without Magic's capacitors of the p-wells over the deep n-well and of the deep n-well over the "
+            "substrate: the pump bench adds their junctions")
     return "\n".join([lines[0], note] + [line for line in lines[1:] if line is not None]) + "\n"
 
 
@@ -247,7 +257,8 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
     """Extracts out_dir/gds/CELL.gds into out_dir/extracted/CELL.spice (see the module's doc).
     ports gives the .subckt's order; by default the layout's port order. well_net is the net
     that every deep n-well must be on, or None for a cell without one. With the wells file's
-    data, each p-well's capacitor over the deep n-well is taken out. Raises LayoutError."""
+    data, the wells' capacitors that the pump bench adds as junctions are taken out
+    (drop_well_capacitors). Raises LayoutError."""
     out_dir = Path(out_dir).resolve()
     gds = out_dir / "gds" / f"{cell}.gds"
     if not gds.exists() or gds.stat().st_size == 0:
@@ -266,10 +277,10 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
         from . import plan
 
         try:
-            coefficient = plan.kit_coefficients()["pwell_over_dnwell"]
+            coefficients = plan.kit_coefficients()
         except plan.PlanError as e:
             raise LayoutError(str(e)) from None
-        text = drop_pwell_overlap(text, wells, coefficient, node_names(ext_text))
+        text = drop_well_capacitors(text, wells, coefficients, node_names(ext_text))
     path = out_dir / "extracted" / f"{cell}.spice"
     path.write_text(text)
     return path

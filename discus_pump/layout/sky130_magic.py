@@ -181,8 +181,9 @@ def _box(words: list[str], line: str) -> tuple[float, float]:
 def read_wells(design: Design, log_text: str) -> dict:
     """The drawn wells that the benches' junctions are sized from, read from the
     `DICKSON well NAME x1 y1 x2 y2` lines of Magic's log: each diode's isolated p-well,
-    and the outline of the deep n-well with its ring (on VOUT). Each p-well holds one
-    diode of `device` with its stage's finger count, and its net is the diode's body net."""
+    the outline of the deep n-well with its ring (on VOUT), and the deep n-well alone.
+    Each p-well holds one diode of `device` with its stage's finger count, and its net is
+    the diode's body net."""
     boxes: dict[str, tuple[float, float]] = {}
     for line in log_text.splitlines():
         if line.startswith("DICKSON well "):
@@ -198,14 +199,16 @@ def read_wells(design: Design, log_text: str) -> dict:
             raise LayoutError(f"body_tie {design.dickson.body_tie!r} draws no well, yet Magic's log has {len(boxes)}")
         return data
     names = diode_names(design.n)
-    for name in ["outline", *names]:
+    for name in ["outline", "dnwell", *names]:
         if name not in boxes:
             raise LayoutError(f"Magic's log has no well box for {name}")
-    extra = sorted(set(boxes) - set(names) - {"outline"})
+    extra = sorted(set(boxes) - set(names) - {"outline", "dnwell"})
     if extra:
         raise LayoutError(f"Magic's log has a well box for {extra[0]}, which is no diode of the cell")
     area, perimeter = boxes["outline"]
     data.update(well_net=WELL_NET, outline={"area_um2": area, "perimeter_um": perimeter})
+    area, perimeter = boxes["dnwell"]
+    data["dnwell"] = {"area_um2": area, "perimeter_um": perimeter}
     for k, stage in enumerate(_stages(design), start=1):
         for side in "AB":
             name = f"D{k}{side}"
@@ -596,6 +599,7 @@ proc wells {} {
     set y0 [expr {$G(nt_b) - 0.9}]
     set y1 [expr {$G(nt_t) + 0.6}]
     rect dnwell $x0 $y0 $x1 $y1
+    well_box dnwell $x0 $y0 $x1 $y1
     rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
     well_box outline [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
     for {set j 1} {$j <= $n2} {incr j} {

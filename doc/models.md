@@ -161,12 +161,13 @@ unit, some 4 % of the MIM's own capacitance beside it, so the plan counts it
 too, because signoff simulates that extraction.
 
 Magic's extraction holds a linear capacitor of each p-well over the deep
-n-well (120 aF/um2 of its area, 0.24 pF a p-well on attempt 1), and the pump
-bench adds the kit's pw2dn junction of the same p-well. The merged extraction
-therefore takes each p-well's area times that coefficient off the capacitor
-between its body net and VOUT (`sky130_extract.drop_pwell_overlap`), so the
-junction counts once, as the kit's diode. The plan counts only the p-well's
-tap ring on that node. On attempt 1's first layout the double count had cost
+n-well (120 aF/um2 of its area, 0.24 pF a p-well on attempt 1) and one of the
+deep n-well over the substrate (120 aF/um2, 3.25 pF on VOUT), and the pump
+bench adds the kit's pw2dn and ps2dn junctions of the same wells. The merged
+extraction therefore takes each drawn area times its coefficient off the
+capacitor between the two nets (`sky130_extract.drop_well_capacitors`), so
+each junction counts once, as the kit's diode. The plan counts only the
+p-well's tap ring on the middle node. On attempt 1's first layout the double count had cost
 VOUT 1.0 %, 1.5 % and 0.7 % at tt, slow_cold and fast_hot in the model
 (8.8 % at slow_cold on attempt 0).
 
