@@ -11,7 +11,10 @@ specification is `signoff/frontend_KIT.limits.toml`.
   proving design into `build/sky130/`, lays it out with Magic, extracts it and
   tabulates the model's devices. It prints a line as each step starts, and ends
   with the output folders and the integral model's VOUT at each corner.
-  RUN_TIME_LINE
+  A run takes about 3 min (164 s for the build of commit 5a12eb1 on this
+  machine, with the venv in place) and leaves about 131 MB in `build/sky130/`,
+  nearly all of it the GDS; a whole `signoff run` adds some 1.6 GB under
+  `build/signoff/`.
 - `make test`: the test command (pytest); `.ci/run` calls it.
 
 While designing, `make map` writes the design map over L, W and C by stage
