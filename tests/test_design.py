@@ -341,9 +341,23 @@ def test_wake_v_outside_the_comparator_range_is_refused(tmp_path, capsys):
 
 
 # RANGES OF THE INPUT
-def test_the_issue_inputs_out_of_range_are_refused():
-    for key, value in (("amplitude_v", 50.0), ("frequency_hz", 1e15), ("amplitude_v", 1e-9), ("load_a", 10.0)):
-        assert _refusal(_edit(attempt0(), key, value)).startswith(key + ":")
+@pytest.mark.parametrize("key, value", [("amplitude_v", 50.0), ("frequency_hz", 1e15), ("amplitude_v", 1e-9),
+                                        ("load_a", 10.0)])
+def test_inputs_far_out_of_range_exit_2_naming_the_key(tmp_path, capsys, key, value):
+    path = _write(tmp_path, _edit(proving(), key, value))
+    out = tmp_path / "build"
+    assert cli.main(["build", str(path), "--build-dir", str(out)]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and f"{key}:" in err
+    assert not out.exists()
+
+
+def test_the_amplitude_bound_takes_the_stage_count_and_wake_v():
+    # one stage: 2 x 0.45 V = 0.9 V is above wake_v = 0.8 V, 2 x 0.4 V is not; at wake_v = 0.6 V it is
+    one = _edit(_edit(attempt0(), "stages", [1, 1]), "dickson.couple_units", 11)
+    assert design.parse(_edit(dict(one), "amplitude_v", 0.45)).n == 1
+    assert _refusal(_edit(dict(one), "amplitude_v", 0.4)).startswith("amplitude_v:")
+    assert design.parse(_edit(_edit(dict(one), "amplitude_v", 0.4), "wake_v", 0.6)).wake_v == 0.6
 
 
 @pytest.mark.parametrize("key, inside, past", [

@@ -384,8 +384,9 @@ def test_plan_against_the_extraction_at_the_least_length(attempt0):
 
 
 def test_plan_against_the_extraction_at_one_micron(long_gate):
-    """L = 1 um. The plan reads the middle nodes' wiring 8 % low (8 % low across each
-    diode). Held within 25 %; the plates within 8 % (1 % high)."""
+    """L = 1 um. The plan reads the middle nodes' wiring 11 % low (8 % low across each
+    diode, and the p-well's tap ring low). Held within 25 %; the plates within 8 % (1 %
+    high)."""
     d, found, _ = long_gate
     assert all(-0.25 <= e <= 0 for e in _errors(d, found, "middle"))
     assert all(0 <= e <= 0.08 for e in _errors(d, found, "rf"))

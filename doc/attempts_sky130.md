@@ -238,8 +238,9 @@ and its row has left `signoff/pending`. The layout costs 0.05 V at tt and
 0.04 V at slow_cold against the schematic, and the model with the plan's
 wiring reads that loss within 3 % at every corner. The settle row is missed at
 every corner, and stays pending with these figures. The drift row is met. The
-estimates are those of the run's deck, from the model without wiring; with the
-wiring they read 49.60, 51.54 and 51.30 us, and the run stays 210 us.
+estimates are those of the run's deck, from the model without wiring. The
+estimates with the wiring, as the build writes them into the deck, are given
+for the redrawn cell below.
 
 - **The wiring.** `studies/wiring_plan/run.py` draws attempts 0 and 1 and
   seven smaller cells with the generator, extracts them, and sets the
@@ -303,3 +304,52 @@ wiring they read 49.60, 51.54 and 51.30 us, and the run stays 210 us.
   signoff on the clean and the shorted extraction: with D3B shorted it reads
   1.106 V at tt and 0.451 V at slow_cold, against 1.727 and 1.062 V clean, so
   the row would catch the short at slow_cold.
+
+## Attempt 1 redrawn: the compact floorplan
+
+The same sizes, drawn again with each capacitor as a near-square array of its
+units (aspect at most 2), the coupling arrays above the diode row and the
+storage arrays below, stages side by side (`discus_pump/layout/plan.py` gives
+the floorplan to the generator). A capacitor whose count is no rectangle is
+drawn as the kit's array of its full rows and a second array of its short last
+row, joined as one device. The merged extraction now leaves out Magic's linear
+capacitors of each p-well over the deep n-well and of the deep n-well over the
+substrate, because the pump bench adds the kit's junctions of the same wells
+(`doc/models.md`).
+
+The figures come from the clean-clone CI run of commit f1e720f on six cores
+(`taskset -c 2-7`, beside the two-core run of `doc/budget.md`): the whole
+`signoff run signoff/frontend_sky130.toml` (`spec/values.csv`, 210 us runs on
+the merged extraction with the well junctions) and `make model` beside it. The
+settle estimates are those that the build wrote into the pump deck, with the
+plan's wiring.
+
+| figure | first layout (commit 71bdea6) | redrawn (commit f1e720f) |
+|---|---|---|
+| cell (signoff's `dickson.area_um2`) | 1.99 x 4.23 mm, 8.41 mm2 | 2.105 x 0.600 mm, 1.263 mm2 |
+| MIM in the cell | 7.9 % | 52.6 % |
+| GDS | 255 MB | 135.5 MB |
+| DRC in signoff | 553 s (eight cores) | 1071 s (six cores, beside a second CI run) |
+| the build (`make build`) | 168 s | 180 s |
+
+| corner | vout (V) | model (V) | error | drift_pct | t_settle_us | estimate (us) | eta_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1.7431 | 1.752 | +0.5 % | 0.0220 | 56.75 | 49.43 | 2.8 |
+| slow_cold | 1.0761 | 1.078 | +0.2 % | 0.0237 | 71.89 | 51.32 | 1.6 |
+| fast_hot | 2.6136 | 2.690 | +2.9 % | 0.0188 | 45.29 | 51.16 | 4.6 |
+
+DRC and LVS are clean, and the deep n-well is on VOUT. vout_dc is still met at
+every corner, 14 mV higher at slow_cold than on the first layout, mostly
+because the p-wells' capacitance now counts once. The settle row stays missed
+at every corner. The plan reads each middle node's wiring 9 % under the
+extraction (0.552 against 0.607 pF) and the wiring to RF 1 % over it.
+
+DRC did not get faster. The cell holds the same 738 units and 1500 fingers,
+and the run that timed it shared the machine with a second CI run; the first
+layout's 553 s was timed on eight cores alone. Its time in CI on two cores is
+in `doc/budget.md`.
+
+The diode-short fault's vout_dc stand-in (`make fault-vout`) ran in the same
+CI: with D3B shorted, the pump reads 0.5040 V at slow_cold with a drift of
+0.066 %, against 1.0761 V clean, so the short is caught by a run that has
+settled.

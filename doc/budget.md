@@ -5,55 +5,62 @@ times its measured minutes, and the whole CI run is timed on a fresh clone.
 
 ## Whole CI
 
-The last two runs were made on commit 71bdea6 (attempt 1 laid out, with the
-placement plan's wiring in the model), each in a fresh clone with a copy of
-`shared/` beside it, an empty HOME and only PATH and PDK_ROOT set, on this
-eight-core machine: first on all eight cores, then alone on two
-(`taskset -c 0,1`).
+The last two runs were made on commit f1e720f (attempt 1 on the compact
+floorplan, with the diode short's vout_dc stand-in), each in a fresh clone
+with a copy of `shared/` beside it, an empty HOME, only PATH, PDK_ROOT and a
+TMPDIR of its own set. The two ran at the same time on cores of their own,
+one on six cores and one on two:
 
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time bash .ci/run'
-    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true bash -c 'time taskset -c 0,1 bash .ci/run'
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true TMPDIR=... bash -c 'time taskset -c 2-7 bash .ci/run'
+    env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true TMPDIR=... bash -c 'time taskset -c 0,1 bash .ci/run'
 
-| step | eight cores | two cores |
+| step | six cores | two cores |
 |---|---|---|
-| venv set-up (`make setup`) | 16 s | 16 s |
-| `make test` (421 tests and the listed miss) | 65 s | 70 s |
-| `make build KIT=sky130` (Magic layout, merged extraction with the deep n-well check, the model's tables, netlists) | 168 s | 165 s |
-| `signoff run`: DRC | 553 s | 717 s |
-| `signoff run`: LVS, pex | 219 s and 208 s | 210 s and 196 s |
-| `signoff run`: spec group (three extracted pump runs of 210 us) | 489 s | 980 s |
-| `signoff run`: faults (two fault builds; the vout_dc entry runs no simulation, `signoff/pending`) | 337 s | 353 s |
-| whole `.ci/run` | 19 min 4 s | 26 min 26 s |
+| venv set-up (`make setup`) | 21 s | 20 s |
+| `make test` (521 tests and the listed miss) | 105 s | 116 s |
+| `make build KIT=sky130` (Magic layout, merged extraction with the deep n-well check, the model's tables, netlists) | 180 s | 187 s |
+| `signoff run`: DRC | 1071 s | 1294 s |
+| `signoff run`: LVS, pex | 301 s and 287 s | 486 s and 447 s |
+| `signoff run`: spec group (three extracted pump runs of 210 us) | 916 s | 1676 s |
+| `signoff run`: faults (two fault builds; the vout_dc entry runs no simulation, `signoff/pending`) | 363 s | 352 s |
+| `make fault-vout` beside signoff (a fault build and one 210 us pump run at slow_cold) | 756 s | 2038 s |
+| whole `.ci/run` | 29 min 5 s | 39 min 24 s |
 
-Both ended `SIGNOFF OPEN` with exit status 0. signoff runs its groups side by
-side, so the whole is less than the sum of the steps. The layout of attempt 1
-is 8.4 mm2 of bounding box with 738 capacitor units and 1500 fingers, which
-makes DRC the longest single step (9 to 12 min on one core) and each of the
-three layout builds (the build and the two fault builds) some 2.5 min.
+Both ended `SIGNOFF OPEN` with exit status 0 and the stand-in passed. signoff
+runs its groups side by side and `make fault-vout` runs beside it, so the
+whole is less than the sum of the steps. On two cores the stand-in's run
+shares the cores with DRC and the spec group, which is why both took longer
+than on six. The earlier runs on commit 71bdea6, on the first layout and
+without the stand-in, took 19 min 4 s on eight cores and 26 min 26 s on two.
+
+DRC did not get faster with the compact floorplan: the cell holds the same
+738 capacitor units and 1500 fingers, and the first layout's 553 s (eight
+cores) and 717 s (two cores) were timed alone. We have not found what sets
+its time on the new cell.
 
 ## Benches
 
 | bench | netlist | runs | minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| `pump` | merged extraction with the well junctions, 210 us (attempt 1) | 3 (one a corner) | 4.4 to 4.8 | 14 |
+| `pump` | merged extraction with the well junctions, 210 us (attempt 1 redrawn) | 3 (one a corner) | 5.6 to 10.3 | 24 |
+| `pump`, the diode short's stand-in (`make fault-vout`) | the shorted merged extraction, 210 us at slow_cold, and its layout build | 1 | 12.6 (six cores) | 13 |
 
 One line a corner of attempt 1's pump bench. The run is four times the
 longest settle estimate, 210 us. The extracted times are those of the two CI
-runs above (from each run's deck to its log, the three corners side by side
-beside DRC); the schematic times are those of
-`signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic`,
-the three corners side by side (`doc/attempts_sky130.md`).
+runs above, from each run's deck to its log, the three corners side by side
+beside DRC and the stand-in. On six cores they ran beside the other CI run's
+jobs and took longer than on two.
 
-| corner | run (us) | extracted, eight cores | extracted, two cores | schematic | s a simulated us, extracted |
-|---|---|---|---|---|---|
-| tt | 210 | 270 s | 269 s | 209 s | 1.28 |
-| slow_cold | 210 | 264 s | 290 s | 211 s | 1.26 to 1.38 |
-| fast_hot | 210 | 264 s | 262 s | 213 s | 1.25 |
+| corner | run (us) | extracted, six cores | extracted, two cores | s a simulated us, extracted |
+|---|---|---|---|---|
+| tt | 210 | 615 s | 472 s | 2.2 to 2.9 |
+| slow_cold | 210 | 590 s | 336 s | 1.6 to 2.8 |
+| fast_hot | 210 | 601 s | 348 s | 1.7 to 2.9 |
 
 `minutes = 30` in `signoff/frontend_sky130.toml`: on two cores the three
 corners share the cores with DRC and the fault builds, and the spec group
-then took 16 min. The vout_dc fault entry builds its layout and then runs no
+then took 28 min. The vout_dc fault entry builds its layout and then runs no
 simulation, because signoff refuses the shorted extraction (a `tool:` row in
-`signoff/pending`); if it ran, it would add three pump runs, about 15
-CPU-minutes. The comparator's benches with their 40 mismatch samples, `noload`
-and `wakeup` are not built yet, and each adds its line here when it lands.
+`signoff/pending`); `make fault-vout` stands in with one slow_cold run.
+The comparator's benches with their 40 mismatch samples, `noload` and
+`wakeup` are not built yet, and each adds its line here when it lands.

@@ -172,11 +172,16 @@ VOUT 1.0 %, 1.5 % and 0.7 % at tt, slow_cold and fast_hot in the model
 (8.8 % at slow_cold on attempt 0).
 
 `studies/wiring_plan/run.py` draws nine cells with the generator and sets the
-plan beside Magic's extraction (`doc/attempts_sky130.md` has its table). The
-middle node's wiring but that to RF reads 2 % to 3 % low on attempt 0
+plan beside Magic's extraction (`doc/attempts_sky130.md` has its table, made
+with the first generator, one column a capacitor, whose extraction still held
+the p-wells' capacitors). On the compact floorplan `tests/test_plan.py` reads
+the middle node 3.5 % to 4.6 % high at L = 0.15 um (attempt 0's sizes) and
+11 % low at L = 1 um (two stages of 40 fingers), and the plates with their
+joins 1 % high; the study has not been run again. With the first generator the
+middle node's wiring but that to RF read 2 % to 3 % low on attempt 0
 (L = 0.15 um), 16 % to 21 % low on attempt 1 (L = 1 um), and 5 % to 32 % low
 on the seven smaller cells from L = 0.15 to 2 um and W = 2 to 8 um (the most
-at W = 2 um). The wiring to RF reads 5 % high everywhere. The terms were
+at W = 2 um), and the wiring to RF 5 % high everywhere. The terms were
 chosen while reading these extractions (a first plan without the strips
 beside the gates read 25 % to 40 % low at L = 0.5 um and above), so this is no
 held-out check. `tests/test_plan.py` holds each term against a hand
@@ -184,16 +189,19 @@ calculation and the plan against two cells that it draws and extracts: within
 10 % at L = 0.15 um and within 25 % at L = 1 um.
 
 `make model` prints C_wire of every stage beside the extraction's and the
-model's VOUT with and without the wiring. With the plan's wiring the model
-reads -0.4 %, -3.2 % and +0.2 % against attempt 0's extraction and +0.4 %,
-+0.1 % and +2.9 % against attempt 1's, at tt, slow_cold and fast_hot. The
-tests `test_model_within_10_percent_of_the_extracted_transient` and
-`test_model_within_10_percent_of_attempt_1_extracted` hold these figures
-within 10 %, and the extracted figures are the whole signoff runs of commits
-72d064c and 2585e99. With the
-extraction's own capacitors in place of the plan's, the model reads -0.3 %,
--2.2 % and +0.2 %, and +0.2 %, -0.2 % and +2.7 %, so the plan's shortfall
-costs at most 1 % of VOUT on these two designs.
+model's VOUT with and without the wiring. On attempt 1 redrawn (the
+clean-clone CI run of commit f1e720f) the model with the plan's wiring reads
++0.5 %, +0.2 % and +2.9 % against the extraction at tt, slow_cold and
+fast_hot, and the plan reads each middle node's wiring 9 % low.
+`test_model_within_10_percent_of_attempt_1_extracted` holds these figures
+within 10 % (`tests/cases/attempt1_extracted`), and
+`test_model_within_10_percent_of_the_extracted_transient` holds attempt 0's,
+whose case is the whole signoff run of commit 72d064c on the first generator,
+whose extraction still held the p-wells' capacitors. On the first generator
+the model read -0.4 %, -3.2 % and +0.2 % against attempt 0 and +0.4 %, +0.1 %
+and +2.9 % against attempt 1, and with the extraction's own capacitors in
+place of the plan's -0.3 %, -2.2 % and +0.2 %, and +0.2 %, -0.2 % and +2.7 %,
+so the plan's shortfall cost at most 1 % of VOUT on these two designs.
 
 ## The Bessel test and the misprint
 
