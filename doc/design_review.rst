@@ -550,7 +550,8 @@ covers it.
        the diode's rating, 2N times the amplitude above ``wake_v``, and the
        load under what the least coupling capacitor moves.
      - ``tests/test_design.py``: each bound just inside and just past, the
-       load bound by hand and with the least capacitor in either order.
+       load bound against a hand calculation and with the least capacitor in
+       either order.
    * - F15
      - ``doc/attempts_sky130.md`` gave settle estimates with wiring of 49.60,
        51.54 and 51.30 us and named no run.
