@@ -344,10 +344,9 @@ because the p-wells' capacitance now counts once. The settle row stays missed
 at every corner. The plan reads each middle node's wiring 9 % under the
 extraction (0.552 against 0.607 pF) and the wiring to RF 1 % over it.
 
-DRC did not get faster. The cell holds the same 738 units and 1500 fingers,
-and the run that timed it shared the machine with a second CI run; the first
-layout's 553 s was timed on eight cores alone. Its time in CI on two cores is
-in `doc/budget.md`.
+DRC did not get faster. Its time goes mostly to the MIM units' contact cuts,
+whose count is unchanged, and the run that timed it shared the machine with a
+second CI run (`doc/budget.md`).
 
 The diode-short fault's vout_dc stand-in (`make fault-vout`) ran in the same
 CI: with D3B shorted, the pump reads 0.5040 V at slow_cold with a drift of

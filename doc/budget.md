@@ -33,10 +33,13 @@ shares the cores with DRC and the spec group, which is why both took longer
 than on six. The earlier runs on commit 71bdea6, on the first layout and
 without the stand-in, took 19 min 4 s on eight cores and 26 min 26 s on two.
 
-DRC did not get faster with the compact floorplan: the cell holds the same
-738 capacitor units and 1500 fingers, and the first layout's 553 s (eight
-cores) and 717 s (two cores) were timed alone. We have not found what sets
-its time on the new cell.
+DRC did not get faster with the compact floorplan. The first layout's 553 s
+(eight cores) and 717 s (two cores) were timed alone. Most of the deck's time
+goes to the via3 rules over the MIM units' contact cuts, some 4.1 million,
+whose count a floorplan does not change: the kit's DRC deck on attempt 0's
+flattened GDS took 79.0 s on the first layout and 79.5 s on the compact one
+(one run each, on a shared machine). Fewer cuts a unit would be a change of
+the design's capacitors, and is not made here.
 
 ## Benches
 
