@@ -1,6 +1,3 @@
-# discus-pump: make run (set up, size, render and lay out the proving design),
-# make test (the test command), make model (the integral model beside the last
-# signoff run). KIT=sky130 (the only kit with a layout yet).
 KIT     ?= sky130
 PYTHON  ?= python3
 VENV    := .venv

@@ -1,6 +1,4 @@
-"""The diode short's vout_dc entry, which signoff can't run on a shorted extraction,
-stood in by the pump bench on the shorted layout at slow_cold, the binding corner,
-for the built bench's own run length. Run by `make fault-vout`, not by `make test`."""
+"""The diode short's vout_dc, which signoff can't run on a shorted extraction."""
 from __future__ import annotations
 
 import os
