@@ -149,3 +149,92 @@ def corner_header(kit: str, corner_name: str) -> tuple[kits.Corner, str]:
     lines = [f"* {corner_name}", *kits.corner_lines(kit, corner), ".option seed=1", f".param vdd={vdd:g}"]
     lines += [f".param {key}={value:g}" for key, value in corner.params.items()]
     return corner, "\n".join(lines) + "\n"
+
+
+# COMPARATOR BENCHES
+# The figures that the comparator benches print, as "name = number".
+OFFSET_FIGURES = ("vos_mv", "hyst_mv")
+IQ_FIGURES = ("idd_na",)
+WAKE_FIGURES = ("correct_above", "correct_below", "delay_us")
+
+# Every bench lets VDD rise over POWER_US and the bias settle before the input moves.
+POWER_US = 5
+SETTLE_US = 50
+# The offset ramps span OFFSET_SPAN_V on each side of vwake in OFFSET_RAMP_US each way.
+# At 5 uV/us the ramp's own share of the trip points stays under 1 mV of hyst_mv and
+# 0.2 mV of vos_mv on the schematic; ramps of 1 ms read 6.8 mV and 1.2 mV at tt.
+OFFSET_SPAN_V = 0.05
+OFFSET_RAMP_US = 20000
+OFFSET_STEP_US = 5
+# The wake bench holds each input for WAKE_HOLD_US, WAKE_HOLD_RATIO times the longest
+# delay_us that the runs named in WAKE_DELAY_RUN printed (WAKE_DELAY_US).
+WAKE_DELAY_US = 15.0
+WAKE_DELAY_RUN = "signoff sim runs of attempt 1 on the schematic, at three corners and over 40 samples at each"
+WAKE_HOLD_RATIO = 20
+WAKE_HOLD_US = WAKE_HOLD_RATIO * WAKE_DELAY_US
+WAKE_RAMP_US = 1
+
+
+def _us(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _s(x_us: float) -> str:
+    return f"{x_us * 1e-6:.6e}"
+
+
+def render_offset(step_us: float = OFFSET_STEP_US) -> str:
+    start, top = SETTLE_US, SETTLE_US + OFFSET_RAMP_US
+    down = top + OFFSET_RAMP_US
+    rate = 1000 * 2 * OFFSET_SPAN_V / OFFSET_RAMP_US
+    return environment().get_template("benches/offset.sp.j2").render(
+        power_us=_us(POWER_US), span_mv=_us(1000 * OFFSET_SPAN_V), span=f"{OFFSET_SPAN_V:g}", ramp_us=_us(OFFSET_RAMP_US),
+        rate=f"{rate:.3g}", start_us=_us(start), top_us=_us(top), down_us=_us(down), step_us=_us(step_us),
+        start=_s(start), top=_s(top), down=_s(down))
+
+
+def render_iq(step_us: float = 1.0, part_us: float = 250.0, window_us: float = 50.0) -> str:
+    low = SETTLE_US + part_us
+    high = low + part_us
+    return environment().get_template("benches/iq.sp.j2").render(
+        power_us=_us(POWER_US), low_us=_us(low), step_end_us=_us(low + 1), high_us=_us(high), window_us=_us(window_us),
+        step_us=_us(step_us), low=_s(low), high=_s(high), window=_s(window_us))
+
+
+def wake_times(hold_us: float, ramp_us: float = WAKE_RAMP_US) -> dict[str, float]:
+    """The wake bench's corners of VIN's waveform, in us."""
+    t1 = 2 * SETTLE_US
+    rise = t1 + ramp_us
+    above = rise + hold_us
+    t2 = above + ramp_us
+    t3 = t2 + hold_us
+    fall = t3 + ramp_us
+    return {"t1": t1, "rise": rise, "above": above, "t2": t2, "t3": t3, "fall": fall, "below": fall + hold_us}
+
+
+def render_wake(hold_us: float = WAKE_HOLD_US, step_us: float = 0.5) -> str:
+    hold = hold_us
+    times = wake_times(hold)
+    return environment().get_template("benches/wake.sp.j2").render(
+        power_us=_us(POWER_US), ramp_us=_us(WAKE_RAMP_US), hold_us=_us(hold), delay_us=_us(WAKE_DELAY_US),
+        delay_run=WAKE_DELAY_RUN, step_us=_us(step_us), window=_s(hold / 4), ramp=_s(WAKE_RAMP_US),
+        **{f"{k}_us": _us(v) for k, v in times.items()}, **{k: _s(v) for k, v in times.items()})
+
+
+def parse_repeated(text: str | None, name: str, count: int) -> list[float]:
+    """The values of a figure printed `count` times, in the order printed. A garbled or
+    missing line, or another count, raises ValueError."""
+    if text is None or not text.strip():
+        raise ValueError("no ngspice output")
+    values = []
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if not m or m.group(1) != name:
+            continue
+        token = m.group(2).split()[0] if m.group(2).split() else ""
+        if not _NUMBER.match(token) or not math.isfinite(float(token)):
+            raise ValueError(f"garbled figure line: {line.strip()!r}")
+        values.append(float(token))
+    if len(values) != count:
+        raise ValueError(f"figure {name} printed {len(values)} times, not {count}")
+    return values

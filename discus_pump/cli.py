@@ -74,6 +74,11 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
     (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
     (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates),
                                                                  estimates=[e.line() for e in estimates]))
+    if d.wake_comp is not None:
+        (out / "cells" / "wake_comp.spice").write_text(render.render_wake_comp(d))
+        (out / "benches" / "offset.sp").write_text(benches.render_offset())
+        (out / "benches" / "iq.sp").write_text(benches.render_iq())
+        (out / "benches" / "wake.sp").write_text(benches.render_wake())
 
 
 def draw_layout(d: design_mod.Design, out: Path) -> None:
@@ -126,7 +131,8 @@ def steps(only: str | None) -> list[tuple[str, str, object]]:
                                 "into models/", write_models))
     if only in (None, "netlists"):
         found.append(("netlists", "renders cells/dickson.spice and benches/pump.sp, the bench's run from the "
-                                  "settle estimate", write_netlists))
+                                  "settle estimate, and cells/wake_comp.spice with benches/offset.sp, iq.sp and wake.sp",
+                      write_netlists))
     return found
 
 
@@ -267,6 +273,13 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
                          f"{s.amplitude:>6.4f} V {s.swing_b:>6.4f} V {s.v_d_b:>+7.4f} V")
     lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
     lines += wiring_lines(d, build_root / d.kit / "extracted" / "dickson.spice")
+    if d.wake_comp is not None:
+        from .models import offset
+
+        lines += offset.lines(d)
+        found = transient.row_values(run, "offset")
+        said = ", ".join(f"{v:+.2f} mV" for v in sorted({v for _, v in found})) or "none"
+        lines.append(f"  offset row of {run.said}: mean - 3 sigma and mean + 3 sigma {said}")
     return "\n".join(lines)
 
 

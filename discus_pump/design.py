@@ -12,7 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kits import CAPACITOR_DENSITY, DIODE, DIODE_RATED_V
+from .kits import (CAPACITOR_DENSITY, COMPARATOR_DEVICES, DEVICE_RANGES, DIODE, DIODE_RATED_V, GATE_RATED_V,
+                   RESISTOR_WIDTHS_UM)
 from .layout import plan
 
 KITS = ("sky130", "sg13g2")
@@ -102,6 +103,43 @@ class Dickson:
 
 
 @dataclass(frozen=True)
+class Device:
+    """One unit of a comparator device, in um, and how many units a side it takes."""
+    w_um: float
+    l_um: float
+    units: int = 1
+
+
+# The comparator's devices, each with the role that names its kit device (kits.COMPARATOR_DEVICES).
+COMPARATOR_PARTS = {
+    "pair": "pair",           # input pair, per side
+    "mirror": "mirror",       # mirror load, per side; the gain stage takes the same unit
+    "bias": "nmos",           # the reference's diode, and the unit of every NMOS mirror from it
+    "reference_pmos": "pmos", # the reference's PMOS mirror, one unit each side
+    "startup_native": "pair", # start-up switch
+    "startup_pmos": "pmos",   # start-up pull-up, its units in series
+    "output_nmos": "nmos",    # output inverter
+    "output_pmos": "pmos",
+}
+# The unit counts, each a whole number of at least 1.
+COMPARATOR_COUNTS = ("ref_ratio", "tail_units", "sink_units", "stage2_units", "resistor_segments")
+
+
+@dataclass(frozen=True)
+class WakeComp:
+    """Sizes of the wake-up comparator, from the design's [wake_comp] table until the
+    tool's own sizing lands."""
+    devices: dict
+    ref_ratio: int            # units of the reference's degenerated side over its diode's
+    tail_units: int           # bias units in the tail
+    sink_units: int           # bias units in the gain stage's sink
+    stage2_units: int         # mirror units in the gain stage
+    resistor_w_um: float
+    resistor_l_um: float      # each segment
+    resistor_segments: int
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     kit: str
@@ -112,6 +150,7 @@ class Design:
     stages: tuple[int, int]
     wake_v: float
     dickson: Dickson
+    wake_comp: WakeComp | None = None
 
     @property
     def n(self) -> int:
@@ -205,6 +244,58 @@ def _dickson(table: object, n: int) -> Dickson:
     stages = tuple(Stage(*(per[key][k] for key in STAGE_KEYS)) for k in range(n))
     return Dickson(unit_w_um=unit_w, body_tie=body, couple_unit_um=couple_unit, store_unit_um=store_unit,
                    stages=stages)
+
+
+def _device(table: dict, part: str, kit: str) -> Device:
+    name = f"wake_comp.{part}"
+    v = table.get(part)
+    if v is None:
+        raise DesignError(f"{name}: missing")
+    if not isinstance(v, dict):
+        raise DesignError(f"{name}: must be a table of w_um, l_um and units, got {type(v).__name__} {v!r}")
+    extra = sorted(set(v) - {"w_um", "l_um", "units"})
+    if extra:
+        raise DesignError(f"{name}.{extra[0]}: unknown key")
+    w, l = _number(v, "w_um", f"{name}."), _number(v, "l_um", f"{name}.")
+    units = _integer(v, "units", f"{name}.") if "units" in v else 1
+    if units < 1:
+        raise DesignError(f"{name}.units: must be at least 1, got {units}")
+    device = COMPARATOR_DEVICES[kit][COMPARATOR_PARTS[part]]
+    w_min, l_min, l_max = DEVICE_RANGES[device]
+    if w < w_min:
+        raise DesignError(f"{name}.w_um: {w:g} is below {w_min:g}, where {device} has no model")
+    if not l_min <= l <= l_max:
+        raise DesignError(f"{name}.l_um: {l:g} is outside {l_min:g} to {l_max:g}, the lengths of {device}'s models")
+    return Device(w, l, units)
+
+
+def _wake_comp(table: object, kit: str) -> WakeComp | None:
+    if table is None:
+        return None
+    if not isinstance(table, dict):
+        raise DesignError("wake_comp: must be a table of the comparator's sizes")
+    known = {*COMPARATOR_PARTS, *COMPARATOR_COUNTS, "resistor_w_um", "resistor_l_um"}
+    extra = sorted(set(table) - known)
+    if extra:
+        raise DesignError(f"wake_comp.{extra[0]}: unknown key")
+    devices = {part: _device(table, part, kit) for part in COMPARATOR_PARTS}
+    counts = {}
+    for key in COMPARATOR_COUNTS:
+        counts[key] = _integer(table, key, "wake_comp.")
+        if counts[key] < 1:
+            raise DesignError(f"wake_comp.{key}: must be at least 1, got {counts[key]}")
+    if counts["ref_ratio"] < 2:
+        raise DesignError(f"wake_comp.ref_ratio: must be at least 2, got {counts['ref_ratio']}; "
+                          "the reference's current is n VT ln(ref_ratio) / R")
+    rw = _number(table, "resistor_w_um", "wake_comp.")
+    widths = RESISTOR_WIDTHS_UM[kit]
+    if rw not in widths:
+        raise DesignError(f"wake_comp.resistor_w_um: {rw:g} is not a width of {COMPARATOR_DEVICES[kit]['resistor']} "
+                          f"({', '.join(f'{x:g}' for x in widths)})")
+    rl = _number(table, "resistor_l_um", "wake_comp.")
+    if rl < rw:
+        raise DesignError(f"wake_comp.resistor_l_um: {rl:g} is shorter than the {rw:g} um width")
+    return WakeComp(devices=devices, resistor_w_um=rw, resistor_l_um=rl, **counts)
 
 
 def _unit_area_um2(side: float) -> float:
@@ -335,12 +426,19 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     wake = _number(data, "wake_v")
     if wake <= 0:
         raise DesignError(f"wake_v: must be above 0, got {wake}")
-    known = {"kit", "frequency_hz", "amplitude_v", "source_ohm", "load_a", "stages", "wake_v", "dickson"}
+    known = {"kit", "frequency_hz", "amplitude_v", "source_ohm", "load_a", "stages", "wake_v", "dickson", "wake_comp"}
     extra = sorted(set(data) - known)
     if extra:
         raise DesignError(f"{extra[0]}: unknown key")
     dickson = _dickson(data.get("dickson"), hi)
     _fits(dickson, hi)
+    wake_comp = _wake_comp(data.get("wake_comp"), kit)
+    # With no load the output tends to 2N times the amplitude, and the pair's gate is on it.
+    pair = COMPARATOR_DEVICES[kit]["pair"]
+    if wake_comp is not None and 2 * hi * amplitude > GATE_RATED_V[pair]:
+        raise DesignError(f"amplitude_v: {amplitude:g} with {hi} stages gives a no-load output up to "
+                          f"{2 * hi * amplitude:g} V, above the {GATE_RATED_V[pair]:g} V gate rating of {pair}, "
+                          "the comparator's input pair")
     # Even ideal diodes with no load give at most 2N times the amplitude (thesis section 3.1, eq. 7).
     if 2 * hi * amplitude <= wake:
         raise DesignError(f"amplitude_v: {amplitude:g} gives at most {2 * hi * amplitude:g} V with {hi} stages "
@@ -350,7 +448,8 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
         raise DesignError(f"load_a: {load:g} is above {most:g}, the most that stage {stage}'s coupling capacitor "
                           "can carry with ideal diodes (2 amplitude_v frequency_hz C)")
     return Design(path=path, kit=kit, frequency_hz=frequency, amplitude_v=amplitude,
-                  source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake, dickson=dickson)
+                  source_ohm=source, load_a=load, stages=(lo, hi), wake_v=wake, dickson=dickson,
+                  wake_comp=wake_comp)
 
 
 def load(path: str | Path) -> Design:

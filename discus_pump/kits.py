@@ -18,6 +18,36 @@ CAPACITOR = {"sky130": "sky130_fd_pr__cap_mim_m3_1"}
 # F/um2 of area and F/um of perimeter of a capacitor unit, the kit's Magic generator figures.
 CAPACITOR_DENSITY = {"sky130": (2.0e-15, 0.19e-15)}
 
+# COMPARATOR DEVICES
+# The wake-up comparator's devices by role, with the least W and L and the longest L
+# of the kit's model bins, in um.
+COMPARATOR_DEVICES = {
+    "sky130": {
+        "pair": "sky130_fd_pr__nfet_05v0_nvt",
+        "mirror": "sky130_fd_pr__pfet_01v8_lvt",
+        "nmos": "sky130_fd_pr__nfet_01v8",
+        "pmos": "sky130_fd_pr__pfet_01v8",
+        "resistor": "sky130_fd_pr__res_xhigh_po",
+    },
+}
+DEVICE_RANGES = {
+    "sky130_fd_pr__nfet_05v0_nvt": (0.42, 0.9, 25.25),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.42, 0.35, 20.2),
+    "sky130_fd_pr__nfet_01v8": (0.42, 0.15, 20.2),
+    "sky130_fd_pr__pfet_01v8": (0.42, 0.15, 20.2),
+}
+# The widths that the kit's xhigh_po resistor is drawn in, um.
+RESISTOR_WIDTHS_UM = {"sky130": (0.35, 0.69, 1.41, 2.85, 5.73)}
+# The gate rating of each device, V: the kit's 5 V devices and its 1.8 V core.
+GATE_RATED_V = {"sky130_fd_pr__nfet_05v0_nvt": 5.0, "sky130_fd_pr__pfet_01v8_lvt": 1.8,
+                "sky130_fd_pr__nfet_01v8": 1.8, "sky130_fd_pr__pfet_01v8": 1.8}
+# The kit's parameter of threshold mismatch of each matched device, in V um (Pelgrom's A_VT,
+# read from models_global.spice of the kit's continuous models).
+MISMATCH_PARAMETER = {
+    "sky130_fd_pr__nfet_05v0_nvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_nat",
+    "sky130_fd_pr__pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
+}
+
 # Source and drain strips of the kit generator's nfet, as Magic extracts them: a
 # strip between two gates is shared by both fingers, an end strip belongs to one.
 STRIP_SHARED_UM = 0.33

@@ -63,3 +63,19 @@ def dickson_context(design: Design, n: int | None = None) -> dict:
 
 def render_dickson(design: Design, n: int | None = None) -> str:
     return environment().get_template(cell_template(design.kit, "dickson")).render(**dickson_context(design, n))
+
+
+def wake_comp_context(design: Design) -> dict:
+    """The comparator template's values: each device's unit sizes and counts."""
+    c = design.wake_comp
+    if c is None:
+        raise ValueError(f"{design.path} has no [wake_comp] table, so there is no comparator to render")
+    context = {part: {"w": _fmt(d.w_um), "l": _fmt(d.l_um), "units": d.units} for part, d in c.devices.items()}
+    context.update(ref_ratio=c.ref_ratio, tail_units=c.tail_units, sink_units=c.sink_units,
+                   stage2_units=c.stage2_units, resistor_segments=c.resistor_segments,
+                   resistor_w=_fmt(c.resistor_w_um), resistor_l=_fmt(c.resistor_l_um))
+    return context
+
+
+def render_wake_comp(design: Design) -> str:
+    return environment().get_template(cell_template(design.kit, "wake_comp")).render(**wake_comp_context(design))

@@ -100,8 +100,15 @@ First round
      - high
      - Wake inputs reached by ramps from the far side, the locked mismatch
        rows over 40 samples, and the hysteresis budgeted with the offset.
-     - Not covered yet (step 4). The four locked wake rows stand in
-       ``signoff/pending``.
+     - The ``wake`` bench reaches vwake + dvwake from vwake - 100 mV and
+       vwake - dvwake from vwake + 100 mV, and judges the flag over the last
+       quarter of each 300 us hold. ``tests/test_comp_bench.py`` holds it on
+       a comparator of known offset at 19 and 21 mV on both sides, and of
+       known hysteresis at 38 and 42 mV. signoff judges ``wake_above`` and
+       ``wake_below`` at three corners and over 40 samples on the schematic
+       (the rows stand in ``signoff/pending`` until ``wake_comp`` is laid
+       out), and ``doc/attempts_sky130.md`` budgets the hysteresis with the
+       offset at every corner.
    * - L5 / B5
      - At 500 nA an ordinary mirror adds as much offset as the pair, so the
        pair-eighth fault raises sigma only 2.1 times and a 4.5 mV design
@@ -109,8 +116,14 @@ First round
      - medium
      - A long-L mirror, the fault cut by unit count or L, one dry run with 40
        printed samples, and a surviving fault listed as a miss.
-     - Not covered yet (step 4). ``discus:fault:input-pair-eighth:sky130``
-       stands in ``signoff/pending``.
+     - The mirror is pfet_01v8_lvt at L = 20 um, and ``make model`` prints
+       the offset predicted from the drawn pair and mirror, as drawn and cut
+       (``discus_pump/models/offset.py``, held against a closed-form calculation in
+       ``tests/test_offset_model.py``). ``tests/faults/input_pair_eighth.patch``
+       keeps one of the pair's eight 2 x 2 um units a side, and signoff's
+       fault run fails the offset row with vos_mv printed in all 40 samples
+       (``doc/attempts_sky130.md``). The layout half of the fault waits for
+       the comparator's layout (``discus:fault:input-pair-eighth:sky130``).
    * - B1
      - Magic writes one device a finger, and 50 fingers a diode ran 168 s for
        1 us against 7.9 s merged.
@@ -267,8 +280,12 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - high
      - The comparator sizing computes 2N·V_a at the cold corner and refuses,
        naming the key, an input that no device or network fits.
-     - Not covered yet (step 9). ``discus:sizing`` stands in
-       ``signoff/pending`` with the rule in its reason.
+     - In part. The design check refuses a design with a ``[wake_comp]``
+       table whose 2N·amplitude_v exceeds the 5 V gate rating of the
+       comparator's nfet_05v0_nvt pair, naming ``amplitude_v``, with tests just
+       inside and past the bound (``tests/test_wake_comp.py``). The sizing's
+       own choice of device or network is step 9, and ``discus:sizing``
+       stands in ``signoff/pending``.
 
 Third round
 -----------

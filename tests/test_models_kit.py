@@ -421,7 +421,8 @@ def test_model_command_without_tables_fails_in_one_line(tmp_path):
     ("frequency_hz", "915e6", "frf"),
 ])
 def test_model_command_refuses_another_operating_point(built, tmp_path, key, value, param):
-    text = PROVING.read_text()
+    # Without the comparator's table, whose pair rating would refuse 0.55 V first.
+    text = PROVING.read_text().split("\n[wake_comp]", 1)[0]
     line = next(line for line in text.splitlines() if line.startswith(f"{key} ="))
     other = tmp_path / "other.toml"
     other.write_text(text.replace(line, f"{key} = {value}"))

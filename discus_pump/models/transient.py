@@ -79,6 +79,19 @@ def last_run(folder: Path, limits: Path, root: Path = Path(".")) -> Run:
     return run
 
 
+def row_values(run: Run, row: str) -> list[tuple[str, float]]:
+    """The values of one row of the run's spec/values.csv, with where each was read;
+    none when the run gave no figures."""
+    values = run.folder / "spec" / "values.csv"
+    if not run.vout or not values.is_file():
+        return []
+    try:
+        with values.open(newline="") as f:
+            return [(r["where"], float(r["value"])) for r in csv.DictReader(f) if r["row"] == row]
+    except (OSError, KeyError, ValueError, csv.Error) as e:
+        raise ModelError(f"{values} can't be read: {e}") from None
+
+
 def error_pct(model: float, transient: float) -> float:
     """The model's error against the transient, in percent of the transient."""
     if transient == 0:

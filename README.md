@@ -37,6 +37,7 @@ input keeps to a range:
 | `amplitude_v` | above wake_v / 2N | even ideal diodes with no load give at most 2N times the amplitude, so the comparator could never wake |
 | `amplitude_v` | at most 0.9 V on SKY130 | each diode's reverse peak is about twice the amplitude, and nfet_01v8_lvt is rated 1.8 V |
 | `load_a` | at most 2·amplitude_v·frequency_hz·C of the least coupling capacitor | the most charge that capacitor moves each period with ideal diodes, and the load's charge passes every stage |
+| `amplitude_v` | at most 5 V / 2N on SKY130, with a `[wake_comp]` table | with no load the output tends to 2N times the amplitude, and the comparator's input pair (nfet_05v0_nvt) has a 5 V gate |
 
 The `[dickson]` table takes L, fingers and the capacitors' unit counts as one
 value for every stage or a list of one a stage; a list of the wrong length, or
@@ -47,6 +48,12 @@ capacitor a near-square array of its units at the kit's drawn pitch (33.06 um
 across and 31.6 um along a column for a 30 um unit), coupling capacitors on
 one side of the row and storage capacitors on the other. A count that takes a
 side past 4 mm is refused, naming the key and the largest count that fits.
+
+The `[wake_comp]` table gives each comparator device as a unit of `w_um` by
+`l_um` with its count of `units` a side, and the bias's unit counts. A unit
+outside the lengths and widths of its kit device's models is refused naming
+the key. Matched devices are written one instance a unit, because the kit
+draws one mismatch sample an instance.
 
 ## What is built now
 - `templates/cells/sky130/dickson.spice.j2`: the N-stage multiplier with
@@ -92,6 +99,19 @@ side past 4 mm is refused, naming the key and the largest count that fits.
   the coefficients of the kit's Magic technology file, which the model and the
   design map take (`doc/models.md`). The generator, the design check and
   the map take the floorplan from it.
+- `templates/cells/sky130/wake_comp.spice.j2`: the wake-up comparator, a
+  native 5 V input pair (nfet_05v0_nvt) with a pfet_01v8_lvt mirror, a PMOS
+  gain stage and an output inverter, biased by a beta multiplier with a
+  start-up from VDD alone. WAKE is high while VIN is above VREF. The benches
+  `offset`, `iq` and `wake` (`templates/benches/offset.sp.j2`, `iq.sp.j2`,
+  `wake.sp.j2`, measurements in `comp_measure.j2`) run on its schematic in
+  signoff until it is laid out, over the three corners and 40 mismatch samples.
+  `make model` prints the offset predicted by Pelgrom's law from the drawn pair
+  and mirror (`discus_pump/models/offset.py`), as drawn and with the pair cut
+  to one eighth, beside the offset row of the last signoff run.
+- `tests/faults/input_pair_eighth.patch`: a deliberate test bug that cuts the
+  comparator's input pair to one of its eight units a side. signoff applies it
+  to a copy, and the offset row must then fail over its 40 samples.
 - `discus_pump/ngspice.py`: the one ngspice runner (one thread, its log kept)
   and the pattern of ngspice's error lines, which the pump bench and the model's
   tables share.
@@ -103,9 +123,10 @@ side past 4 mm is refused, naming the key and the largest count that fits.
   slow_cold, and fails unless the run settles and VOUT is under 1.0 V.
 - Until the tool's own sizing lands, the multiplier's sizes (unit width, L,
   fingers, coupling and storage capacitor units, body tie) come from the
-  `[dickson]` table of the design file.
+  `[dickson]` table of the design file, and the comparator's from the
+  `[wake_comp]` table.
 - Everything not built yet is a row of `signoff/pending`. This includes the
-  comparator, the whole front end, the equation model, the sizing, the views and the
+  comparator's layout, the whole front end, the equation model, the sizing, the views and the
   other faults.
 
 ## Notes

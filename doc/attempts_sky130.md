@@ -1,8 +1,10 @@
 # Attempts on the SKY130 rows
 
-The SKY130 multiplier misses the vout_dc row at slow_cold and the settle row at
-every corner, on the schematic and after extraction. Each attempt on these rows is recorded here with the change it
-made, the figure it reached and why it fell short. A row may be called out of
+The SKY130 multiplier misses the settle row at every corner, on the schematic
+and after extraction, and missed the vout_dc row at slow_cold until attempt 1.
+Each attempt on these rows is recorded here with the change it made, the
+figure it reached and why it fell short. The comparator's attempts follow the
+multiplier's. A row may be called out of
 reach only after three recorded attempts and an analysis, and until then it
 stays in `signoff/pending`.
 
@@ -352,3 +354,113 @@ The diode-short fault's vout_dc stand-in (`make fault-vout`) ran in the same
 CI: with D3B shorted, the pump reads 0.5040 V at slow_cold with a drift of
 0.066 %, against 1.0761 V clean, so the short is caught by a run that has
 settled.
+
+## The comparator, attempt 1: schematic
+
+`wake_comp` is a continuous-time comparator of two stages. An NMOS input pair
+with a PMOS mirror load drives a PMOS gain stage with an NMOS current sink,
+and an inverter gives WAKE, high while VIN is above VREF. A beta multiplier
+in weak inversion makes the bias from VDD alone, with a start-up. The sizes
+are the `[wake_comp]` table of `designs/frontend_sky130.toml`.
+
+| device | kit device | unit W x L (um) | units | role |
+|---|---|---|---|---|
+| input pair | nfet_05v0_nvt | 2 x 2 | 8 a side | gates on VIN and VREF |
+| mirror load | pfet_01v8_lvt | 2 x 20 | 2 a side | diode on the VIN side |
+| gain stage | pfet_01v8_lvt | 2 x 20 | 2 | the mirror's unit, at its current density |
+| reference, tail and sink | nfet_01v8 | 2 x 4 | 1, 8, 4, 2 | the reference's diode and degenerated side, the tail, the gain stage's sink |
+| reference mirror | pfet_01v8 | 2 x 8 | 1 a side | |
+| reference resistor | xhigh_po, 0.35 um wide | 29 um a segment | 12 in series | 2.56 MOhm at tt |
+| start-up | nfet_05v0_nvt 1 x 2, pfet_01v8 0.42 x 8 | | 1, 3 in series | |
+| output inverter | nfet_01v8 0.42 x 4, pfet_01v8 0.84 x 4 | | 1 each | |
+
+Matched devices are written one instance a unit. The kit draws one mismatch
+sample an instance, so an instance with m = 8 would give all eight units the
+same threshold, and the offset would read sqrt(8) times too high.
+
+### The input device
+
+With no load the multiplier's output tends to 2N·V_a, 5.0 V for the proving
+input, and the pair's gate sits on it. We hold the pair against the 5 V gate
+rating of the kit's 5 V devices and take the native nfet_05v0_nvt, whose low
+threshold leaves the tail some headroom at the 0.8 V reference. At 0.8 V on
+the gate and 100 nA, a W/L = 10/1 device leaves its source at 0.658 V (tt)
+and 0.557 V (ss, -40 °C) in our ngspice runs on the kit's models, as the
+issue's outside check found. At L = 1 um, however, the kit's model fails its
+own parameter check at ff (BSIM4 `pdits` is negative in the 1 to 2 um bin, for
+every W from 1 to 20 um tried), so the pair is drawn at L = 2 um. The design
+check refuses a `[wake_comp]` design whose 2N·amplitude_v is above 5 V,
+naming `amplitude_v`.
+
+Every other device sees at most VDD. With VIN at 5 V the tail node follows the
+pair's drain, which the mirror holds below VDD. VDD itself reaches 1.98 V at
+fast_hot, above the 1.8 V of the core devices, and the `noload` bench's check
+of device voltages against the kit's ratings (step 6) will judge that.
+
+### The mirror
+
+pfet_01v8 has a threshold near 1.0 V at tt. A diode-connected pfet_01v8 of
+2 x 8 um at 50 nA takes 1.04 V at tt and 1.16 V at ss and -40 °C, which
+leaves the pair and the tail 0.46 V at slow_cold's 1.62 V. In an operating
+point of that corner the pair then had 3 mV between drain and source. The
+pfet_01v8_lvt of 2 x 20 um takes 0.59 V (tt) and 0.78 V (ss, -40 °C) at 50 nA,
+at the price of a larger mismatch coefficient (10.89 mV um against 5.856).
+Its long L keeps the share small. At tt the pair runs at gm/Id = 28.6 /V (weak
+inversion) and the mirror at 12.8 /V (moderate inversion), so the mirror
+side's threshold mismatch reaches the input 0.45 times. Note that pfet_01v8
+of W = 1 um at L of 6 um or more fails the kit's parameter check at ss
+(`pclm` is negative), so no device here uses that size.
+
+### Figures on the schematic
+
+The figures come from `signoff sim signoff/frontend_sky130.toml offset iq
+wake --schematic` after `make build`, on the tree of this section, at the
+three corners, with 40 samples at tt. The samples at slow_cold and fast_hot
+come from the same command with `--samples 40 --corner CORNER`.
+
+| corner | idd_na, flag low / high | vos_mv | hyst_mv | delay_us | correct_above, correct_below |
+|---|---|---|---|---|---|
+| tt | 227.0 / 165.4 | 0.17 | 0.95 | 10.4 | 1, 1 |
+| slow_cold | 151.1 / 109.7 | 0.08 | 0.80 | 6.0 | 1, 1 |
+| fast_hot | 359.7 / 265.0 | 0.15 | 0.55 | 12.5 | 1, 1 |
+
+The supply-current row is met at every corner, with 28 % to spare at
+fast_hot. The flag is right in all three corners and in every sample of each,
+and the longest delay of any run was 15.0 us (a fast_hot sample), so each
+input of the `wake` bench is held 300 us. The design has no hysteresis by
+intent, and hyst_mv reads the slow ramp's lag of 5 uV/us (ramps of 1 ms read
+6.8 mV). The supply current is judged 50 mV from the trip point. Exactly at
+it the output inverter conducts, and an operating point with VIN = VREF reads
+313 nA (tt), 151 nA (slow_cold) and 636 nA (fast_hot).
+
+| corner, 40 samples | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | largest hyst_mv | hyst/2 + \|mean\| + 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | +0.02 | 1.98 | 5.95 | 1.05 | 6.5 |
+| slow_cold | -0.07 | 1.99 | 6.02 | 0.93 | 6.5 |
+| fast_hot | -0.01 | 1.97 | 5.92 | 0.61 | 6.2 |
+
+The offset row (tt, 40 samples) is met with 5.95 mV against at most 10, and the
+budget with the hysteresis stays near a third of the wake rows' 20 mV at every
+corner.
+
+### The offset by Pelgrom's law, and the pair cut to one eighth
+
+`make model` prints the offset predicted from the drawn devices
+(`discus_pump/models/offset.py`): each side's threshold sigma is
+sqrt(2)·A_VT / sqrt(W L units) with the kit's A_VT, the mirror's share
+referred to the input by the gm of an operating point at tt.
+
+| sizing | pair (mV) | mirror (mV) | sigma (mV) | 3 sigma (mV) | simulated |
+|---|---|---|---|---|---|
+| as drawn, 8 units a side | 1.50 | 0.77 | 1.69 | 5.06 | sigma 1.98 over 40 samples, 1.72 over 200 |
+| pair cut to 1 unit a side | 4.24 | 0.82 | 4.32 | 12.96 | sigma 4.64 over 40 samples, row 14.35 mV |
+
+The 200 samples (`signoff sim ... offset --schematic --samples 200`) agree
+with the prediction within 2 %. Cutting the pair to one eighth raises sigma
+2.6 times by the prediction, not 2.8, because of the mirror's share. The
+fault `tests/faults/input_pair_eighth.patch` keeps one unit a side. We
+dry-ran it in a whole `signoff run` made while drawing this attempt (its
+output inverter then at L = 2 um, which leaves the offset as it is): vos_mv was
+printed in all 40 samples and the offset row read 14.35 mV, so the row fails
+and the fault is caught. `signoff sim ... offset --schematic` on a patched
+copy of this section's tree read the same 14.35 mV.

@@ -47,6 +47,8 @@ the design's capacitors, and is not made here.
 |---|---|---|---|---|
 | `pump` | merged extraction with the well junctions, 210 us (attempt 1 redrawn) | 3 (one a corner) | 5.6 to 10.3 | 24 |
 | `pump`, the diode short's stand-in (`make fault-vout`) | the shorted merged extraction, 210 us at slow_cold, and its layout build | 1 | 12.6 (six cores) | 13 |
+| `offset`, `iq`, `wake` | schematic of `wake_comp`: three corners each, and 40 samples of `offset` and of `wake` at tt | 89 | 0.04 (a 40 ms offset run, about 5 s) | 3.4 |
+| `offset`, the pair-eighth fault | schematic with the cut pair, 40 samples at tt, and `make netlists` | 40 | 0.06 | 2.4 |
 
 One line a corner of attempt 1's pump bench. The run is four times the
 longest settle estimate, 210 us. The extracted times are those of the two CI
@@ -65,5 +67,8 @@ corners share the cores with DRC and the fault builds, and the spec group
 then took 28 min. The vout_dc fault entry builds its layout and then runs no
 simulation, because signoff refuses the shorted extraction (a `tool:` row in
 `signoff/pending`); `make fault-vout` stands in with one slow_cold run.
-The comparator's benches with their 40 mismatch samples, `noload` and
-`wakeup` are not built yet, and each adds its line here when it lands.
+The comparator's benches took 27 s on eight cores and 3.4 CPU-minutes
+(`signoff sim signoff/frontend_sky130.toml offset iq wake --schematic`), and
+the pair-eighth fault 38 s on four cores (`signoff sim` on a patched copy).
+`noload` and `wakeup` are not built yet, and each adds its line here when it
+lands.
