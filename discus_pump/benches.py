@@ -110,12 +110,14 @@ def parse_figures(text: str | None, names: tuple[str, ...] = PUMP_FIGURES,
 
 
 def run_ngspice(deck: str, workdir: str | os.PathLike | None = None,
-                timeout: float | None = None) -> str:
+                timeout: float | None = None, behavior: str | None = None) -> str:
     """Runs a deck with ngspice in batch mode, one thread, in a temporary folder
-    (or `workdir`), and returns stdout and stderr together. Raises NgspiceError on
-    a non-zero exit or an error line, and FileNotFoundError when ngspice is missing."""
+    (or `workdir`), and returns stdout and stderr together; `behavior` sets ngspice's
+    compatibility mode. Raises NgspiceError on a non-zero exit or an error line, and
+    FileNotFoundError when ngspice is missing."""
     def _run(folder: Path) -> str:
-        (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\n")
+        mode = f"set ngbehavior={behavior}\n" if behavior else ""
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nset rndseed=1\n{mode}")
         (folder / "deck.sp").write_text(deck)
         env = dict(os.environ, OMP_NUM_THREADS="1")
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
@@ -213,11 +215,10 @@ def wake_times(hold_us: float, ramp_us: float = WAKE_RAMP_US) -> dict[str, float
 
 
 def render_wake(hold_us: float = WAKE_HOLD_US, step_us: float = 0.5) -> str:
-    hold = hold_us
-    times = wake_times(hold)
+    times = wake_times(hold_us)
     return environment().get_template("benches/wake.sp.j2").render(
-        power_us=_us(POWER_US), ramp_us=_us(WAKE_RAMP_US), hold_us=_us(hold), delay_us=_us(WAKE_DELAY_US),
-        delay_run=WAKE_DELAY_RUN, step_us=_us(step_us), window=_s(hold / 4), ramp=_s(WAKE_RAMP_US),
+        power_us=_us(POWER_US), ramp_us=_us(WAKE_RAMP_US), hold_us=_us(hold_us), delay_us=_us(WAKE_DELAY_US),
+        delay_run=WAKE_DELAY_RUN, step_us=_us(step_us), window=_s(hold_us / 4), ramp=_s(WAKE_RAMP_US),
         **{f"{k}_us": _us(v) for k, v in times.items()}, **{k: _s(v) for k, v in times.items()})
 
 

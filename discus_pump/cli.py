@@ -75,10 +75,28 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
     (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates),
                                                                  estimates=[e.line() for e in estimates]))
     if d.wake_comp is not None:
-        (out / "cells" / "wake_comp.spice").write_text(render.render_wake_comp(d))
-        (out / "benches" / "offset.sp").write_text(benches.render_offset())
-        (out / "benches" / "iq.sp").write_text(benches.render_iq())
-        (out / "benches" / "wake.sp").write_text(benches.render_wake())
+        write_comparator(d, out)
+
+
+def write_comparator(d: design_mod.Design, out: Path) -> None:
+    """The comparator's netlist and its benches. The kit's models have holes inside their
+    ranges (nfet_05v0_nvt at L = 1 um at ff), so each corner's operating point must solve
+    before anything is written."""
+    from . import benches, kits
+    from .models import offset
+    from .models.iv import ModelError
+
+    for c in kits.corners(d.kit):
+        try:
+            offset.operating_point(d, c.name)
+        except ModelError as e:
+            raise StepError(f"netlists: wake_comp: {e}") from None
+    (out / "cells").mkdir(parents=True, exist_ok=True)
+    (out / "benches").mkdir(parents=True, exist_ok=True)
+    (out / "cells" / "wake_comp.spice").write_text(render.render_wake_comp(d))
+    (out / "benches" / "offset.sp").write_text(benches.render_offset())
+    (out / "benches" / "iq.sp").write_text(benches.render_iq())
+    (out / "benches" / "wake.sp").write_text(benches.render_wake())
 
 
 def draw_layout(d: design_mod.Design, out: Path) -> None:

@@ -274,6 +274,8 @@ def _wake_comp(table: object, kit: str) -> WakeComp | None:
         return None
     if not isinstance(table, dict):
         raise DesignError("wake_comp: must be a table of the comparator's sizes")
+    if kit not in COMPARATOR_DEVICES:
+        raise DesignError(f"wake_comp: no comparator devices are known for kit {kit!r} yet")
     known = {*COMPARATOR_PARTS, *COMPARATOR_COUNTS, "resistor_w_um", "resistor_l_um"}
     extra = sorted(set(table) - known)
     if extra:
@@ -434,8 +436,8 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     _fits(dickson, hi)
     wake_comp = _wake_comp(data.get("wake_comp"), kit)
     # With no load the output tends to 2N times the amplitude, and the pair's gate is on it.
-    pair = COMPARATOR_DEVICES[kit]["pair"]
-    if wake_comp is not None and 2 * hi * amplitude > GATE_RATED_V[pair]:
+    pair = COMPARATOR_DEVICES[kit]["pair"] if wake_comp is not None else None
+    if pair is not None and 2 * hi * amplitude > GATE_RATED_V[pair]:
         raise DesignError(f"amplitude_v: {amplitude:g} with {hi} stages gives a no-load output up to "
                           f"{2 * hi * amplitude:g} V, above the {GATE_RATED_V[pair]:g} V gate rating of {pair}, "
                           "the comparator's input pair")

@@ -48,6 +48,10 @@ MISMATCH_PARAMETER = {
     "sky130_fd_pr__pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
 }
 
+# The compatibility mode that signoff sets for ngspice on each kit. The kit's models differ
+# under it: nfet_05v0_nvt at L = 1 um fails its parameter check at ff only in this mode.
+NGSPICE_BEHAVIOR = {"sky130": "hsa"}
+
 # Source and drain strips of the kit generator's nfet, as Magic extracts them: a
 # strip between two gates is shared by both fingers, an end strip belongs to one.
 STRIP_SHARED_UM = 0.33

@@ -65,3 +65,11 @@ def test_cut_takes_one_eighth_and_refuses_other_counts():
     odd = offset.cut(d)
     with pytest.raises(ModelError, match="multiple of 8"):
         offset.cut(odd)
+
+
+def test_lines_say_why_a_pair_of_other_counts_is_not_cut(monkeypatch):
+    d = offset.cut(design.load(PROVING))
+    monkeypatch.setattr(offset, "operating_point", lambda d, corner: {"xma1_gm": 2e-7, "xma1_id": 8e-9,
+                                                                      "xmla1_gm": 4e-7, "xmla1_id": 3e-8})
+    found = offset.lines(d)
+    assert len(found) == 3 and "not predicted" in found[1] and "as drawn" in found[2]

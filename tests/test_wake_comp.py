@@ -127,7 +127,8 @@ def test_every_device_has_a_model_and_the_flag_follows_the_input(corner):
     c, header = benches.corner_header("sky130", corner)
     vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
     out = benches.run_ngspice(OP_DECK.format(header=header, cell=render.render_wake_comp(d),
-                                             vin_high=f"{c.params['vwake'] + 0.05:g}"))
+                                             vin_high=f"{c.params['vwake'] + 0.05:g}"),
+                              behavior=kits.NGSPICE_BEHAVIOR["sky130"])
     low, high = benches.parse_repeated(out, "flag", 2)
     assert low < 0.1 * vdd and high > 0.9 * vdd
 
@@ -147,3 +148,19 @@ def test_no_load_bound_against_the_pair_rating():
         design.parse(data)
     del data["wake_comp"]
     assert design.parse(data).n == 6
+
+
+def test_a_kit_without_comparator_devices_is_refused(monkeypatch):
+    monkeypatch.setattr(design, "COMPARATOR_DEVICES", {})
+    with pytest.raises(design.DesignError, match="wake_comp: no comparator devices are known for kit 'sky130'"):
+        design.parse(proving())
+
+
+def test_a_size_in_a_hole_of_the_kit_models_fails_the_netlists(tmp_path):
+    from discus_pump import cli
+
+    data = _edit("pair.l_um", 1.0)
+    d = design.parse(data, PROVING)
+    with pytest.raises(cli.StepError, match=r"netlists: wake_comp: at fast_hot the kit's model of \S*xm[ab]\d+\S* fails its own parameter check \(pdits"):
+        cli.write_comparator(d, tmp_path)
+    assert not (tmp_path / "cells" / "wake_comp.spice").exists()

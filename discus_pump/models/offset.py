@@ -85,8 +85,12 @@ def operating_point(design: Design, corner: str = "tt") -> dict[str, float]:
     deck = OP_DECK.format(header=header, cell=render.render_wake_comp(design), pair=devices["pair"],
                           mirror=devices["mirror"])
     try:
-        out = benches.run_ngspice(deck)
+        out = benches.run_ngspice(deck, behavior=kits.NGSPICE_BEHAVIOR.get(design.kit))
     except benches.NgspiceError as e:
+        check = re.search(r"^Fatal: (.*?)\s*$.*?of device instance (\S+)", str(e), re.M | re.S)
+        if check:
+            raise ModelError(f"at {corner} the kit's model of {check.group(2)} fails its own parameter check "
+                             f"({check.group(1).rstrip('.')}): no model at that size") from None
         raise ModelError(f"the operating point at {corner} failed: {str(e).splitlines()[0]}") from None
     except FileNotFoundError:
         raise ModelError("ngspice is not on PATH, so the operating point can't be run") from None
@@ -137,7 +141,12 @@ def lines(design: Design, corner: str = "tt") -> list[str]:
     avt_pair, avt_mirror = avt_mv_um(design.kit, devices["pair"]), avt_mv_um(design.kit, devices["mirror"])
     out = [f"comparator offset by Pelgrom at {corner}: A_VT {avt_pair:g} mV um ({devices['pair']}), "
            f"{avt_mirror:g} mV um ({devices['mirror']}); sigma of each side's share, mV"]
-    for label, d in (("as drawn", design), ("pair cut to one eighth", cut(design))):
+    try:
+        sizings = [("as drawn", design), ("pair cut to one eighth", cut(design))]
+    except ModelError as e:
+        sizings = [("as drawn", design)]
+        out.append(f"  pair cut to one eighth: not predicted, {e}")
+    for label, d in sizings:
         p = predict(d, operating_point(d, corner), avt_pair, avt_mirror)
         out.append(f"  {label:<24} pair {p.pair_units} units: pair {p.pair_mv:.2f}, mirror {p.mirror_mv:.2f} "
                    f"(gm ratio {p.gm_ratio:.2f}), sigma {p.sigma_mv:.2f}, 3 sigma {p.three_sigma_mv:.2f}")

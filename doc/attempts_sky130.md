@@ -388,9 +388,12 @@ the gate and 100 nA, a W/L = 10/1 device leaves its source at 0.658 V (tt)
 and 0.557 V (ss, -40 °C) in our ngspice runs on the kit's models, as the
 issue's outside check found. At L = 1 um, however, the kit's model fails its
 own parameter check at ff (BSIM4 `pdits` is negative in the 1 to 2 um bin, for
-every W from 1 to 20 um tried), so the pair is drawn at L = 2 um. The design
-check refuses a `[wake_comp]` design whose 2N·amplitude_v is above 5 V,
-naming `amplitude_v`.
+every W from 1 to 20 um tried) in ngspice's `hsa` compatibility mode, which
+signoff sets for this kit, so the pair is drawn at L = 2 um. Without that mode
+the same device solves. The build's netlists step therefore solves an
+operating point of the comparator at each corner in that mode and stops,
+naming the device, on a size with no model. The design check refuses a
+`[wake_comp]` design whose 2N·amplitude_v is above 5 V, naming `amplitude_v`.
 
 Every other device sees at most VDD. With VIN at 5 V the tail node follows the
 pair's drain, which the mirror holds below VDD. VDD itself reaches 1.98 V at
@@ -409,7 +412,7 @@ Its long L keeps the share small. At tt the pair runs at gm/Id = 28.6 /V (weak
 inversion) and the mirror at 12.8 /V (moderate inversion), so the mirror
 side's threshold mismatch reaches the input 0.45 times. Note that pfet_01v8
 of W = 1 um at L of 6 um or more fails the kit's parameter check at ss
-(`pclm` is negative), so no device here uses that size.
+(`pclm` is negative, in the same mode), so no device here uses that size.
 
 ### Figures on the schematic
 
