@@ -417,9 +417,12 @@ of W = 1 um at L of 6 um or more fails the kit's parameter check at ss
 ### Figures on the schematic
 
 The figures come from `signoff sim signoff/frontend_sky130.toml offset iq
-wake --schematic` after `make build`, on the tree of this section, at the
-three corners, with 40 samples at tt. The samples at slow_cold and fast_hot
-come from the same command with `--samples 40 --corner CORNER`.
+wake --schematic` after `make build`, at the three corners, with 40 samples
+at tt, on the tree of commit f2f5697 but for a hold of 250 us in the `wake`
+bench (300 us since). The samples at slow_cold and fast_hot come from the same
+command with `--samples 40 --corner CORNER`. The whole signoff runs in the
+clean-clone CI of commit 4487cb1 read the same supply currents and the same
+offset row (5.95 mV), and every wake row met.
 
 | corner | idd_na, flag low / high | vos_mv | hyst_mv | delay_us | correct_above, correct_below |
 |---|---|---|---|---|---|

@@ -5,33 +5,34 @@ times its measured minutes, and the whole CI run is timed on a fresh clone.
 
 ## Whole CI
 
-The last two runs were made on commit f1e720f (attempt 1 on the compact
-floorplan, with the diode short's vout_dc stand-in), each in a fresh clone
-with a copy of `shared/` beside it, an empty HOME, only PATH, PDK_ROOT and a
-TMPDIR of its own set. The two ran at the same time on cores of their own,
-one on six cores and one on two:
+The last two runs were made on commit 4487cb1 (the comparator on the
+schematic, with its benches, 40 samples and the pair-eighth fault), each in a
+fresh clone with a copy of `shared/` beside it, an empty HOME, only PATH,
+PDK_ROOT and a TMPDIR of its own set. The two ran at the same time on cores
+of their own, one on six cores and one on two:
 
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true TMPDIR=... bash -c 'time taskset -c 2-7 bash .ci/run'
     env -i PATH="$PATH" PDK_ROOT="$PDK_ROOT" HOME= CI=true TMPDIR=... bash -c 'time taskset -c 0,1 bash .ci/run'
 
 | step | six cores | two cores |
 |---|---|---|
-| venv set-up (`make setup`) | 21 s | 20 s |
-| `make test` (521 tests and the listed miss) | 105 s | 116 s |
-| `make build KIT=sky130` (Magic layout, merged extraction with the deep n-well check, the model's tables, netlists) | 180 s | 187 s |
-| `signoff run`: DRC | 1071 s | 1294 s |
-| `signoff run`: LVS, pex | 301 s and 287 s | 486 s and 447 s |
-| `signoff run`: spec group (three extracted pump runs of 210 us) | 916 s | 1676 s |
-| `signoff run`: faults (two fault builds; the vout_dc entry runs no simulation, `signoff/pending`) | 363 s | 352 s |
-| `make fault-vout` beside signoff (a fault build and one 210 us pump run at slow_cold) | 756 s | 2038 s |
-| whole `.ci/run` | 29 min 5 s | 39 min 24 s |
+| venv set-up (`make setup`) | 13 s | 13 s |
+| `make test` (583 tests and the listed miss) | 72 s | 80 s |
+| `make build KIT=sky130` (Magic layout, merged extraction with the deep n-well check, the model's tables, netlists and the comparator's operating points) | 102 s | 109 s |
+| `signoff run`: DRC | 497 s | 835 s |
+| `signoff run`: LVS, pex | 168 s and 161 s | 211 s and 195 s |
+| `signoff run`: spec group (three extracted pump runs of 210 us, the comparator's benches on the schematic) | 424 s | 1035 s |
+| `signoff run`: faults (three fault builds; the vout_dc entry runs no simulation, `signoff/pending`) | 234 s | 350 s |
+| `make fault-vout` beside signoff (a fault build and one 210 us pump run at slow_cold) | 360 s | 572 s |
+| whole `.ci/run` | 15 min 22 s | 26 min 29 s |
 
 Both ended `SIGNOFF OPEN` with exit status 0 and the stand-in passed. signoff
 runs its groups side by side and `make fault-vout` runs beside it, so the
-whole is less than the sum of the steps. On two cores the stand-in's run
-shares the cores with DRC and the spec group, which is why both took longer
-than on six. The earlier runs on commit 71bdea6, on the first layout and
-without the stand-in, took 19 min 4 s on eight cores and 26 min 26 s on two.
+whole is less than the sum of the steps. The earlier runs on commit f1e720f,
+before the comparator, took 29 min 5 s on six cores and 39 min 24 s on two,
+and every step above took longer in them (DRC 1071 and 1294 s), so the two
+pairs of runs do not time the comparator's share. The comparator's own
+share is in the next section.
 
 DRC did not get faster with the compact floorplan. The first layout's 553 s
 (eight cores) and 717 s (two cores) were timed alone. Most of the deck's time
