@@ -121,6 +121,8 @@ COMPARATOR_PARTS = {
     "output_nmos": "nmos",    # output inverter
     "output_pmos": "pmos",
 }
+# The parts whose `units` the netlist repeats; every other part is one device and takes no units.
+COUNTED_PARTS = ("pair", "mirror", "bias", "startup_pmos")
 # The unit counts, each a whole number of at least 1.
 COMPARATOR_COUNTS = ("ref_ratio", "tail_units", "sink_units", "stage2_units", "resistor_segments")
 
@@ -257,7 +259,12 @@ def _device(table: dict, part: str, kit: str) -> Device:
     if extra:
         raise DesignError(f"{name}.{extra[0]}: unknown key")
     w, l = _number(v, "w_um", f"{name}."), _number(v, "l_um", f"{name}.")
-    units = _integer(v, "units", f"{name}.") if "units" in v else 1
+    if part not in COUNTED_PARTS:
+        if "units" in v:
+            raise DesignError(f"{name}.units: {part} is one device, so it takes no unit count")
+        units = 1
+    else:
+        units = _integer(v, "units", f"{name}.")
     if units < 1:
         raise DesignError(f"{name}.units: must be at least 1, got {units}")
     device = COMPARATOR_DEVICES[kit][COMPARATOR_PARTS[part]]

@@ -38,9 +38,8 @@ DEVICE_RANGES = {
 }
 # The widths that the kit's xhigh_po resistor is drawn in, um.
 RESISTOR_WIDTHS_UM = {"sky130": (0.35, 0.69, 1.41, 2.85, 5.73)}
-# The gate rating of each device, V: the kit's 5 V devices and its 1.8 V core.
-GATE_RATED_V = {"sky130_fd_pr__nfet_05v0_nvt": 5.0, "sky130_fd_pr__pfet_01v8_lvt": 1.8,
-                "sky130_fd_pr__nfet_01v8": 1.8, "sky130_fd_pr__pfet_01v8": 1.8}
+# The gate rating of the comparator's input pair, V: the kit's 5 V devices.
+GATE_RATED_V = {"sky130_fd_pr__nfet_05v0_nvt": 5.0}
 # The kit's parameter of threshold mismatch of each matched device, in V um (Pelgrom's A_VT,
 # read from models_global.spice of the kit's continuous models).
 MISMATCH_PARAMETER = {

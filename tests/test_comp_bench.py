@@ -1,11 +1,4 @@
-"""The comparator benches (offset, iq, wake) and their measurements
-(templates/benches/comp_measure.j2).
-
-Each bench deck runs as the build renders it, with a behavioural wake_comp in place
-of the drawn one: a comparator of known offset, hysteresis, delay and supply
-current, whose figures follow in closed form. None needs the kit; a missing
-ngspice fails, never skips.
-"""
+"""The comparator benches as the build renders them, on a behavioural wake_comp."""
 from __future__ import annotations
 
 import math

@@ -164,3 +164,12 @@ def test_a_size_in_a_hole_of_the_kit_models_fails_the_netlists(tmp_path):
     with pytest.raises(cli.StepError, match=r"netlists: wake_comp: at fast_hot the kit's model of \S*xm[ab]\d+\S* fails its own parameter check \(pdits"):
         cli.write_comparator(d, tmp_path)
     assert not (tmp_path / "cells" / "wake_comp.spice").exists()
+
+
+@pytest.mark.parametrize("key,value,named", [
+    ("mirror.units", KeyError, "wake_comp.mirror.units: missing"),
+    ("reference_pmos.units", 2, "wake_comp.reference_pmos.units: reference_pmos is one device"),
+])
+def test_unit_counts_only_where_the_netlist_repeats_the_device(key, value, named):
+    with pytest.raises(design.DesignError, match=re.escape(named)):
+        design.parse(_edit(key, value))

@@ -81,7 +81,7 @@ def last_run(folder: Path, limits: Path, root: Path = Path(".")) -> Run:
 
 def row_values(run: Run, row: str) -> list[tuple[str, float]]:
     """The values of one row of the run's spec/values.csv, with where each was read;
-    none when the run gave no figures."""
+    none when the run is not a whole one (it gave no pump figures)."""
     values = run.folder / "spec" / "values.csv"
     if not run.vout or not values.is_file():
         return []

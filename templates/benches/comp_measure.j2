@@ -2,7 +2,7 @@
     decks and by the decks of tests/test_comp_bench.py. Nothing in them knows the comparator:
     they read v(vin), v(wake) and the supply source's current.
 
-    comp_csparams(): netlist lines that hand {vdd}, {vwake} and {dvwake} to the control script.
+    comp_csparams(): netlist lines that hand {vdd} and {vwake} to the control script.
     A crossing is where v(wake) passes vdd/2, interpolated linearly between time points.
     A crossing is only taken where v(wake) starts the window on the other side of vdd/2.
 
@@ -23,7 +23,6 @@
 {%- macro comp_csparams() -%}
 .csparam cm_vdd = {vdd}
 .csparam cm_vwake = {vwake}
-.csparam cm_dv = {dvwake}
 {%- endmacro %}
 
 {#- The first crossing of v(wake) through vdd/2 in the window [a, b], upwards when `rising`:
@@ -80,7 +79,7 @@ if cm_ok gt 0
 else
   let cm_up = {$cm_plot}.cm_ok_up
   let cm_down = {$cm_plot}.cm_ok_down
-  echo "vos_mv: not measured, the flag crossed vdd/2 on the rising ramp $&cm_up and on the falling ramp $&cm_down times of 1"
+  echo "vos_mv: not measured, a crossing of vdd/2 was found on the rising ramp $&cm_up and on the falling ramp $&cm_down (1 found, 0 none)"
   echo "hyst_mv: not measured"
 end
 .endc
