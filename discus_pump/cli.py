@@ -17,6 +17,8 @@ from . import design as design_mod
 from . import render
 
 PARTS = ("netlists", "layout", "models")
+# The kits that a layout generator draws; on the others the bench takes the plan's wells.
+LAYOUT_KITS = ("sky130",)
 
 
 class StepError(Exception):
@@ -38,6 +40,13 @@ PUMP_TSTOP_US = 100
 SETTLE_RUNS = 4
 
 
+def wired(d: design_mod.Design) -> bool:
+    """The model takes the placement plan's wiring on the kit whose wiring the plan works out."""
+    from .layout import plan
+
+    return d.kit == plan.WIRED_KIT
+
+
 def settle_estimates(d: design_mod.Design, models: Path) -> list:
     """The settle estimate at each corner, from the integral model's VOUT on the built
     tables and the capacitors of every stage. A corner whose model has no DC solution
@@ -47,11 +56,11 @@ def settle_estimates(d: design_mod.Design, models: Path) -> list:
 
     found = []
     for c in kits.corners(d.kit):
-        stages, plates, _ = integral.design_parts(d, models, c.name)
+        stages, plates, _ = integral.design_parts(d, models, c.name, wired=wired(d))
         cload, iload = float(c.params["cload"]), float(c.params["iload"])
-        r = integral.solve(c.name, stages, plates, float(c.params["vrf"]), iload, cload=cload)
-        found.append(settle.at_corner(c.name, c.temp, [s.c_couple for s in stages], [s.c_store for s in stages],
-                                      cload, r.vout, iload))
+        r, curve = integral.load_curve(c.name, stages, plates, float(c.params["vrf"]), iload, settle.LOAD_MULTIPLES,
+                                       cload=cload)
+        found.append(settle.at_corner_pump(c.name, r, curve, cload, iload))
     return found
 
 
@@ -74,6 +83,14 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
     (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
     (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates),
                                                                  estimates=[e.line() for e in estimates]))
+    if d.kit not in LAYOUT_KITS:
+        from .layout import plan
+
+        try:
+            wells = plan.planned_wells(d)
+        except plan.PlanError as e:
+            raise StepError(f"netlists: the pump bench's wells: {e}") from None
+        (out / "benches" / "dickson_wells.json").write_text(json.dumps(wells, indent=1) + "\n")
     if d.wake_comp is not None:
         write_comparator(d, out)
 
@@ -100,7 +117,7 @@ def write_comparator(d: design_mod.Design, out: Path) -> None:
 
 
 def draw_layout(d: design_mod.Design, out: Path) -> None:
-    if d.kit != "sky130":
+    if d.kit not in LAYOUT_KITS:
         raise StepError(f"layout: no layout generator for kit {d.kit!r} yet")
     from .layout import sky130_magic
 
@@ -136,11 +153,14 @@ def write_models(d: design_mod.Design, out: Path) -> None:
         raise StepError(f"models: {e}") from None
 
 
-def steps(only: str | None) -> list[tuple[str, str, object]]:
+def steps(only: str | None, kit: str) -> list[tuple[str, str, object]]:
     """The steps of a build or of one part, in order, each with a line for the user.
-    The models' tables take the drawn p-wells, and the pump's run length takes the models."""
+    The models' tables take the drawn p-wells, and the pump's run length takes the models.
+    A kit without a layout generator builds no layout, and refuses a build of the layout alone."""
     found = []
-    if only in (None, "layout"):
+    if only == "layout" and kit not in LAYOUT_KITS:
+        raise StepError(f"layout: no layout generator for kit {kit!r} yet")
+    if only in (None, "layout") and kit in LAYOUT_KITS:
         found += [("layout", "renders layout/dickson.tcl, and Magic draws the multiplier into gds/dickson.gds",
                    draw_layout),
                   ("extraction", "Magic extracts the drawn cell into extracted/dickson.spice", write_extraction)]
@@ -195,7 +215,7 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None, say=l
         if only is not None:
             shutil.rmtree(tmp)
             shutil.copytree(final, tmp, symlinks=True)
-        todo = steps(only)
+        todo = steps(only, d.kit)
         for k, (name, what, step) in enumerate(todo, 1):
             say(f"{name} ({k}/{len(todo)}): {what}")
             step(d, tmp)
@@ -215,7 +235,8 @@ def stop(signum: int, frame) -> None:
 
 
 def model_vout(d: design_mod.Design, models: Path) -> str:
-    """The integral model's VOUT at each corner on the built tables, with the plan's wiring."""
+    """The integral model's VOUT at each corner on the built tables, with the plan's wiring
+    where the plan works it out."""
     return ", ".join(f"{e.corner} {e.v_f:.3f} V" for e in settle_estimates(d, models))
 
 
@@ -253,7 +274,7 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         cload = c.params.get("cload")
         if isinstance(cload, bool) or not isinstance(cload, (int, float)) or cload < 0:
             raise kits.KitError(f"corner {c.name} of {kits.limits_file(d.kit)} gives no cload")
-        parts, plates, source = integral.design_parts(d, models, c.name)
+        parts, plates, source = integral.design_parts(d, models, c.name, wired=wired(d))
         wells.add(source.split(" (")[0] + " p-wells")
         results.append(integral.solve(c.name, parts, plates, d.amplitude_v, d.load_a, cload=float(cload)))
         unwired, _, _ = integral.design_parts(d, models, c.name, wired=False)
@@ -266,7 +287,8 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         f"integral model of {d.path}: N = {d.n}, V_a = {d.amplitude_v:g} V, I_out = {d.load_a:g} A",
         f"diodes by stage: {sizes}",
         f"tables: {models} (C_well from the {', '.join(sorted(wells))}; C_par = 0, the coupling "
-        "capacitors' bottom plates sit on RF; C_wire from the placement plan, discus_pump/layout/plan.py)",
+        f"capacitors' bottom plates sit on RF; {wire_source(d)})",
+        *bottom_plate_lines(d),
         f"transient: pump.vout of {run.said}",
         "VOUT with the plan's wiring (the laid-out cell) and without it (the schematic); the error is that of "
         "the one whose netlist the run used",
@@ -290,7 +312,15 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
                          f"{s.c_diodes * 1e12:>7.3f} pF {s.c_well * 1e12:>6.3f} pF {s.c_wire * 1e12:>6.3f} pF "
                          f"{s.amplitude:>6.4f} V {s.swing_b:>6.4f} V {s.v_d_b:>+7.4f} V")
     lines.append(f"least VOUT of the model: {integral.least_vout(results).corner}")
-    lines += wiring_lines(d, build_root / d.kit / "extracted" / "dickson.spice")
+    measured = dict(transient.row_values(run, "settle"))
+    lines.append("settle estimate (the pump's own tail into C_eff with the diodes and p-wells) beside the run's "
+                 "t_settle_us:")
+    for e in settle_estimates(d, models):
+        shown = measured.get(e.corner)
+        tail = "none" if shown is None else f"{shown:.3f} us, error {transient.error_pct(e.t * 1e6, shown):+.1f}%"
+        lines.append(f"  {e.corner}: {e.t * 1e6:.3f} us (C_eff {e.c_eff * 1e12:.2f} pF, a {e.a:.4f} V) against {tail}")
+    if wired(d):
+        lines += wiring_lines(d, build_root / d.kit / "extracted" / "dickson.spice")
     if d.wake_comp is not None:
         from .models import offset
 
@@ -299,6 +329,30 @@ def model(d: design_mod.Design, build_root: Path, signoff_dir: Path | None) -> s
         said = ", ".join(f"{v:+.2f} mV" for v in sorted({v for _, v in found})) or "none"
         lines.append(f"  offset row of {run.said}: mean - 3 sigma and mean + 3 sigma {said}")
     return "\n".join(lines)
+
+
+def wire_source(d: design_mod.Design) -> str:
+    if wired(d):
+        return "C_wire from the placement plan, discus_pump/layout/plan.py"
+    return f"C_wire = 0: the placement plan works out no wiring on {d.kit} yet, so both columns are the schematic's"
+
+
+def bottom_plate_lines(d: design_mod.Design) -> list[str]:
+    """The capacitors' bottom plates, on a kit whose capacitor model holds none."""
+    from .layout import plan
+    from .models.iv import ModelError
+
+    if d.kit not in plan.BOTTOM_PLATE:
+        return []
+    try:
+        area, perimeter, source = plan.bottom_plate_coefficients(d.kit)
+        couple = plan.bottom_plate_f(d.dickson.couple_unit_um, d.kit)
+        store = plan.bottom_plate_f(d.dickson.store_unit_um, d.kit)
+    except plan.PlanError as e:
+        raise ModelError(str(e)) from None
+    return [f"bottom plates ({area:g} aF/um2 and {perimeter:g} aF/um from {source}): "
+            f"{couple * 1e15:.2f} fF a coupling unit on RF, {store * 1e15:.2f} fF a storage unit on VSS; "
+            "neither loads a middle node"]
 
 
 def wiring_lines(d: design_mod.Design, extraction: Path) -> list[str]:
@@ -429,10 +483,12 @@ def run_build(d: design_mod.Design, args) -> int:
     finally:
         for s, handler in previous.items():
             signal.signal(s, handler)
-    say(f"built {out} in {time.monotonic() - start:.0f} s: the layout in gds/ and layout/, the extraction in "
-        "extracted/, the tables in models/, the netlists in cells/ and benches/")
+    drawn = "the layout in gds/ and layout/, the extraction in extracted/, " if d.kit in LAYOUT_KITS else ""
+    say(f"built {out} in {time.monotonic() - start:.0f} s: {drawn}the tables in models/, the netlists in cells/ "
+        "and benches/")
+    netlist = "with the plan's wiring" if wired(d) else "of the schematic"
     try:
-        say(f"integral model VOUT with the plan's wiring: {model_vout(d, out / 'models')} "
+        say(f"integral model VOUT {netlist}: {model_vout(d, out / 'models')} "
             "(make model sets it beside the last signoff run)")
     except (ModelError, kits.KitError, ValueError) as e:
         say(f"integral model: not solved on the built tables: {e}")

@@ -301,7 +301,8 @@ def figures(out: str, names: list[str], log: Path | str) -> dict[str, float]:
 
 def run_check(cells: str, corner_lines: list[str], params: dict, stages: int, start_v: float, tstop_us: float,
               folder: Path, drift_max_pct: float, steps_per_period: int = STEPS_PER_PERIOD,
-              sample_us: tuple[float, float, float] | None = None, periods: int = PERIODS) -> Check:
+              sample_us: tuple[float, float, float] | None = None, periods: int = PERIODS,
+              init: tuple[str, ...] | list[str] = ()) -> Check:
     """Runs one start in folder and reads it. A precharged start is fitted, and an
     undecided fit raises DcCheckError. A cold start (start_v = 0) is not fitted and
     gives t_settle_us, once its drift is at most drift_max_pct."""
@@ -309,7 +310,7 @@ def run_check(cells: str, corner_lines: list[str], params: dict, stages: int, st
     folder = Path(folder)
     began = time.monotonic()
     try:
-        out = ngspice.run(text, folder)
+        out = ngspice.run(text, folder, init)
     except ngspice.NgspiceFailed as e:
         raise DcCheckError(str(e)) from None
     run_s = time.monotonic() - began
@@ -349,13 +350,15 @@ def planned_wells(design: Design) -> dict:
     d = design.dickson
     if design.kit not in kits.DIODE:
         raise DcCheckError(f"kit {design.kit!r}: no diode device is known for its wells")
-    wells = {"cell": "dickson", "substrate": "VSS", "device": kits.DIODE[design.kit]}
+    wells = {"cell": "dickson", "kit": design.kit, "substrate": "VSS", "device": kits.DIODE[design.kit]}
     if d.body_tie != "gate":
         return {**wells, "pwells": []}
+    if plan.geometry(design.kit).ring_um:
+        return plan.planned_wells(design)
     pwells = []
     length = height = 0.0
     for node, stage in zip(render.dickson_nodes(design.n), d.stages):
-        pwell = plan.pwell(d.unit_w_um, stage.l_um, stage.fingers)
+        pwell = plan.pwell(d.unit_w_um, stage.l_um, stage.fingers, kit=design.kit)
         for diode, body in ((f"D{node['k']}A", node["prev"]), (f"D{node['k']}B", node["mid"])):
             pwells.append({"diode": diode, "body": body, "fingers": stage.fingers,
                            "area_um2": round(pwell["area_um2"], 6), "perimeter_um": round(pwell["perimeter_um"], 6)})
@@ -438,7 +441,8 @@ def main(argv: list[str] | None = None) -> int:
         cells = wellbench.add_junctions(render.render_dickson(design), wells)
         lines = kits.corner_lines(design.kit, corner)
         if wells["pwells"]:
-            lines += wellbench.kit_lines(kits.pdk_root(), corner.process)
+            lines += wellbench.kit_lines(kits.pdk_root(), corner.process, design.kit)
+        init = kits.ngspice_init(design.kit)
         with ExitStack() as stack:
             if args.work is None:
                 root = Path(stack.enter_context(tempfile.TemporaryDirectory(prefix="discus_dccheck_")))
@@ -452,7 +456,7 @@ def main(argv: list[str] | None = None) -> int:
                 folder.mkdir(exist_ok=True)
                 try:
                     return run_check(cells, lines, corner.params, design.n, start_v, args.tstop_us, folder,
-                                     drift_max_pct)
+                                     drift_max_pct, init=init)
                 except DcCheckError as e:
                     raise DcCheckError(f"{'cold start' if start_v == 0 else f'start {start_v:g} V'}: {e}") from None
 

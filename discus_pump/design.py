@@ -12,8 +12,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .kits import (CAPACITOR_DENSITY, COMPARATOR_DEVICES, DEVICE_RANGES, DIODE, DIODE_RATED_V, GATE_RATED_V,
-                   RESISTOR_WIDTHS_UM)
+from .kits import (CAPACITOR, CAPACITOR_DENSITY, CAPACITOR_SIDE_UM, COMPARATOR_DEVICES, DEVICE_RANGES, DIODE,
+                   DIODE_LEAST_UM, DIODE_RATED_V, GATE_RATED_V, RESISTOR_WIDTHS_UM)
 from .layout import plan
 
 KITS = ("sky130", "sg13g2")
@@ -217,7 +217,7 @@ def _per_stage(table: dict, key: str, n: int, whole: bool) -> list:
     return [read({key: x}, key, "dickson.") for x in values]
 
 
-def _dickson(table: object, n: int) -> Dickson:
+def _dickson(table: object, n: int, kit: str) -> Dickson:
     w = "dickson."
     if not isinstance(table, dict):
         raise DesignError("dickson: missing table (the multiplier's sizes, until the tool's sizing lands)")
@@ -230,19 +230,21 @@ def _dickson(table: object, n: int) -> Dickson:
     couple_unit = _number(table, "couple_unit_um", w)
     store_unit = _number(table, "store_unit_um", w)
     per = {key: _per_stage(table, key, n, key != "l_um") for key in STAGE_KEYS}
-    # Ranges where the kit has a model and Magic's generators draw the device.
-    if unit_w < 0.42:
-        raise DesignError(f"dickson.unit_w_um: {unit_w} is below 0.42, where nfet_01v8_lvt has no model")
+    # Ranges where the kit has a model and its generators draw the device.
+    least_w, least_l = DIODE_LEAST_UM[kit]
+    if unit_w < least_w:
+        raise DesignError(f"dickson.unit_w_um: {unit_w} is below {least_w:g}, where {DIODE[kit]} has no model")
     for k, l in enumerate(per["l_um"], 1):
-        if l < 0.15:
-            raise DesignError(f"dickson.l_um: {l} (stage {k}) is below 0.15, the least length of nfet_01v8_lvt")
+        if l < least_l:
+            raise DesignError(f"dickson.l_um: {l} (stage {k}) is below {least_l:g}, the least length of {DIODE[kit]}")
     for key in ("fingers", "couple_units", "store_units"):
         for k, v in enumerate(per[key], 1):
             if v < 1:
                 raise DesignError(f"dickson.{key}: must be at least 1, got {v} (stage {k})")
+    low, high = CAPACITOR_SIDE_UM[kit]
     for key, v in (("couple_unit_um", couple_unit), ("store_unit_um", store_unit)):
-        if not 2.0 <= v <= 30.0:
-            raise DesignError(f"dickson.{key}: {v} is outside 2 to 30, the side of a cap_mim_m3_1 unit")
+        if not low <= v <= high:
+            raise DesignError(f"dickson.{key}: {v} is outside {low:g} to {high:g}, the side of a {CAPACITOR[kit]} unit")
     stages = tuple(Stage(*(per[key][k] for key in STAGE_KEYS)) for k in range(n))
     return Dickson(unit_w_um=unit_w, body_tie=body, couple_unit_um=couple_unit, store_unit_um=store_unit,
                    stages=stages)
@@ -307,9 +309,10 @@ def _wake_comp(table: object, kit: str) -> WakeComp | None:
     return WakeComp(devices=devices, resistor_w_um=rw, resistor_l_um=rl, **counts)
 
 
-def _unit_area_um2(side: float) -> float:
+def _unit_area_um2(side: float, kit: str) -> float:
     """One unit as drawn, at the kit's pitch both ways."""
-    return (side + plan.MIM_STEP_X_UM) * (side + plan.MIM_STEP_Y_UM)
+    g = plan.geometry(kit)
+    return (side + g.mim_step_x_um) * (side + g.mim_step_y_um)
 
 
 def largest_load(kit: str, d: Dickson, amplitude_v: float, frequency_hz: float) -> tuple[float, int]:
@@ -322,11 +325,12 @@ def largest_load(kit: str, d: Dickson, amplitude_v: float, frequency_hz: float) 
     return 2 * amplitude_v * frequency_hz * unit * d.stages[stage - 1].couple_units, stage
 
 
-def _overflow(d: Dickson) -> tuple[str, str] | None:
+def _overflow(d: Dickson, kit: str) -> tuple[str, str] | None:
     """The key that takes the drawn cell past MAX_SIDE_UM and what its sizes make; None
     when the cell fits. Sizes far past it are refused before the floorplan is sought."""
     n = len(d.stages)
-    row = plan.row_um(d.unit_w_um, min(d.couple_unit_um, d.store_unit_um), d.stages)
+    row = plan.row_um(d.unit_w_um, min(d.couple_unit_um, d.store_unit_um), d.stages, kit=kit)
+    g = plan.geometry(kit)
     fingers = f"{'+'.join(str(2 * s.fingers) for s in d.stages)} fingers make a row of {2 * n} diodes {row:.0f} um long"
     side_limit = f"more than the {MAX_SIDE_UM:g} um a side may take"
     if row > MAX_SIDE_UM:
@@ -334,11 +338,14 @@ def _overflow(d: Dickson) -> tuple[str, str] | None:
     units = {}
     for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
         units[key] = (f"{'/'.join(str(getattr(s, key)) for s in d.stages)} units of {side:g} um, drawn at "
-                      f"{side + plan.MIM_STEP_X_UM:g} x {side + plan.MIM_STEP_Y_UM:g} um a unit,")
-        if sum(getattr(s, key) for s in d.stages) * _unit_area_um2(side) > MAX_SIDE_UM ** 2:
+                      f"{side + g.mim_step_x_um:g} x {side + g.mim_step_y_um:g} um a unit,")
+        if sum(getattr(s, key) for s in d.stages) * _unit_area_um2(side, kit) > MAX_SIDE_UM ** 2:
             return key, (f"{units[key]} need more than {MAX_SIDE_UM ** 2 / 1e6:g} mm2, "
                          f"the area of a cell {MAX_SIDE_UM:g} um a side")
-    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+    try:
+        floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages, kit=kit)
+    except plan.PlanError as e:
+        raise DesignError(f"dickson: the placement plan can't draw these capacitors: {e}") from None
     if max(floor.width_um, floor.height_um) <= MAX_SIDE_UM:
         return None
     if floor.height_um > MAX_SIDE_UM:
@@ -350,12 +357,12 @@ def _overflow(d: Dickson) -> tuple[str, str] | None:
     return key, f"{fingers} and {cell}" if key == "fingers" else f"{units[key]} make {cell}"
 
 
-def fits(d: Dickson) -> bool:
+def fits(d: Dickson, kit: str) -> bool:
     """The drawn cell within MAX_SIDE_UM a side."""
-    return _overflow(d) is None
+    return _overflow(d, kit) is None
 
 
-def largest_counts(d: Dickson, n: int) -> dict[str, int]:
+def largest_counts(d: Dickson, n: int, kit: str) -> dict[str, int]:
     """The most fingers and capacitor units that the drawn cell holds within
     MAX_SIDE_UM, the same for every stage and the other sizes as they are; fingers with
     every diode at the longest L."""
@@ -367,19 +374,19 @@ def largest_counts(d: Dickson, n: int) -> dict[str, int]:
         return low
 
     longest = max(s.l_um for s in d.stages)
-    found = {"fingers": most(lambda f: fits(d.resized(n, l_um=longest, fingers=f)),
-                             int(MAX_SIDE_UM // (2 * n * plan.finger_pitch(longest))))}
+    found = {"fingers": most(lambda f: fits(d.resized(n, l_um=longest, fingers=f), kit),
+                             int(MAX_SIDE_UM // (2 * n * plan.finger_pitch(longest, kit=kit))))}
     for key, side in (("couple_units", d.couple_unit_um), ("store_units", d.store_unit_um)):
-        found[key] = most(lambda u: fits(d.resized(n, **{key: u})),
-                          int(MAX_SIDE_UM ** 2 // (n * _unit_area_um2(side))))
+        found[key] = most(lambda u: fits(d.resized(n, **{key: u}), kit),
+                          int(MAX_SIDE_UM ** 2 // (n * _unit_area_um2(side, kit))))
     return found
 
 
-def _fits(d: Dickson, n: int) -> None:
-    over = _overflow(d)
+def _fits(d: Dickson, n: int, kit: str) -> None:
+    over = _overflow(d, kit)
     if over is not None:
         key, made = over
-        most = largest_counts(d, n)[key]
+        most = largest_counts(d, n, kit)[key]
         tail = f"at most {most} a diode here, every diode at the longest L" if key == "fingers" else f"at most {most} a stage here"
         raise DesignError(f"dickson.{key}: {made}; {tail}")
 
@@ -439,8 +446,8 @@ def parse(data: dict, path: Path = Path("<design>")) -> Design:
     extra = sorted(set(data) - known)
     if extra:
         raise DesignError(f"{extra[0]}: unknown key")
-    dickson = _dickson(data.get("dickson"), hi)
-    _fits(dickson, hi)
+    dickson = _dickson(data.get("dickson"), hi, kit)
+    _fits(dickson, hi, kit)
     wake_comp = _wake_comp(data.get("wake_comp"), kit)
     # With no load the output tends to 2N times the amplitude, and the pair's gate is on it.
     pair = COMPARATOR_DEVICES[kit]["pair"] if wake_comp is not None else None

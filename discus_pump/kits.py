@@ -12,11 +12,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # DIODE DEVICE
-DIODE = {"sky130": "sky130_fd_pr__nfet_01v8_lvt"}
-DIODE_RATED_V = {"sky130": 1.8}
-CAPACITOR = {"sky130": "sky130_fd_pr__cap_mim_m3_1"}
-# F/um2 of area and F/um of perimeter of a capacitor unit, the kit's Magic generator figures.
-CAPACITOR_DENSITY = {"sky130": (2.0e-15, 0.19e-15)}
+DIODE = {"sky130": "sky130_fd_pr__nfet_01v8_lvt", "sg13g2": "sg13_lv_nmos"}
+DIODE_RATED_V = {"sky130": 1.8, "sg13g2": 1.2}
+# The share of a p-well's perimeter that the kit's junction model does not count, um:
+# SG13G2's dpwdnw gives its sidewall diode pj = pws - 3 (diodes.lib).
+WELL_PERIMETER_LESS_UM = {"sky130": 0.0, "sg13g2": 3.0}
+# The least finger width and channel length of the diode device, in um.
+DIODE_LEAST_UM = {"sky130": (0.42, 0.15), "sg13g2": (0.15, 0.13)}
+# How a diode's fingers are netlisted: one finger a device with the diffusion that the
+# layout draws (kits.finger_diffusion), or one device of ng fingers whose diffusion the
+# kit's subcircuit works out.
+DIODE_FINGERS = {"sky130": "drawn", "sg13g2": "ng"}
+CAPACITOR = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}
+# The capacitor's size parameters and their unit suffix: SKY130's models take um, SG13G2's metres.
+CAPACITOR_SIZE = {"sky130": ("W", "L", ""), "sg13g2": ("w", "l", "u")}
+# F/um2 of area and F/um of perimeter of a capacitor unit: SKY130's Magic generator
+# figures, and the typical CJ and CJSW of SG13G2's cmim_core (capacitors_mod.lib).
+CAPACITOR_DENSITY = {"sky130": (2.0e-15, 0.19e-15), "sg13g2": (1.5e-15, 40e-18)}
+# The sides that a square capacitor unit may take, in um. SG13G2's least side is the
+# rule Mim_a, and its largest keeps the unit within the 5625 um2 of rule Mim_g.
+CAPACITOR_SIDE_UM = {"sky130": (2.0, 30.0), "sg13g2": (1.14, 75.0)}
 
 # COMPARATOR DEVICES
 # The wake-up comparator's devices by role, with the least W and L and the longest L
@@ -58,6 +73,17 @@ STRIP_END_UM = 0.31
 STRIP_SINGLE_UM = 0.29
 
 
+# The passive corner of a corner that names none.
+PASSIVE_DEFAULT = {"sky130": "nom", "sg13g2": "typ"}
+# SG13G2's models in ngspice: the kit's PSP and other OSDI models, loaded as the kit's
+# own .spiceinit loads them, and the corner files that its corner libraries hold.
+OSDI = {"sg13g2": ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")}
+SG13G2_LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
+                    ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
+                    ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{diode}"))
+SG13G2_PASSIVES = ("typ", "bcs", "wcs")
+
+
 class KitError(Exception):
     """A kit, corner or library that can't be used; the message is one line."""
 
@@ -70,6 +96,7 @@ class Corner:
     res: str
     cap: str
     params: dict
+    hbt: str = "typ"
 
 
 def finger_diffusion(w_um: float, fingers: int) -> dict[str, float]:
@@ -94,6 +121,9 @@ def limits_file(kit: str) -> Path:
 def corners(kit: str, path: Path | None = None) -> list[Corner]:
     """The specification's corners of a kit, in its own order."""
     path = limits_file(kit) if path is None else path
+    if kit not in PASSIVE_DEFAULT:
+        raise KitError(f"kit {kit!r}: no corners are known to the tool")
+    passive = PASSIVE_DEFAULT[kit]
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -111,8 +141,8 @@ def corners(kit: str, path: Path | None = None) -> list[Corner]:
         params = c.get("params", {})
         if not isinstance(params, dict):
             raise KitError(f"{path}: corner {name} has params that are not a table")
-        found.append(Corner(str(name), str(process), float(temp), str(c.get("res", "nom")), str(c.get("cap", "nom")),
-                            dict(params)))
+        found.append(Corner(str(name), str(process), float(temp), str(c.get("res", passive)),
+                            str(c.get("cap", passive)), dict(params), str(c.get("hbt", passive))))
     if not found:
         raise KitError(f"{path} names no corner")
     return found
@@ -125,9 +155,24 @@ def pdk_root() -> Path:
     return Path(root)
 
 
+def ngspice_init(kit: str) -> list[str]:
+    """The .spiceinit lines that a kit's models need besides one thread."""
+    if kit not in OSDI:
+        return []
+    folder = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = []
+    for name in OSDI[kit]:
+        if not (folder / name).is_file():
+            raise KitError(f"the kit has no {folder / name}")
+        lines.append(f"osdi '{folder / name}'")
+    return lines
+
+
 def corner_lines(kit: str, corner: Corner) -> list[str]:
     """The lines that load the kit's models at a corner: its corner library's
     section for the process, with the corner's resistor and capacitor files."""
+    if kit == "sg13g2":
+        return sg13g2_lines(corner)
     if kit != "sky130":
         raise KitError(f"kit {kit!r}: no corner library is known to the tool yet")
     lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -163,4 +208,30 @@ def corner_lines(kit: str, corner: Corner) -> list[str]:
                 raise KitError(f"the kit has no {path} for corner {corner.name}")
             line = f'.include "{path}"'
         lines.append(line)
+    return lines + [f".temp {corner.temp:g}"]
+
+
+def sg13g2_lines(corner: Corner) -> list[str]:
+    """SG13G2's corner libraries as signoff loads them: the MOS corner for the process,
+    res, cap and hbt as the corner gives them, the diodes at ss, ff or else tt."""
+    if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise KitError(f"corner {corner.name}: process {corner.process!r} is not a MOS corner of SG13G2")
+    for what in ("res", "cap", "hbt"):
+        if getattr(corner, what) not in SG13G2_PASSIVES:
+            raise KitError(f"corner {corner.name}: {what} {getattr(corner, what)!r} is not one of "
+                           f"{', '.join(SG13G2_PASSIVES)}")
+    folder = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    names = {"process": corner.process, "res": corner.res, "cap": corner.cap, "hbt": corner.hbt,
+             "diode": corner.process if corner.process in ("ss", "ff") else "tt"}
+    lines = []
+    for file, section in SG13G2_LIBRARIES:
+        path = folder / file
+        section = section.format(**names)
+        try:
+            text = path.read_text(errors="replace")
+        except OSError:
+            raise KitError(f"the kit has no {path}") from None
+        if not re.search(rf"^\.lib\s+{re.escape(section)}\s*$", text, re.M | re.I):
+            raise KitError(f"{path} has no section {section!r} for corner {corner.name}")
+        lines.append(f'.lib "{path}" {section}')
     return lines + [f".temp {corner.temp:g}"]

@@ -36,11 +36,13 @@ def stop_all() -> None:
             process.kill()
 
 
-def run(deck: str, folder: Path) -> str:
-    """Runs the deck in folder with ngspice, one thread; returns its output, which is
-    also kept in folder/ngspice.log. Raises NgspiceFailed when ngspice fails."""
+def run(deck: str, folder: Path, init: tuple[str, ...] | list[str] = ()) -> str:
+    """Runs the deck in folder with ngspice, one thread, with the kit's start-up lines
+    `init`; returns its output, which is also kept in folder/ngspice.log. Raises
+    NgspiceFailed when ngspice fails."""
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # A .spiceinit in the run's folder replaces the one that SPICE_USERINIT_DIR names.
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     (folder / "bench.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with _GUARD:

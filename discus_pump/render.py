@@ -46,8 +46,10 @@ def dickson_context(design: Design, n: int | None = None) -> dict:
             s = dict(s, body_a=s["prev"], body_b=s["mid"])
         else:
             s = dict(s, body_a="VSS", body_b="VSS")
-        diffusion = kits.finger_diffusion(d.unit_w_um, size.fingers)
-        s.update(l=_fmt(size.l_um), fingers=size.fingers, cc_units=size.couple_units, cs_units=size.store_units,
+        drawn = kits.DIODE_FINGERS[design.kit] == "drawn"
+        diffusion = kits.finger_diffusion(d.unit_w_um, size.fingers) if drawn else {}
+        s.update(l=_fmt(size.l_um), fingers=size.fingers, w=_fmt(d.unit_w_um * size.fingers),
+                 cc_units=size.couple_units, cs_units=size.store_units,
                  diffusion=" ".join(f"{k}={_fmt(v)}" for k, v in diffusion.items()))
         stages.append(s)
     return {

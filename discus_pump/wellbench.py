@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+from .kits import KitError, ngspice_init
+from .layout.plan import geometry
 from .ngspice import NgspiceFailed, run
 
 # Magic's extraction and the transistor model hold no well junction, so they are
@@ -23,6 +25,10 @@ PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor"
 PS2DN = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 PW2DN_FACTORS = ("sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult",
                  "sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult")
+# SG13G2's isolbox junction, sized by the box's outer sides. Its library (diodes.lib)
+# comes with signoff's header.
+DPWDNW = "dpwdnw"
+KITS = ("sky130", "sg13g2")
 
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
 NOT_MEASURED = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*: not measured\b")
@@ -46,6 +52,21 @@ def _box_figures(entry: dict, what: str) -> tuple[float, float]:
     return float(area), float(perimeter)
 
 
+def _isolbox(entry: dict, what: str) -> None:
+    box = entry.get("box_um")
+    if not isinstance(box, list) or len(box) != 2:
+        raise WellError(f"{what}: needs box_um, the isolbox's two sides in um")
+    for side in box:
+        if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side) or side <= 0:
+            raise WellError(f"{what}: box_um sides must be positive numbers, got {box!r}")
+    inner = [side - 2 * geometry("sg13g2").ring_um for side in box]
+    area, perimeter = inner[0] * inner[1], 2 * sum(inner)
+    if not (math.isclose(entry["area_um2"], area, rel_tol=1e-6)
+            and math.isclose(entry["perimeter_um"], perimeter, rel_tol=1e-6)):
+        raise WellError(f"{what}: box_um {box} holds a p-well of {area:.6g} um2 and {perimeter:.6g} um, "
+                        f"not {entry['area_um2']:g} um2 and {entry['perimeter_um']:g} um")
+
+
 def load_wells(path: str | os.PathLike) -> dict:
     """The wells file that the layout generator wrote, checked."""
     try:
@@ -56,11 +77,14 @@ def load_wells(path: str | os.PathLike) -> dict:
         raise WellError(f"wells file {path} can't be read: {e}") from None
     if not isinstance(data, dict) or not isinstance(data.get("cell"), str) or not isinstance(data.get("pwells"), list):
         raise WellError(f"wells file {path}: needs a cell name and a list of pwells")
+    if data.get("kit") not in KITS:
+        raise WellError(f"wells file {path}: kit must be one of {', '.join(KITS)}, got {data.get('kit')!r}")
     for key in ("substrate", "device") + (("well_net",) if data["pwells"] else ()):
         if not isinstance(data.get(key), str) or not data[key]:
             raise WellError(f"wells file {path}: {key} must be named")
     if data["pwells"]:
-        _box_figures(data.get("outline"), f"wells file {path}: outline")
+        if data["kit"] == "sky130":
+            _box_figures(data.get("outline"), f"wells file {path}: outline")
         diodes = set()
         for i, p in enumerate(data["pwells"]):
             if not isinstance(p, dict) or not isinstance(p.get("diode"), str):
@@ -70,6 +94,8 @@ def load_wells(path: str | os.PathLike) -> dict:
                 raise WellError(f"{what} is listed twice")
             diodes.add(p["diode"])
             _box_figures(p, what)
+            if data["kit"] == "sg13g2":
+                _isolbox(p, what)
             fingers = p.get("fingers")
             if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
                 raise WellError(f"{what}: fingers must be a whole number of at least 1, got {fingers!r}")
@@ -78,9 +104,11 @@ def load_wells(path: str | os.PathLike) -> dict:
     return data
 
 
-def kit_lines(pdk_root: str | os.PathLike, process: str) -> list[str]:
+def kit_lines(pdk_root: str | os.PathLike, process: str, kit: str) -> list[str]:
     """The model card of the p-well junction and its two corner factors, for the
-    top level of a deck."""
+    top level of a deck. SG13G2 needs none, because signoff's header loads its diodes."""
+    if kit == "sg13g2":
+        return []
     ngspice = Path(pdk_root) / "sky130A" / "libs.tech" / "ngspice"
     card = ngspice / "parasitics" / f"{PW2DN}.model.spice"
     corner = ngspice / "corners" / process / "nonfet.spice"
@@ -135,8 +163,10 @@ def devices(body: list[str], device: str) -> list[tuple[str, list[str], dict[str
 
 
 def junction_lines(body: list[str], wells: dict) -> list[str]:
-    """The junction instances, in the cell's own nets: each p-well from its diode's body
-    net to the well net, and the substrate to the well net over the well's outline.
+    """The junction instances, in the cell's own nets. On SKY130 each p-well goes from its
+    diode's body net to the well net, and the substrate to the well net over the well's
+    outline. On SG13G2 each p-well is an isolbox, its p-well junction sized by its box,
+    and the diodes on the substrate sit in no p-well.
     A p-well is placed on the net that carries its body net's name, or after a short on
     the net that took it over, so two p-wells may share a net; the fingers of the wells'
     device on each body net must be those of the p-wells placed on it. A wells file without p-wells
@@ -150,15 +180,27 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
                             f"({len(off)} such devices)")
         return []
     cell, nets = wells["cell"], _nets(body)
+    kit = wells["kit"]
+    if kit not in KITS:
+        raise WellError(f"the wells of {cell}: kit must be one of {', '.join(KITS)}, got {kit!r}")
+    bare = wells["substrate"] if kit == "sg13g2" else None
 
     # the device's fingers on each body net
     fingers: dict[str, float] = {}
     for name, nodes, params in found:
-        count = _count(params.get("m", "1"), f"{name} m") * _count(params.get("nf", "1"), f"{name} nf")
+        folds = [key for key in ("nf", "ng") if key in params]
+        if len(folds) > 1:
+            raise WellError(f"{name} gives both nf and ng")
+        fold = folds[0] if folds else "nf"
+        count = _count(params.get("m", "1"), f"{name} m") * _count(params.get(fold, "1"), f"{name} {fold}")
         fingers[nodes[3]] = fingers.get(nodes[3], 0.0) + count
 
     # each p-well's net
     placed, held, lost = [], {}, []
+
+    def room(net: str) -> float:
+        return fingers.get(net, 0.0) - sum(q["fingers"] for q in held.get(net, []))
+
     for p in wells["pwells"]:
         if p["body"] in nets:
             placed.append((p, p["body"]))
@@ -167,10 +209,12 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
             lost.append(p)
     # A short joins two body nets under one name, so the other name is gone. Its p-well
     # goes to the one net that already holds a p-well and whose devices hold that many
-    # fingers more than the p-wells placed on it.
+    # fingers more than the p-wells placed on it. The bare substrate of SG13G2 holds
+    # fingers that no p-well lists, so it takes a lost p-well only when no other net can.
     for p in lost:
-        spare = [net for net, count in fingers.items() if net in held
-                 and count - sum(q["fingers"] for q in held[net]) >= p["fingers"] - 1e-9]
+        spare = [net for net in fingers if net in held and net != bare and room(net) >= p["fingers"] - 1e-9]
+        if not spare and bare in fingers and room(bare) >= p["fingers"] - 1e-9:
+            spare = [bare]
         if len(spare) != 1:
             why = "no net" if not spare else f"{len(spare)} nets ({' '.join(sorted(spare))})"
             raise WellError(f"the cell {cell} has no net {p['body']}, the body of {p['diode']}'s p-well, "
@@ -179,18 +223,24 @@ def junction_lines(body: list[str], wells: dict) -> list[str]:
         held.setdefault(spare[0], []).append(p)
 
     for name, nodes, _ in found:
-        if nodes[3] not in held:
+        if nodes[3] not in held and nodes[3] != bare:
             raise WellError(f"the body net {nodes[3]} of {name} ({wells['device']}) has no p-well in the wells file")
     for net, pwells in held.items():
-        drawn = sum(p["fingers"] for p in pwells)
-        if abs(fingers.get(net, 0.0) - drawn) > 1e-9:
+        if room(net) < -1e-9 or (net != bare and room(net) > 1e-9):
             raise WellError(f"the cell {cell} holds {fingers.get(net, 0.0):g} fingers of {wells['device']} on body net "
-                            f"{net}, its p-wells ({' '.join(p['diode'] for p in pwells)}) {drawn}")
+                            f"{net}, its p-wells ({' '.join(p['diode'] for p in pwells)}) "
+                            f"{sum(p['fingers'] for p in pwells)}")
 
     well = wells["well_net"]
+    if kit == "sg13g2":
+        # The kit's ddnwpsub (nBuLay to substrate) is left out: in ngspice one isolbox of it
+        # passes 0.37 mA at 1 V of reverse bias and 221 A at 1.5 V (studies/sg13g2_ddnwpsub),
+        # which pulls VOUT down to 0.67 V, and its corner diode stops Gear's time step.
+        return [f"XJPW_{p['diode']} {net} {well} {DPWDNW} " + "l={:.6g}u w={:.6g}u".format(*p["box_um"])
+                for p, net in placed]
     lines = [f"DJPW_{p['diode']} {net} {well} {PW2DN} area={p['area_um2']:.6g} pj={p['perimeter_um']:.6g}"
              for p, net in placed]
-    area, perimeter = _box_figures(wells["outline"], "outline")
+    area, perimeter = _box_figures(wells.get("outline"), "outline")
     lines.append(f"XJSUB {wells['substrate']} {well} {PS2DN} area={area:.6g} perim={perimeter:.6g}")
     return lines
 
@@ -261,9 +311,13 @@ def main(argv: list[str] | None = None) -> int:
             raise WellError(f"can't read {e.filename}: {e.strerror}") from None
         wells = load_wells(argv[1])
         (folder / "cells_wells.spice").write_text(add_junctions(netlist, wells))
-        kit = kit_lines(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"]) if wells["pwells"] else []
+        kit = kit_lines(os.environ["PDK_ROOT"], os.environ["SIGNOFF_PROCESS"], wells["kit"]) if wells["pwells"] else []
         text = compose(deck, os.environ["SIGNOFF_HEADER"], str(folder / "cells_wells.spice"), kit)
-        for line in figures(run(text, folder)):
+        try:
+            init = ngspice_init(wells["kit"])
+        except KitError as e:
+            raise WellError(str(e)) from None
+        for line in figures(run(text, folder, init)):
             print(line)
     except (WellError, NgspiceFailed) as e:
         print(f"wellbench: {e}", file=sys.stderr)

@@ -389,6 +389,78 @@ transients of its own (T1 to T5). T6 came from a reading of the landed code.
        and expects the layout step to fail naming the floating ``dw_...``
        net. Missing or garbled log lines fail too.
 
+Fourth round
+------------
+
+Held on the plan's changes that brought SG13G2's multiplier forward, made the
+multiplier's floorplan compact and gave the diode short's vout_dc entry a
+stand-in. Rows U2 to U4 are covered by the SG13G2 multiplier on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The diode short's stand-in at tt would pass on SG13G2, where a
+       shorted diode still leaves 1.2 to 1.6 V, and a short run would pass
+       only because it had not settled.
+     - high
+     - The stand-in runs at slow_cold for the pump bench's run length and
+       must meet the drift bound; the clean figure is signoff's own run.
+     - On SKY130, ``tests/test_diode_short_vout.py`` (``make fault-vout``)
+       runs at slow_cold for the bench's run length. SG13G2 has no layout
+       yet, so its diode short is the ``discus:fault:diode-short:sg13g2``
+       row of ``signoff/pending`` (order of work, step 5a).
+   * - U2
+     - The eq. 12 tail reads 2.6 to 2.8 times short at SG13G2's small
+       capacitors, so a pick with 2 us of margin on the estimate misses the
+       settle row.
+     - high
+     - The diodes' and p-wells' capacitance in C_eff and the pump's own tail
+       from the integral model's output at several loads, tested at an
+       SG13G2 point; the pick's settle margin judged on its cold-start
+       transient.
+     - ``discus_pump/models/settle.py`` (``estimate_curve``,
+       ``c_eff_pump``), held by ``tests/test_settle.py`` against hand
+       calculations and by
+       ``tests/test_sg13g2.py::test_model_and_settle_estimate_against_the_cold_start_transient``
+       within 25 % of attempt 0's transient. It reads 7 to 13 % short on
+       SG13G2's attempts 0 and 1 (``doc/models.md``). The pick's 2.81 us at
+       slow_cold comes from its own cold start
+       (``doc/attempts_sg13g2.md``).
+   * - U3
+     - The SG13G2 probe and model left out the isolated p-wells' junctions.
+       Nine isolboxes on VOUT and 30 fF of wiring a node took slow_cold from
+       1.681 to 1.372 V.
+     - high
+     - C_well for SG13G2 from the planned ``dpwdnw`` and ``ddnwpsub`` areas
+       in the model and the bench.
+     - The pump bench adds each isolbox's ``dpwdnw`` from the plan's
+       isolboxes (``benches/dickson_wells.json``, ``discus_pump.wellbench``),
+       held against the model card's zero-bias capacitance by
+       ``tests/test_wellbench.py::test_dpwdnw_junction_capacitance_against_hand_calculation``,
+       and the model takes the same junction by area and perimeter from two
+       probes (``tests/test_sg13g2.py::test_plates_table_gives_the_model_cards_junction_and_unit``).
+       ``ddnwpsub`` is left out of both: its ngspice model conducts 0.37 mA
+       at 1 V of reverse bias for one isolbox (``studies/sg13g2_ddnwpsub``),
+       listed in ``signoff/pending``. The schematic holds no wiring yet.
+   * - U4
+     - The area row was claimed from the MIM alone. Ten 2 pF units and nine
+       isolated diodes at a 1.5 fill need 0.0235 mm2 before the comparator.
+     - medium
+     - The claim is made from the planned floorplan's bounding box of the
+       cell that the row names.
+     - ``plan.floorplan`` with SG13G2's measured geometry gives the pick's
+       pump 216.0 x 100.9 um (21,785 um2), over the row's 20,000 um2 for
+       ``frontend`` before the comparator is placed
+       (``doc/attempts_sg13g2.md``). The row names ``frontend``, which is not
+       laid out yet.
+
 Faults in the landed work
 -------------------------
 

@@ -27,7 +27,7 @@ def run(folder, deck, cells, corner_name, junctions, required=("vout", "drift_pc
     corner, header_text = header(corner_name)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells)
-    kit = wellbench.kit_lines(kits.pdk_root(), corner.process) if junctions else []
+    kit = wellbench.kit_lines(kits.pdk_root(), corner.process, "sky130") if junctions else []
     text = wellbench.compose(deck, str(folder / "header.spice"), str(folder / "cells.spice"), kit)
     began = time.monotonic()
     out = ngspice.run(text, folder)

@@ -56,7 +56,7 @@ def test_text_files_are_made_to_name_the_final_folder_and_binary_ones_are_left(t
         (where / "step.log").write_text(f"read {where.resolve()}/a.tcl\nwrote {where}/b.json\n")
         (where / "cell.gds").write_bytes(b"\0\x06" + where.name.encode())
 
-    monkeypatch.setattr(cli, "steps", lambda only: [("step", "writes", step)])
+    monkeypatch.setattr(cli, "steps", lambda only, kit: [("step", "writes", step)])
     d = cli.design_mod.load(PROVING)
     final = cli.build(d, tmp_path / "build")
     log = (final / "step.log").read_text()

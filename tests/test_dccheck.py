@@ -264,7 +264,7 @@ def test_figures_refuse_a_garbled_value():
     (GOOD.replace("vout_1 = 0.8", "vout_1 = nan"), "garbled vout_1"),
 ])
 def test_run_check_fails_on_bad_output(tmp_path, monkeypatch, out, says):
-    monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder: out)
+    monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder, init: out)
     with pytest.raises(DcCheckError, match=says):
         dccheck.run_check(RC, [], PARAMS, 1, 0.6, RC_TSTOP_US, tmp_path, DRIFT_MAX_PCT)
 
@@ -275,7 +275,7 @@ def test_run_check_fails_on_bad_output(tmp_path, monkeypatch, out, says):
     (GOOD + "vout_prev = 0.9x4\nt_settle_us = 1\n", "garbled vout_prev"),
 ])
 def test_cold_start_fails_on_bad_output(tmp_path, monkeypatch, out, says):
-    monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder: out)
+    monkeypatch.setattr(dccheck.ngspice, "run", lambda deck, folder, init: out)
     with pytest.raises(DcCheckError, match=says):
         dccheck.run_check(RC, [], PARAMS, 1, 0.0, RC_TSTOP_US, tmp_path, DRIFT_MAX_PCT)
 

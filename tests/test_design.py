@@ -55,7 +55,6 @@ BAD = [
     # (key changed, new value or KeyError for a missing key, key named in the message)
     ("kit", KeyError, "kit"),
     ("kit", "nokit", "kit"),
-    ("kit", "sg13g2", "kit"),                 # a known kit with no cell templates of its own yet
     ("kit", 130, "kit"),
     ("frequency_hz", KeyError, "frequency_hz"),
     ("frequency_hz", 0.0, "frequency_hz"),
@@ -125,7 +124,7 @@ def test_largest_counts_just_inside_are_accepted():
     wide; 1200 units a stage make a cell 3991 um wide."""
     data = attempt0()
     d = design.parse(data)
-    assert design.largest_counts(d.dickson, d.n) == {"fingers": 808, "couple_units": 1200, "store_units": 1200}
+    assert design.largest_counts(d.dickson, d.n, "sky130") == {"fingers": 808, "couple_units": 1200, "store_units": 1200}
     for key, most in (("fingers", 808), ("couple_units", 1200), ("store_units", 1200)):
         data = attempt0()
         data["dickson"][key] = most
@@ -162,7 +161,7 @@ def test_a_cell_too_tall_names_the_taller_side(large, small):
     assert message.startswith(f"dickson.{large}: 12000 units of 30 um")
     height = float(re.search(r"a cell of \d+ x (\d+) um", message).group(1))
     assert height > 4000
-    data["dickson"][large] = design.largest_counts(design.parse(attempt0()).dickson.resized(1), 1)[large]
+    data["dickson"][large] = design.largest_counts(design.parse(attempt0()).dickson.resized(1), 1, "sky130")[large]
     design.parse(data)
 
 

@@ -2,6 +2,7 @@
 and its command line on bad input."""
 from __future__ import annotations
 
+import dataclasses
 import math
 from pathlib import Path
 
@@ -32,10 +33,21 @@ def test_taper_rounds_each_stage_and_keeps_one_unit():
     assert dm.tapered(150, 1.0, 5) == (150,) * 5
 
 
-def test_grid_holds_every_combination_once():
-    points = dm.grid(5)
-    assert len(points) == len(dm.L_UM) * len(dm.TAPERS) * len(dm.STORE_SHARES) * len(dm.FINGERS) * len(dm.UNITS)
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_grid_holds_every_combination_once(kit):
+    g = dm.GRIDS[kit]
+    points = dm.grid(5, kit)
+    assert len(points) == len(g.l_um) * len(g.tapers) * len(g.store_shares) * len(g.fingers) * len(g.units)
     assert len({p.key() for p in points}) == len(points)
+
+
+def test_grid_of_a_kit_without_one_fails():
+    with pytest.raises(dm.MapError, match="nokit"):
+        dm.grid(5, "nokit")
+
+
+def test_grid_holds_every_sky130_taper():
+    points = dm.grid(5, "sky130")
     half = next(p for p in points if p.taper == "C, W x0.5" and p.store_share == 0.5 and p.fingers[0] == 400
                 and p.couple_units[0] == 88)
     assert half.fingers == (400, 200, 100, 50, 25)
@@ -60,7 +72,7 @@ def test_areas_by_hand():
     # 459,666.24 um2. Diodes: 10 x 150 fingers x (1 + 0.29) um (the plan's finger pitch) x
     # (8 + 2 x 1.17) um = 1935 um x 10.34 um = 20,007.9 um2. The cell: the plan's floorplan,
     # 2138.5 x 347.24 um (9 x 5 units an array).
-    cap, diode, cell = dm.areas_um2(point(), 30.0, 30.0, 8.0)
+    cap, diode, cell = dm.areas_um2(point(), 30.0, 30.0, 8.0, "sky130")
     assert cap == pytest.approx(459666.24)
     assert diode == pytest.approx(20007.9, rel=1e-4)
     assert cell == pytest.approx(2138.5 * 347.24)
@@ -70,13 +82,13 @@ def test_drawable_at_the_side_that_a_cell_may_take():
     # As the design check counts the drawn cell: 1200 units of 30 um a stage make it 3991 um
     # wide, 1201 make it 4652 um; attempt 1's capacitors with 4 x 300 + 303 fingers at L = 1 um
     # make it 4000 um wide, with 304 in stage 5 4001 um.
-    assert dm.drawable(point(couple=(1200,) * 5), 8.0, 30.0, 30.0)
-    assert dm.drawable(point(store=(1200,) * 5), 8.0, 30.0, 30.0)
-    assert not dm.drawable(point(couple=(1201,) * 5), 8.0, 30.0, 30.0)
-    assert not dm.drawable(point(store=(1201,) * 5), 8.0, 30.0, 30.0)
+    assert dm.drawable(point(couple=(1200,) * 5), 8.0, 30.0, 30.0, "sky130")
+    assert dm.drawable(point(store=(1200,) * 5), 8.0, 30.0, 30.0, "sky130")
+    assert not dm.drawable(point(couple=(1201,) * 5), 8.0, 30.0, 30.0, "sky130")
+    assert not dm.drawable(point(store=(1201,) * 5), 8.0, 30.0, 30.0, "sky130")
     attempt1 = (133, 93, 65, 46, 32)
-    assert dm.drawable(point(fingers=(300, 300, 300, 300, 303), couple=attempt1, store=attempt1), 8.0, 30.0, 30.0)
-    assert not dm.drawable(point(fingers=(300, 300, 300, 300, 304), couple=attempt1, store=attempt1), 8.0, 30.0, 30.0)
+    assert dm.drawable(point(fingers=(300, 300, 300, 300, 303), couple=attempt1, store=attempt1), 8.0, 30.0, 30.0, "sky130")
+    assert not dm.drawable(point(fingers=(300, 300, 300, 300, 304), couple=attempt1, store=attempt1), 8.0, 30.0, 30.0, "sky130")
 
 
 # PICK
@@ -115,7 +127,7 @@ def test_target_and_settle_limit_come_from_the_specification():
 
 def test_report_names_its_command_and_the_point_picked():
     outcomes = []
-    for p in dm.grid(5):
+    for p in dm.grid(5, "sky130"):
         good = p.l_um == 1.0 and p.taper == "uniform" and p.store_share == 1.0 and p.fingers[0] == 150
         outcomes.append(dm.Outcome(p, dict(zip(CORNERS, (1.5, 1.2 if good else 0.5, 2.5))),
                                    dict(zip(CORNERS, (40.0, 50.0, 45.0))), float(p.couple_units[0]), 1.0, 1.0, 2.0,
@@ -154,3 +166,24 @@ def test_a_failed_map_writes_nothing(tmp_path, monkeypatch, capsys):
     assert cli.main(["map", str(PROVING), "--out", str(out)]) == 1
     assert "corner tt gives no vrf" in capsys.readouterr().err
     assert list(tmp_path.iterdir()) == []
+
+
+def timed(settle_us: tuple[float, float, float], c_eff: float) -> dm.Outcome:
+    o = outcome((1.5, 1.2, 2.5), c_eff)
+    return dataclasses.replace(o, settle_us=dict(zip(CORNERS, settle_us)))
+
+
+def test_pick_with_a_settle_bound_passes_over_a_point_just_past_it_in_either_order():
+    lean_slow, fat_fast = timed((2.0, 4.501, 2.0), 8.0), timed((2.0, 4.5, 2.0), 9.0)
+    assert dm.pick([lean_slow, fat_fast], 1.0, settle_max_us=4.5) is fat_fast
+    assert dm.pick([fat_fast, lean_slow], 1.0, settle_max_us=4.5) is fat_fast
+    assert dm.pick([lean_slow, fat_fast], 1.0) is lean_slow
+    assert dm.pick([timed((2.0, math.nan, 2.0), 8.0)], 1.0, settle_max_us=4.5) is None
+
+
+def test_a_point_that_the_plan_cannot_draw_is_not_drawable_and_has_no_cell_area():
+    # Two 18.25 um SG13G2 units make an array about twice as long as wide either way round.
+    two = point(fingers=(1,) * 5, couple=(2,) * 5, store=(3,) * 5)
+    assert not dm.drawable(two, 8.0, 18.25, 18.25, "sg13g2")
+    assert math.isnan(dm.areas_um2(two, 18.25, 18.25, 8.0, "sg13g2")[2])
+    assert dm.drawable(point(fingers=(1,) * 5, couple=(3,) * 5, store=(3,) * 5), 8.0, 18.25, 18.25, "sg13g2")

@@ -291,7 +291,8 @@ def test_load_diode_refuses_a_missing_table(tmp_path):
 
 def plates_json(**change) -> dict:
     data = {"c_couple_unit_F": 1.8e-12, "c_store_unit_F": 1.8e-12, "well_reverse_V": [0.0, 1.0, 2.0],
-            "well_c_area_F_per_um2": [4e-16, 3e-16, 2.5e-16], "well_c_perimeter_F_per_um": [4e-16, 3e-16, 2.5e-16]}
+            "well_c_area_F_per_um2": [4e-16, 3e-16, 2.5e-16], "well_c_perimeter_F_per_um": [4e-16, 3e-16, 2.5e-16],
+            "well_perimeter_less_um": 0.0}
     data.update(change)
     return data
 

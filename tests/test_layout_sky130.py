@@ -133,7 +133,7 @@ def _logged(log: str, key: str) -> list[float]:
 def assert_drawn_as_planned(d: design.Design, out: Path) -> None:
     """Magic's junctions, array centres and bounding box are the plan's floorplan."""
     log = (out / "layout" / "dickson.log").read_text()
-    floor = plan.floorplan(d.dickson.unit_w_um, d.dickson.couple_unit_um, d.dickson.store_unit_um, d.dickson.stages)
+    floor = plan.floorplan(d.dickson.unit_w_um, d.dickson.couple_unit_um, d.dickson.store_unit_um, d.dickson.stages, kit="sky130")
     assert _logged(log, "junctions") == pytest.approx(floor.junctions_um, abs=0.005)
     assert _logged(log, "centres") == pytest.approx(floor.centres_um, abs=0.005)
     assert _logged(log, "edges")[:2] == pytest.approx([plan.COUPLE_EDGE_UM, plan.STORE_EDGE_UM], abs=0.005)
@@ -477,7 +477,7 @@ def short_rows(tmp_path_factory) -> tuple[design.Design, Path]:
 
 def test_short_rows_keep_every_unit_on_its_nets(short_rows):
     d, out = short_rows
-    floor = plan.floorplan(8.0, 3.0, 3.0, d.dickson.stages)
+    floor = plan.floorplan(8.0, 3.0, 3.0, d.dickson.stages, kit="sky130")
     assert [(a.nx, a.rows, a.last) for a in (floor.couple[0], floor.store[0])] == [(2, 3, 1), (2, 2, 1)]
     assert_drawn_as_planned(d, out)
     text = (out / "extracted" / "dickson.spice").read_text()

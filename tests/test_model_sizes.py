@@ -31,7 +31,7 @@ def write_tables(models: Path, d: design.Design) -> None:
             (models / f"diode_{c.name}_s{k}.csv").write_text(diode)
         plates = {"made_by": "test", "corner": c.name, "frequency_hz": d.frequency_hz, "c_couple_unit_F": 1.8e-12,
                   "c_store_unit_F": 1.8e-12, "well_reverse_V": reverse, "well_c_area_F_per_um2": [3e-16] * 101,
-                  "well_c_perimeter_F_per_um": [3e-16] * 101, "dickson": sizes}
+                  "well_c_perimeter_F_per_um": [3e-16] * 101, "well_perimeter_less_um": 0.0, "dickson": sizes}
         (models / f"plates_{c.name}.json").write_text(json.dumps(plates))
     wells = [{"source": "planned", "area_um2": 1000.0, "perimeter_um": 200.0}] * d.n
     (models / "pwells.json").write_text(json.dumps({"made_by": "test", "pwells": wells}))

@@ -41,8 +41,10 @@ def test_corners_come_from_the_specification():
 
 
 def test_corners_of_a_missing_or_empty_specification_fail(tmp_path):
-    with pytest.raises(kits.KitError, match="no specification"):
+    with pytest.raises(kits.KitError, match="no corners are known"):
         kits.corners("nokit")
+    with pytest.raises(kits.KitError, match="no specification"):
+        kits.corners("sky130", tmp_path / "missing.toml")
     (tmp_path / "l.toml").write_text('kind = "analog"\n')
     with pytest.raises(kits.KitError, match="names no corner"):
         kits.corners("sky130", tmp_path / "l.toml")
@@ -183,9 +185,9 @@ def test_well_capacitance_against_hand_calculation(built):
 def test_planned_pwell_is_the_drawn_one():
     # Magic's well boxes of the drawn cells: attempt 0's p-well 267.9094 um2 and 72.5 um,
     # attempt 1's 2020.5394 um2 and 411.5 um (dickson_wells.json of each build).
-    p = iv.planned_pwell(8.0, 0.15, 50)
+    p = iv.planned_pwell(8.0, 0.15, 50, "sky130")
     assert p["area_um2"] == pytest.approx(267.9094, abs=1e-3) and p["perimeter_um"] == pytest.approx(72.5)
-    p = iv.planned_pwell(8.0, 1.0, 150)
+    p = iv.planned_pwell(8.0, 1.0, 150, "sky130")
     assert p["area_um2"] == pytest.approx(2020.5394, abs=1e-3) and p["perimeter_um"] == pytest.approx(411.5)
 
 
@@ -219,8 +221,8 @@ def test_tables_by_stage_take_each_stage_its_own_length(tmp_path):
     made_for = json.loads((tmp_path / "models" / "plates_tt.json").read_text())["dickson"]["stages"]
     assert [s["l_um"] for s in made_for] == [1.0, 1.0, 0.5, 0.5, 0.15] and made_for[4]["fingers"] == 30
     wells = json.loads((tmp_path / "models" / "pwells.json").read_text())["pwells"]
-    assert wells[0]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 1.0, 150)["area_um2"])
-    assert wells[4]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 0.15, 30)["area_um2"])
+    assert wells[0]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 1.0, 150, "sky130")["area_um2"])
+    assert wells[4]["area_um2"] == pytest.approx(iv.planned_pwell(8.0, 0.15, 30, "sky130")["area_um2"])
 
 
 # TABLE READERS ON SHORT OR GARBLED NGSPICE OUTPUT
@@ -239,7 +241,7 @@ def _plates_text(count: int = 101, plates=("c_couple_unit_F", "c_store_unit_F"))
 
 
 def _fake_finger(tmp_path, monkeypatch, text: str | None, caps: str = None) -> str:
-    def run_deck(deck, folder):
+    def run_deck(deck, folder, kit):
         if text is not None:
             (folder / "iv.txt").write_text(text)
         return _cap_text() if caps is None else caps
@@ -248,7 +250,7 @@ def _fake_finger(tmp_path, monkeypatch, text: str | None, caps: str = None) -> s
 
 
 def _fake_plates(tmp_path, monkeypatch, text: str) -> dict:
-    monkeypatch.setattr(iv, "run_deck", lambda deck, folder: text)
+    monkeypatch.setattr(iv, "run_deck", lambda deck, folder, kit: text)
     monkeypatch.setattr(iv, "well_lines", lambda corner: [])
     return iv.plates_table(design.load(PROVING), kits.corners("sky130")[0], tmp_path, MADE_BY)
 
@@ -378,6 +380,12 @@ def test_model_command_prints_each_corner_beside_the_run(built, tmp_path):
         assert float(words[-3].rstrip("%")) == pytest.approx(100 * (model - measured) / measured, abs=0.06 + 0.05 / measured)
         assert bare > model
     assert "least VOUT of the model: slow_cold" in done.stdout
+    # The run's settle is 20 us at each corner, so each estimate's error is its own share.
+    settle = [line.split() for line in done.stdout.splitlines() if line.startswith("  ") and "against" in line]
+    assert [words[0] for words in settle] == ["tt:", "slow_cold:", "fast_hot:"]
+    for words in settle:
+        assert words[-3] == "us," and float(words[-4]) == 20.0
+        assert float(words[-1].rstrip("%")) == pytest.approx(100 * (float(words[1]) - 20) / 20, abs=0.06)
     assert "wiring by stage (the plan; no extraction" in done.stdout
     assert len([line for line in done.stdout.splitlines() if line.startswith("  stage ") and "C_wire" in line]) == 5
 

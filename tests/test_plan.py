@@ -118,10 +118,10 @@ K = plan.read_coefficients(SMALL)
 def test_pitch_and_pwell_by_hand():
     # The drawn cells: 0.48 um at L = 0.15 and 0.54 at 0.25, L + 0.29 above;
     # attempt 0's p-well 25.91 x 10.34 um (50 fingers of 8 um at L = 0.15).
-    assert plan.finger_pitch(0.15) == pytest.approx(0.48)
-    assert plan.finger_pitch(0.25) == pytest.approx(0.54)
-    assert plan.finger_pitch(1.0) == pytest.approx(1.29)
-    w = plan.pwell(8.0, 0.15, 50)
+    assert plan.finger_pitch(0.15, kit="sky130") == pytest.approx(0.48)
+    assert plan.finger_pitch(0.25, kit="sky130") == pytest.approx(0.54)
+    assert plan.finger_pitch(1.0, kit="sky130") == pytest.approx(1.29)
+    w = plan.pwell(8.0, 0.15, 50, kit="sky130")
     assert (w["x_um"], w["y_um"]) == (pytest.approx(25.91), pytest.approx(10.34))
     assert w["area_um2"] == pytest.approx(267.909, abs=1e-3) and w["perimeter_um"] == pytest.approx(72.5)
 
@@ -159,18 +159,18 @@ def test_diode_terms_by_hand():
 def test_arrays_by_hand():
     # 133 units of 30 um in at most 9 rows: 15 columns (33.06 um apart) of 9 rows (31.6 um
     # apart), the last row 13 units; 15 x 33.06 - 1.2 = 494.7 um by 9 x 31.6 - 1.2 = 283.2 um.
-    a = plan.cap_array(133, 30.0, 9)
+    a = plan.cap_array(133, 30.0, 9, kit="sky130")
     assert (a.nx, a.rows, a.last) == (15, 9, 13)
     assert (a.width_um, a.height_um) == (pytest.approx(494.7), pytest.approx(283.2))
     # In 8 rows it takes 17 columns, 560.82 um against 2 x 251.6 um: too wide.
-    assert plan.cap_array(133, 30.0, 8) is None
+    assert plan.cap_array(133, 30.0, 8, kit="sky130") is None
     # The tallest: 9 columns of 15 rows (472.8 um against 2 x 296.34 um), where 8 of 17
     # would be 536 um against 2 x 263.28 um.
-    assert (plan.cap_array(133, 30.0).nx, plan.cap_array(133, 30.0).rows) == (9, 15)
+    assert (plan.cap_array(133, 30.0, kit="sky130").nx, plan.cap_array(133, 30.0, kit="sky130").rows) == (9, 15)
     # Two units stand in a column (62 um against 2 x 31.86 um), three do not (93.6 um).
-    assert (plan.cap_array(2, 30.0).nx, plan.cap_array(3, 30.0).nx) == (1, 2)
+    assert (plan.cap_array(2, 30.0, kit="sky130").nx, plan.cap_array(3, 30.0, kit="sky130").nx) == (1, 2)
     with pytest.raises(PlanError, match="no capacitor of 0 units"):
-        plan.cap_array(0, 30.0)
+        plan.cap_array(0, 30.0, kit="sky130")
 
 
 def test_floorplan_of_attempt_1_by_hand():
@@ -180,7 +180,7 @@ def test_floorplan_of_attempt_1_by_hand():
     of junction 1 and 64.59 + 4.66 um right of junction 10, 2104.56 um; 2 x 5.17 um of p-well,
     8.6 and 8.7 um to the arrays, 2 x 283.2 um of array and 2 x 3 um of margin, 600.04 um."""
     d = design.load(ROOT / "designs" / "frontend_sky130.toml").dickson
-    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages, kit="sky130")
     assert [(a.nx, a.rows) for a in floor.couple] == [(15, 9), (11, 9), (8, 9), (6, 8), (4, 8)]
     assert floor.couple == floor.store
     assert floor.junctions_um == pytest.approx([198.41 * j for j in range(11)])
@@ -197,7 +197,7 @@ def test_floorplan_stretches_only_the_lower_diodes_space():
     fingers (2 x 28.91 um): each stage moves along the row, the space of its lower diode
     stretching, while its upper diode's space stays 28.91 um."""
     d = design.load(ATTEMPT0).dickson
-    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+    floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages, kit="sky130")
     spaces = [b - a for a, b in zip(floor.junctions_um, floor.junctions_um[1:])]
     assert spaces[1::2] == pytest.approx([28.91] * 5)
     assert spaces[0] == pytest.approx(28.91) and min(spaces[2::2]) > 28.91
@@ -211,7 +211,7 @@ def test_array_term_by_hand():
     # 11 units in 3 columns of 4 rows at 2 um stubs: the bar 2 x 33.06 + 2 = 68.12 um over the
     # bus, 68.12 x (2 x 84.03 + 2 x 70.52) aF; 3 stubs of 1.8 um, 3 x 1.8 x (2 x 84.03 + 2 x
     # 70.52) aF; 8 strips of 1.6 um, 8 x 1.6 x (0.52 x 84.03 + 2 x 70.52) aF; 25,089.6 aF.
-    a = plan.Array(11, 3, 30.0)
+    a = plan.Array(11, 3, 30.0, "sky130")
     assert plan.array_wiring(a, 2.0, K) == pytest.approx(25089.6e-18, rel=1e-5)
 
 
@@ -232,7 +232,7 @@ def test_plan_places_each_term_on_its_node():
                                                                         store_units=[11, 3]))
     w = plan.wiring(d, K)
     one, two = plan.diode_wiring(8.0, 0.15, 50, K), plan.diode_wiring(8.0, 0.15, 20, K)
-    floor = plan.floorplan(8.0, 30.0, 30.0, d.dickson.stages)
+    floor = plan.floorplan(8.0, 30.0, 30.0, d.dickson.stages, kit="sky130")
     # Stage 1: D1A's anode is VSS, so its wiring is the middle node's ground.
     assert (w[0].across_a, w[0].ground, w[0].across_b) == (0.0, one.across, one.across)
     assert (w[1].across_a, w[1].ground, w[1].across_b) == (two.across, 0.0, two.across)
@@ -397,7 +397,7 @@ def test_the_drawn_cells_are_the_plans_floorplan(case, request):
     """Magic's junctions and bounding box are the floorplan's, to the grid: attempt 0's
     stages moved along the row by their arrays, and the long gates' row as packed."""
     d, _, log = request.getfixturevalue(case)
-    floor = plan.floorplan(d.dickson.unit_w_um, d.dickson.couple_unit_um, d.dickson.store_unit_um, d.dickson.stages)
+    floor = plan.floorplan(d.dickson.unit_w_um, d.dickson.couple_unit_um, d.dickson.store_unit_um, d.dickson.stages, kit="sky130")
     words = {line.split()[1]: [float(w) for w in line.split()[2:]] for line in log.splitlines()
              if line.startswith(("DICKSON junctions ", "DICKSON bbox_um "))}
     assert words["junctions"] == pytest.approx(floor.junctions_um, abs=0.005)

@@ -42,9 +42,9 @@ def test_tail_a_at_the_three_temperatures():
     ("fast_hot", 125, 2.5692, 13.96),
 ])
 def test_estimate_within_25_percent_of_attempt_0(corner, temp_c, v_f, measured_us):
-    result = settle.at_corner(corner, temp_c, EQUAL, EQUAL, CLOAD, v_f, ILOAD)
-    error_pct = 100 * (result.t * 1e6 - measured_us) / measured_us
-    print(f"{result.line()}, measured_us = {measured_us:.2f}, error_pct = {error_pct:.1f}")
+    t = settle.estimate(settle.c_eff(EQUAL, EQUAL, CLOAD), v_f, ILOAD, settle.tail_a(STAGES, temp_c))
+    error_pct = 100 * (t * 1e6 - measured_us) / measured_us
+    print(f"{corner}: t_settle_us = {t * 1e6:.2f}, measured_us = {measured_us:.2f}, error_pct = {error_pct:.1f}")
     assert abs(error_pct) < 25
 
 
@@ -126,3 +126,54 @@ def test_tail_a_refuses_and_names_the_argument():
 ])
 def test_integration_matches_the_closed_form(c, v_f, iload, a):
     assert settle.estimate(c, v_f, iload, a) == pytest.approx(settle.closed_form(c, v_f, iload, a), rel=1e-3)
+
+
+# THE PUMP'S OWN TAIL
+def exponential_curve(v_f: float, a: float, iload: float) -> list[tuple[float, float]]:
+    return [(iload * k, v_f - a * math.log(k)) for k in settle.LOAD_MULTIPLES]
+
+
+def test_curve_of_an_exponential_tail_is_the_closed_form():
+    c_eff, v_f, iload, a = 10e-12, 1.6, 2e-6, 0.26
+    t = settle.estimate_curve(c_eff, iload, exponential_curve(v_f, a, iload))
+    assert t == pytest.approx(settle.closed_form(c_eff, v_f, iload, a), rel=1e-4)
+
+
+def test_curve_in_either_order_gives_one_estimate():
+    curve = exponential_curve(1.6, 0.3, 2e-6)
+    assert settle.estimate_curve(1e-11, 2e-6, curve) == settle.estimate_curve(1e-11, 2e-6, curve[::-1])
+
+
+def test_a_softer_tail_settles_later():
+    # Doubling a from 0.26 to 0.52 V at V_f = 1.6 V and 10 pF, worked out:
+    # C a / iload = 1.3 us, ln(1 - e^-6.154) - ln(1 - e^-0.6154) = -0.0021 + 0.7774, so 1.008 us;
+    # C a / iload = 2.6 us, ln(1 - e^-3.077) - ln(1 - e^-0.3077) = -0.0472 + 1.3289, so 3.332 us.
+    stiff = settle.estimate_curve(10e-12, 2e-6, exponential_curve(1.6, 0.26, 2e-6))
+    soft = settle.estimate_curve(10e-12, 2e-6, exponential_curve(1.6, 0.52, 2e-6))
+    assert stiff == pytest.approx(1.008e-6, rel=0.005)
+    assert soft == pytest.approx(3.332e-6, rel=0.005)
+
+
+@pytest.mark.parametrize("curve, match", [
+    ([(2e-6, 1.6)], "at least two points"),
+    ([(4e-6, 1.5), (8e-6, 1.4)], "the first at iload"),
+    ([(2e-6, 1.6), (4e-6, 1.7)], "must fall"),
+    ([(2e-6, 1.6), (4e-6, "1.5")], "must be a number"),
+    ([(2e-6, -0.1), (4e-6, -0.2)], "not above 0"),
+])
+def test_curve_that_is_short_garbled_or_rising_fails(curve, match):
+    with pytest.raises(ValueError, match=match):
+        settle.estimate_curve(10e-12, 2e-6, curve)
+
+
+def test_c_eff_pump_by_hand():
+    # One stage: the middle node carries half of VOUT, the output all of it.
+    # 4 pF x 1/4 + 2 pF x 1 + (0.2 + 0.2) pF x 1/4 + 0.4 pF x 1/4 + 1 pF.
+    c = settle.c_eff_pump([4e-12], [2e-12], [0.2e-12], [0.2e-12], [0.4e-12], 1e-12)
+    assert c == pytest.approx(4.2e-12)
+    # Two stages: a p-well low in the chain weighs more than one high in it.
+    low = settle.c_eff_pump([0, 0], [0, 0], [0, 0], [0, 0], [1e-12, 0], 0)
+    high = settle.c_eff_pump([0, 0], [0, 0], [0, 0], [0, 0], [0, 1e-12], 0)
+    assert (low, high) == (pytest.approx(0.5625e-12), pytest.approx(0.0625e-12))
+    with pytest.raises(ValueError, match="one capacitance a stage"):
+        settle.c_eff_pump([1e-12], [1e-12, 1e-12], [0], [0], [0], 0)

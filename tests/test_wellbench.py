@@ -23,7 +23,7 @@ PROVING = ROOT / "tests" / "cases" / "attempt0_extracted" / "design.toml"
 def pdk_root() -> str:
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.fail("PDK_ROOT is not set; these tests need the sky130A kit")
+        pytest.fail("PDK_ROOT is not set; these tests need the sky130A and ihp-sg13g2 kits")
     return root
 
 
@@ -47,10 +47,35 @@ def pwell(diode: str, body: str, area: float = 100.0, perimeter: float = 40.0, f
 
 def wells(**change) -> dict:
     data = {
-        "cell": "dickson", "well_net": "VOUT", "substrate": "VSS",
+        "cell": "dickson", "kit": "sky130", "well_net": "VOUT", "substrate": "VSS",
         "device": "sky130_fd_pr__nfet_01v8_lvt",
         "outline": {"area_um2": 400.0, "perimeter_um": 80.0},
         "pwells": [pwell("D1A", "VSS"), pwell("D1B", "m1")],
+    }
+    data.update(change)
+    return data
+
+
+# Two stages on SG13G2: D1A sits on the substrate, the others each in an isolbox.
+SG13_CELL = """.subckt dickson RF VOUT VSS
+XD1A VSS VSS m1 VSS sg13_lv_nmos w=32u l=1u ng=4 m=1
+XD1B m1 m1 o1 m1 sg13_lv_nmos w=32u l=1u ng=4 m=1
+XD2A o1 o1 m2 o1 sg13_lv_nmos w=16u l=1u ng=1 m=2
+XD2B m2 m2 VOUT m2 sg13_lv_nmos w=16u l=1u ng=2 m=1
+.ends dickson
+"""
+
+
+def isolbox(diode: str, body: str, l: float = 12.5, w: float = 10.5, fingers: int = 4) -> dict:
+    return {"diode": diode, "body": body, "fingers": fingers, "area_um2": round((l - 2.1) * (w - 2.1), 6),
+            "perimeter_um": round(2 * (l + w) - 8.4, 6), "box_um": [l, w]}
+
+
+def sg13_wells(**change) -> dict:
+    data = {
+        "cell": "dickson", "kit": "sg13g2", "substrate": "VSS", "device": "sg13_lv_nmos", "well_net": "VOUT",
+        "source": "planned (discus_pump/layout/plan.py; no layout yet)",
+        "pwells": [isolbox("D1B", "m1"), isolbox("D2A", "o1", 8.1, fingers=2), isolbox("D2B", "m2", 8.1, fingers=2)],
     }
     data.update(change)
     return data
@@ -80,6 +105,13 @@ def test_load_wells_reads_a_good_file(tmp_path):
     (json.dumps(wells(pwells=[pwell("D1A", "VSS", area="100")])), "area_um2"),
     (json.dumps(wells(pwells=[pwell("D1A", "VSS", perimeter=39.0)])), "too short"),
     (json.dumps(wells(pwells=[{"area_um2": 100.0, "perimeter_um": 40.0}])), "needs a diode"),
+    (json.dumps({k: v for k, v in wells().items() if k != "kit"}), "kit must be one of sky130, sg13g2, got None"),
+    (json.dumps(wells(kit="nokit")), "kit must be one of sky130, sg13g2, got 'nokit'"),
+    (json.dumps(sg13_wells(pwells=[{k: v for k, v in isolbox("D1B", "m1").items() if k != "box_um"}])), "D1B: needs box_um"),
+    (json.dumps(sg13_wells(pwells=[isolbox("D1B", "m1") | {"area_um2": 80.0}])),
+     r"D1B: box_um \[12.5, 10.5\] holds a p-well of 87.36 um2 and 37.6 um, not 80 um2 and 37.6 um$"),
+    (json.dumps(sg13_wells(pwells=[isolbox("D1B", "m1") | {"box_um": [12.5, 0]}])), "D1B: box_um sides must be positive"),
+    (json.dumps(sg13_wells(pwells=[isolbox("D1B", "m1") | {"box_um": [12.5, -10.5]}])), "D1B: box_um sides must be positive"),
 ])
 def test_load_wells_refuses_a_bad_file(tmp_path, text, says):
     path = tmp_path / "w.json"
@@ -87,6 +119,12 @@ def test_load_wells_refuses_a_bad_file(tmp_path, text, says):
         path.write_text(text)
     with pytest.raises(WellError, match=says):
         wellbench.load_wells(path)
+
+
+def test_an_sg13g2_file_needs_no_outline(tmp_path):
+    path = tmp_path / "w.json"
+    path.write_text(json.dumps(sg13_wells()))
+    assert [p["box_um"] for p in wellbench.load_wells(path)["pwells"]] == [[12.5, 10.5], [8.1, 10.5], [8.1, 10.5]]
 
 
 def test_a_square_is_the_least_perimeter_that_passes(tmp_path):
@@ -164,6 +202,42 @@ def test_a_line_of_two_diodes_gets_two_pwells():
     assert placed == {"DJPW_D1A": ("VSS", "area=100"), "DJPW_D1B": ("VSS", "area=100")}
 
 
+def test_sg13g2_junctions_are_one_for_each_isolbox():
+    lines = wellbench.add_junctions(SG13_CELL, sg13_wells()).splitlines()
+    ends = lines.index(".ends dickson")
+    assert lines[ends - 4:ends] == [
+        "* well junctions from the drawn wells (discus_pump.wellbench)",
+        "XJPW_D1B m1 VOUT dpwdnw l=12.5u w=10.5u",
+        "XJPW_D2A o1 VOUT dpwdnw l=8.1u w=10.5u",
+        "XJPW_D2B m2 VOUT dpwdnw l=8.1u w=10.5u",
+    ]
+    assert not any("ddnwpsub" in line for line in lines)
+
+
+@pytest.mark.parametrize("short, placed", [
+    # D1B shorted: o1 is gone, and m1 holds D2A's two fingers to spare.
+    ({"XD1B m1 m1 o1 m1": "XD1B m1 m1 m1 m1", "XD2A o1 o1 m2 o1": "XD2A m1 m1 m2 m1"}, {"D1B": "m1", "D2A": "m1", "D2B": "m2"}),
+    # D1A shorted: m1 is gone, and only the substrate holds D1B's four fingers.
+    ({"XD1A VSS VSS m1 VSS": "XD1A VSS VSS VSS VSS", "XD1B m1 m1 o1 m1": "XD1B VSS VSS o1 VSS"}, {"D1B": "VSS", "D2A": "o1", "D2B": "m2"}),
+])
+def test_sg13g2_short_that_merges_two_body_nets_places_both(short, placed):
+    shorted = SG13_CELL
+    for line, fault in short.items():
+        shorted = shorted.replace(line, fault)
+    lines = wellbench.add_junctions(shorted, sg13_wells()).splitlines()
+    assert {line.split()[0][5:]: line.split()[1] for line in lines if line.startswith("XJPW_")} == placed
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (SG13_CELL.replace("ng=2 m=1", "ng=1 m=1"), r"holds 1 fingers of sg13_lv_nmos on body net m2, its p-wells \(D2B\) 2$"),
+    (SG13_CELL.replace("XD1A VSS VSS m1 VSS", "XD1A VSS VSS m1 m3"), "body net m3 of XD1A .* has no p-well"),
+    (SG13_CELL.replace("ng=2 m=1", "ng=2 nf=2 m=1"), "XD2B gives both nf and ng"),
+])
+def test_sg13g2_fingers_that_disagree_are_refused(netlist, says):
+    with pytest.raises(WellError, match=says):
+        wellbench.add_junctions(netlist, sg13_wells())
+
+
 def test_kit_lines_take_the_corner_factors_of_the_process(tmp_path):
     kit = tmp_path / "sky130A" / "libs.tech" / "ngspice"
     (kit / "parasitics").mkdir(parents=True)
@@ -171,16 +245,17 @@ def test_kit_lines_take_the_corner_factors_of_the_process(tmp_path):
     (kit / "corners" / "ss").mkdir(parents=True)
     a, p = wellbench.PW2DN_FACTORS
     (kit / "corners" / "ss" / "nonfet.spice").write_text(f".param\n+ {a} = 1.189     ; Units: farad/meter\n+ {p} = 1.008\n")
-    lines = wellbench.kit_lines(tmp_path, "ss")
+    lines = wellbench.kit_lines(tmp_path, "ss", "sky130")
     assert lines[1:] == [f".param {a} = 1.189", f".param {p} = 1.008"]
     with pytest.raises(WellError, match="has no"):
-        wellbench.kit_lines(tmp_path, "ff")
+        wellbench.kit_lines(tmp_path, "ff", "sky130")
     (kit / "corners" / "ss" / "nonfet.spice").write_text(f"+ {a} = 1.189\n")
     with pytest.raises(WellError, match="sets no"):
-        wellbench.kit_lines(tmp_path, "ss")
+        wellbench.kit_lines(tmp_path, "ss", "sky130")
+    assert wellbench.kit_lines(tmp_path, "ss", "sg13g2") == []
 
 
-NO_WELLS = {"cell": "dickson", "substrate": "VSS", "device": "sky130_fd_pr__nfet_01v8_lvt", "pwells": []}
+NO_WELLS = {"cell": "dickson", "kit": "sky130", "substrate": "VSS", "device": "sky130_fd_pr__nfet_01v8_lvt", "pwells": []}
 
 
 def test_no_wells_adds_nothing_to_a_cell_on_the_substrate():
@@ -267,7 +342,7 @@ def test_command_fails_when_ngspice_fails(tmp_path):
 def _junction_deck(analysis: str, source: str) -> str:
     line = wellbench.junction_lines(["XD1 a a b a sky130_fd_pr__nfet_01v8_lvt m=2"],
                                     wells(pwells=[pwell("D1", "a")]))[0].replace("a VOUT", "a 0")
-    kit = "\n".join(wellbench.kit_lines(pdk_root(), "tt"))
+    kit = "\n".join(wellbench.kit_lines(pdk_root(), "tt", "sky130"))
     return f"""pw2dn junction
 .lib {combined()} tt
 {kit}
@@ -305,6 +380,47 @@ def test_reverse_biased_junction_carries_no_dc_under_rf(tmp_path):
     assert abs(got["i_avg"]) < 1e-6
 
 
+def _card(library: Path, model: str) -> dict[str, str]:
+    """The parameters of one .model card that gives one parameter a line."""
+    lines = library.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".model", model])
+    card = {}
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        key, _, value = line[1:].partition("=")
+        card[key.strip()] = value.strip()
+    return card
+
+
+def test_dpwdnw_junction_capacitance_against_hand_calculation(tmp_path):
+    """One isolbox of 12.5 um by 10.5 um at zero bias, tt, 27 C (the card's own
+    temperature): its p-well of aw = 10.4 x 8.4 = 87.36 um2 and pw = 37.6 um goes to
+    dincaparea_mod as area aw and pj pw - 3, so C = cj aw + cjsw (pw - 3) =
+    84.49 + 15.09 = 99.58 fF."""
+    models = Path(pdk_root()) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    # cj in F/um2 and cjsw in F/um, from the kit's dincaparea_mod card in diodes.lib (subcircuit dpwdnw)
+    card = _card(models / "diodes.lib", "dincaparea_mod")
+    hand = (float(card["cj"]) * 10.4 * 8.4 + float(card["cjsw"]) * (37.6 - 3)) * 1e15
+    line = wellbench.junction_lines(["XD1B a a b a sg13_lv_nmos ng=4 m=1"], sg13_wells(pwells=[isolbox("D1B", "a")]))[0]
+    deck = f"""dpwdnw junction
+.lib {models / "cornerDIO.lib"} dio_tt
+.temp 27
+{line.replace("a VOUT", "a 0")}
+Va a 0 DC 0 AC 1
+.control
+ac lin 1 900meg 900meg
+let c_ff = -imag(i(va)) / (2 * pi * 900meg) * 1e15
+print c_ff
+.endc
+.end
+"""
+    out = benches.run_ngspice(deck, workdir=tmp_path)
+    c_ff = benches.parse_figures(out, names=("c_ff",), required=("c_ff",))["c_ff"]
+    assert hand == pytest.approx(99.58, abs=0.01)
+    assert c_ff == pytest.approx(hand, rel=0.01)
+
+
 # WELLS FROM THE LAYOUT
 def _log(*boxes):
     return "\n".join(f"DICKSON well {name} {x1} {y1} {x2} {y2}" for name, x1, y1, x2, y2 in boxes)
@@ -326,6 +442,13 @@ def test_read_wells_sizes_each_pwell_and_the_outline():
         {"diode": "D1B", "area_um2": 60.0, "perimeter_um": 34.0, "fingers": fingers, "body": "m1"}]
     assert data["well_net"] == "VOUT" and data["substrate"] == "VSS"
     assert data["device"] == "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def test_write_wells_names_the_kit(tmp_path):
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "layout" / "dickson.log").write_text(
+        _log(("outline", -1, -2, 29, 8), ("dnwell", -0.5, -1.5, 28.5, 7.5), ("D1A", 0, 0, 10, 5), ("D1B", 15, 0, 27, 5)))
+    assert wellbench.load_wells(sky130_magic.write_wells(one_stage(), tmp_path))["kit"] == "sky130"
 
 
 def test_read_wells_gives_each_stage_its_fingers_and_body_nets():

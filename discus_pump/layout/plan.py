@@ -1,6 +1,7 @@
-"""The placement plan of `dickson` on SKY130 before any layout: the floorplan that the
-Magic generator draws, and the wiring capacitance of each pump node from its geometry
-times the parasitic coefficients of the kit's Magic technology file (doc/models.md)."""
+"""The placement plan of `dickson` before any layout: the floorplan that the layout
+generators draw, from each kit's drawn geometry, and on SKY130 the wiring capacitance
+of each pump node from its geometry times the parasitic coefficients of the kit's
+Magic technology file (doc/models.md)."""
 from __future__ import annotations
 
 import math
@@ -55,6 +56,43 @@ BAR_UM = 2.0             # the top plates' bar
 ROW_STRIP_UM = 0.52      # the strip of top plate that joins two rows of an array
 BAR_TO_ARRAY_UM = 1.6    # from the bar to the array's bottom plate
 WELL_END_UM = 1.5        # the n-well beyond the first and last junction
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """What the floorplan takes of a kit's drawn devices, in um."""
+    pitch_extra_um: float     # a finger's pitch over its gate length
+    pitch_least_um: float
+    well_edge_x_um: float     # the p-well beyond the diode's first and last strip
+    well_edge_y_um: float     # and beyond its fingers' ends
+    ring_um: float            # the isolbox's n-well ring round the p-well (0: one deep n-well)
+    mim_step_x_um: float      # a capacitor unit's pitch over its side, along a row
+    mim_step_y_um: float      # and along a column
+    mim_left_um: float
+    mim_right_um: float
+    mim_end_um: float
+    plate_margin_um: float
+    couple_edge_um: float
+    store_edge_um: float
+    well_end_um: float
+
+
+GEOMETRY = {
+    "sky130": Geometry(PITCH_EXTRA_UM, PITCH_LEAST_UM, PWELL_EDGE_X_UM, PWELL_EDGE_Y_UM, 0.0, MIM_STEP_X_UM,
+                       MIM_STEP_Y_UM, MIM_LEFT_UM, MIM_RIGHT_UM, MIM_END_UM, PLATE_MARGIN_UM, COUPLE_EDGE_UM,
+                       STORE_EDGE_UM, WELL_END_UM),
+    # Measured on the kit's PCells and held by its DRC deck (studies/sg13g2_geometry): the
+    # isolbox of a diode with its ptap1 strip beside the end diffusion is 4.57 + ng (L + 0.38)
+    # by W + 3.28 um; 0.6 um more across is kept for the gate's contact. The margins of the
+    # arrays and the edges to the buses are assumed until a generator draws this kit.
+    "sg13g2": Geometry(0.38, 0.51, 1.235, 0.89, 1.05, 1.8, 1.8, 0.6, 0.6, 0.6, 1.0, 4.0, 4.0, 1.0),
+}
+
+
+def geometry(kit: str) -> Geometry:
+    if kit not in GEOMETRY:
+        raise PlanError(f"kit: no drawn geometry is known for {kit!r}")
+    return GEOMETRY[kit]
 
 
 class PlanError(Exception):
@@ -115,6 +153,8 @@ NEEDED = {
     "m2_sidewall": ("defaultsidewall", "allm2", None),
 }
 NOMINAL = "variants (),(orig),(si)"
+# The kit whose Magic technology file, strips and plates the wiring terms below describe.
+WIRED_KIT = "sky130"
 
 
 def tech_file(kit: str = "sky130") -> Path:
@@ -199,16 +239,22 @@ def fringe_share(overlap_af_um2: float, near_um: float, far_um: float) -> float:
     return 2 / math.pi * (math.atan(m * far_um) - math.atan(m * near))
 
 
-def finger_pitch(l_um: float) -> float:
+def finger_pitch(l_um: float, *, kit: str) -> float:
     """Centre to centre of two strips: the gate and one shared strip."""
-    return max(l_um + PITCH_EXTRA_UM, PITCH_LEAST_UM)
+    g = geometry(kit)
+    return max(l_um + g.pitch_extra_um, g.pitch_least_um)
 
 
-def pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
-    """The outline of one diode's isolated p-well: its fingers and the edges round them."""
-    x = fingers * finger_pitch(l_um) + 2 * PWELL_EDGE_X_UM
-    y = unit_w_um + 2 * PWELL_EDGE_Y_UM
-    return {"x_um": x, "y_um": y, "area_um2": x * y, "perimeter_um": 2 * (x + y)}
+def pwell(unit_w_um: float, l_um: float, fingers: int, *, kit: str) -> dict[str, float]:
+    """The outline of one diode's isolated p-well: its fingers and the edges round them;
+    with an isolbox, box_um is its outer size, the ring round the p-well."""
+    g = geometry(kit)
+    x = fingers * finger_pitch(l_um, kit=kit) + 2 * g.well_edge_x_um
+    y = unit_w_um + 2 * g.well_edge_y_um
+    well = {"x_um": x, "y_um": y, "area_um2": x * y, "perimeter_um": 2 * (x + y)}
+    if g.ring_um:
+        well["box_um"] = [_q(x + 2 * g.ring_um), _q(y + 2 * g.ring_um)]
+    return well
 
 
 # FLOORPLAN
@@ -229,6 +275,7 @@ class Array:
     units: int
     nx: int
     unit_um: float
+    kit: str
 
     @property
     def rows(self) -> int:
@@ -241,26 +288,28 @@ class Array:
     @property
     def span_um(self) -> float:
         """From the first column's MIM to the last column's."""
-        return (self.nx - 1) * (self.unit_um + MIM_STEP_X_UM) + self.unit_um
+        return (self.nx - 1) * (self.unit_um + geometry(self.kit).mim_step_x_um) + self.unit_um
 
     @property
     def width_um(self) -> float:
         """The bottom plate across, without the margin round it."""
-        return self.span_um + MIM_LEFT_UM + MIM_RIGHT_UM
+        g = geometry(self.kit)
+        return self.span_um + g.mim_left_um + g.mim_right_um
 
     @property
     def height_um(self) -> float:
-        return (self.rows - 1) * (self.unit_um + MIM_STEP_Y_UM) + self.unit_um + 2 * MIM_END_UM
+        g = geometry(self.kit)
+        return (self.rows - 1) * (self.unit_um + g.mim_step_y_um) + self.unit_um + 2 * g.mim_end_um
 
 
-def cap_array(units: int, unit_um: float, rows_max: int | None = None) -> Array | None:
+def cap_array(units: int, unit_um: float, rows_max: int | None = None, *, kit: str) -> Array | None:
     """The narrowest array of `units` in at most rows_max rows whose sides differ by at
     most ASPECT_MAX (without rows_max, the tallest); None when each is too wide."""
     if units < 1 or unit_um <= 0:
         raise PlanError(f"no capacitor of {units} units of {unit_um:g} um to plan")
-    a = Array(units, 1 if rows_max is None else -(-units // rows_max), unit_um)
+    a = Array(units, 1 if rows_max is None else -(-units // rows_max), unit_um, kit)
     while a.height_um > ASPECT_MAX * a.width_um:
-        a = Array(units, a.nx + 1, unit_um)
+        a = Array(units, a.nx + 1, unit_um, kit)
     return a if a.width_um <= ASPECT_MAX * a.height_um else None
 
 
@@ -305,13 +354,13 @@ class Floorplan:
         return self.couple[(j - 1) // 2] if j % 2 else self.store[j // 2 - 1]
 
 
-def _place(spaces: list[float], arrays: list[Array], jw: float, hole_um: float) -> Floorplan:
+def _place(spaces: list[float], arrays: list[Array], jw: float, hole_um: float, g: Geometry) -> Floorplan:
     x, junctions, centres = 0.0, [0.0], []
     right, left = {"couple": -1e9, "store": -1e9}, {}
 
     def least(a: Array, side: str) -> float:
         """The junction over the first column of an array pushed clear of the one before it."""
-        return _ceil(right[side] + MIM_LEFT_UM + PLATE_MARGIN_UM + a.unit_um / 2)
+        return _ceil(right[side] + g.mim_left_um + g.plate_margin_um + a.unit_um / 2)
 
     for k in range(len(arrays) // 2):
         couple, store = arrays[2 * k], arrays[2 * k + 1]
@@ -320,52 +369,55 @@ def _place(spaces: list[float], arrays: list[Array], jw: float, hole_um: float) 
         x = middle + spaces[2 * k + 1]
         for a, side, at in ((couple, "couple", middle), (store, "store", x)):
             half = a.span_um / 2
-            centre = _q(max(at, right[side] + half + MIM_LEFT_UM + PLATE_MARGIN_UM))
+            centre = _q(max(at, right[side] + half + g.mim_left_um + g.plate_margin_um))
             junctions.append(at)
             centres.append(centre)
-            left.setdefault(side, centre - half - MIM_LEFT_UM - PLATE_MARGIN_UM)
-            right[side] = centre + half + MIM_RIGHT_UM + PLATE_MARGIN_UM
-    ends = (-jw / 2 - WELL_END_UM, junctions[-1] + jw / 2 + WELL_END_UM)
+            left.setdefault(side, centre - half - g.mim_left_um - g.plate_margin_um)
+            right[side] = centre + half + g.mim_right_um + g.plate_margin_um
+    ends = (-jw / 2 - g.well_end_um, junctions[-1] + jw / 2 + g.well_end_um)
     low, high = min(ends[0], *left.values()), max(ends[1], *right.values())
     couple, store = tuple(arrays[0::2]), tuple(arrays[1::2])
-    height = (2 * hole_um + COUPLE_EDGE_UM + STORE_EDGE_UM + max(a.height_um for a in couple)
-              + max(a.height_um for a in store) + 2 * PLATE_MARGIN_UM)
+    height = (2 * hole_um + g.couple_edge_um + g.store_edge_um + max(a.height_um for a in couple)
+              + max(a.height_um for a in store) + 2 * g.plate_margin_um)
     return Floorplan(couple=couple, store=store, junction_width_um=jw, junctions_um=tuple(junctions),
-                     centres_um=tuple(centres), row_um=sum(spaces) + jw + 2 * WELL_END_UM, width_um=high - low,
+                     centres_um=tuple(centres), row_um=sum(spaces) + jw + 2 * g.well_end_um, width_um=high - low,
                      height_um=height, couple_width_um=right["couple"] - left["couple"],
                      store_width_um=right["store"] - left["store"])
 
 
-def _spaces(unit_w_um: float, jw: float, stages) -> list[float]:
-    """Each diode's space along the row: its p-well and the n-well strip to the next."""
+def _spaces(unit_w_um: float, jw: float, stages, kit: str) -> list[float]:
+    """Each diode's space along the row: its p-well, its isolbox's ring if any, and the
+    n-well strip to the next."""
     strip = max(jw + 1.0, 2.0)
-    return [_ceil(pwell(unit_w_um, s.l_um, s.fingers)["x_um"] + strip) for s in stages for _ in "AB"]
+    ring = 2 * geometry(kit).ring_um
+    return [_ceil(pwell(unit_w_um, s.l_um, s.fingers, kit=kit)["x_um"] + ring + strip) for s in stages for _ in "AB"]
 
 
-def row_um(unit_w_um: float, unit_um: float, stages) -> float:
+def row_um(unit_w_um: float, unit_um: float, stages, *, kit: str) -> float:
     """The row of 2N diodes with its wells, unstretched; unit_um is the smallest unit."""
     jw = junction_um(unit_um)
-    return sum(_spaces(unit_w_um, jw, stages)) + jw + 2 * WELL_END_UM
+    return sum(_spaces(unit_w_um, jw, stages, kit)) + jw + 2 * geometry(kit).well_end_um
 
 
-def floorplan(unit_w_um: float, couple_unit_um: float, store_unit_um: float, stages) -> Floorplan:
+def floorplan(unit_w_um: float, couple_unit_um: float, store_unit_um: float, stages, *, kit: str) -> Floorplan:
     """The floorplan of least area over the most rows that an array may take; `stages`
     holds each stage's l_um, fingers, couple_units and store_units (design.Stage)."""
     if not stages:
         raise PlanError("no stage to plan")
+    g = geometry(kit)
     jw = junction_um(min(couple_unit_um, store_unit_um))
-    spaces = _spaces(unit_w_um, jw, stages)
+    spaces = _spaces(unit_w_um, jw, stages, kit)
     units = [u for s in stages for u in ((s.couple_units, couple_unit_um), (s.store_units, store_unit_um))]
-    tallest = [cap_array(count, side) for count, side in units]
+    tallest = [cap_array(count, side, kit=kit) for count, side in units]
     if None in tallest:
         raise PlanError("a capacitor has no array within the aspect ratio")
-    hole = unit_w_um / 2 + PWELL_EDGE_Y_UM
+    hole = unit_w_um / 2 + g.well_edge_y_um + g.ring_um
     best = None
     for rows in range(1, max(a.rows for a in tallest) + 1):
-        arrays = [cap_array(count, side, rows) for count, side in units]
+        arrays = [cap_array(count, side, rows, kit=kit) for count, side in units]
         if None in arrays:
             continue
-        candidate = _place(spaces, arrays, jw, hole)
+        candidate = _place(spaces, arrays, jw, hole, g)
         if best is None or candidate.area_um2 < best.area_um2 - 1e-6:
             best = candidate
     return best
@@ -391,7 +443,7 @@ def diode_wiring(unit_w_um: float, l_um: float, fingers: int, k: dict) -> DiodeW
     """The plan's terms for one diode of `fingers` gate fingers of unit_w_um x l_um."""
     if fingers < 1 or unit_w_um <= 2 * BAR_INNER_UM or l_um <= 0:
         raise PlanError(f"no diode of {fingers} fingers of {unit_w_um:g} x {l_um:g} um to plan")
-    p = finger_pitch(l_um)
+    p = finger_pitch(l_um, kit=WIRED_KIT)
     half = unit_w_um / 2                       # the strips run from -half to half
     under = half - BAR_INNER_UM                # a strip's length under the other net's bar
     crossings = 2 * (fingers // 2)             # strips that a bar of the other net crosses
@@ -418,7 +470,7 @@ def diode_wiring(unit_w_um: float, l_um: float, fingers: int, k: dict) -> DiodeW
             + k["m1_over_poly"] * max(0.0, -near))
     per_gap = unit_w_um * (k["m1_sidewall"].per_um(m1_gap) + k["li_sidewall"].per_um(li_gap))
     bars_facing = max(fingers - 1, 1) * p * k["m2_sidewall"].per_um(BAR_GAP_UM)
-    well = pwell(unit_w_um, l_um, fingers)
+    well = pwell(unit_w_um, l_um, fingers, kit=WIRED_KIT)
     ring_fringe = well["perimeter_um"] * k["li_edge_to_well"] + 2 * well["x_um"] * k["m1_edge_to_well"]
     return DiodeWiring(bars_over_strips=crossings * per_crossing * AF, bar_over_gates=gates * per_gate * AF,
                        strips_by_gates=fingers * per_gate_side * AF,
@@ -437,11 +489,11 @@ def plate_wiring(unit_um: float, units: int, k: dict) -> float:
 def array_wiring(a: Array, junction_width_um: float, k: dict) -> float:
     """The joins of one capacitor's top plates over its bottom plate's metal 3, F: the bar
     over the bus, a stub from it into each column, and a strip between each two rows."""
-    bar = (a.nx - 1) * (a.unit_um + MIM_STEP_X_UM) + junction_width_um
+    bar = (a.nx - 1) * (a.unit_um + geometry(a.kit).mim_step_x_um) + junction_width_um
     stub = BAR_TO_ARRAY_UM + MIM_END_UM
     return (bar * (BAR_UM * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])
             + a.nx * stub * (junction_width_um * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])
-            + (a.units - a.nx) * MIM_STEP_Y_UM * (ROW_STRIP_UM * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])) * AF
+            + (a.units - a.nx) * geometry(a.kit).mim_step_y_um * (ROW_STRIP_UM * k["m4_over_m3"] + 2 * k["m4_edge_over_m3"])) * AF
 
 
 def stage_wiring(unit_w_um: float, couple_unit_um: float, store_unit_um: float, stages, k: dict) -> list[Wiring]:
@@ -451,7 +503,7 @@ def stage_wiring(unit_w_um: float, couple_unit_um: float, store_unit_um: float, 
     n = len(diodes)
     if n < 1:
         raise PlanError("no stage to plan")
-    floor = floorplan(unit_w_um, couple_unit_um, store_unit_um, stages)
+    floor = floorplan(unit_w_um, couple_unit_um, store_unit_um, stages, kit=WIRED_KIT)
     jw = floor.junction_width_um
     out = []
     for i, s in enumerate(stages):
@@ -472,6 +524,8 @@ def stage_wiring(unit_w_um: float, couple_unit_um: float, store_unit_um: float, 
 
 def wiring(design, coefficients: dict | None = None) -> list[Wiring]:
     """The plan's wiring of each stage of a design, stage 1 first."""
+    if design.kit != WIRED_KIT:
+        raise PlanError(f"kit: the plan's wiring is worked out for {WIRED_KIT} only, not {design.kit!r}")
     d = design.dickson
     if d.body_tie != "gate":
         raise PlanError(f"dickson.body_tie: the plan draws each diode in its own p-well (\"gate\"), not {d.body_tie!r}")
@@ -581,3 +635,73 @@ def read_extracted_wiring(path: Path, n: int) -> list[Wiring]:
     except OSError as e:
         raise PlanError(f"{path} can't be read: {e.strerror}") from None
     return extracted_wiring(text, n, str(path))
+
+
+# PLANNED WELLS
+def planned_wells(design) -> dict:
+    """The wells file that the bench's junction adder reads (discus_pump.wellbench), from
+    the plan before any layout, on a kit whose diodes sit in isolboxes: every diode whose
+    body is not VSS, each in an isolbox of the plan's outline."""
+    from .. import kits
+
+    d = design.dickson
+    if not geometry(design.kit).ring_um:
+        raise PlanError(f"kit: {design.kit} draws one deep n-well round the diodes, which only its layout outlines")
+    if d.body_tie != "gate":
+        raise PlanError(f"dickson.body_tie: the plan draws each diode in its own isolbox (\"gate\"), not {d.body_tie!r}")
+    pwells, previous = [], "VSS"
+    for k, s in enumerate(d.stages, 1):
+        middle, output = f"m{k}", "VOUT" if k == len(d.stages) else f"o{k}"
+        well = pwell(d.unit_w_um, s.l_um, s.fingers, kit=design.kit)
+        for diode, body in ((f"D{k}A", previous), (f"D{k}B", middle)):
+            if body == "VSS":
+                continue
+            pwells.append({"diode": diode, "body": body, "fingers": s.fingers, "area_um2": round(well["area_um2"], 6),
+                           "perimeter_um": round(well["perimeter_um"], 6), "box_um": well["box_um"]})
+        previous = output
+    return {"cell": "dickson", "kit": design.kit, "substrate": "VSS", "device": kits.DIODE[design.kit],
+            "well_net": "VOUT", "source": "planned (discus_pump/layout/plan.py; no layout yet)", "pwells": pwells}
+
+
+# BOTTOM PLATE
+# SG13G2's cap_cmim model holds no bottom-plate capacitance. The plate is Metal5, 0.6 um
+# beyond the MIM on each side (rule Mim_c); its coefficients to the substrate are those of
+# the kit's Magic extraction file, nominal variant.
+BOTTOM_PLATE = {"sg13g2": ("ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech", "allm5 metal5 pwell well", 0.6)}
+
+
+def bottom_plate_coefficients(kit: str) -> tuple[float, float, str]:
+    """aF/um2 and aF/um of the capacitor's bottom plate to the substrate, and their source."""
+    if kit not in BOTTOM_PLATE:
+        raise PlanError(f"kit: no bottom-plate coefficients are known for {kit!r}")
+    name, pair, _ = BOTTOM_PLATE[kit]
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PlanError("PDK_ROOT is not set; the bottom plate's coefficients are read from the kit")
+    path = Path(root) / name
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as e:
+        raise PlanError(f"the kit's extraction file {path} can't be read: {e.strerror}") from None
+    found, nominal = {}, False
+    for line in text.splitlines():
+        words = line.split("#")[0].split()
+        if words[:1] == ["variants"]:
+            nominal = words[1:] == ["()"]
+        elif nominal and len(words) == 6 and words[0] in ("defaultoverlap", "defaultsideoverlap") \
+                and " ".join(words[1:5]) == pair:
+            try:
+                found.setdefault(words[0], float(words[5]))
+            except ValueError:
+                raise PlanError(f"{path}: garbled value in the '{words[0]} {pair}' line") from None
+    missing = [k for k in ("defaultoverlap", "defaultsideoverlap") if k not in found]
+    if missing:
+        raise PlanError(f"{path}: no '{missing[0]} {pair}' line in the nominal variant")
+    return found["defaultoverlap"], found["defaultsideoverlap"], f"{path}, {pair}"
+
+
+def bottom_plate_f(unit_um: float, kit: str) -> float:
+    """One capacitor unit's bottom plate to the substrate, F."""
+    area, perimeter, _ = bottom_plate_coefficients(kit)
+    side = unit_um + 2 * BOTTOM_PLATE[kit][2]
+    return (side * side * area + 4 * side * perimeter) * AF

@@ -80,7 +80,7 @@ def dickson_tcl(design: Design, gds: Path) -> str:
         raise LayoutError(f"dickson.unit_w_um: {d.unit_w_um} is below 1.0, too short for the layout's two bars over each finger")
     n = len(_stages(design))
     try:
-        floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages)
+        floor = plan.floorplan(d.unit_w_um, d.couple_unit_um, d.store_unit_um, d.stages, kit=design.kit)
     except plan.PlanError as e:
         raise LayoutError(f"dickson: {e}") from None
     figures = {"step_x": plan.MIM_STEP_X_UM, "step_y": plan.MIM_STEP_Y_UM, "left": plan.MIM_LEFT_UM,
@@ -221,7 +221,7 @@ def read_wells(design: Design, log_text: str) -> dict:
 def write_wells(design: Design, out_dir: Path) -> Path:
     """Writes out_dir/layout/dickson_wells.json from Magic's log of the layout run."""
     layout = Path(out_dir) / "layout"
-    data = read_wells(design, (layout / f"{CELL}.log").read_text(errors="replace"))
+    data = {"kit": "sky130", **read_wells(design, (layout / f"{CELL}.log").read_text(errors="replace"))}
     data["written_by"] = "discus_pump.layout.sky130_magic from the well boxes that the layout script drew"
     path = layout / f"{CELL}_wells.json"
     path.write_text(json.dumps(data, indent=1) + "\n")

@@ -12,23 +12,40 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from .. import kits
-from ..design import Design, Dickson, Stage
+from ..design import Design, DesignError, Dickson, Stage
 from ..design import fits as design_fits
 from ..layout import plan
 from . import integral, iv, settle
 
 # GRID
-L_UM = (0.15, 0.25, 0.5, 1.0, 2.0)
-FINGERS = (13, 25, 50, 75, 100, 150, 200, 300, 400, 800)    # 104 to 6400 um a diode at 8 um a finger
-UNITS = (3, 6, 11, 17, 22, 33, 44, 66, 88, 133, 176)          # about 5 to 320 pF of 30 um units at tt
-STORE_SHARES = (1.0, 0.5, 0.25)                               # storage units against coupling units, by stage
-# (name, ratio of the capacitors from one stage to the next, ratio of the diodes)
+@dataclass(frozen=True)
+class Grid:
+    l_um: tuple[float, ...]
+    fingers: tuple[int, ...]
+    units: tuple[int, ...]
+    store_shares: tuple[float, ...]   # storage units against coupling units, by stage
+    tapers: tuple                     # (name, ratio of the capacitors from one stage to the next, of the diodes)
+    table_fingers: int                # the fingers of the device whose diffusion the map's tables take
+
+
 TAPERS = (("uniform", 1.0, 1.0), ("C x0.85", 0.85, 1.0), ("C, W x0.85", 0.85, 0.85),
           ("C x0.7", 0.7, 1.0), ("C, W x0.7", 0.7, 0.7), ("C x0.5", 0.5, 1.0), ("C, W x0.5", 0.5, 0.5))
-# The diode tables of the map take the drawn diffusion of a device of this many fingers;
-# from 13 to 800 fingers the mean strip changes by under 3 %.
-TABLE_FINGERS = 100
+GRIDS = {
+    # 104 to 6400 um a diode at 8 um a finger; about 5 to 320 pF of 30 um units at tt. From
+    # 13 to 800 fingers the mean strip of the tables' device changes by under 3 %.
+    "sky130": Grid((0.15, 0.25, 0.5, 1.0, 2.0), (13, 25, 50, 75, 100, 150, 200, 300, 400, 800),
+                   (3, 6, 11, 17, 22, 33, 44, 66, 88, 133, 176), (1.0, 0.5, 0.25), TAPERS, 100),
+    # 8 to 128 um a diode at 8 um a finger; about 0.5 to 8 pF of 18.25 um units at tt.
+    "sg13g2": Grid((0.13, 0.25, 0.5, 1.0, 2.0), (1, 2, 3, 4, 6, 8, 12, 16), (1, 2, 3, 4, 6, 8, 12, 16),
+                   (1.0, 0.5), (TAPERS[0], TAPERS[1], TAPERS[3], TAPERS[4]), 4),
+}
+# The settle estimate that the pick must meet at every corner, us: on SG13G2 the settle
+# row (5 us) with half a microsecond of margin. SKY130 has no point that meets it.
+SETTLE_PICK_US = {"sg13g2": 4.5}
+KIT_TITLES = {"sky130": "SKY130", "sg13g2": "SG13G2"}
 MARGIN_V = 0.1
 FAILED = float("nan")
 
@@ -74,9 +91,12 @@ def stages_of(point: Point) -> list[Stage]:
     return [Stage(point.l_um, f, cu, su) for f, cu, su in zip(point.fingers, point.couple_units, point.store_units)]
 
 
-def drawable(point: Point, unit_w_um: float, couple_unit_um: float, store_unit_um: float) -> bool:
+def drawable(point: Point, unit_w_um: float, couple_unit_um: float, store_unit_um: float, kit: str) -> bool:
     """The drawn cell within MAX_SIDE_UM a side, as the design check counts it."""
-    return design_fits(Dickson(unit_w_um, "gate", couple_unit_um, store_unit_um, tuple(stages_of(point))))
+    try:
+        return design_fits(Dickson(unit_w_um, "gate", couple_unit_um, store_unit_um, tuple(stages_of(point))), kit)
+    except DesignError:
+        return False
 
 
 def tapered(first: int, ratio: float, stages: int) -> tuple[int, ...]:
@@ -84,13 +104,20 @@ def tapered(first: int, ratio: float, stages: int) -> tuple[int, ...]:
     return tuple(max(1, round(first * ratio ** k)) for k in range(stages))
 
 
-def grid(stages: int) -> list[Point]:
+def kit_grid(kit: str) -> Grid:
+    if kit not in GRIDS:
+        raise MapError(f"kit: no design map grid for {kit!r}")
+    return GRIDS[kit]
+
+
+def grid(stages: int, kit: str) -> list[Point]:
+    g = kit_grid(kit)
     points = []
-    for l in L_UM:
-        for name, c_ratio, w_ratio in TAPERS:
-            for share in STORE_SHARES:
-                for f in FINGERS:
-                    for u in UNITS:
+    for l in g.l_um:
+        for name, c_ratio, w_ratio in g.tapers:
+            for share in g.store_shares:
+                for f in g.fingers:
+                    for u in g.units:
                         couple = tapered(u, c_ratio, stages)
                         store = tuple(max(1, round(share * x)) for x in couple)
                         points.append(Point(l, name, share, tapered(f, w_ratio, stages), couple, store))
@@ -103,16 +130,21 @@ def c_eff_pf(point: Point, c_couple_unit: float, c_store_unit: float, cload: flo
 
 
 def areas_um2(point: Point, couple_unit_um: float, store_unit_um: float,
-              unit_w_um: float) -> tuple[float, float, float]:
+              unit_w_um: float, kit: str) -> tuple[float, float, float]:
     """The capacitors' units at the kit's drawn pitch, each diode's fingers at the plan's
     finger pitch by its p-well's height, and the bounding box of the plan's floorplan."""
+    g = plan.geometry(kit)
+
     def drawn(side: float) -> float:
-        return (side + plan.MIM_STEP_X_UM) * (side + plan.MIM_STEP_Y_UM)
+        return (side + g.mim_step_x_um) * (side + g.mim_step_y_um)
 
     cap = sum(point.couple_units) * drawn(couple_unit_um) + sum(point.store_units) * drawn(store_unit_um)
-    height = unit_w_um + 2 * plan.PWELL_EDGE_Y_UM
-    diode = sum(2 * f * plan.finger_pitch(point.l_um) * height for f in point.fingers)
-    cell = plan.floorplan(unit_w_um, couple_unit_um, store_unit_um, stages_of(point)).area_um2
+    height = unit_w_um + 2 * g.well_edge_y_um
+    diode = sum(2 * f * plan.finger_pitch(point.l_um, kit=kit) * height for f in point.fingers)
+    try:
+        cell = plan.floorplan(unit_w_um, couple_unit_um, store_unit_um, stages_of(point), kit=kit).area_um2
+    except plan.PlanError:
+        cell = FAILED
     return cap, diode, cell
 
 
@@ -124,7 +156,7 @@ def write_map_tables(design: Design, folder: Path, command: str, workers: int) -
     jobs = []
     for c in kits.corners(design.kit):
         jobs.append(("plates", c, None))
-        jobs += [("diode", c, l) for l in L_UM]
+        jobs += [("diode", c, l) for l in kit_grid(design.kit).l_um]
 
     def one(job):
         kind, corner, l = job
@@ -135,7 +167,7 @@ def write_map_tables(design: Design, folder: Path, command: str, workers: int) -
             text = json.dumps(iv.plates_table(design, corner, run, command), indent=1) + "\n"
             (folder / f"{name}.json").write_text(text)
         else:
-            text = iv.finger_table(design.kit, corner, l, design.dickson.unit_w_um, TABLE_FINGERS,
+            text = iv.finger_table(design.kit, corner, l, design.dickson.unit_w_um, kit_grid(design.kit).table_fingers,
                                    design.frequency_hz, run, command)
             (folder / f"{name}.csv").write_text(text)
 
@@ -147,12 +179,12 @@ def write_map_tables(design: Design, folder: Path, command: str, workers: int) -
 _TABLES: dict = {}
 
 
-def _load(folder: str, corners: list[kits.Corner]) -> dict:
+def _load(folder: str, corners: list[kits.Corner], lengths: tuple[float, ...]) -> dict:
     if folder not in _TABLES:
         tables = {}
         for c in corners:
             tables[c.name] = (integral.load_plates(Path(folder) / f"plates_{c.name}.json"),
-                              {l: integral.load_diode(Path(folder) / f"diode_{c.name}_L{l:g}.csv") for l in L_UM})
+                              {l: integral.load_diode(Path(folder) / f"diode_{c.name}_L{l:g}.csv") for l in lengths})
         _TABLES[folder] = tables
     return _TABLES[folder]
 
@@ -160,8 +192,11 @@ def _load(folder: str, corners: list[kits.Corner]) -> dict:
 _COEFFICIENTS: dict = {}
 
 
-def _coefficients(kit: str) -> dict:
-    """The kit's parasitic coefficients for the placement plan's wiring, read once a process."""
+def _coefficients(kit: str) -> dict | None:
+    """The kit's parasitic coefficients for the placement plan's wiring, read once a
+    process; None on a kit whose wiring the plan does not work out."""
+    if kit != plan.WIRED_KIT:
+        return None
     if kit not in _COEFFICIENTS:
         try:
             _COEFFICIENTS[kit] = plan.kit_coefficients(kit)
@@ -173,37 +208,41 @@ def _coefficients(kit: str) -> dict:
 def evaluate(point: Point, design: Design, folder: str, corners: list[kits.Corner]) -> Outcome:
     """The model's VOUT and the settle estimate at every corner; a point whose load pulls
     the output down (no DC solution) reads nan there."""
-    tables = _load(folder, corners)
+    tables = _load(folder, corners, kit_grid(design.kit).l_um)
     coefficients = _coefficients(design.kit)
     d = design.dickson
     vout, settle_us = {}, {}
     stages = stages_of(point)
-    wires = plan.stage_wiring(d.unit_w_um, d.couple_unit_um, d.store_unit_um, stages, coefficients)
+    if coefficients is None:
+        wires = [plan.NO_WIRING] * len(stages)
+    else:
+        wires = plan.stage_wiring(d.unit_w_um, d.couple_unit_um, d.store_unit_um, stages, coefficients)
     for c in corners:
         plates, diodes = tables[c.name]
         table = diodes[point.l_um]
         parts = []
         for s, wire in zip(stages, wires):
-            pwell = iv.planned_pwell(d.unit_w_um, s.l_um, s.fingers)
+            pwell = iv.planned_pwell(d.unit_w_um, s.l_um, s.fingers, design.kit)
             parts.append(integral.StageParts(table, s.fingers, s.couple_units * plates.c_couple_unit,
                                              s.store_units * plates.c_store_unit, pwell["area_um2"],
                                              pwell["perimeter_um"], wire))
         cload, iload = float(c.params["cload"]), float(c.params["iload"])
         try:
-            v = integral.solve(c.name, parts, plates, float(c.params["vrf"]), iload, cload=cload).vout
+            r, curve = integral.load_curve(c.name, parts, plates, float(c.params["vrf"]), iload,
+                                           settle.LOAD_MULTIPLES, cload=cload)
+            v = r.vout
         except iv.ModelError:
             v = FAILED
         vout[c.name] = v
-        if math.isnan(v) or v <= 0:
+        if math.isnan(v) or v <= 0 or len(curve) < 2:
             settle_us[c.name] = FAILED
         else:
-            c_eff = settle.c_eff([p.c_couple for p in parts], [p.c_store for p in parts], cload)
-            settle_us[c.name] = 1e6 * settle.estimate(c_eff, v, iload, settle.tail_a(len(parts), c.temp))
+            settle_us[c.name] = 1e6 * settle.at_corner_pump(c.name, r, curve, cload, iload).t
     tt_plates = tables[corners[0].name][0]
-    cap, diode, cell = areas_um2(point, d.couple_unit_um, d.store_unit_um, d.unit_w_um)
+    cap, diode, cell = areas_um2(point, d.couple_unit_um, d.store_unit_um, d.unit_w_um, design.kit)
     return Outcome(point, vout, settle_us, c_eff_pf(point, tt_plates.c_couple_unit, tt_plates.c_store_unit,
                                                    float(corners[0].params["cload"])), cap, diode, cell,
-                   drawable(point, d.unit_w_um, d.couple_unit_um, d.store_unit_um))
+                   drawable(point, d.unit_w_um, d.couple_unit_um, d.store_unit_um, design.kit))
 
 
 def _evaluate_all(args) -> list[Outcome]:
@@ -217,7 +256,7 @@ def run_map(design: Design, folder: Path, workers: int) -> list[Outcome]:
         missing = [k for k in ("vrf", "iload", "cload") if not isinstance(c.params.get(k), (int, float))]
         if missing:
             raise MapError(f"corner {c.name} of {kits.limits_file(design.kit)} gives no {missing[0]}")
-    points = grid(design.n)
+    points = grid(design.n, design.kit)
     chunks = [points[k::workers] for k in range(workers)]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(_evaluate_all, [(chunk, design, str(folder), corners) for chunk in chunks]))
@@ -244,10 +283,14 @@ def meets(o: Outcome, target: float, margin: float = MARGIN_V) -> bool:
     return not math.isnan(least) and least >= target + margin
 
 
-def pick(outcomes: list[Outcome], target: float, margin: float = MARGIN_V) -> Outcome | None:
+def pick(outcomes: list[Outcome], target: float, margin: float = MARGIN_V,
+         settle_max_us: float | None = None) -> Outcome | None:
     """Among the drawable points whose VOUT meets the target with the margin at every
-    corner, the least C_eff, then the least area; None when no point does."""
-    good = [o for o in outcomes if o.drawable and meets(o, target, margin)]
+    corner (and, with settle_max_us, whose settle estimate is within it at every corner),
+    the least C_eff, then the least area; None when no point does."""
+    good = [o for o in outcomes if o.drawable and meets(o, target, margin)
+            and (settle_max_us is None or all(not math.isnan(t) and t <= settle_max_us
+                                              for t in o.settle_us.values()))]
     if not good:
         return None
     return min(good, key=lambda o: (round(o.c_eff_pf, 6), round(o.area_um2, 3)))
@@ -288,17 +331,23 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
     """The map as Markdown: the best point of each length, taper and storage share, the
     slow-corner grids of the uniform points, and the point picked."""
     corners = list(outcomes[0].vout)
-    slow = min(corners, key=lambda c: min((o.vout[c] for o in outcomes if not math.isnan(o.vout[c])), default=0))
+    g = kit_grid(design.kit)
+    settle_pick = SETTLE_PICK_US.get(design.kit)
+    # The slow corner: the least median VOUT over the points that hold a DC solution at every corner.
+    solved = [o for o in outcomes if not math.isnan(o.least_vout())]
+    slow = min(corners, key=lambda c: float(np.median([o.vout[c] for o in solved])) if solved else 0.0)
     head = ["| L (um) | taper | store share | fingers | couple units | store units | C_eff (pF) | "
             + " | ".join(f"VOUT {c} (V)" for c in corners) + " | "
             + " | ".join(f"settle {c} (us)" for c in corners) + " | caps (1000 um2) | diodes (1000 um2) | cell (1000 um2) |",
             "|" + "---|" * (10 + 2 * len(corners))]
     out = [
-        "# Design map of the SKY130 multiplier",
+        f"# Design map of the {KIT_TITLES.get(design.kit, design.kit)} multiplier",
         "",
         f"Generated by `{command}` (`discus_pump/models/designmap.py`); do not edit.",
         "",
-        f"The integral model (`doc/models.md`) and the settle estimate (`discus_pump/models/settle.py`) at "
+        f"The integral model (`doc/models.md`) and the settle estimate (`discus_pump/models/settle.py`: the pump's "
+        f"own tail from the model's output at {', '.join(f'{k:g}' for k in settle.LOAD_MULTIPLES)} times the load, "
+        f"into C_eff with the diodes and p-wells) at "
         f"{', '.join(corners)}, for {design.n} stages at V_a = {design.amplitude_v:g} V and "
         f"{design.load_a * 1e6:g} uA. Each point is drawable by its counts, as the design check counts them: fingers of "
         f"{design.dickson.unit_w_um:g} um, capacitor units of {design.dickson.couple_unit_um:g} um. "
@@ -309,9 +358,9 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
         f"kit's drawn pitch, the diodes' fingers by the p-well's height, and the bounding box of the cell that "
         f"the placement plan lays out (`discus_pump/layout/plan.py`), which breaks a tie in C_eff.",
         "",
-        f"Grid: L {', '.join(f'{l:g}' for l in L_UM)} um; fingers {', '.join(map(str, FINGERS))}; "
-        f"coupling units {', '.join(map(str, UNITS))}; store shares {', '.join(f'{s:g}' for s in STORE_SHARES)}; "
-        f"tapers {', '.join(name for name, *_ in TAPERS)}; {len(outcomes)} points.",
+        f"Grid: L {', '.join(f'{l:g}' for l in g.l_um)} um; fingers {', '.join(map(str, g.fingers))}; "
+        f"coupling units {', '.join(map(str, g.units))}; store shares {', '.join(f'{s:g}' for s in g.store_shares)}; "
+        f"tapers {', '.join(name for name, *_ in g.tapers)}; {len(outcomes)} points.",
         "",
         f"## The least C_eff that reaches {target + margin:g} V at every corner",
         "",
@@ -333,28 +382,32 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
                        f"at {slow} |" + " |" * (6 + 2 * len(corners)))
             continue
         out.append(_row(best if best is not None else max(held, key=lambda o: o.vout[slow]), corners))
-    for l in L_UM:
+    for l in g.l_um:
         uniform = {(o.point.fingers[0], o.point.couple_units[0]): o for o in outcomes
                    if o.point.l_um == l and o.point.taper == "uniform" and o.point.store_share == 1.0}
         out += ["", f"## L = {l:g} um, uniform, store = couple: VOUT at {slow} (V) / settle at {slow} (us)", "",
-                "| fingers \\ units | " + " | ".join(str(u) for u in UNITS) + " |",
-                "|" + "---|" * (len(UNITS) + 1)]
-        for f in FINGERS:
+                "| fingers \\ units | " + " | ".join(str(u) for u in g.units) + " |",
+                "|" + "---|" * (len(g.units) + 1)]
+        for f in g.fingers:
             cells = []
-            for u in UNITS:
+            for u in g.units:
                 o = uniform[(f, u)]
                 mark = "" if o.drawable else "*"
                 cells.append(f"{_v(o.vout[slow])} / {_v(o.settle_us[slow], 0)}{mark}")
             out.append(f"| {f} | " + " | ".join(cells) + " |")
         out.append("")
-        out.append(f"C_eff by units: {', '.join(f'{u}: {uniform[(FINGERS[0], u)].c_eff_pf:.0f} pF' for u in UNITS)}. "
+        out.append(f"C_eff by units: {', '.join(f'{u}: {uniform[(g.fingers[0], u)].c_eff_pf:.0f} pF' for u in g.units)}. "
                    "A star marks a point too large to draw.")
-    chosen = pick(outcomes, target, margin)
+    chosen = pick(outcomes, target, margin, settle_pick)
     both = [o for o in outcomes if o.drawable and meets(o, target, 0.0)
             and all(not math.isnan(s) and s <= t_max_us for s in o.settle_us.values())]
     out += ["", "## The point picked", ""]
+    if settle_pick is not None:
+        out += [f"On this kit the pick must also hold its settle estimate within {settle_pick:g} us at every "
+                f"corner; its cold-start transient judges that margin (doc/attempts_{design.kit}.md).", ""]
     if chosen is None:
-        out.append(f"No drawable point reaches {target + margin:g} V at every corner.")
+        out.append(f"No drawable point reaches {target + margin:g} V at every corner"
+                   + (f" within {settle_pick:g} us." if settle_pick is not None else "."))
     else:
         out += [*head, _row(chosen, corners), ""]
     out.append(f"Points that meet both {target:g} V and {t_max_us:g} us at every corner: {len(both)}.")
@@ -362,8 +415,8 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
     allowed = 1e12 * settle.allowed_c_eff(t_max_us * 1e-6, target, float(slow_corner.params["iload"]),
                                           settle.tail_a(design.n, slow_corner.temp))
     lean = [o for o in outcomes if o.drawable and o.c_eff_pf <= allowed and not math.isnan(o.vout[slow])]
-    out += ["", f"At {slow} the settle estimate allows C_eff up to {allowed:.1f} pF for {t_max_us:g} us at "
-            f"VOUT = {target:g} V."]
+    out += ["", f"At {slow} the eq. 12 tail (a = 2N n V_T, n = {settle.SLOPE:g}) allows C_eff up to "
+            f"{allowed:.1f} pF for {t_max_us:g} us at VOUT = {target:g} V."]
     if lean:
         best = max(lean, key=lambda o: o.vout[slow])
         out += [f"Of the drawable points within it, the highest VOUT at {slow} is {_v(best.vout[slow])} V:", "",
@@ -371,7 +424,7 @@ def report(outcomes: list[Outcome], design: Design, command: str, target: float,
     else:
         out.append(f"No drawable point within it holds a DC solution at {slow}.")
     if chosen is not None:
-        out += ["", f"C_eff that the settle estimate allows for {t_max_us:g} us at the picked point's VOUT: "
+        out += ["", f"C_eff that the eq. 12 tail allows for {t_max_us:g} us at the picked point's VOUT: "
                 + ", ".join(f"{c} {allowed_pf(chosen, c, t_max_us, design):.1f} pF" for c in corners)
                 + f", against its {chosen.c_eff_pf:.0f} pF."]
     return "\n".join(out) + "\n"
@@ -381,6 +434,8 @@ def allowed_pf(o: Outcome, corner: str, t_max_us: float, design: Design) -> floa
     c = next(c for c in kits.corners(design.kit) if c.name == corner)
     a = settle.tail_a(len(o.point.fingers), c.temp)
     return 1e12 * settle.allowed_c_eff(t_max_us * 1e-6, o.vout[corner], float(c.params["iload"]), a)
+
+
 def settle_limit(kit: str) -> float:
     """The settle row's largest value in the kit's specification, us."""
     path = kits.limits_file(kit)

@@ -74,13 +74,15 @@ class Plates:
     c_area: np.ndarray
     c_perimeter: np.ndarray
     source: str
+    perimeter_less_um: float = 0.0   # the kit's model counts the p-well's perimeter less this
 
     def well(self, area_um2: float, perimeter_um: float, reverse_v: float) -> float:
         if not self.reverse[0] <= reverse_v <= self.reverse[-1]:
             raise ModelError(f"{self.source}: a p-well reverse bias of {reverse_v:.4f} V lies outside the table's "
                              f"{self.reverse[0]:.3f} to {self.reverse[-1]:.3f} V")
         return float(area_um2 * np.interp(reverse_v, self.reverse, self.c_area)
-                     + perimeter_um * np.interp(reverse_v, self.reverse, self.c_perimeter))
+                     + max(perimeter_um - self.perimeter_less_um, 0.0)
+                     * np.interp(reverse_v, self.reverse, self.c_perimeter))
 
 
 @dataclass(frozen=True)
@@ -182,19 +184,20 @@ def load_plates(path: Path) -> Plates:
         reverse = np.array(data["well_reverse_V"], dtype=float)
         area = np.array(data["well_c_area_F_per_um2"], dtype=float)
         perimeter = np.array(data["well_c_perimeter_F_per_um"], dtype=float)
+        less = float(data["well_perimeter_less_um"])
     except (KeyError, TypeError, ValueError):
-        raise ModelError(f"{path}: needs c_couple_unit_F, c_store_unit_F and the well's reverse_V, "
-                         "c_area and c_perimeter lists") from None
+        raise ModelError(f"{path}: needs c_couple_unit_F, c_store_unit_F, the well's reverse_V, "
+                         "c_area and c_perimeter lists and its perimeter_less_um") from None
     if not (len(reverse) == len(area) == len(perimeter) >= 2):
         raise ModelError(f"{path}: the well lists differ in length or hold fewer than 2 points")
-    if not all(np.all(np.isfinite(x)) for x in (reverse, area, perimeter)) or not (math.isfinite(couple)
-                                                                                    and math.isfinite(store)):
+    if not all(np.all(np.isfinite(x)) for x in (reverse, area, perimeter)) or not (
+            math.isfinite(couple) and math.isfinite(store) and math.isfinite(less) and less >= 0):
         raise ModelError(f"{path}: a value is not finite")
     if np.any(np.diff(reverse) <= 0):
         raise ModelError(f"{path}: the reverse biases do not rise")
     if couple <= 0 or store <= 0 or np.any(area <= 0) or np.any(perimeter <= 0):
         raise ModelError(f"{path}: a capacitance is not positive")
-    return Plates(couple, store, reverse, area, perimeter, str(path))
+    return Plates(couple, store, reverse, area, perimeter, str(path), less)
 
 
 def load_pwells(path: Path, stages: int) -> tuple[list[dict], str]:
@@ -347,3 +350,21 @@ def least_vout(results: list[Result]) -> Result:
     if not results:
         raise ModelError("no corner was modelled")
     return min(results, key=lambda r: r.vout)
+
+
+def load_curve(corner: str, parts: list[StageParts], plates: Plates | None, v_a: float, i_out: float,
+               multiples: tuple[float, ...], cload: float = 0.0) -> tuple[Result, list[tuple[float, float]]]:
+    """The model at i_out, and the (current, VOUT) points at each multiple of i_out: the
+    output that the pump holds while it delivers that current. A multiple that the pump
+    can't carry ends the curve there."""
+    first = solve(corner, parts, plates, v_a, i_out, cload=cload)
+    curve = [(i_out, first.vout)]
+    for k in multiples:
+        if k == 1.0:
+            continue
+        try:
+            r = solve(corner, parts, plates, v_a, i_out * k, cload=cload)
+        except ModelError:
+            break
+        curve.append((i_out * k, r.vout))
+    return first, curve

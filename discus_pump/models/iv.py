@@ -36,11 +36,27 @@ class ModelError(Exception):
 def diode_line(kit: str, name: str, anode: str, cathode: str, l_um: float, unit_w_um: float,
                diffusion_fingers: int, m: int = 1) -> str:
     """One diode-connected device: drain and gate on the anode, source on the cathode,
-    the body on the anode in its isolated p-well. Each finger carries the drawn diffusion
-    of a device of `diffusion_fingers` fingers."""
+    the body on the anode in its isolated p-well. On SKY130 each finger carries the drawn
+    diffusion of a device of `diffusion_fingers` fingers; on SG13G2 the device is one of
+    that many fingers, whose diffusion the kit's subcircuit works out."""
+    if kits.DIODE_FINGERS[kit] == "ng":
+        f = diffusion_fingers
+        return (f"{name} {anode} {anode} {cathode} {anode} {kits.DIODE[kit]} "
+                f"w={unit_w_um * f:.6g}u l={l_um:.6g}u ng={f} m={m}")
     geometry = " ".join(f"{k}={v:.6g}" for k, v in kits.finger_diffusion(unit_w_um, diffusion_fingers).items())
     return (f"{name} {anode} {anode} {cathode} {anode} {kits.DIODE[kit]} "
             f"L={l_um:.6g} W={unit_w_um:.6g} nf=1 m={m} {geometry}")
+
+
+def fingers_in_line(kit: str, diffusion_fingers: int) -> int:
+    """The fingers that diode_line's device holds, by which its table is divided."""
+    return diffusion_fingers if kits.DIODE_FINGERS[kit] == "ng" else 1
+
+
+def capacitor_line(kit: str, name: str, plus: str, minus: str, side_um: float, units: int = 1) -> str:
+    """A capacitor of `units` square units of side_um."""
+    w, l, suffix = kits.CAPACITOR_SIZE[kit]
+    return f"{name} {plus} {minus} {kits.CAPACITOR[kit]} {w}={side_um:.6g}{suffix} {l}={side_um:.6g}{suffix} m={units}"
 
 
 def body_on_anode(design: Design) -> None:
@@ -49,9 +65,12 @@ def body_on_anode(design: Design) -> None:
                          "on its anode; with the body on VSS the I-V of each stage differs, which it does not model")
 
 
-def planned_pwell(unit_w_um: float, l_um: float, fingers: int) -> dict[str, float]:
+def planned_pwell(unit_w_um: float, l_um: float, fingers: int, kit: str) -> dict[str, float]:
     """The outline of one diode's p-well before any layout, from the placement plan."""
-    well = plan.pwell(unit_w_um, l_um, fingers)
+    try:
+        well = plan.pwell(unit_w_um, l_um, fingers, kit=kit)
+    except plan.PlanError as e:
+        raise ModelError(str(e)) from None
     return {"area_um2": well["area_um2"], "perimeter_um": well["perimeter_um"]}
 
 
@@ -60,7 +79,7 @@ def upper_pwells(design: Design, wells_path: Path | None) -> list[dict]:
     layout's wells file exists, else the plan's outline."""
     d = design.dickson
     if wells_path is None or not wells_path.is_file():
-        return [{"source": "planned outline (no layout yet)", **planned_pwell(d.unit_w_um, s.l_um, s.fingers)}
+        return [{"source": "planned outline (no layout yet)", **planned_pwell(d.unit_w_um, s.l_um, s.fingers, design.kit)}
                 for s in d.stages]
     try:
         wells = wellbench.load_wells(wells_path)
@@ -80,7 +99,7 @@ def upper_pwells(design: Design, wells_path: Path | None) -> list[dict]:
 # DECKS
 def well_lines(corner: kits.Corner) -> list[str]:
     try:
-        return wellbench.kit_lines(kits.pdk_root(), corner.process)
+        return wellbench.kit_lines(kits.pdk_root(), corner.process, "sky130")
     except wellbench.WellError as e:
         raise ModelError(str(e)) from None
 
@@ -94,6 +113,7 @@ def finger_deck(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, di
     """One finger, cathode on ground: its DC current over the sweep, then its
     capacitance at the carrier at every point of the same sweep."""
     omega = 2 * math.pi * frequency_hz
+    per = fingers_in_line(kit, diffusion_fingers)
     return "\n".join([
         f"* I-V and capacitance of one finger of the {kit} pump diode at {corner.name}",
         *kits.corner_lines(kit, corner),
@@ -102,11 +122,12 @@ def finger_deck(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, di
         ".control",
         "set num_threads=1",
         f"dc Va {V_FIRST} {V_LAST} {V_STEP}",
-        "wrdata iv.txt -i(Va)",
+        f"let ia = -i(Va) / {per}",
+        "wrdata iv.txt ia",
         "foreach v " + " ".join(f"{v:.4f}" for v in _sweep(V_FIRST, V_LAST, V_STEP)),
         "  alter Va dc = $v",
         f"  ac lin 1 {frequency_hz:.6g} {frequency_hz:.6g}",
-        f"  let c = -imag(i(Va)) / {omega:.9g}",
+        f"  let c = -imag(i(Va)) / {omega:.9g} / {per}",
         "  echo cap $v $&c",
         "end",
         "quit",
@@ -115,25 +136,61 @@ def finger_deck(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, di
     ]) + "\n"
 
 
+# An isolbox junction as SG13G2's dpwdnw subcircuit models it: the inner p-well of an
+# outer box l x w is (l - 2.1) x (w - 2.1) um. Two boxes give the area and the perimeter
+# coefficients.
+ISOLBOX_PROBES_UM = ((102.1, 102.1), (1002.1, 3.1))
+
+
+def isolbox_inner(l_um: float, w_um: float, kit: str) -> tuple[float, float]:
+    """The inner p-well's area and perimeter of an isolbox of outer size l x w, um2 and um."""
+    ring = 2 * plan.geometry(kit).ring_um
+    if l_um <= ring or w_um <= ring:
+        raise ModelError(f"an isolbox of {l_um:g} x {w_um:g} um holds no p-well inside its ring")
+    return (l_um - ring) * (w_um - ring), 2 * (l_um + w_um) - 4 * ring
+
+
+def well_probes(kit: str, corner: kits.Corner, omega: float) -> tuple[list[str], list[str]]:
+    """The p-well probes of a kit and the lets that give c_area and c_perimeter from them."""
+    if plan.geometry(kit).ring_um:
+        (la, wa), (lb, wb) = ISOLBOX_PROBES_UM
+        area_a, perimeter_a = isolbox_inner(la, wa, kit)
+        area_b, perimeter_b = isolbox_inner(lb, wb, kit)
+        pa = perimeter_a - kits.WELL_PERIMETER_LESS_UM[kit]
+        pb = perimeter_b - kits.WELL_PERIMETER_LESS_UM[kit]
+        det = area_a * pb - area_b * pa
+        probes = [f"XPA pa n {wellbench.DPWDNW} l={la:g}u w={wa:g}u", f"XPB pb n {wellbench.DPWDNW} l={lb:g}u w={wb:g}u"]
+        lets = [f"  let c_a = -imag(i(Vpa)) / {omega:.9g}",
+                f"  let c_b = -imag(i(Vpb)) / {omega:.9g}",
+                f"  let c_area = (c_a * {pb:.6g} - c_b * {pa:.6g}) / {det:.9g}",
+                f"  let c_perimeter = (c_b * {area_a:.6g} - c_a * {area_b:.6g}) / {det:.9g}"]
+        return probes, lets
+    probes = [*well_lines(corner),
+              f"DA pa n {wellbench.PW2DN} area={PROBE_AREA_UM2:g} pj=0",
+              f"DB pb n {wellbench.PW2DN} area={PROBE_TINY:g} pj={PROBE_PERIMETER_UM:g}"]
+    lets = [f"  let c_area = -imag(i(Vpa)) / {omega:.9g} / {PROBE_AREA_UM2:g}",
+            f"  let c_perimeter = -imag(i(Vpb)) / {omega:.9g} / {PROBE_PERIMETER_UM:g}"]
+    return probes, lets
+
+
 def plates_deck(design: Design, corner: kits.Corner) -> str:
     """One unit of each capacitor at the carrier, and the p-well junction by area and
     by perimeter over its reverse bias."""
     d = design.dickson
     omega = 2 * math.pi * design.frequency_hz
     f = f"{design.frequency_hz:.6g}"
+    probes, lets = well_probes(design.kit, corner, omega)
     return "\n".join([
         f"* capacitor units and p-well junction of the {design.kit} pump at {corner.name}",
         *kits.corner_lines(design.kit, corner),
-        *well_lines(corner),
         "Vcc cc 0 DC 0 AC 1",
-        f"XCC cc 0 {kits.CAPACITOR[design.kit]} W={d.couple_unit_um:.6g} L={d.couple_unit_um:.6g} m=1",
+        capacitor_line(design.kit, "XCC", "cc", "0", d.couple_unit_um),
         "Vcs cs 0 DC 0 AC 1",
-        f"XCS cs 0 {kits.CAPACITOR[design.kit]} W={d.store_unit_um:.6g} L={d.store_unit_um:.6g} m=1",
+        capacitor_line(design.kit, "XCS", "cs", "0", d.store_unit_um),
         "Vpa pa 0 DC 0 AC 1",
-        "Vpp pp 0 DC 0 AC 1",
+        "Vpb pb 0 DC 0 AC 1",
         "Vn n 0 0",
-        f"DA pa n {wellbench.PW2DN} area={PROBE_AREA_UM2:g} pj=0",
-        f"DP pp n {wellbench.PW2DN} area={PROBE_TINY:g} pj={PROBE_PERIMETER_UM:g}",
+        *probes,
         ".control",
         "set num_threads=1",
         f"ac lin 1 {f} {f}",
@@ -144,8 +201,7 @@ def plates_deck(design: Design, corner: kits.Corner) -> str:
         "foreach vr " + " ".join(f"{v:.4f}" for v in _sweep(WELL_FIRST, WELL_LAST, WELL_STEP)),
         "  alter Vn dc = $vr",
         f"  ac lin 1 {f} {f}",
-        f"  let c_area = -imag(i(Vpa)) / {omega:.9g} / {PROBE_AREA_UM2:g}",
-        f"  let c_perimeter = -imag(i(Vpp)) / {omega:.9g} / {PROBE_PERIMETER_UM:g}",
+        *lets,
         "  echo well $vr $&c_area $&c_perimeter",
         "end",
         "quit",
@@ -155,10 +211,13 @@ def plates_deck(design: Design, corner: kits.Corner) -> str:
 
 
 # RUNS
-def run_deck(deck: str, folder: Path) -> str:
-    """Runs a deck in its own folder, one thread; returns its output."""
+def run_deck(deck: str, folder: Path, kit: str) -> str:
+    """Runs a deck in its own folder, one thread, with the kit's start-up lines; returns
+    its output."""
     try:
-        return ngspice.run(deck, folder)
+        return ngspice.run(deck, folder, kits.ngspice_init(kit))
+    except kits.KitError as e:
+        raise ModelError(str(e)) from None
     except ngspice.NgspiceFailed as e:
         raise ModelError(str(e)) from None
 
@@ -187,7 +246,7 @@ def finger_table(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, d
                  frequency_hz: float, folder: Path, command: str) -> str:
     """The table of one finger as CSV text: anode current, capacitance at the carrier,
     and charge, over the sweep."""
-    out = run_deck(finger_deck(kit, corner, l_um, unit_w_um, diffusion_fingers, frequency_hz), folder)
+    out = run_deck(finger_deck(kit, corner, l_um, unit_w_um, diffusion_fingers, frequency_hz), folder, kit)
     path = folder / "iv.txt"
     try:
         text = path.read_text()
@@ -225,7 +284,9 @@ def finger_table(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, d
     head = [f"# made by: {command}",
             f"# corner: {corner.name} (process {corner.process}, {corner.temp:g} C)",
             f"# device: {kits.DIODE[kit]} W={unit_w_um:g} L={l_um:g}, one finger with the drawn diffusion of "
-            f"{diffusion_fingers} fingers, body on the anode",
+            f"{diffusion_fingers} fingers, body on the anode"
+            + (f" (a device of {diffusion_fingers} fingers, divided by them)" if fingers_in_line(kit, diffusion_fingers) > 1
+               else ""),
             f"# c_a_F at {frequency_hz:g} Hz; q_a_C its running integral from {V_FIRST:g} V",
             "v_ak_V,i_a_A,c_a_F,q_a_C"]
     rows = [f"{a:.6f},{b:.6e},{x:.6e},{y:.6e}" for a, b, x, y in zip(v, i, c, q)]
@@ -233,7 +294,7 @@ def finger_table(kit: str, corner: kits.Corner, l_um: float, unit_w_um: float, d
 
 
 def plates_table(design: Design, corner: kits.Corner, folder: Path, command: str) -> dict:
-    out = run_deck(plates_deck(design, corner), folder)
+    out = run_deck(plates_deck(design, corner), folder, design.kit)
     plates: dict[str, float] = {}
     reverse, area, perimeter = [], [], []
     for line in out.splitlines():
@@ -256,7 +317,8 @@ def plates_table(design: Design, corner: kits.Corner, folder: Path, command: str
     # The sizes of every stage, so that the model refuses another design on these tables.
     return {"made_by": command, "corner": corner.name, "frequency_hz": design.frequency_hz,
             "couple_unit_um": d.couple_unit_um, "store_unit_um": d.store_unit_um, **plates,
-            "well_reverse_V": reverse, "well_c_area_F_per_um2": area, "well_c_perimeter_F_per_um": perimeter,
+            "well_perimeter_less_um": kits.WELL_PERIMETER_LESS_UM[design.kit], "well_reverse_V": reverse,
+            "well_c_area_F_per_um2": area, "well_c_perimeter_F_per_um": perimeter,
             "dickson": dataclasses.asdict(d)}
 
 

@@ -1,4 +1,5 @@
-"""The settle estimate of the multiplier's start-up tail, from a cold start to the 10 % band."""
+"""The settle estimate of the multiplier's start-up tail, from a cold start to the 10 % band:
+the eq. 12 tail with a = 2N n V_T, and the pump's own tail from the integral model."""
 from __future__ import annotations
 
 import math
@@ -6,6 +7,7 @@ import numbers
 from collections.abc import Sequence
 from dataclasses import dataclass
 
+import numpy as np
 from scipy.integrate import quad
 
 BOLTZMANN = 1.380649e-23      # J/K
@@ -127,9 +129,68 @@ def allowed_c_eff(t_max: float, v_f: float, iload: float, a: float) -> float:
     return t_max / per_farad
 
 
-def at_corner(corner: str, temp_c: float, couple: Sequence[float], store: Sequence[float], cload: float,
-              v_f: float, iload: float, n: float = SLOPE) -> Settle:
-    """The estimate of one corner, with a taken from the number of stages and the temperature."""
-    c = c_eff(couple, store, cload)
-    a = tail_a(len(couple), temp_c, n)
-    return Settle(corner, c, v_f, iload, a, estimate(c, v_f, iload, a))
+# THE PUMP'S OWN TAIL
+# The load multiples at which the integral model gives the output that the pump holds
+# while it delivers that current: its net charging current at each output voltage.
+LOAD_MULTIPLES = (1.0, 1.25, 1.6, 2.0, 3.0, 5.0, 10.0, 30.0, 100.0)
+INTEGRATION_POINTS = 4001
+
+
+def c_eff_pump(couple: Sequence[float], store: Sequence[float], diodes_a: Sequence[float],
+               diodes_b: Sequence[float], wells: Sequence[float], cload: float) -> float:
+    """C_eff with every capacitance of the pump weighted by the square of the share of
+    VOUT that it changes by: the capacitors to RF and VSS by (i/2N)², each diode across
+    its two nodes by (1/2N)², each upper p-well between its middle node and VOUT by
+    (1 - i/2N)², and cload by 1. Node 2k-1 is stage k's middle node, node 2k its output."""
+    stages = len(couple)
+    if stages == 0 or not all(len(x) == stages for x in (store, diodes_a, diodes_b, wells)):
+        raise ValueError("couple, store, diodes_a, diodes_b and wells: must hold one capacitance a stage each")
+    nodes = 2 * stages
+    total = _capacitance("cload", cload)
+    for k in range(1, stages + 1):
+        middle, output = (2 * k - 1) / nodes, 2 * k / nodes
+        total += _capacitance(f"couple[{k - 1}]", couple[k - 1]) * middle ** 2
+        total += _capacitance(f"store[{k - 1}]", store[k - 1]) * output ** 2
+        total += (_capacitance(f"diodes_a[{k - 1}]", diodes_a[k - 1])
+                  + _capacitance(f"diodes_b[{k - 1}]", diodes_b[k - 1])) / nodes ** 2
+        total += _capacitance(f"wells[{k - 1}]", wells[k - 1]) * (1 - middle) ** 2
+    return total
+
+
+def estimate_curve(c_eff: float, iload: float, curve: Sequence[tuple[float, float]]) -> float:
+    """Seconds from V = 0 to (1 - BAND)·V_f, where V_f is the output at iload, with
+    dt = C_eff·dV / (I(V) - iload) and I(V) the current that the pump delivers at output V,
+    interpolated in ln I between the (current, output) points of `curve` and carried on
+    exponentially below the lowest output."""
+    c_eff, iload = _positive("c_eff", c_eff), _positive("iload", iload)
+    points = sorted((_positive("current", i), _number("vout", v)) for i, v in curve)
+    if len(points) < 2 or points[0][0] != iload:
+        raise ValueError("curve: needs at least two points, the first at iload")
+    volts = [v for _, v in points][::-1]
+    logs = [math.log(i / iload) for i, _ in points][::-1]
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise ValueError("curve: the output must fall as the current rises")
+    v_f = volts[-1]
+    if v_f <= 0:
+        raise ValueError(f"curve: the output at iload is {v_f!r} V, not above 0")
+    top = (1 - BAND) * v_f
+    slope = (logs[1] - logs[0]) / (volts[1] - volts[0])
+
+    def seconds_per_volt(v: float) -> float:
+        x = logs[0] + slope * (v - volts[0]) if v < volts[0] else float(np.interp(v, volts, logs))
+        return c_eff / (iload * math.expm1(x))
+
+    grid = np.linspace(0.0, top, INTEGRATION_POINTS)
+    return float(np.trapezoid([seconds_per_volt(v) for v in grid], grid))
+
+
+def at_corner_pump(corner: str, result, curve: Sequence[tuple[float, float]], cload: float,
+                   iload: float) -> Settle:
+    """The estimate of one corner from the integral model's result at iload (its stages'
+    capacitors, diodes and p-wells) and its load curve; a is the curve's slope -dV/d ln I
+    at iload."""
+    c = c_eff_pump([s.c_couple for s in result.stages], [s.c_store for s in result.stages],
+                   [s.c_a for s in result.stages], [s.c_b for s in result.stages],
+                   [s.c_well for s in result.stages], cload)
+    (i0, v0), (i1, v1) = sorted(curve)[:2]
+    return Settle(corner, c, v0, iload, (v0 - v1) / math.log(i1 / i0), estimate_curve(c, iload, curve))

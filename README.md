@@ -17,8 +17,13 @@ specification is `signoff/frontend_KIT.limits.toml`.
   `build/signoff/`.
 - `make test`: the test command (pytest); `.ci/run` calls it.
 
-While designing, `make map` writes the design map over L, W and C by stage
-(`doc/design_map_sky130.md`, a few minutes on all cores), and
+`make run KIT=sg13g2` builds `designs/frontend_sg13g2.toml` into
+`build/sg13g2/` in a few seconds: the model's tables and the netlists, with
+the placement plan's isolboxes for the pump bench (`benches/dickson_wells.json`),
+because SG13G2 has no layout generator yet.
+
+While designing, `make map KIT=...` writes the design map over L, W and C by
+stage (`doc/design_map_KIT.md`, minutes on all cores), and
 `.venv/bin/python -m discus_pump.dccheck DESIGN --corner C --start V --tstop-us T`
 (after `make setup`) checks a point's DC output by schematic transients from
 precharged starts (`doc/models.md`). `make fault-vout` runs the diode short's
@@ -35,7 +40,7 @@ input keeps to a range:
 |---|---|---|
 | `frequency_hz` | 300 MHz to 3 GHz | the UHF band, for which the thesis's models and the kit's quasi-static device models are meant |
 | `amplitude_v` | above wake_v / 2N | even ideal diodes with no load give at most 2N times the amplitude, so the comparator could never wake |
-| `amplitude_v` | at most 0.9 V on SKY130 | each diode's reverse peak is about twice the amplitude, and nfet_01v8_lvt is rated 1.8 V |
+| `amplitude_v` | at most 0.9 V on SKY130, 0.6 V on SG13G2 | each diode's reverse peak is about twice the amplitude, and nfet_01v8_lvt is rated 1.8 V, sg13_lv_nmos 1.2 V |
 | `load_a` | at most 2·amplitude_v·frequency_hz·C of the least coupling capacitor | the most charge that capacitor moves each period with ideal diodes, and the load's charge passes every stage |
 | `amplitude_v` | at most 5 V / 2N on SKY130, with a `[wake_comp]` table | with no load the output tends to 2N times the amplitude, and the comparator's input pair (nfet_05v0_nvt) has a 5 V gate |
 
@@ -44,10 +49,13 @@ value for every stage or a list of one a stage; a list of the wrong length, or
 a value under the kit's least L or W, is refused naming the key. A drawn cell
 may take 4 mm on a side. The design check counts the cell as the generator
 draws it, through the placement plan: the 2N diodes in one row, and each
-capacitor a near-square array of its units at the kit's drawn pitch (33.06 um
-across and 31.6 um along a column for a 30 um unit), coupling capacitors on
-one side of the row and storage capacitors on the other. A count that takes a
-side past 4 mm is refused, naming the key and the largest count that fits.
+capacitor a near-square array of its units at the kit's drawn pitch (on SKY130
+33.06 um across and 31.6 um along a column for a 30 um unit; on SG13G2 the
+unit's side and 1.8 um), coupling capacitors on one side of the row and
+storage capacitors on the other. A count that takes a side past 4 mm is
+refused, naming the key and the largest count that fits, and a capacitor that
+no array within an aspect ratio of 2 can hold is refused too. A unit's side
+is 2 to 30 um on SKY130 and 1.14 to 75 um on SG13G2 (rules Mim_a and Mim_g).
 
 The `[wake_comp]` table gives each comparator device as a unit of `w_um` by
 `l_um` with its count of `units` a side, and the bias's unit counts. A unit
@@ -60,7 +68,14 @@ draws one mismatch sample an instance.
   nfet_01v8_lvt diodes and cap_mim_m3_1 capacitors, each stage at its own
   sizes, no ideal element. A kit
   without a folder of its own under `templates/cells/` has no cells yet, so a
-  design naming it (SG13G2 today) is refused by `kit`.
+  design naming it is refused by `kit`.
+- `templates/cells/sg13g2/dickson.spice.j2`: the same multiplier with
+  sg13_lv_nmos diodes (one device of the stage's fingers, `ng`), each but the
+  first with its body on its anode in an isolbox, and cap_cmim capacitors.
+  `discus_pump/kits.py` loads the kit's corner libraries as signoff does and
+  its PSP models (OSDI) in every ngspice run. The pump bench adds each
+  isolbox's `dpwdnw` junction from the plan; `doc/attempts_sg13g2.md` gives
+  the figures.
 - `discus_pump/layout/sky130_magic.py`: writes the Magic Tcl of the multiplier,
   which draws each diode and capacitor with the kit's own device generators (one
   device cell a size). The diodes lie in one row, each coupling capacitor a
@@ -134,8 +149,8 @@ draws one mismatch sample an instance.
 |---|---|
 | `doc/design_review.rst` | each finding of the design review, its failing case, severity, fix and what covers it |
 | `doc/models.md` | the integral model, the Bessel test point, the model's errors against the transients, the settle estimate and the design map's finding |
-| `doc/design_map_sky130.md` | the design map, made by `make map` |
-| `doc/attempts_sky130.md` | each attempt on the SKY130 rows, with the run that made its figures |
+| `doc/design_map_sky130.md`, `doc/design_map_sg13g2.md` | the design maps, made by `make map KIT=...` |
+| `doc/attempts_sky130.md`, `doc/attempts_sg13g2.md` | each attempt on each kit's rows, with the run that made its figures |
 | `doc/budget.md` | CI and bench times, with the commands that measured them |
 | `studies/model_attempt0/` | the integral model of attempt 0's schematic beside its transients (`.venv/bin/python studies/model_attempt0/run.py`, outside CI) |
 | `studies/dnw_tie/` | the deep n-well tie of the multiplier with its well junctions added (`./run.py`, outside CI) |
@@ -149,11 +164,14 @@ draws one mismatch sample an instance.
 | `studies/pump_order/` | the slow_cold pump bench on the extraction with its capacitors in other orders, a tighter reltol and half the time step (`.venv/bin/python studies/pump_order/run.py`, outside CI) |
 | `studies/wiring_plan/` | the placement plan's wiring against Magic's extraction of nine cells that the generator draws (`.venv/bin/python studies/wiring_plan/run.py`, outside CI) |
 | `studies/finger_diffusion/` | one diode finger with and without its drawn diffusion at slow_cold (`.venv/bin/python studies/finger_diffusion/run.py`, outside CI) |
+| `studies/sg13g2_geometry/` | SG13G2's PCells measured for the placement plan: the nmos, the isolbox round it, the cmim pitch (`klayout -zz -r studies/sg13g2_geometry/run.py`, outside CI) |
+| `studies/sg13g2_ddnwpsub/` | the current of the kit's nBuLay to substrate junction over its reverse bias (`.venv/bin/python studies/sg13g2_ddnwpsub/run.py`, outside CI) |
 
 ## Sign-off
 The project needs the `signoff` command (on PATH; `signoff help`). CI runs
 `signoff run signoff/frontend_sky130.toml` whole, with `make fault-vout` beside
-it, and prints `signoff/pending`.
+it, then `signoff run signoff/frontend_sg13g2.toml` whole, and prints
+`signoff/pending`.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failing item stands in `signoff/pending` with its reason.
 

@@ -184,7 +184,9 @@ now holds that point: each diode 150 fingers of 8 um (1200 um) at L = 1 um in
 every stage, and coupling and storage capacitors of 133, 93, 65, 46 and 32
 units of 30 um (about 242, 169, 118, 84 and 58 pF at tt) from stage 1 to 5.
 C_eff is 328 pF at tt. The pump bench now runs four times the longest settle
-estimate, 210 us (`discus_pump/cli.py`, the estimates named in the deck).
+estimate, 210 us (`discus_pump/cli.py`, the estimates named in the deck). Since
+the estimate takes the pump's own tail from the integral model
+(`doc/models.md`), the longest is 55.8 us at slow_cold and the run 230 us.
 
 The figures come from `make build` and then
 `signoff sim signoff/frontend_sky130.toml pump --corner CORNER --schematic

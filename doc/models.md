@@ -282,29 +282,61 @@ checks of the map's points are in the design map's section below.
 ## The settle estimate
 
 Near its final value V_f the pump's net output current is the eq. 12 tail,
-iload·(e^((V_f - V)/a) - 1) with a = 2N·n·V_T (n = 1.3), so however wide the
-diodes, inside the last 10 % it is at most 0.88 uA at tt. It charges
+iload·(e^((V_f - V)/a) - 1) with a = 2N·n·V_T (n = 1.3). It charges
 
     C_eff = Σ C_i·(i/2N)² + cload
 
 over the 2N pump nodes: node 2k-1 is stage k's middle node with its coupling
 capacitor, node 2k its output with its storage capacitor, because a change dV
-of VOUT moves node i by (i/2N)·dV. `discus_pump/models/settle.py` integrates
-dV/dt = iload·(e^((V_f - V)/a) - 1)/C_eff from a cold start to 0.9·V_f:
+of VOUT moves node i by (i/2N)·dV. Integrated from a cold start to 0.9·V_f,
 
     t = C_eff·a/iload·(ln(1 - e^(-V_f/a)) - ln(1 - e^(-0.1·V_f/a)))
 
-`tests/test_settle.py` holds it against a hand calculation and against
-attempt 0's schematic (C_eff = 20 pF × 3.85 + 2 pF = 79 pF, V_f the measured
-vout): 15.36, 16.74 and 14.49 us against the 18.80, 21.21 and 13.96 us
-measured at tt, slow_cold and fast_hot, errors of -18.3 %, -21.1 % and +3.8 %.
-The build sets the pump bench's run to four times the longest estimate, at
-least 100 us, from the model's VOUT at each corner; the deck names the
-estimates that set it.
+`tests/test_settle.py` holds this eq. 12 tail against a hand calculation and
+against attempt 0's SKY130 schematic: 15.36, 16.74 and 14.49 us against the
+18.80, 21.21 and 13.96 us measured at tt, slow_cold and fast_hot.
 
-The estimate leaves out the diodes' own capacitance on the middle nodes and
-the early, fast part of the start-up. At slow_cold it reads about a fifth
-short on attempt 0.
+At SG13G2's small capacitors the same tail reads 2.6 to 2.8 times short
+(finding U2): 1.07 us against 2.53 us at slow_cold on SG13G2's attempt 0. The
+tail's a is set by the diodes, and at L = 1 um in moderate inversion a diode's
+current rises more slowly with its forward voltage than n = 1.3 gives. So the
+estimate now takes the pump's own tail from the integral model, and every
+capacitance of the pump:
+
+- The model is solved at 1, 1.25, 1.6, 2, 3, 5, 10, 30 and 100 times iload
+  (as many as the pump can carry). Each solution is the output V at which the
+  pump delivers that current, so I(V) is interpolated in ln I between them and
+  carried on exponentially below the lowest. a is printed as the slope
+  -dV/d ln I at iload.
+- C_eff weights each capacitance by the square of the share of VOUT by which
+  it changes: the capacitors by (i/2N)², each diode's charge swing across its
+  two nodes by (1/2N)², each upper p-well between its middle node and VOUT by
+  (1 - i/2N)², and cload by 1.
+- t = ∫ C_eff dV / (I(V) - iload) from 0 to 0.9·V_f, by the trapezoidal rule
+  on 4001 points.
+
+`tests/test_settle.py` holds it against the closed form on an exponential
+curve, and against two hand-computed tails; `tests/test_sg13g2.py` holds it
+within 25 % of SG13G2's attempt 0 transient at tt and slow_cold. Its errors
+against the cold-start transients:
+
+| run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| SG13G2 attempt 0, schematic (2.39, 2.53, 2.11 us) | -7.8 % | -11.4 % | -9.6 % |
+| SG13G2 attempt 1, schematic (2.56, 2.81, 2.41 us) | -8.7 % | -12.8 % | -7.2 % |
+| SKY130 attempt 1, extracted (56.75, 71.89, 45.29 us) | -13.3 % | -22.4 % | +2.1 % |
+
+The SG13G2 figures are `signoff sim ... pump --schematic` runs
+(`doc/attempts_sg13g2.md`). The SKY130 ones are the clean-clone CI run of
+commit f1e720f (`doc/attempts_sky130.md`), with the estimate worked out by
+this code on the tables of the same design: 49.23, 55.82 and 46.23 us, where
+the eq. 12 tail gave 49.43, 51.32 and 51.16 us. The estimate still reads
+short at slow_cold on both kits. It leaves out the early, fast part of the
+start-up, and the nBuLay junctions on SG13G2's VOUT (0.31 pF on attempt 1).
+
+The build sets the pump bench's run to four times the longest estimate, at
+least 100 us, and the deck names the estimates that set it. On SKY130's
+attempt 1 the run grows from 210 to 230 us.
 
 ## The design map
 
@@ -341,7 +373,8 @@ side.
   from stage 1 to 5 and coupling and storage capacitors of 133, 93, 65, 46 and
   32 units (diodes and capacitors tapered by 0.7). Its model VOUT is 1.791,
   1.102 and 2.746 V at tt, slow_cold and fast_hot; its C_eff is 328 pF, and
-  its settle estimate 48.5, 50.5 and 50.2 us. It takes 771,000 um2 of MIM at
+  its settle estimate 47.8, 54.3 and 44.4 us (the eq. 12 tail gave 48.5, 50.5
+  and 50.2 us). It takes 771,000 um2 of MIM at
   the drawn pitch, about 29,600 um2 of diodes, and a planned cell of
   1.79 mm2. The least uniform point that meets the margin has 150 fingers and
   66 units a capacitor (464 pF): tapering saves 29 % of C_eff.
@@ -404,3 +437,28 @@ settle row's C_eff, 31 pF) at tt, 40 us: it reads 0.9070, 0.9504 and 0.9568 V
 at 13.3, 26.7 and 40 us and leaves the 10 % band for the last time at
 9.24 us, against an estimate of 7.0 us (-24 %); from a start at 0.95 V it rises
 to a fitted 0.9595 V, against the model's 0.952 V (-0.8 %).
+
+### The SG13G2 map
+
+`make map KIT=sg13g2` (`doc/design_map_sg13g2.md`) maps 2560 points: L of
+0.13, 0.25, 0.5, 1 and 2 um, 1 to 16 fingers of 8 um a diode, 1 to 16 units of
+18.25 um (0.5 pF) a coupling capacitor, storage at 1 or 1/2 of the coupling
+units, uniform or tapered by 0.85 or 0.7. The model takes the planned
+isolboxes' `dpwdnw` and no wiring (the plan works out none on this kit yet).
+On this kit the pick must also hold its settle estimate within 4.5 us at every
+corner.
+
+The finding is that SG13G2 meets both pump rows with small parts, and that
+channel length is the lever once more. At L = 0.13 um no point reaches 1.1 V
+at slow_cold: 16 fingers and 8 pF a capacitor read 0.81 V there. From L =
+0.25 um on, one or two fingers and 1.5 to 3 pF a capacitor reach 1.1 V at every
+corner with estimates of 2 to 3 us. Because C_eff decides the pick, the pick
+is the smallest capacitor that still holds V_a': L = 0.5 um, one finger,
+three units a capacitor (C_eff 8 pF), modelled at 1.227 V at slow_cold with
+the map's tables. The map's tables take the diffusion of a 4-finger device,
+so the build's one-finger tables read 1.208 V for the same point.
+
+The pick's cold start on the schematic reads 1.2097 V and 2.81 us at
+slow_cold, and the model is within 0.2 % of it at every corner
+(`doc/attempts_sg13g2.md`). The settle estimate reads 7 to 13 % short
+(the table in the settle section above).
