@@ -7,13 +7,13 @@ DESIGN  := designs/frontend_$(KIT).toml
 # code that runs (also in the copies that signoff's fault runs make).
 CLI     := $(PY) -m discus_pump.cli
 
-.PHONY: setup run build netlists layout models model map test fault-vout signoff clean
+.PHONY: setup run build netlists layout layout-comparator check-matching models model map test fault-vout signoff clean
 
 setup: $(VENV)/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pytest
+	$(PY) -m pip install -q --disable-pip-version-check numpy scipy jinja2 pytest klayout
 	touch $@
 
 run: build
@@ -26,6 +26,14 @@ netlists: setup
 
 layout: setup
 	$(CLI) build $(DESIGN) --only layout
+
+# The comparator's layout alone (a few seconds), as its fault builds remake it.
+layout-comparator: setup
+	$(CLI) build $(DESIGN) --only comparator-layout
+
+# Common centroid, dummies and guard ring of the comparator's pair and mirror, from its GDS.
+check-matching: setup
+	$(PY) -m discus_pump.checks.matching build/$(KIT)/gds/wake_comp.gds
 
 models: setup
 	$(CLI) build $(DESIGN) --only models

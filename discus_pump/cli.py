@@ -16,7 +16,7 @@ from pathlib import Path
 from . import design as design_mod
 from . import render
 
-PARTS = ("netlists", "layout", "models")
+PARTS = ("netlists", "layout", "comparator-layout", "models")
 # The kits that a layout generator draws; on the others the bench takes the plan's wells.
 LAYOUT_KITS = ("sky130",)
 
@@ -126,6 +126,14 @@ def draw_layout(d: design_mod.Design, out: Path) -> None:
     sky130_magic.write_wells(d, out)
 
 
+def draw_comparator(d: design_mod.Design, out: Path) -> None:
+    from .layout import sky130_comp, sky130_magic
+
+    if d.wake_comp is None:
+        raise StepError(f"comparator layout: {d.path} has no [wake_comp] table")
+    sky130_magic.run_magic(sky130_comp.write_wake_comp_tcl(d, out), out)
+
+
 def write_extraction(d: design_mod.Design, out: Path) -> None:
     from .layout import sky130_extract, sky130_magic
 
@@ -153,17 +161,20 @@ def write_models(d: design_mod.Design, out: Path) -> None:
         raise StepError(f"models: {e}") from None
 
 
-def steps(only: str | None, kit: str) -> list[tuple[str, str, object]]:
+def steps(only: str | None, kit: str, comparator: bool = True) -> list[tuple[str, str, object]]:
     """The steps of a build or of one part, in order, each with a line for the user.
     The models' tables take the drawn p-wells, and the pump's run length takes the models.
     A kit without a layout generator builds no layout, and refuses a build of the layout alone."""
     found = []
-    if only == "layout" and kit not in LAYOUT_KITS:
-        raise StepError(f"layout: no layout generator for kit {kit!r} yet")
+    if only in ("layout", "comparator-layout") and kit not in LAYOUT_KITS:
+        raise StepError(f"{only}: no layout generator for kit {kit!r} yet")
     if only in (None, "layout") and kit in LAYOUT_KITS:
         found += [("layout", "renders layout/dickson.tcl, and Magic draws the multiplier into gds/dickson.gds",
                    draw_layout),
                   ("extraction", "Magic extracts the drawn cell into extracted/dickson.spice", write_extraction)]
+    if only in (None, "layout", "comparator-layout") and kit in LAYOUT_KITS and comparator:
+        found.append(("comparator", "renders layout/wake_comp.tcl, and Magic draws the comparator "
+                                           "into gds/wake_comp.gds", draw_comparator))
     if only in (None, "models"):
         found.append(("tables", "ngspice tabulates the diodes, capacitor units and p-wells at every corner "
                                 "into models/", write_models))
@@ -215,7 +226,7 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None, say=l
         if only is not None:
             shutil.rmtree(tmp)
             shutil.copytree(final, tmp, symlinks=True)
-        todo = steps(only, d.kit)
+        todo = steps(only, d.kit, d.wake_comp is not None or only == "comparator-layout")
         for k, (name, what, step) in enumerate(todo, 1):
             say(f"{name} ({k}/{len(todo)}): {what}")
             step(d, tmp)

@@ -105,10 +105,9 @@ First round
        quarter of each 300 us hold. ``tests/test_comp_bench.py`` holds it on
        a comparator of known offset at 19 and 21 mV on both sides, and of
        known hysteresis at 38 and 42 mV. signoff judges ``wake_above`` and
-       ``wake_below`` at three corners and over 40 samples on the schematic
-       (the rows stand in ``signoff/pending`` until ``wake_comp`` is laid
-       out), and ``doc/attempts_sky130.md`` budgets the hysteresis with the
-       offset at every corner.
+       ``wake_below`` at three corners and over 40 samples on the extraction
+       of the drawn ``wake_comp``, and ``doc/attempts_sky130.md`` budgets the
+       hysteresis with the offset at every corner.
    * - L5 / B5
      - At 500 nA an ordinary mirror adds as much offset as the pair, so the
        pair-eighth fault raises sigma only 2.1 times and a 4.5 mV design
@@ -122,8 +121,9 @@ First round
        ``tests/test_offset_model.py``). ``tests/faults/input_pair_eighth.patch``
        keeps one of the pair's eight 2 x 2 um units a side, and signoff's
        fault run fails the offset row with vos_mv printed in all 40 samples
-       (``doc/attempts_sky130.md``). The layout half of the fault waits for
-       the comparator's layout (``discus:fault:input-pair-eighth:sky130``).
+       (``doc/attempts_sky130.md``). The fault build draws the cut pair too
+       (``make netlists layout-comparator``), so the offset row is judged on
+       the extraction of the cut layout.
    * - B1
      - Magic writes one device a finger, and 50 fingers a diode ran 168 s for
        1 us against 7.9 s merged.
@@ -648,3 +648,65 @@ covers it.
      - Each estimate in the notes names the build that wrote it into the
        pump deck.
      - ``doc/attempts_sky130.md``, attempt 1 redrawn.
+
+The comparator's layout
+-----------------------
+
+Drawing ``wake_comp`` on SKY130 (``discus_pump/layout/sky130_comp.py``) and
+checking its matching from the GDS (``discus_pump/checks/matching.py``) found
+these cases. Each is mended or listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The first drawing ran Magic's full rules before writing the GDS. The
+       rules leave Magic's output style at their own, so the GDS lost the
+       resistor's implant (rpm), and LVS read the twelve xhigh_po segments as
+       one res_generic_po.
+     - high
+     - The script writes the GDS first and runs the rules after.
+     - signoff's LVS of ``wake_comp`` in every CI run, which names the
+       resistor's kind.
+   * - C2
+     - With the substrate ring alone round rows some 130 um long, 62
+       n-diffusions lay more than 15 um from a p-tap (LU.2).
+     - medium
+     - A substrate tap runs between each pair of rows outside the n-well,
+       tied to the ring in metal 1. It lies inside the ring, so the ring still
+       encloses the pair and the mirror.
+     - ``tests/test_layout_comp.py``: the drawn cell has no error in Magic's
+       full rules; signoff's DRC in every CI run.
+   * - C3
+     - An odd unit count a side can't share one centroid in a row of equal
+       pitch.
+     - medium
+     - The generator draws it with B one pitch over the count right of A,
+       and the matching check fails it.
+     - ``tests/test_layout_comp.py::test_odd_pair_is_drawn_and_fails_the_centroid_item``
+       (3 units a side) and the centroid order's offset for 1, 3 and 7 units.
+   * - C4
+     - A matched row of one unit has no pitch, so the matching check takes a
+       shorted gate of the unit's size ten pitches away as its dummy.
+     - low
+     - Listed (``discus:check:matching-one-unit-row``); the proving design's
+       rows hold 16 and 4 units.
+     - ``tests/test_matching.py::test_far_dummy_of_a_single_unit_row``, a
+       listed miss.
+   * - C5
+     - With the comparator's guard ring deleted, DRC passes, and LVS fails
+       only because the row taps reach VSS through the ring (an untied
+       substrate under nine NMOS units). A drawing that tied the row taps
+       elsewhere would pass both.
+     - medium
+     - ``make check-matching`` requires one closed tap ring round every unit
+       of the pair and the mirror, and CI runs it on the built layout.
+     - The fault ``guard_ring_deleted`` (``tests/faults/guard_ring_deleted.patch``)
+       in ``signoff/frontend_sky130.toml``, and
+       ``tests/test_layout_comp.py::test_matching_command_fails_on_the_layout_without_its_guard_ring``.

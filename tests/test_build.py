@@ -35,12 +35,12 @@ def test_a_build_says_each_step_and_its_files_name_its_own_folder(tmp_path, caps
     out, err = capsys.readouterr()
     assert rc == 0, err
     lines = out.splitlines()
-    assert [re.match(r"discus-pump: (\w+ \(\d/4\))", line).group(1) for line in lines[1:5]] == [
-        "layout (1/4)", "extraction (2/4)", "tables (3/4)", "netlists (4/4)"]
-    assert re.fullmatch(rf"discus-pump: built {re.escape(str(build / 'sky130'))} in \d+ s: .*models/.*", lines[5])
+    assert [re.match(r"discus-pump: (\w+ \(\d/5\))", line).group(1) for line in lines[1:6]] == [
+        "layout (1/5)", "extraction (2/5)", "comparator (3/5)", "tables (4/5)", "netlists (5/5)"]
+    assert re.fullmatch(rf"discus-pump: built {re.escape(str(build / 'sky130'))} in \d+ s: .*models/.*", lines[6])
     assert re.fullmatch(r"discus-pump: integral model VOUT with the plan's wiring: tt \d\.\d{3} V, "
-                        r"slow_cold \d\.\d{3} V, fast_hot \d\.\d{3} V \(.*\)", lines[6])
-    assert len(lines) == 7
+                        r"slow_cold \d\.\d{3} V, fast_hot \d\.\d{3} V \(.*\)", lines[7])
+    assert len(lines) == 8
     final = build / "sky130"
     assert [p.name for p in build.iterdir()] == ["sky130"]
     assert naming(final, ".sky130.tmp-") == []
@@ -56,7 +56,7 @@ def test_text_files_are_made_to_name_the_final_folder_and_binary_ones_are_left(t
         (where / "step.log").write_text(f"read {where.resolve()}/a.tcl\nwrote {where}/b.json\n")
         (where / "cell.gds").write_bytes(b"\0\x06" + where.name.encode())
 
-    monkeypatch.setattr(cli, "steps", lambda only, kit: [("step", "writes", step)])
+    monkeypatch.setattr(cli, "steps", lambda only, kit, comparator=True: [("step", "writes", step)])
     d = cli.design_mod.load(PROVING)
     final = cli.build(d, tmp_path / "build")
     log = (final / "step.log").read_text()

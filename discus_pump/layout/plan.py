@@ -705,3 +705,109 @@ def bottom_plate_f(unit_um: float, kit: str) -> float:
     area, perimeter, _ = bottom_plate_coefficients(kit)
     side = unit_um + 2 * BOTTOM_PLATE[kit][2]
     return (side * side * area + 4 * side * perimeter) * AF
+
+
+# COMPARATOR
+# The comparator's units in rows, as both kits' generators draw them: the mirror and the
+# pair each in a common-centroid row (A B B A ...) with a shorted dummy at both ends, the
+# other PMOS in a second row in the same n-well, the other NMOS in a row of their own,
+# and the reference's resistor segments side by side.
+
+
+@dataclass(frozen=True)
+class Part:
+    """One unit as the netlist holds it: its role (kits.COMPARATOR_DEVICES), size and nets.
+    A resistor segment's source and drain are its two ends; a dummy has every net on its rail."""
+    name: str
+    role: str
+    w_um: float
+    l_um: float
+    source: str
+    gate: str
+    drain: str
+
+    @property
+    def dummy(self) -> bool:
+        return self.source == self.gate == self.drain
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    parts: tuple[Part, ...]
+    gaps: frozenset = frozenset()    # indices of parts that start a new group, after a wider space
+
+    @property
+    def kind(self) -> str:
+        """n, p (in the n-well) or r (resistor segments)."""
+        return {"pair": "n", "nmos": "n", "mirror": "p", "pmos": "p", "resistor": "r"}[self.parts[0].role]
+
+
+def centroid_order(units: int) -> list[str]:
+    """The sides (A or B) of a common-centroid row of `units` units a side: A B B A A B B A ...
+    An even count puts both centroids on the row's centre; an odd count can't, and leaves
+    B one pitch over `units` to the right of A, which the matching check reports."""
+    if units < 1:
+        raise PlanError(f"a matched pair needs at least one unit a side, not {units}")
+    return [s for i in range(units) for s in (("A", "B") if i % 2 == 0 else ("B", "A"))]
+
+
+def comparator_parts(c) -> dict[str, list[Part]]:
+    """Every unit of the comparator by its part, as templates/cells/*/wake_comp.spice.j2
+    writes them (source, gate, drain)."""
+    dev = c.devices
+    bias, ref, mirror, pair = dev["bias"], dev["reference_pmos"], dev["mirror"], dev["pair"]
+
+    def units(prefix, role, size, count, s, g, d):
+        return [Part(f"{prefix}{k}", role, size.w_um, size.l_um, s, g, d) for k in range(1, count + 1)]
+
+    chain = []
+    for k in range(1, dev["startup_pmos"].units + 1):
+        last = k == dev["startup_pmos"].units
+        node = "x" if last else f"u{k}"
+        chain.append(Part(f"MU{k}", "pmos", dev["startup_pmos"].w_um, dev["startup_pmos"].l_um,
+                          "VDD" if k == 1 else f"u{k - 1}", node, node))
+    segments = [Part(f"R{k + 1}", "resistor", c.resistor_w_um, c.resistor_l_um, f"r{k}",
+                     "", "VSS" if k == c.resistor_segments - 1 else f"r{k + 1}")
+                for k in range(c.resistor_segments)]
+    return {
+        "pair_a": units("MA", "pair", pair, pair.units, "tail", "VIN", "da"),
+        "pair_b": units("MB", "pair", pair, pair.units, "tail", "VREF", "db"),
+        "mirror_a": units("MLA", "mirror", mirror, mirror.units, "VDD", "da", "da"),
+        "mirror_b": units("MLB", "mirror", mirror, mirror.units, "VDD", "da", "db"),
+        "stage2": units("MG", "mirror", mirror, c.stage2_units, "VDD", "db", "o2"),
+        "reference_pmos": [Part("MP1", "pmos", ref.w_um, ref.l_um, "VDD", "vp", "vp"),
+                           Part("MP2", "pmos", ref.w_um, ref.l_um, "VDD", "vp", "vn")],
+        "startup_pmos": chain,
+        "output_pmos": [Part("MOP", "pmos", dev["output_pmos"].w_um, dev["output_pmos"].l_um, "VDD", "o2", "WAKE")],
+        "bias": units("MN", "nmos", bias, bias.units, "VSS", "vn", "vn"),
+        "degenerated": units("MK", "nmos", bias, bias.units * c.ref_ratio, "r0", "vn", "vp"),
+        "tail": units("MT", "nmos", bias, c.tail_units, "VSS", "vn", "tail"),
+        "sink": units("MH", "nmos", bias, c.sink_units, "VSS", "vn", "o2"),
+        "startup_sense": [Part("MS2", "nmos", bias.w_um, bias.l_um, "VSS", "vn", "x")],
+        "startup_native": [Part("MS1", "pair", dev["startup_native"].w_um, dev["startup_native"].l_um, "vn", "x", "vp")],
+        "output_nmos": [Part("MON", "nmos", dev["output_nmos"].w_um, dev["output_nmos"].l_um, "VSS", "o2", "WAKE")],
+        "resistor": segments,
+    }
+
+
+def _matched_row(name: str, a: list[Part], b: list[Part], rail: str, dummy: str) -> Row:
+    """A matched pair's row, with a shorted dummy of the unit's size at both ends."""
+    unit = a[0]
+    ends = [Part(f"{dummy}{k}", unit.role, unit.w_um, unit.l_um, rail, rail, rail) for k in (1, 2)]
+    taken = {"A": iter(a), "B": iter(b)}
+    return Row(name, (ends[0], *(next(taken[s]) for s in centroid_order(len(a))), ends[1]))
+
+
+def comparator_rows(c) -> list[Row]:
+    """The rows from the top: mirror, other PMOS, pair (with the native start-up switch
+    beyond its dummy), other NMOS, resistor segments."""
+    p = comparator_parts(c)
+    rows = [_matched_row("mirror", p["mirror_a"], p["mirror_b"], "VDD", "DM"),
+            Row("pmos", (*p["stage2"], *p["reference_pmos"], *p["startup_pmos"], *p["output_pmos"]))]
+    pair = _matched_row("pair", p["pair_a"], p["pair_b"], "VSS", "DP")
+    rows.append(Row(pair.name, (*pair.parts, *p["startup_native"]), frozenset({len(pair.parts)})))
+    rows.append(Row("nmos", (*p["tail"], *p["bias"], *p["degenerated"], *p["startup_sense"], *p["sink"],
+                             *p["output_nmos"])))
+    rows.append(Row("resistor", tuple(p["resistor"])))
+    return rows

@@ -159,7 +159,7 @@ def run_magic(tcl: Path, cwd: Path) -> None:
         raise LayoutError(f"magic could not start: {e.strerror}") from None
     text = log.read_text(errors="replace")
     trouble = [line.strip() for line in text.splitlines()
-               if line.startswith(("Error", "DICKSON ERROR")) or "couldn't read file" in line or "invalid command name" in line]
+               if line.startswith(("Error", "DICKSON ERROR", "WAKE_COMP ERROR")) or "couldn't read file" in line or "invalid command name" in line]
     if done.returncode != 0 or trouble:
         why = trouble[0][:200] if trouble else f"exit status {done.returncode}"
         raise LayoutError(f"magic failed on {tcl.name}: {why}; see {log}")

@@ -6,7 +6,7 @@ and in layout, on SKY130 and IHP SG13G2. The notes are in `doc/`, and the locked
 specification is `signoff/frontend_KIT.limits.toml`.
 
 ## Two commands
-- `make run`: sets up a local venv (`.venv`, numpy scipy jinja2 pytest) if it is
+- `make run`: sets up a local venv (`.venv`, numpy scipy jinja2 pytest klayout) if it is
   missing, then reads and checks `designs/frontend_sky130.toml`, renders the
   proving design into `build/sky130/`, lays it out with Magic, extracts it and
   tabulates the model's devices. It prints a line as each step starts, and ends
@@ -119,14 +119,32 @@ draws one mismatch sample an instance.
   gain stage and an output inverter, biased by a beta multiplier with a
   start-up from VDD alone. WAKE is high while VIN is above VREF. The benches
   `offset`, `iq` and `wake` (`templates/benches/offset.sp.j2`, `iq.sp.j2`,
-  `wake.sp.j2`, measurements in `comp_measure.j2`) run on its schematic in
-  signoff until it is laid out, over the three corners and 40 mismatch samples.
+  `wake.sp.j2`, measurements in `comp_measure.j2`) run in signoff on the
+  extraction of its layout, over the three corners and 40 mismatch samples.
   `make model` prints the offset predicted by Pelgrom's law from the drawn pair
   and mirror (`discus_pump/models/offset.py`), as drawn and with the pair cut
   to one eighth, beside the offset row of the last signoff run.
+- `discus_pump/layout/sky130_comp.py`: writes the Magic Tcl of the comparator
+  from the placement plan's rows (`plan.comparator_rows`). Each unit is one
+  device of the kit's generators; the pair and the mirror each lie in one
+  common-centroid row (A B B A ...) with a shorted dummy at both ends, the
+  PMOS rows in one n-well inside an n-tap ring, and one substrate ring (the
+  guard ring) round everything, with metal 2 tracks to metal 3 spines that
+  carry the port labels. Magic writes `build/sky130/gds/wake_comp.gds`;
+  `make layout-comparator` redraws it alone in a few seconds.
+- `discus_pump/checks/matching.py` (KLayout Python, `make check-matching
+  KIT=sky130`, run by CI after the build): reads the GDS alone, finds the pair
+  by the nets of the VIN and VREF labels and the mirror by the pair's drains,
+  and fails (exit 1, the item named) unless each pair's gate centroids
+  coincide within 5 nm, each row of units has a shorted dummy of the unit's
+  size at both ends at the row's pitch, and one closed tap ring encloses them
+  all. A GDS that can't be read, or lacks a port label, exits 2.
 - `tests/faults/input_pair_eighth.patch`: a deliberate test bug that cuts the
   comparator's input pair to one of its eight units a side. signoff applies it
-  to a copy, and the offset row must then fail over its 40 samples.
+  to a copy and redraws the comparator, and the offset row must then fail over
+  its 40 samples. `tests/faults/guard_ring_deleted.patch` deletes the
+  comparator's guard ring from its generator, and `make check-matching` must
+  then name the guard ring.
 - `discus_pump/ngspice.py`: the one ngspice runner (one thread, its log kept)
   and the pattern of ngspice's error lines, which the pump bench and the model's
   tables share.
@@ -141,8 +159,8 @@ draws one mismatch sample an instance.
   `[dickson]` table of the design file, and the comparator's from the
   `[wake_comp]` table.
 - Everything not built yet is a row of `signoff/pending`. This includes the
-  comparator's layout, the whole front end, the equation model, the sizing, the views and the
-  other faults.
+  whole front end, SG13G2's layouts, the equation model, the sizing, the views
+  and the other faults.
 
 ## Notes
 | file | what it holds |

@@ -472,3 +472,61 @@ output inverter then at L = 2 um, which leaves the offset as it is): vos_mv was
 printed in all 40 samples and the offset row read 14.35 mV, so the row fails
 and the fault is caught. `signoff sim ... offset --schematic` on a patched
 copy of this section's tree read the same 14.35 mV.
+
+## The comparator, attempt 1 laid out
+
+`discus_pump/layout/sky130_comp.py` draws `wake_comp` from the same sizes as its
+netlist. Every unit is one device of one finger from the kit's generator (no guard
+ring of its own), placed in five rows from the top:
+
+| row | units |
+|---|---|
+| mirror | DM1, MLA1, MLB1, MLB2, MLA2, DM2 (pfet_01v8_lvt, 2 x 20 um) |
+| pmos | the gain stage, the reference's PMOS, the start-up chain and the output PMOS |
+| pair | DP1, then MA and MB as A B B A A B B A ... (8 a side, nfet_05v0_nvt, 2 x 2 um), DP2, and the native start-up switch beyond a wider gap |
+| nmos | tail, reference, sink, start-up sense and output NMOS (nfet_01v8) |
+| resistor | the twelve xhigh_po segments side by side, joined end to end in metal 1 |
+
+The dummies (DM, DP) have the unit's size and every terminal on their rail (VDD
+or VSS), so LVS drops them as shorted devices. Each row has a channel of metal 2
+tracks above it for the gates and one below for sources and drains, one track a
+net, reached by metal 1 stubs; every track runs left to a metal 3 spine of its
+net, and the ports are labelled on the spines. The PMOS rows share one n-well
+inside an n-tap ring on VDD, and one substrate ring on VSS (the guard ring)
+encloses all five rows. A substrate tap runs between each pair of rows outside
+the n-well, because Magic's full rules want every n-diffusion within 15 um of a
+p-tap (LU.2), and the first drawing, with the ring alone, broke it 62 times.
+
+The drawn cell is 157.4 x 99.1 um (15,629 um2 by signoff's LVS figure). Magic's
+full rules find nothing in it, and signoff's DRC, LVS and extraction pass on
+it (`signoff run` on a configuration of this cell alone, `--only drc,lvs,pex`,
+7 s). `make check-matching` reads the GDS and finds both centroids of the pair
+at (35.500, -32.560) um and of the mirror at (65.500, -3.235) um, a dummy at
+both ends of both rows at the rows' pitch (4 and 22 um), and the substrate ring
+closed round all 20 units.
+
+An odd unit count a side can't share one centroid in one row of equal pitch (the
+sum of the A places would have to be a half-integer), so the generator draws it
+with B one pitch over the count to the right of A, and the matching check fails
+it (`tests/test_layout_comp.py`).
+
+### Figures after extraction
+
+signoff extracts the cell with Magic (capacitance only) and runs the comparator's
+benches on it. The figures come from `signoff sim signoff/frontend_sky130.toml
+offset iq wake` (extracted netlists) on this section's tree, with 40 samples at
+tt.
+
+| corner | idd_na, flag low / high | delay_us | correct_above, correct_below |
+|---|---|---|---|
+| tt | 227.0 / 165.4 | 13.5 | 1, 1 |
+| slow_cold | 151.1 / 109.7 | 9.6 | 1, 1 |
+| fast_hot | 363.5 / 267.8 | 15.3 | 1, 1 |
+
+Over the 40 samples at tt the offset has a mean of +0.23 mV and a sigma of
+1.78 mV, so the offset row reads 5.58 mV against at most 10 (5.95 mV on the
+schematic). The flag is right in all 40 samples of the `wake` bench, whose
+longest delay was 16.5 us against a hold of 300 us. The supply current at
+fast_hot rose from 359.7 to 363.5 nA with the wiring's capacitance and stays
+27 % under the row. Every comparator row is met after extraction, so their
+`/schematic` rows have left `signoff/pending`.
