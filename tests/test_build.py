@@ -92,12 +92,18 @@ def test_a_stopped_build_leaves_no_temporary_folder_and_keeps_the_earlier_build(
     (build / "sky130").mkdir(parents=True)
     (build / "sky130" / "earlier.txt").write_text("a whole earlier build\n")
     temp.mkdir()
+    # A stand-in for the tool that never ends by itself: the build can only end by killing it.
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / tool).write_text(f"#!{sys.executable}\nimport time\nwhile True:\n    time.sleep(1)\n")
+    (tools / tool).chmod(0o755)
 
     def default_sigint():
         signal.signal(signal.SIGINT, signal.SIG_DFL)
 
+    env = dict(os.environ, TMPDIR=str(temp), PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
     process = subprocess.Popen([sys.executable, "-m", "discus_pump.cli", "build", str(PROVING), "--build-dir",
-                                str(build), "--only", part], cwd=ROOT, env=dict(os.environ, TMPDIR=str(temp)),
+                                str(build), "--only", part], cwd=ROOT, env=env,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, preexec_fn=default_sigint)
     # Wait until the part's tool runs in the temporary folder.
     deadline, running = time.monotonic() + 60, set()
@@ -108,10 +114,11 @@ def test_a_stopped_build_leaves_no_temporary_folder_and_keeps_the_earlier_build(
         time.sleep(0.02)
     assert running, f"no {tool} run while the build lasted: {process.communicate(timeout=60)}"
     process.send_signal(signum)
-    sent = time.monotonic()
-    out, err = process.communicate(timeout=60)
-    # A table's ngspice run takes seconds: a stop within 1.5 s has killed the runs, not waited for them.
-    assert time.monotonic() - sent < 1.5
+    try:
+        out, err = process.communicate(timeout=60)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise AssertionError(f"the build waited for its {tool} run after {signal.Signals(signum).name}") from None
     assert process.returncode == 128 + signum
     assert err == f"discus-pump: build stopped by {signal.Signals(signum).name}; its temporary folder is removed\n"
     assert [p.name for p in build.iterdir()] == ["sky130"]
