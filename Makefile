@@ -7,7 +7,7 @@ DESIGN  := designs/frontend_$(KIT).toml
 # code that runs (also in the copies that signoff's fault runs make).
 CLI     := $(PY) -m discus_pump.cli
 
-.PHONY: setup run build netlists layout layout-comparator check-matching models model map test fault-vout signoff clean
+.PHONY: setup run build netlists layout layout-comparator layout-frontend check-matching models model map test fault-vout signoff clean
 
 setup: $(VENV)/.done
 
@@ -30,6 +30,10 @@ layout: setup
 # The comparator's layout alone (a few seconds), as its fault builds remake it.
 layout-comparator: setup
 	$(CLI) build $(DESIGN) --only comparator-layout
+
+# The front end from the drawn cells, its LEF and its merged extraction (minutes).
+layout-frontend: setup
+	$(CLI) build $(DESIGN) --only frontend-layout
 
 # Common centroid, dummies and guard ring of the comparator's pair and mirror, from its GDS.
 check-matching: setup

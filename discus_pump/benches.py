@@ -239,3 +239,17 @@ def parse_repeated(text: str | None, name: str, count: int) -> list[float]:
     if len(values) != count:
         raise ValueError(f"figure {name} printed {len(values)} times, not {count}")
     return values
+
+
+# NO LOAD
+# A run of 2 us moves VOUT by some millivolts from the upper bound; the windows are
+# 20 RF periods each, the first from 0.1 us, after the carrier's first cycles.
+NOLOAD_US = 2.0
+NOLOAD_FIRST_US = 0.1
+NOLOAD_PERIODS = 20
+
+
+def render_noload(tstop_us: float = NOLOAD_US, steps_per_period: int = 20) -> str:
+    return environment().get_template("benches/noload.sp.j2").render(
+        tstop_us=f"{tstop_us:g}", steps_per_period=steps_per_period, periods=NOLOAD_PERIODS,
+        first_us=f"{NOLOAD_FIRST_US:g}")

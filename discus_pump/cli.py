@@ -16,7 +16,7 @@ from pathlib import Path
 from . import design as design_mod
 from . import render
 
-PARTS = ("netlists", "layout", "comparator-layout", "models")
+PARTS = ("netlists", "layout", "comparator-layout", "frontend-layout", "models")
 # The kits that a layout generator draws; on the others the bench takes the plan's wells.
 LAYOUT_KITS = ("sky130",)
 
@@ -33,10 +33,11 @@ STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
 
 
 # The pump bench runs at least four times the slowest corner's settle estimate, so
-# that vout is read from a run that has settled, and never under 100 us: a 30 us run
-# read vout 5 % short of the final value with its drift already under 1 %
-# (studies/run_length).
-PUMP_TSTOP_US = 100
+# that vout is read from a run that has settled, and never under some 30 time constants
+# of the kit's start-up tail: on SKY130 (about 16 us) a 30 us run read vout 5 % short of
+# the final value with its drift already under 1 % (studies/run_length); on SG13G2 the
+# tail's time constant is about 1 us (doc/attempts_sg13g2.md).
+PUMP_TSTOP_US = {"sky130": 100, "sg13g2": 30}
 SETTLE_RUNS = 4
 
 
@@ -64,10 +65,33 @@ def settle_estimates(d: design_mod.Design, models: Path) -> list:
     return found
 
 
-def pump_run_us(estimates: list) -> float:
-    """The pump bench's run: four times the longest estimate, in whole 10 us, at least 100 us."""
+def pump_run_us(estimates: list, kit: str) -> float:
+    """The pump bench's run: four times the longest estimate, in whole 10 us, at least the
+    kit's PUMP_TSTOP_US."""
     longest = max((e.t for e in estimates), default=0.0) * 1e6
-    return max(PUMP_TSTOP_US, 10 * math.ceil(SETTLE_RUNS * longest / 10))
+    return max(PUMP_TSTOP_US[kit], 10 * math.ceil(SETTLE_RUNS * longest / 10))
+
+
+def noload_data(d: design_mod.Design, models: Path) -> dict:
+    """The noload bench's precharge at each corner, each pump node at the sum of the swings
+    V_a' of the diodes below it (no diode's DC bias exceeds its swing, so this bounds the
+    node from above), and the integral model's zero-load VOUT."""
+    from . import kits
+    from .models import integral
+
+    corners = {}
+    for c in kits.corners(d.kit):
+        stages, plates, _ = integral.design_parts(d, models, c.name, wired=wired(d))
+        r = integral.solve(c.name, stages, plates, float(c.params["vrf"]), 0.0, cload=float(c.params["cload"]))
+        precharge, level = {}, 0.0
+        for k, stage in enumerate(r.stages, start=1):
+            level += stage.amplitude
+            precharge[f"m{k}"] = round(level, 6)
+            level += stage.amplitude
+            precharge[f"o{k}" if k < r.n else "VOUT"] = round(level, 6)
+        corners[c.name] = {"precharge": precharge, "vout_model": round(r.vout, 6)}
+    return {"written_by": f"discus_pump.cli from {d.path} and the built tables (integral model, no load)",
+            "corners": corners}
 
 
 def write_netlists(d: design_mod.Design, out: Path) -> None:
@@ -81,7 +105,7 @@ def write_netlists(d: design_mod.Design, out: Path) -> None:
     (out / "cells").mkdir(parents=True, exist_ok=True)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "cells" / "dickson.spice").write_text(render.render_dickson(d))
-    (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates),
+    (out / "benches" / "pump.sp").write_text(benches.render_pump(d, tstop_us=pump_run_us(estimates, d.kit),
                                                                  estimates=[e.line() for e in estimates]))
     if d.kit not in LAYOUT_KITS:
         from .layout import plan
@@ -111,6 +135,13 @@ def write_comparator(d: design_mod.Design, out: Path) -> None:
     (out / "cells").mkdir(parents=True, exist_ok=True)
     (out / "benches").mkdir(parents=True, exist_ok=True)
     (out / "cells" / "wake_comp.spice").write_text(render.render_wake_comp(d))
+    (out / "cells" / "frontend.spice").write_text(render.render_frontend(d))
+    (out / "benches" / "noload.sp").write_text(benches.render_noload())
+    try:
+        data = noload_data(d, out / "models")
+    except (ModelError, kits.KitError, ValueError) as e:
+        raise StepError(f"netlists: the noload bench's precharge needs the integral model: {e}") from None
+    (out / "benches" / "noload.json").write_text(json.dumps(data, indent=1) + "\n")
     (out / "benches" / "offset.sp").write_text(benches.render_offset())
     (out / "benches" / "iq.sp").write_text(benches.render_iq())
     (out / "benches" / "wake.sp").write_text(benches.render_wake())
@@ -132,6 +163,28 @@ def draw_comparator(d: design_mod.Design, out: Path) -> None:
     if d.wake_comp is None:
         raise StepError(f"comparator layout: {d.path} has no [wake_comp] table")
     sky130_magic.run_magic(sky130_comp.write_wake_comp_tcl(d, out), out)
+
+
+def draw_frontend(d: design_mod.Design, out: Path) -> None:
+    """The front end from the two drawn cells, then its LEF and its merged extraction, side
+    by side: each is a Magic run of minutes over the multiplier's arrays."""
+    from .layout import sky130_extract, sky130_frontend, sky130_magic
+
+    if d.wake_comp is None:
+        raise StepError(f"frontend layout: {d.path} has no [wake_comp] table")
+    sky130_magic.run_magic(sky130_frontend.write_frontend_tcl(out), out)
+    wells = sky130_frontend.wells(json.loads((out / "layout" / f"{sky130_magic.CELL}_wells.json").read_text()))
+    (out / "layout" / f"{sky130_frontend.CELL}_wells.json").write_text(json.dumps(wells, indent=1) + "\n")
+    lef = sky130_magic.start_magic(sky130_frontend.write_lef_tcl(out), out / "lef")
+    try:
+        sky130_extract.extract_merged(sky130_frontend.CELL, out, ports=sky130_frontend.PORTS,
+                                      well_net=wells["well_net"], wells=wells)
+    except BaseException:
+        lef.kill()
+        raise
+    lef.wait()
+    path = out / "lef" / f"{sky130_frontend.CELL}.lef"
+    path.write_text(sky130_frontend.LEF_HEADER + path.read_text())
 
 
 def write_extraction(d: design_mod.Design, out: Path) -> None:
@@ -166,15 +219,18 @@ def steps(only: str | None, kit: str, comparator: bool = True) -> list[tuple[str
     The models' tables take the drawn p-wells, and the pump's run length takes the models.
     A kit without a layout generator builds no layout, and refuses a build of the layout alone."""
     found = []
-    if only in ("layout", "comparator-layout") and kit not in LAYOUT_KITS:
+    if only in ("layout", "comparator-layout", "frontend-layout") and kit not in LAYOUT_KITS:
         raise StepError(f"{only}: no layout generator for kit {kit!r} yet")
     if only in (None, "layout") and kit in LAYOUT_KITS:
         found += [("layout", "renders layout/dickson.tcl, and Magic draws the multiplier into gds/dickson.gds",
                    draw_layout),
                   ("extraction", "Magic extracts the drawn cell into extracted/dickson.spice", write_extraction)]
-    if only in (None, "layout", "comparator-layout") and kit in LAYOUT_KITS and comparator:
+    if only in (None, "comparator-layout") and kit in LAYOUT_KITS and comparator:
         found.append(("comparator", "renders layout/wake_comp.tcl, and Magic draws the comparator "
-                                           "into gds/wake_comp.gds", draw_comparator))
+                                    "into gds/wake_comp.gds", draw_comparator))
+    if only in (None, "frontend-layout") and kit in LAYOUT_KITS and comparator:
+        found.append(("frontend", "Magic places both cells into gds/frontend.gds, writes lef/frontend.lef "
+                                  "and extracts extracted/frontend.spice", draw_frontend))
     if only in (None, "models"):
         found.append(("tables", "ngspice tabulates the diodes, capacitor units and p-wells at every corner "
                                 "into models/", write_models))
@@ -226,7 +282,7 @@ def build(d: design_mod.Design, build_root: Path, only: str | None = None, say=l
         if only is not None:
             shutil.rmtree(tmp)
             shutil.copytree(final, tmp, symlinks=True)
-        todo = steps(only, d.kit, d.wake_comp is not None or only == "comparator-layout")
+        todo = steps(only, d.kit, d.wake_comp is not None or only in ("comparator-layout", "frontend-layout"))
         for k, (name, what, step) in enumerate(todo, 1):
             say(f"{name} ({k}/{len(todo)}): {what}")
             step(d, tmp)

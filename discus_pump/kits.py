@@ -33,6 +33,43 @@ CAPACITOR_DENSITY = {"sky130": (2.0e-15, 0.19e-15), "sg13g2": (1.5e-15, 40e-18)}
 # rule Mim_a, and its largest keeps the unit within the 5625 um2 of rule Mim_g.
 CAPACITOR_SIDE_UM = {"sky130": (2.0, 30.0), "sg13g2": (1.14, 75.0)}
 
+# DEVICE RATINGS
+# The largest voltage that the kit rates across each pair of a device's terminals, V, by the
+# model name that Magic's extraction writes and the pair as the noload bench names it (d, g, s,
+# b; a and b for a capacitor and a resistor, whose third terminal is its body). Every figure is
+# read from the SkyWater SKY130 PDK documentation, page "Device Details", in the device's own
+# section (named beside it) under "Operating Voltages where SPICE models are valid". The bench
+# records magnitudes, so each figure bounds a magnitude, and the forward limit of the body
+# junction (+0.3 V for an nfet, -0.1 V for a pfet) is not checked.
+# A MOSFET's drain and source are checked alike because Magic names the two diffusions in no
+# particular order: d-g takes the V_GS figure and d-b the V_BS figure. The kit rates no voltage
+# from gate to body, so g-b is left out. It is at most |V_GS| + |V_BS|, and both are checked.
+MOSFET_PAIRS = ("d-g", "d-s", "d-b", "g-s", "s-b")
+RATED_V = {
+    # "1.8V NMOS FET", "1.8V low-VT NMOS FET", "1.8V PMOS FET", "1.8V low-VT PMOS FET": 1.95 V
+    "sky130_fd_pr__nfet_01v8": dict.fromkeys(MOSFET_PAIRS, 1.95),
+    "sky130_fd_pr__nfet_01v8_lvt": dict.fromkeys(MOSFET_PAIRS, 1.95),
+    "sky130_fd_pr__pfet_01v8": dict.fromkeys(MOSFET_PAIRS, 1.95),
+    "sky130_fd_pr__pfet_01v8_lvt": dict.fromkeys(MOSFET_PAIRS, 1.95),
+    # "5.0V native NMOS FET": 5.5 V
+    "sky130_fd_pr__nfet_05v0_nvt": dict.fromkeys(MOSFET_PAIRS, 5.5),
+    # "MiM Capacitor": |V_c0 - V_c1| to 5.0 V, the only pair that the section rates. The section
+    # names sky130_fd_pr__model__cap_mim, the kit's model file that holds cap_mim_m3_1.
+    "sky130_fd_pr__cap_mim_m3_1": {"a-b": 5.0},
+    # "P- poly precision resistors", under "Operating ranges where SPICE models are valid":
+    # |V_r0 - V_r1| to 5.0 V, in the generic model and each fixed width. The section rates no
+    # voltage from the poly to the body under it, so a-body and b-body are left out.
+    **{f"sky130_fd_pr__res_xhigh_po{width}": {"a-b": 5.0}
+       for width in ("", "_0p35", "_0p69", "_1p41", "_2p85", "_5p73")},
+}
+# The well junctions that the benches add from the drawn wells (wellbench.PW2DN and PS2DN).
+# The "Diodes" section gives these models a valid range of 0 to 5.0 V, but they stand for the
+# wells themselves, not for a device that the design draws or sizes. The check names each one
+# with its largest voltage and leaves it out of the margin.
+WELL_JUNCTIONS = ("sky130_fd_pr__model__parasitic__diode_pw2dn",
+                  "sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor",
+                  "sky130_fd_pr__model__parasitic__diode_ps2dn")
+
 # COMPARATOR DEVICES
 # The wake-up comparator's devices by role, with the least W and L and the longest L
 # of the kit's model bins, in um.
@@ -53,7 +90,8 @@ DEVICE_RANGES = {
 }
 # The widths that the kit's xhigh_po resistor is drawn in, um.
 RESISTOR_WIDTHS_UM = {"sky130": (0.35, 0.69, 1.41, 2.85, 5.73)}
-# The gate rating of the comparator's input pair, V: the kit's 5 V devices.
+# The gate voltage that the design's input range allows the comparator's input pair, V: the
+# device's 5 V class, under the 5.5 V to which the documentation's RATED_V figure runs.
 GATE_RATED_V = {"sky130_fd_pr__nfet_05v0_nvt": 5.0}
 # The kit's parameter of threshold mismatch of each matched device, in V um (Pelgrom's A_VT,
 # read from models_global.spice of the kit's continuous models).

@@ -81,3 +81,7 @@ def wake_comp_context(design: Design) -> dict:
 
 def render_wake_comp(design: Design) -> str:
     return environment().get_template(cell_template(design.kit, "wake_comp")).render(**wake_comp_context(design))
+
+
+def render_frontend(design: Design) -> str:
+    return environment().get_template(cell_template(design.kit, "frontend")).render()

@@ -91,8 +91,14 @@ First round
      - high
      - A ``noload`` bench and an own check of terminal voltages against the
        kit's ratings, met by the choice of input device or network.
-     - Not covered yet (step 6). ``discus:check:noload`` stands in
-       ``signoff/pending`` with the bench's rules in its reason.
+     - The ``noload`` bench (``discus_pump/noload.py``) prints every
+       device's largest terminal voltage, and ``discus_pump/checks/voltages.py``
+       holds them against ``kits.RATED_V``, read from the kit's documentation
+       (``tests/test_voltages.py``: just past each rating, both orders, a
+       garbled record). The project's row ``device_voltage`` is met at tt and
+       slow_cold and missed at fast_hot, where the corner's VDD of 1.98 V
+       stands across 1.8 V devices documented to 1.95 V; it stands in
+       ``signoff/pending`` with ``discus:check:noload``.
    * - L4
      - With ±12 mV of hysteresis and a +9 mV sample, the upper trip is at
        vwake + 21 mV, so vwake + 20 mV never wakes the tag, yet an
@@ -144,8 +150,8 @@ First round
        checked with ``taskset -c 0,1``.
      - ``doc/budget.md`` holds the CI time of the current design on eight and
        on two cores, with the three extracted pump runs and the diode short's
-       LVS entry. The comparator's benches, ``noload`` and ``wakeup`` add
-       their lines when they land.
+       LVS entry, and a line for each bench that has landed. ``wakeup`` adds
+       its line when it lands.
    * - B3
      - A transient search of C inside the build repeats in every fault build,
        about 90 CPU-minutes.
@@ -191,8 +197,12 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - high
      - ``noload`` at all three corners, precharged as in R1, with device
        voltages held against the kit's ratings.
-     - Not covered yet (step 6). The rule stands in the reason of
-       ``discus:check:noload``.
+     - ``noload`` runs at all three corners on the merged extraction of the
+       laid-out ``frontend``, precharged as in R1, and prints each device's
+       largest terminal voltage with the check of L3 (row ``device_voltage``).
+       The no-load bound stays inside every rating at every corner; the row
+       misses only at fast_hot, on the corner's own VDD
+       (``doc/attempts_sky130.md``).
    * - S2
      - VOUT and VREF swapped in the ``frontend`` template match in LVS
        (same source) and pass every row, while WAKE is high with no field.
@@ -222,8 +232,11 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
        GDS. The study in ``studies/dnw_tie/`` shows why VOUT is the tie. With
        the deep n-well on VDD at 0 V the last p-well clamps at 0.68 V and VOUT
        reads 0.32 V, against 0.97 V on VOUT (schematic, tt, 12 us). The
-       no-load case with VDD at fast_hot belongs to the ``noload`` bench
-       (step 6).
+       ``noload`` bench adds the same junctions to the front end's merged
+       extraction (the multiplier's nets renamed as the flat extraction names
+       them, ``discus_pump/layout/sky130_frontend.py::wells``,
+       ``tests/test_layout_frontend.py``), and at fast_hot with no load it
+       reads the deep n-well's junctions reverse-biased at up to 4.90 V.
    * - S4
      - With ``wake_v = 1.2`` on SKY130 the pump is sized to 1.1 V and the tag
        never wakes. ``wake_v = 0.3`` on SG13G2 leaves the pair no headroom.
@@ -241,8 +254,14 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - high
      - Precharge at the 2N·V_a' bound, require VOUT to fall, and judge the
        ratings at the largest voltage seen.
-     - Not covered yet (step 6). The rule stands in the reason of
-       ``discus:check:noload``.
+     - ``templates/benches/noload.sp.j2`` with ``discus_pump/noload.py``:
+       each pump node is precharged at the sum of the swings V_a' below it
+       (``benches/noload.json``, from the integral model at no load), the run
+       is void unless VOUT falls over its 2 us, and the largest voltages seen
+       are judged. From 4.88 V (tt) VOUT fell by 0.03 mV, at fast_hot by
+       9.9 mV; the model's zero-load VOUT (4.10, 3.42 and 3.95 V) is printed
+       beside it. ``tests/test_noload.py`` holds the falling rule and the
+       recorded voltages against hand calculations.
    * - R2
      - Charge over the average start-up current gives 4.1, 8.1 and 1.5 us for
        attempt 0, which settled in 19, 21 and 14 us.
@@ -710,3 +729,66 @@ these cases. Each is mended or listed.
      - The fault ``guard_ring_deleted`` (``tests/faults/guard_ring_deleted.patch``)
        in ``signoff/frontend_sky130.toml``, and
        ``tests/test_layout_comp.py::test_matching_command_fails_on_the_layout_without_its_guard_ring``.
+
+The front end laid out whole
+----------------------------
+
+Placing both cells in ``frontend`` and running the ``noload`` bench on its
+extraction found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The specification's fast_hot corner puts 1.98 V of VDD across the
+       comparator's 1.8 V devices, which the kit's documentation takes to
+       1.95 V, so the device-voltage check misses there by 0.031 V whatever
+       the comparator's sizes.
+     - medium
+     - Listed with its figure. A comparator whose devices on VDD are rated
+       above 1.98 V is the way out; the corner is the specification's and is
+       not changed.
+     - The row ``device_voltage`` at fast_hot in every CI run, pending as
+       ``frontend_sky130:spec:device_voltage`` and ``discus:check:noload``.
+   * - E2
+     - Magic's flat extraction of ``frontend`` names the multiplier's nets
+       XP_m1 and so on, so the multiplier's wells file matched none of them,
+       and taking the wells' capacitors off the extraction failed (0 fF
+       between VOUT and m1).
+     - medium
+     - The front end's wells file renames each inner body net as the flat
+       extraction names it; the ports keep their names.
+     - ``tests/test_layout_frontend.py::test_front_end_wells_rename_the_inner_body_nets_only``
+       and the merged extraction of every build.
+   * - E3
+     - Magic's ``lef write`` of the front end took 8 min and wrote 500 KB of
+       pin and obstruction shapes, nearly all of them the MIM arrays'.
+     - low
+     - ``lef write -hide`` (one obstruction a layer, the pins on their
+       labelled metal), 2 KB, run beside the extraction.
+     - signoff's lef and rebuilt checks on ``views/sky130/frontend.lef``.
+   * - E4
+     - The noload bench joined the front end's ports by name while its deck
+       joins them by place, so a cell with its ports in another order was
+       recorded on the wrong nets and passed. A data file whose corners were
+       no table ended in a traceback, and a precharge of NaN reached the deck.
+     - high
+     - The ports must come in the deck's order; the data file is refused in
+       one line when its corners are no table or a precharge is not a finite
+       number, and every node of the multiplier must have a precharge.
+     - ``tests/test_noload.py``, written before the fix and failing on each
+       case.
+   * - E5
+     - The build's stop test held the stop to 1.5 s, and on two loaded cores
+       a stop took 2.2 s (the clean-clone CI of commit 55799a9 on two cores).
+     - low
+     - The test puts a stand-in for the tool on PATH that never ends by
+       itself, so the build can end only by killing it; no bound in seconds
+       is left.
+     - ``tests/test_build.py::test_a_stopped_build_leaves_no_temporary_folder_and_keeps_the_earlier_build``.

@@ -35,12 +35,12 @@ def test_a_build_says_each_step_and_its_files_name_its_own_folder(tmp_path, caps
     out, err = capsys.readouterr()
     assert rc == 0, err
     lines = out.splitlines()
-    assert [re.match(r"discus-pump: (\w+ \(\d/5\))", line).group(1) for line in lines[1:6]] == [
-        "layout (1/5)", "extraction (2/5)", "comparator (3/5)", "tables (4/5)", "netlists (5/5)"]
-    assert re.fullmatch(rf"discus-pump: built {re.escape(str(build / 'sky130'))} in \d+ s: .*models/.*", lines[6])
+    assert [re.match(r"discus-pump: (\w+ \(\d/6\))", line).group(1) for line in lines[1:7]] == [
+        "layout (1/6)", "extraction (2/6)", "comparator (3/6)", "frontend (4/6)", "tables (5/6)", "netlists (6/6)"]
+    assert re.fullmatch(rf"discus-pump: built {re.escape(str(build / 'sky130'))} in \d+ s: .*models/.*", lines[7])
     assert re.fullmatch(r"discus-pump: integral model VOUT with the plan's wiring: tt \d\.\d{3} V, "
-                        r"slow_cold \d\.\d{3} V, fast_hot \d\.\d{3} V \(.*\)", lines[7])
-    assert len(lines) == 8
+                        r"slow_cold \d\.\d{3} V, fast_hot \d\.\d{3} V \(.*\)", lines[8])
+    assert len(lines) == 9
     final = build / "sky130"
     assert [p.name for p in build.iterdir()] == ["sky130"]
     assert naming(final, ".sky130.tmp-") == []

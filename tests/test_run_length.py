@@ -12,14 +12,15 @@ def estimate(corner: str, t_us: float) -> settle.Settle:
 
 
 def test_four_times_the_longest_estimate_in_whole_10_us():
-    assert cli.pump_run_us([estimate("tt", 50.0), estimate("slow_cold", 52.4)]) == 210
-    assert cli.pump_run_us([estimate("slow_cold", 52.4), estimate("tt", 50.0)]) == 210
+    assert cli.pump_run_us([estimate("tt", 50.0), estimate("slow_cold", 52.4)], "sky130") == 210
+    assert cli.pump_run_us([estimate("slow_cold", 52.4), estimate("tt", 50.0)], "sky130") == 210
 
 
-def test_just_past_the_floor():
-    assert cli.pump_run_us([estimate("tt", 25.0)]) == 100
-    assert cli.pump_run_us([estimate("tt", 25.01)]) == 110
-    assert cli.pump_run_us([]) == 100
+@pytest.mark.parametrize("kit,floor", [("sky130", 100), ("sg13g2", 30)])
+def test_just_past_each_kit_floor(kit, floor):
+    assert cli.pump_run_us([estimate("tt", floor / 4)], kit) == floor
+    assert cli.pump_run_us([estimate("tt", floor / 4 + 0.01)], kit) == floor + 10
+    assert cli.pump_run_us([], kit) == floor
 
 
 def test_the_run_length_needs_the_tables(tmp_path):

@@ -142,29 +142,57 @@ def _expected_output(tcl: Path) -> Path | None:
     return None
 
 
+class MagicJob:
+    """One Magic run in batch on a script, started by start_magic; its log goes beside the
+    script (same name, .log)."""
+
+    def __init__(self, tcl: Path, cwd: Path):
+        self.tcl, cwd = Path(tcl).resolve(), Path(cwd)
+        cwd.mkdir(parents=True, exist_ok=True)
+        self.log = self.tcl.with_suffix(".log")
+        self.expected = _expected_output(self.tcl)
+        if self.expected is not None and self.expected.exists():
+            self.expected.unlink()
+        argv = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(self.tcl)]
+        try:
+            with open(self.log, "w") as out:
+                self.process = subprocess.Popen(argv, cwd=cwd, stdout=out, stderr=subprocess.STDOUT,
+                                                stdin=subprocess.DEVNULL)
+        except OSError as e:
+            raise LayoutError(f"magic could not start: {e.strerror}") from None
+
+    def wait(self) -> None:
+        """Waits for Magic; raises LayoutError with one line when it failed or wrote no output.
+        A stop while waiting ends Magic too."""
+        try:
+            code = self.process.wait()
+        except BaseException:
+            self.kill()
+            raise
+        text = self.log.read_text(errors="replace")
+        trouble = [line.strip() for line in text.splitlines()
+                   if line.startswith(("Error", "DICKSON ERROR", "WAKE_COMP ERROR", "FRONTEND ERROR"))
+                   or "couldn't read file" in line or "invalid command name" in line]
+        if code != 0 or trouble:
+            why = trouble[0][:200] if trouble else f"exit status {code}"
+            raise LayoutError(f"magic failed on {self.tcl.name}: {why}; see {self.log}")
+        if self.expected is not None and (not self.expected.exists() or self.expected.stat().st_size == 0):
+            raise LayoutError(f"magic wrote no {self.expected.name} from {self.tcl.name}; see {self.log}")
+
+    def kill(self) -> None:
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def start_magic(tcl: Path, cwd: Path) -> MagicJob:
+    return MagicJob(tcl, cwd)
+
+
 def run_magic(tcl: Path, cwd: Path) -> None:
     """Runs Magic in batch on the script; the log goes beside it (same name, .log).
     Raises LayoutError with one line when Magic fails or writes no output."""
-    tcl, cwd = Path(tcl).resolve(), Path(cwd)
-    cwd.mkdir(parents=True, exist_ok=True)
-    log = tcl.with_suffix(".log")
-    expected = _expected_output(tcl)
-    if expected is not None and expected.exists():
-        expected.unlink()
-    argv = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)]
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(argv, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    except OSError as e:
-        raise LayoutError(f"magic could not start: {e.strerror}") from None
-    text = log.read_text(errors="replace")
-    trouble = [line.strip() for line in text.splitlines()
-               if line.startswith(("Error", "DICKSON ERROR", "WAKE_COMP ERROR")) or "couldn't read file" in line or "invalid command name" in line]
-    if done.returncode != 0 or trouble:
-        why = trouble[0][:200] if trouble else f"exit status {done.returncode}"
-        raise LayoutError(f"magic failed on {tcl.name}: {why}; see {log}")
-    if expected is not None and (not expected.exists() or expected.stat().st_size == 0):
-        raise LayoutError(f"magic wrote no {expected.name} from {tcl.name}; see {log}")
+    start_magic(tcl, cwd).wait()
 
 
 def _box(words: list[str], line: str) -> tuple[float, float]:

@@ -8,7 +8,9 @@ sys.path.insert(0, str(STUDY.parent))
 
 import pump_runs  # noqa: E402
 from discus_pump import benches, design, wellbench  # noqa: E402
-from discus_pump.cli import PUMP_TSTOP_US  # noqa: E402
+from discus_pump.cli import PUMP_TSTOP_US as FLOORS  # noqa: E402
+
+PUMP_TSTOP_US = FLOORS["sky130"]
 
 CORNER = "tt"
 RUN_LENGTHS_US = (30, PUMP_TSTOP_US)

@@ -99,7 +99,7 @@ draws one mismatch sample an instance.
   signoff runs it through `discus_pump/wellbench.py`, which adds the kit's
   p-well and substrate junctions of the deep n-well to the netlist, sized from
   the drawn wells, because Magic extracts none. The run is four times the
-  longest settle estimate, at least 100 us.
+  longest settle estimate, at least 100 us on SKY130 and 30 us on SG13G2.
 - `discus_pump/models/`: the integral model, the settle estimate and the
   design map (`doc/models.md`). `make build` tabulates each stage's diode
   (current, capacitance and charge) and the capacitor units and p-well
@@ -139,6 +139,23 @@ draws one mismatch sample an instance.
   coincide within 5 nm, each row of units has a shorted dummy of the unit's
   size at both ends at the row's pitch, and one closed tap ring encloses them
   all. A GDS that can't be read, or lacks a port label, exits 2.
+- `templates/cells/sky130/frontend.spice.j2` and
+  `discus_pump/layout/sky130_frontend.py`: the front end, the two drawn cells
+  placed side by side with the multiplier's VOUT wired in metal 5 to the
+  comparator's VIN and their grounds joined. Magic writes
+  `build/sky130/gds/frontend.gds`, its LEF (`build/sky130/lef/frontend.lef`,
+  committed as `views/sky130/frontend.lef` and held equal by signoff) and the
+  merged extraction that signoff simulates; `make layout-frontend` redraws it
+  alone (some 4 minutes, most of it the LEF and the extraction).
+- `templates/benches/noload.sp.j2` with `discus_pump/noload.py`: the `noload`
+  bench on the front end with no load at the three corners, every pump node
+  precharged at the sum of the swings V_a' below it (an upper bound, from the
+  integral model, `build/sky130/benches/noload.json`). The run is void unless
+  VOUT falls, and it prints `vout_max`, the model's zero-load VOUT and every
+  device's largest terminal voltage. `discus_pump/checks/voltages.py` holds
+  those against the kit's documented voltages (`kits.RATED_V`), which the
+  project's row `device_voltage` judges; `python -m
+  discus_pump.checks.voltages RECORD.json` reads a run's record again.
 - `tests/faults/input_pair_eighth.patch`: a deliberate test bug that cuts the
   comparator's input pair to one of its eight units a side. signoff applies it
   to a copy and redraws the comparator, and the offset row must then fail over
@@ -159,8 +176,8 @@ draws one mismatch sample an instance.
   `[dickson]` table of the design file, and the comparator's from the
   `[wake_comp]` table.
 - Everything not built yet is a row of `signoff/pending`. This includes the
-  whole front end, SG13G2's layouts, the equation model, the sizing, the views
-  and the other faults.
+  wakeup bench, SG13G2's layouts, the equation model, the sizing, the other
+  views and the other faults.
 
 ## Notes
 | file | what it holds |

@@ -65,6 +65,12 @@ signoff/frontend_sg13g2.toml pump --schematic -j 3`, 100 us a corner, about
   slow_cold, judged on the transient and not on the estimate.
 - The drift over the last 2 us is under 2e-7 % at every corner.
 
+The bench now runs 30 us on SG13G2 (`PUMP_TSTOP_US` in `discus_pump/cli.py`),
+because its start-up tail has a time constant near 1 us: the same three
+corners run for 30 us (`signoff sim signoff/frontend_sg13g2.toml pump
+--schematic -j 3`, 2.5 to 2.8 min a corner) read the same vout, settle and
+eta figures to the digits above, with a drift under 1e-5 %.
+
 The DC output at slow_cold was checked from precharged starts with
 `.venv/bin/python -m discus_pump.dccheck designs/frontend_sg13g2.toml
 --corner slow_cold --start V --tstop-us 20`, one run a start:

@@ -530,3 +530,55 @@ longest delay was 16.5 us against a hold of 300 us. The supply current at
 fast_hot rose from 359.7 to 363.5 nA with the wiring's capacitance and stays
 27 % under the row. Every comparator row is met after extraction, so their
 `/schematic` rows have left `signoff/pending`.
+
+## The front end laid out whole
+
+`discus_pump/layout/sky130_frontend.py` places the drawn `dickson` and
+`wake_comp` in one cell `frontend` (ports RF, VOUT, VREF, WAKE, VDD and VSS),
+the comparator 20 um right of the multiplier with its VIN spine's via stack
+level with the multiplier's VOUT bar. A metal 5 wire runs from the bar to
+that stack, over the multiplier's right end, where metal 5 is free. A metal 4
+wire joins the comparator's VSS spine to the multiplier's VSS bus near its
+end, clear of the bars. The generator reads the label positions and the
+shapes under both wires from the two GDS files, and stops when a wire would
+cross a shape of either cell. Magic writes the cell's GDS with both drawn
+cells kept as they are, its LEF (`lef write -hide`, about 2 KB, committed as
+`views/sky130/frontend.lef`), and the merged extraction that signoff
+simulates, with the multiplier's nets named XP_m1 and so on. The pump's well
+junctions go into it from the multiplier's wells file under those names.
+
+signoff's LVS, pex and LEF checks pass on the cell (`signoff run` on a
+configuration of this cell alone, `--only lvs,pex,lef`, on this section's
+tree): the area is 1,369,300 um2 against the stretch row's 20,000, nearly all
+of it the multiplier's MIM arrays. The pump rows stay on `dickson`.
+
+### No load
+
+The `noload` bench runs the merged extraction of `frontend` with no load at
+the three corners. `make build` writes each corner's precharge into
+`benches/noload.json`: the integral model at no load gives each stage's
+swing V_a', and each pump node starts at the sum of the swings below it, an
+upper bound because no diode's DC bias exceeds its swing. The run is 2 us
+from that operating point, VOUT is averaged over 20 RF periods from 0.1 us
+and over the last 20, and the run is void unless it fell. The figures come
+from `signoff sim` of the bench on this section's tree (extracted netlists).
+
+| corner | precharged VOUT (V) | vout_max (V) | fall over the run (mV) | model's zero-load VOUT (V) | least margin (V) | where |
+|---|---|---|---|---|---|---|
+| tt | 4.884 | 4.913 | 0.03 | 4.103 | +0.087 | the VOUT storage capacitor, 4.913 of 5.0 V |
+| slow_cold | 4.889 | 4.917 | 0.01 | 3.421 | +0.083 | the same, 4.917 of 5.0 V |
+| fast_hot | 4.869 | 4.898 | 9.85 | 3.955 | -0.031 | a mirror PMOS across VDD, 1.981 of 1.95 V |
+
+- The no-load bound stays inside every rating at every corner. The input
+  pair's gate sees 4.91 V against the native device's 5.5 V, the pump's
+  diodes at most 0.99 V, and the comparator's other devices no more than
+  VDD, because the mirror holds the pair's drains and tail below VDD.
+- At fast_hot nine pairs of terminals across VDD read 1.98 V, the corner's
+  own supply, against the 1.95 V to which the kit's documentation takes its
+  1.8 V devices. The project's row `device_voltage` therefore misses at
+  fast_hot, and no choice of the comparator's sizes changes a voltage that
+  the corner sets. It stands in `signoff/pending` with its figure; the ways
+  out are the comparator's supply devices on a 3.3 V or 5 V device, which
+  is a change of the comparator, not of a limit.
+- The storage capacitor on VOUT keeps 0.08 V to its 5.0 V at the upper
+  bound. At the model's zero-load VOUT it keeps some 0.9 V.

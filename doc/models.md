@@ -335,8 +335,9 @@ short at slow_cold on both kits. It leaves out the early, fast part of the
 start-up, and the nBuLay junctions on SG13G2's VOUT (0.31 pF on attempt 1).
 
 The build sets the pump bench's run to four times the longest estimate, at
-least 100 us, and the deck names the estimates that set it. On SKY130's
-attempt 1 the run grows from 210 to 230 us.
+least 100 us on SKY130 and 30 us on SG13G2, and the deck names the estimates
+that set it. On SKY130's attempt 1 the run grows from 210 to 230 us; SG13G2's
+pick runs 30 us (doc/attempts_sg13g2.md).
 
 ## The design map
 
