@@ -253,3 +253,42 @@ def render_noload(tstop_us: float = NOLOAD_US, steps_per_period: int = 20) -> st
     return environment().get_template("benches/noload.sp.j2").render(
         tstop_us=f"{tstop_us:g}", steps_per_period=steps_per_period, periods=NOLOAD_PERIODS,
         first_us=f"{NOLOAD_FIRST_US:g}")
+
+
+# WAKEUP
+# The flag with RF off from the start, then each later phase held longer than the
+# comparator's slow-cold delay after extraction (9.6 us); the phase that must raise the
+# flag is held past its longest delay at any corner (15.3 us at fast_hot) and a window.
+# Each flag is judged over the last WAKEUP_WINDOW_US of its phase.
+WAKEUP_PHASES_US = {"quiet": 8.0, "below": 12.0, "above": 22.0, "off": 12.0}
+WAKEUP_WINDOW_US = 4.0
+WAKEUP_EDGE_US = 0.1
+WAKEUP_CLAMP_OHM = 20
+WAKEUP_DELAY_NOTE = "9.6 us at slow_cold and 15.3 us at fast_hot on the extracted comparator"
+WAKEUP_FIGURES = ("wake_quiet", "wake_rf_below", "wake_rf_above", "wake_off")
+
+
+def wakeup_times(phases: dict[str, float] = WAKEUP_PHASES_US) -> dict[str, float]:
+    """The end of each phase, and the edges just after, in us."""
+    quiet = phases["quiet"]
+    below = quiet + phases["below"]
+    above = below + phases["above"]
+    return {"quiet_us": quiet, "quiet_on_us": quiet + WAKEUP_EDGE_US, "below_us": below,
+            "below_step_us": below + WAKEUP_EDGE_US, "above_us": above, "above_off_us": above + WAKEUP_EDGE_US,
+            "off_us": above + phases["off"]}
+
+
+def render_wakeup(phases: dict[str, float] = WAKEUP_PHASES_US, window_us: float = WAKEUP_WINDOW_US,
+                  steps_per_period: int = 20) -> str:
+    if sorted(phases) != sorted(WAKEUP_PHASES_US):
+        raise ValueError(f"the wakeup bench's phases are {', '.join(WAKEUP_PHASES_US)}, not {', '.join(phases)}")
+    short = min(phases[k] for k in ("below", "above", "off"))
+    if not 0 < window_us < short:
+        raise ValueError(f"the wakeup bench's window of {window_us:g} us must be shorter than its shortest "
+                         f"hold of {short:g} us")
+    times = {k: f"{v:g}" for k, v in wakeup_times(phases).items()}
+    return environment().get_template("benches/wakeup.sp.j2").render(
+        power_us=f"{min(POWER_US, phases['quiet'] / 2):g}", window_us=f"{window_us:g}",
+        holds=", ".join(f"{phases[k]:g}" for k in ("below", "above", "off")),
+        clamp_ohm=WAKEUP_CLAMP_OHM, delay_note=WAKEUP_DELAY_NOTE, steps_per_period=steps_per_period,
+        edge_us=f"{WAKEUP_EDGE_US:g}", **times)

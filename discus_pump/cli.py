@@ -137,6 +137,7 @@ def write_comparator(d: design_mod.Design, out: Path) -> None:
     (out / "cells" / "wake_comp.spice").write_text(render.render_wake_comp(d))
     (out / "cells" / "frontend.spice").write_text(render.render_frontend(d))
     (out / "benches" / "noload.sp").write_text(benches.render_noload())
+    (out / "benches" / "wakeup.sp").write_text(benches.render_wakeup())
     try:
         data = noload_data(d, out / "models")
     except (ModelError, kits.KitError, ValueError) as e:
@@ -172,7 +173,7 @@ def draw_frontend(d: design_mod.Design, out: Path) -> None:
 
     if d.wake_comp is None:
         raise StepError(f"frontend layout: {d.path} has no [wake_comp] table")
-    sky130_magic.run_magic(sky130_frontend.write_frontend_tcl(out), out)
+    sky130_magic.run_magic(sky130_frontend.write_frontend_tcl(out, render.render_frontend(d)), out)
     wells = sky130_frontend.wells(json.loads((out / "layout" / f"{sky130_magic.CELL}_wells.json").read_text()))
     (out / "layout" / f"{sky130_frontend.CELL}_wells.json").write_text(json.dumps(wells, indent=1) + "\n")
     lef = sky130_magic.start_magic(sky130_frontend.write_lef_tcl(out), out / "lef")

@@ -208,9 +208,13 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
        (same source) and pass every row, while WAKE is high with no field.
      - high
      - A ``wakeup`` bench on the extracted front end with RF on and off.
-     - Not covered yet (step 7). Its four rows (``wake_quiet``,
-       ``wake_rf_below``, ``wake_rf_above``, ``wake_off``) are written in
-       ``signoff/frontend_sky130.toml`` and stand in ``signoff/pending``.
+     - In part. ``templates/benches/wakeup.sp.j2`` is written and held on a
+       stand-in by ``tests/test_wakeup_bench.py`` (swapped inputs read 0 at
+       both sides, a trip 30 mV low fails ``wake_rf_below``), and the front
+       end's layout follows the schematic's joins, so the swapped-input patch
+       draws a layout that LVS matches. On the extraction it runs at fast_hot
+       only (``doc/attempts_sky130.md``), so the bench, its four rows and the
+       fault stand in ``signoff/pending``.
    * - S3
      - A deep n-well on VDD forward-biases the last p-well at fast_hot with no
        load, and clamps the pump with VDD at 0 V. The four-terminal model holds
@@ -282,8 +286,9 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - A bench sink of ten times iload after RF stops, the front end on the
        merged extraction, and every bench's runs times minutes in
        ``doc/budget.md``.
-     - Not covered yet (steps 6 and 7). ``doc/budget.md`` holds the benches
-       that run today.
+     - In part. The sink and the merged extraction are in the wakeup bench;
+       ``doc/budget.md`` holds the benches that run today, and the CI on two
+       cores is over its 60 minutes (``discus:budget:ci-two-cores``).
    * - R4
      - About 20 mV of 900 MHz on VOUT, rectified by a weak-inversion pair,
        moves the trip to 0.70 V, so a field holding VOUT at 0.75 V wakes the
@@ -291,8 +296,9 @@ Each held for the plan. R1 to R5 come from one reviewer of the changed plan.
      - high
      - A bench clamp holds VOUT at vwake - dvwake and then at vwake + dvwake
        with RF on, at every corner.
-     - Not covered yet (step 7). ``wake_rf_below`` and ``wake_rf_above`` stand
-       in ``signoff/pending``.
+     - In part. The wakeup bench holds VOUT with a bench clamp at both sides
+       with RF on; at fast_hot the flag reads right at both. It is not in
+       signoff's run yet, and the rows stand in ``signoff/pending``.
    * - R5
      - N = 7 at 0.5 V gives about 5.3 V with no load, and 0.7 V with N = 5
        gives 5.5 V, both over a 5 V gate, and the tool exits 0.

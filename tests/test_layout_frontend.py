@@ -131,3 +131,47 @@ def test_front_end_wells_rename_the_inner_body_nets_only():
     assert [p["body"] for p in wells["pwells"]] == ["VSS", "XP_m1", "XP_o1"]
     assert pump["cell"] == "dickson" and pump["pwells"][1]["body"] == "m1"
     assert json.loads(json.dumps(wells))["well_net"] == "VOUT"
+
+
+# CONNECTIONS FROM THE SCHEMATIC
+SCHEMATIC = """.subckt frontend RF VOUT VREF WAKE VDD VSS
+XP RF VOUT VSS dickson
+XC VOUT VREF WAKE VDD VSS wake_comp
+.ends frontend
+"""
+
+
+def test_comparator_ports_follow_the_schematic():
+    assert sky130_frontend.comparator_ports(SCHEMATIC) == {"VOUT": "VIN", "VREF": "VREF", "WAKE": "WAKE",
+                                                           "VDD": "VDD", "VSS": "VSS"}
+    swapped = SCHEMATIC.replace("XC VOUT VREF", "XC VREF VOUT")
+    assert sky130_frontend.comparator_ports(swapped) == {"VREF": "VIN", "VOUT": "VREF", "WAKE": "WAKE",
+                                                         "VDD": "VDD", "VSS": "VSS"}
+
+
+@pytest.mark.parametrize("old,new,says", [
+    ("XC VOUT VREF WAKE VDD VSS wake_comp", "", "no line XC"),
+    ("XC VOUT VREF", "XC VOUT VOUT", "not VOUT VREF WAKE VDD VSS in some order"),
+    ("XP RF VOUT VSS", "XP VOUT RF VSS", "joins the multiplier as RF VOUT VSS"),
+    ("XP RF VOUT VSS dickson", "XP RF VOUT VSS dickson\nXP RF VOUT VSS dickson", "names XP twice"),
+])
+def test_a_schematic_the_generator_cannot_draw_is_refused(old, new, says):
+    with pytest.raises(LayoutError, match=says):
+        sky130_frontend.comparator_ports(SCHEMATIC.replace(old, new))
+
+
+def test_swapped_inputs_in_the_schematic_are_drawn_swapped(drawn, tmp_path):
+    out = tmp_path / "build"
+    shutil.copytree(drawn, out)
+    swapped = SCHEMATIC.replace("XC VOUT VREF", "XC VREF VOUT")
+    sky130_magic.run_magic(sky130_frontend.write_frontend_tcl(out, swapped), out)
+    pump = sky130_frontend.read_cell(out / "gds" / "dickson.gds", "dickson", ("RF", "VOUT", "VSS"))
+    comp = sky130_frontend.read_cell(out / "gds" / "wake_comp.gds", "wake_comp", ("VIN", "VREF"))
+    f = sky130_frontend.Frontend(pump, comp, sky130_frontend.comparator_ports(swapped))
+    l2n, regions, _ = netter(out / "gds" / "frontend.gds")
+    _, x, y = pump.labels["VOUT"]
+    vout = net_at(l2n, regions, "m4", x, y)
+    _, x, y = comp.labels["VREF"]
+    assert net_at(l2n, regions, "m3", x + f.ox, y + f.oy) == vout
+    _, x, y = comp.labels["VIN"]
+    assert net_at(l2n, regions, "m3", x + f.ox, y + f.oy) != vout

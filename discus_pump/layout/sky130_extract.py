@@ -150,6 +150,103 @@ def tidy(text: str, cell: str, ports: list[str] | None = None) -> tuple[str, dic
     return "\n".join(out), {"devices": len(devices), "capacitors": len(caps), "farads": sum(f for *_, f in caps)}
 
 
+def _params(words: list[str]) -> dict[str, str]:
+    return {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
+
+
+def merge_series_resistors(text: str) -> str:
+    """The merged netlist with each chain of poly resistor segments in series as one device
+    of their summed length, as LVS merges them: each xhigh_po device is a subcircuit of two
+    voltage-dependent resistors, and twelve of them in series ran the front end's bench
+    twice as slowly as the rest of the comparator. A node is taken out of a chain only
+    when it holds nothing but the two segments' ends and capacitors, and both segments are
+    of one model, width and body, with m = 1; its capacitors go to the chain's nearer end.
+    The merged device keeps two end resistances of the segments' 2n, some 0.2 % of the
+    bias resistor's 2 Mohm."""
+    lines = text.splitlines()
+    head = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    ports = set(lines[head].split()[2:])
+    devices, uses, caps = {}, {}, {}
+    for i, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0] not in "XC" or i <= head:
+            continue
+        nodes = [w for w in words[1:] if "=" not in w]
+        if words[0][0] == "C":
+            for node in nodes[:2]:
+                caps.setdefault(node, []).append(i)
+            continue
+        model = nodes[-1]
+        devices[i] = (nodes[:-1], model, _params(words[1:]))
+        for place, node in enumerate(nodes[:-1]):
+            uses.setdefault(node, []).append((i, place))
+
+    def segment(i: int) -> bool:
+        pins, model, params = devices[i]
+        return "__res_" in model and len(pins) == 3 and params.get("m", "1") in ("1", "1.0")
+
+    def inner(node: str) -> tuple[int, int] | None:
+        found = uses.get(node, [])
+        if node in ports or len(found) != 2 or any(place > 1 or not segment(i) for i, place in found):
+            return None
+        (a, _), (b, _) = found
+        if a == b:
+            return None
+        pa, pb = devices[a], devices[b]
+        if pa[1] != pb[1] or pa[0][2] != pb[0][2] or pa[2].get("w") != pb[2].get("w"):
+            return None
+        return a, b
+
+    joins = {node: pair for node in uses if (pair := inner(node))}
+    taken, merged = set(), []
+    for start in devices:
+        if start in taken or not segment(start):
+            continue
+        pins = devices[start][0]
+        # from an end of the chain, along it
+        node = None
+        for node in (pins[0], pins[1]):
+            if node not in joins:
+                break
+        else:
+            continue
+        chain, nodes, current, outer = [start], [], start, node
+        while True:
+            pins = devices[current][0]
+            far = pins[1] if pins[0] == outer else pins[0]
+            if far not in joins:
+                break
+            nxt = joins[far][1] if joins[far][0] == current else joins[far][0]
+            if nxt in chain:
+                break
+            nodes.append(far)
+            chain.append(nxt)
+            outer, current = far, nxt
+        if len(chain) < 2:
+            continue
+        taken.update(chain)
+        merged.append((chain, node, far, nodes))
+    if not merged:
+        return text
+    drop, drop_lines, added = set(), set(), []
+    for n, (chain, first, last, inner_nodes) in enumerate(merged):
+        pins, model, params = devices[chain[0]]
+        length = sum(float(devices[i][2]["l"]) for i in chain)
+        rest = " ".join(f"{k}={v}" for k, v in params.items() if k not in ("l", "m"))
+        added.append(f"XR{n} {first} {last} {pins[2]} {model} l={length:g} {rest} m=1".replace("  ", " "))
+        drop.update(chain)
+        for k, node in enumerate(inner_nodes):
+            end = first if k < len(inner_nodes) / 2 else last
+            for i in caps.get(node, []):
+                words = [end if w == node else w for w in lines[i].split()]
+                lines[i] = " ".join(words)
+                if words[1] == words[2]:
+                    drop_lines.add(i)
+    end = next(i for i in range(len(lines) - 1, -1, -1) if lines[i].lower().startswith(".ends"))
+    kept = [line for i, line in enumerate(lines[:end]) if i not in drop and i not in drop_lines]
+    return "\n".join(kept + added + lines[end:]) + ("\n" if text.endswith("\n") else "")
+
+
 def drop_well_capacitors(text: str, wells: dict, coefficients: dict[str, float],
                          names: dict[str, str] | None = None) -> str:
     """The merged netlist without Magic's linear capacitors of the wells whose junctions
@@ -273,6 +370,7 @@ def extract_merged(cell: str, out_dir: Path, ports: list[str] | tuple[str, ...] 
     check_well_net(tcl.with_suffix(".log").read_text(errors="replace"), ext_text, cell, well_net)
     raw = tcl.parent / f"{cell}_flat.spice"
     text, _ = tidy(raw.read_text(errors="replace"), cell, list(ports) if ports else None)
+    text = merge_series_resistors(text)
     if wells and wells.get("pwells"):
         from . import plan
 

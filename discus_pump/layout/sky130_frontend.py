@@ -13,6 +13,9 @@ from .sky130_magic import LayoutError
 CELL = "frontend"
 PORTS = ("RF", "VOUT", "VREF", "WAKE", "VDD", "VSS")
 PUMP, COMP = "XP", "XC"   # the instances, as the schematic names them
+PUMP_PORTS = ("RF", "VOUT", "VSS")
+COMP_PORTS = ("VIN", "VREF", "WAKE", "VDD", "VSS")
+COMP_NETS = ("VOUT", "VREF", "WAKE", "VDD", "VSS")   # the front end's nets on them, as drawn by default
 # SKY130 GDS layers of the labels and wires read here
 M3, M4, M5 = (70, 20), (71, 20), (72, 20)
 LABELS = {M3: (70, 5), M4: (71, 5)}
@@ -80,29 +83,31 @@ def _box(x1: float, y1: float, x2: float, y2: float, dbu: float) -> db.Box:
 class Frontend:
     """The placement and every wire of the top cell, from the two drawn cells."""
 
-    def __init__(self, pump: Cell, comp: Cell):
+    def __init__(self, pump: Cell, comp: Cell, ports: dict[str, str] | None = None):
         self.pump, self.comp = pump, comp
+        # the comparator's port on each of the front end's nets, as the schematic joins them
+        ports = ports or dict(zip(COMP_NETS, COMP_PORTS))
         self.rects: list[tuple[str, float, float, float, float]] = []
         _, vout_x, vout_y = pump.labels["VOUT"]
         vss_metal, vss_x, vss_y = pump.labels["VSS"]
         comp_top = comp.box[3]
         self.ox = pump.box[2] + GAP_UM - comp.box[0]
         self.oy = vout_y - (comp_top + STACK_UP_UM)
-        spine = {name: self.ox + comp.labels[name][1] for name in ("VIN", "VREF", "WAKE", "VDD", "VSS")}
+        spine = {net: self.ox + comp.labels[port][1] for net, port in ports.items()}
         self.spine_top = self.oy + comp_top
 
         # OUTPUT: the bar's via to metal 5, metal 5 to the comparator's input spine, and down
         if pump.labels["VOUT"][0] != M4:
             raise LayoutError("frontend: dickson's VOUT label is not on metal 4, where its bar lies")
         self._inside(pump, M4, vout_x, vout_y, VIA4_UM / 2 + 0.19, "dickson's VOUT bar")
-        self._clear(pump, M5, (vout_x - M5_UM / 2, vout_y - M5_UM / 2, spine["VIN"] + M5_UM / 2, vout_y + M5_UM / 2),
+        self._clear(pump, M5, (vout_x - M5_UM / 2, vout_y - M5_UM / 2, spine["VOUT"] + M5_UM / 2, vout_y + M5_UM / 2),
                     "the output's metal 5")
         self.via4(vout_x, vout_y)
-        self.rect("m5", vout_x - M5_UM / 2, vout_y - M5_UM / 2, spine["VIN"] + M5_UM / 2, vout_y + M5_UM / 2)
-        self.via4(spine["VIN"], vout_y)
-        self.via3(spine["VIN"], vout_y)
-        self.rect("m3", spine["VIN"] - SPINE_UM / 2, self.spine_top - 0.5, spine["VIN"] + SPINE_UM / 2, vout_y + 0.5)
-        self.vout_label = ((vout_x + spine["VIN"]) / 2, vout_y)
+        self.rect("m5", vout_x - M5_UM / 2, vout_y - M5_UM / 2, spine["VOUT"] + M5_UM / 2, vout_y + M5_UM / 2)
+        self.via4(spine["VOUT"], vout_y)
+        self.via3(spine["VOUT"], vout_y)
+        self.rect("m3", spine["VOUT"] - SPINE_UM / 2, self.spine_top - 0.5, spine["VOUT"] + SPINE_UM / 2, vout_y + 0.5)
+        self.vout_label = ((vout_x + spine["VOUT"]) / 2, vout_y)
 
         # GROUND: metal 4 from the comparator's VSS spine to the multiplier's VSS bus near its end
         bus = self._polygon(pump, M3, vss_x, vss_y, "dickson's VSS bus")
@@ -128,7 +133,7 @@ class Frontend:
         x, y = self.vout_label
         self.pins["VOUT"] = ("m5", x - 0.8, y - 0.8, x + 0.8, y + 0.8)
         for name in ("VREF", "WAKE", "VDD"):
-            _, x, y = comp.labels[name]
+            _, x, y = comp.labels[ports[name]]
             x, y = x + self.ox, y + self.oy
             self.pins[name] = ("m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
@@ -168,6 +173,31 @@ class Frontend:
                               f"({b.left * dbu:.3f}, {b.bottom * dbu:.3f}) um")
 
 
+def comparator_ports(netlist: str) -> dict[str, str]:
+    """The comparator's port on each of the front end's nets, from the schematic's instance
+    lines (XP ... dickson, XC ... wake_comp), so that the layout joins what the schematic
+    joins and LVS can't tell the two apart."""
+    lines = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0] in (PUMP, COMP):
+            if words[0] in lines:
+                raise LayoutError(f"frontend: the schematic names {words[0]} twice")
+            lines[words[0]] = words
+    for name, cell, count in ((PUMP, "dickson", len(PUMP_PORTS)), (COMP, "wake_comp", len(COMP_PORTS))):
+        words = lines.get(name)
+        if words is None or len(words) != count + 2 or words[-1] != cell:
+            raise LayoutError(f"frontend: the schematic has no line {name} with {count} nets and {cell}")
+    if tuple(lines[PUMP][1:-1]) != PUMP_PORTS:
+        raise LayoutError(f"frontend: the generator joins the multiplier as {' '.join(PUMP_PORTS)}, "
+                          f"not {' '.join(lines[PUMP][1:-1])}")
+    nets = lines[COMP][1:-1]
+    if sorted(nets) != sorted(COMP_NETS):
+        raise LayoutError(f"frontend: the comparator's nets {' '.join(nets)} are not {' '.join(COMP_NETS)} "
+                          "in some order")
+    return dict(zip(nets, COMP_PORTS))
+
+
 def wells(pump_wells: dict) -> dict:
     """The multiplier's wells file for the front end's merged extraction: the same wells,
     with each inner body net under the name that the flat extraction gives it (XP_m1 for
@@ -181,10 +211,10 @@ def wells(pump_wells: dict) -> dict:
     return data
 
 
-def frontend_tcl(pump_gds: Path, comp_gds: Path, gds: Path) -> str:
-    pump = read_cell(pump_gds, "dickson", ("RF", "VOUT", "VSS"))
-    comp = read_cell(comp_gds, "wake_comp", ("VIN", "VREF", "WAKE", "VDD", "VSS"))
-    f = Frontend(pump, comp)
+def frontend_tcl(pump_gds: Path, comp_gds: Path, gds: Path, ports: dict[str, str] | None = None) -> str:
+    pump = read_cell(pump_gds, "dickson", PUMP_PORTS)
+    comp = read_cell(comp_gds, "wake_comp", COMP_PORTS)
+    f = Frontend(pump, comp, ports)
     lines = [f"# Magic script for the cell {CELL}, written by discus_pump.layout.sky130_frontend; do not edit.",
              f"set GDS {{{gds}}}",
              "proc fail {msg} { puts \"FRONTEND ERROR: $msg\"; quit -noprompt }",
@@ -216,15 +246,16 @@ def frontend_tcl(pump_gds: Path, comp_gds: Path, gds: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_frontend_tcl(out_dir: Path) -> Path:
-    """Writes out_dir/layout/frontend.tcl from out_dir/gds/dickson.gds and wake_comp.gds;
-    Magic then writes out_dir/gds/frontend.gds."""
+def write_frontend_tcl(out_dir: Path, netlist: str | None = None) -> Path:
+    """Writes out_dir/layout/frontend.tcl from out_dir/gds/dickson.gds and wake_comp.gds,
+    joined as the schematic `netlist` joins them; Magic then writes out_dir/gds/frontend.gds."""
     out_dir = Path(out_dir).resolve()
     for sub in ("layout", "gds"):
         (out_dir / sub).mkdir(parents=True, exist_ok=True)
     tcl = out_dir / "layout" / f"{CELL}.tcl"
+    ports = comparator_ports(netlist) if netlist is not None else None
     tcl.write_text(frontend_tcl(out_dir / "gds" / "dickson.gds", out_dir / "gds" / "wake_comp.gds",
-                                out_dir / "gds" / f"{CELL}.gds"))
+                                out_dir / "gds" / f"{CELL}.gds", ports))
     return tcl
 
 

@@ -13,6 +13,13 @@
       idd_na   mean current out of the supply over the last `window` seconds of each part,
                printed twice: first with vin below vwake, then above it
       A flag that is not low in the first window, or not high in the second, is an error.
+    wakeup_control(quiet, below, above, off, window): the front end's phases end at t = quiet
+      (RF off), below (RF on, VOUT clamped at vwake - dvwake), above (clamped at vwake + dvwake)
+      and off (RF off, VOUT pulled down).
+      wake_quiet     1 when v(wake) stays below 0.1 vdd from the start to `quiet`
+      wake_rf_below  1 when v(wake) stays below 0.1 vdd over the last `window` seconds before `below`
+      wake_rf_above  1 when v(wake) stays above 0.9 vdd over the last `window` seconds before `above`
+      wake_off       1 when v(wake) stays below 0.1 vdd over the last `window` seconds before `off`
     wake_control(ramp, rise, above, fall, below, window): vin ramps for `ramp` seconds to reach
       vwake + dvwake at t = rise and is held there until t = above; it ramps to reach vwake - dvwake
       at t = fall and is held until t = below.
@@ -142,5 +149,37 @@ if cm_ok gt 0
 else
   echo "delay_us: not measured, the flag did not cross vdd/2 after each ramp"
 end
+.endc
+{%- endmacro %}
+
+
+{%- macro wakeup_control(quiet, below, above, off, window) -%}
+.control
+set num_threads=1
+save v(wake) v(vout)
+run
+* -- wakeup measurement block (templates/benches/comp_measure.j2) --
+meas tran cm_w_quiet max v(wake) from=0 to={{ quiet }}
+meas tran cm_w_below max v(wake) from={{ below }}-{{ window }} to={{ below }}
+meas tran cm_w_above min v(wake) from={{ above }}-{{ window }} to={{ above }}
+meas tran cm_w_off max v(wake) from={{ off }}-{{ window }} to={{ off }}
+meas tran cm_v_below avg v(vout) from={{ below }}-{{ window }} to={{ below }}
+meas tran cm_v_above avg v(vout) from={{ above }}-{{ window }} to={{ above }}
+meas tran cm_v_off max v(vout) from={{ off }}-{{ window }} to={{ off }}
+{{- _results() }}
+let wake_quiet = {$cm_plot}.cm_w_quiet lt 0.1 * {$cm_plot}.cm_vdd
+let wake_rf_below = {$cm_plot}.cm_w_below lt 0.1 * {$cm_plot}.cm_vdd
+let wake_rf_above = {$cm_plot}.cm_w_above gt 0.9 * {$cm_plot}.cm_vdd
+let wake_off = {$cm_plot}.cm_w_off lt 0.1 * {$cm_plot}.cm_vdd
+print wake_quiet
+print wake_rf_below
+print wake_rf_above
+print wake_off
+let vout_below = {$cm_plot}.cm_v_below
+let vout_above = {$cm_plot}.cm_v_above
+let vout_off = {$cm_plot}.cm_v_off
+print vout_below
+print vout_above
+print vout_off
 .endc
 {%- endmacro %}

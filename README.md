@@ -156,6 +156,10 @@ draws one mismatch sample an instance.
   those against the kit's documented voltages (`kits.RATED_V`), which the
   project's row `device_voltage` judges; `python -m
   discus_pump.checks.voltages RECORD.json` reads a run's record again.
+- `templates/benches/wakeup.sp.j2`: the wakeup bench, the front end with RF
+  off, with RF on and VOUT held by a bench clamp below and above the
+  threshold, and after RF stops; its reading is tested on a stand-in, and it
+  is not yet in signoff's run (`signoff/pending`).
 - `tests/faults/input_pair_eighth.patch`: a deliberate test bug that cuts the
   comparator's input pair to one of its eight units a side. signoff applies it
   to a copy and redraws the comparator, and the offset row must then fail over

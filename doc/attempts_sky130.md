@@ -582,3 +582,39 @@ from `signoff sim` of the bench on this section's tree (extracted netlists).
   is a change of the comparator, not of a limit.
 - The storage capacitor on VOUT keeps 0.08 V to its 5.0 V at the upper
   bound. At the model's zero-load VOUT it keeps some 0.9 V.
+
+### RF on: the wakeup bench, not yet in signoff's run
+
+`templates/benches/wakeup.sp.j2` runs the front end's merged extraction from a
+cold start: VDD rises over 4 us with RF off and the flag must stay below
+0.1 vdd until 8 us; RF then runs with a bench clamp holding VOUT at
+vwake - dvwake until 20 us and at vwake + dvwake until 42 us; then RF and the
+clamp stop and a sink of ten times iload pulls VOUT down until 54 us. Each
+flag is judged over the last 4 us of its phase. The front end's layout takes
+the comparator's joins from the schematic (`sky130_frontend.comparator_ports`),
+so the swapped-input fault (`tests/faults/wake_inputs_swapped.patch`) draws a
+layout that LVS matches, and only this bench can catch it.
+
+The figures come from `signoff sim` of the bench on a configuration of the
+front end alone, on the tree of this section (extracted netlists):
+
+| corner | wake_quiet | wake_rf_below | wake_rf_above | wake_off | VOUT held below, above (V) |
+|---|---|---|---|---|---|
+| tt | not run | | | | ngspice stopped at 43.6 us |
+| slow_cold | not run | | | | ngspice stopped at 43.8 us |
+| fast_hot | 0 | 1 | 1 | 1 | 0.7826, 0.8225 |
+
+- At tt and slow_cold ngspice stops on a time step too small 1.5 us after RF
+  and the clamp stop, at the comparator's start-up node x, while the flag
+  falls. The first clamp, a switch element, stopped at the same place, and a
+  clamp of smooth current did too.
+- At fast_hot WAKE rises to 0.32 V at 1.57 us while VDD ramps (0.78 V then),
+  over the 0.18 V that the row allows, and falls back once the bias starts.
+  The row reads it as a wake while quiet, which is a finding of the start-up,
+  not of the bench.
+- With RF on, the flag is low at vwake - dvwake and high at vwake + dvwake at
+  fast_hot, so the RF on VOUT does not move the trip point past 20 mV there.
+
+The bench, its four rows and the fault stay out of signoff's run until the
+two corners run, and they would add some 30 CPU-minutes to a CI already over
+its budget on two cores (doc/budget.md).
