@@ -561,7 +561,9 @@ swing V_a', and each pump node starts at the sum of the swings below it, an
 upper bound because no diode's DC bias exceeds its swing. The run is 2 us
 from that operating point, VOUT is averaged over 20 RF periods from 0.1 us
 and over the last 20, and the run is void unless it fell. The figures come
-from `signoff sim` of the bench on this section's tree (extracted netlists).
+from `signoff sim` of the bench on this section's tree (extracted netlists);
+the whole signoff run in the clean-clone CI of commit 04ca2f0 read the same
+least margins (+0.0874, +0.0831 and -0.0311 V).
 
 | corner | precharged VOUT (V) | vout_max (V) | fall over the run (mV) | model's zero-load VOUT (V) | least margin (V) | where |
 |---|---|---|---|---|---|---|

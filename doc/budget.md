@@ -15,6 +15,8 @@ HOME, only PATH, PDK_ROOT and a TMPDIR of its own set:
 | 4487cb1 | the comparator on the schematic | 15 min 22 s | 26 min 29 s |
 | 9acf979 | SG13G2's multiplier on the schematic, its signoff run after SKY130's (100 us pump runs) | 38 min 3 s | 63 min 52 s |
 | 55799a9, fecc313 | the comparator laid out, its benches on signoff's extraction, the matching check and the guard-ring fault | 33 min 44 s (55799a9) | 65 min 15 s (fecc313) |
+| 04ca2f0 | the front end laid out whole (its DRC, LVS, extraction and LEF) and the noload bench; SG13G2's signoff beside SKY130's, its pump run 30 us | | 64 min 55 s |
+| 1007579 | the front end's joins from its schematic, the resistor chains merged in its extraction, the wakeup bench outside signoff's run | 58 min 3 s (four cores, 4 to 7) | |
 
 Every run passed and ended `SIGNOFF OPEN` on both kits. The runs of 9acf979
 and later were not made on a quiet machine: two CI runs went at once on cores
@@ -30,7 +32,9 @@ runs 1.9; DRC took 1333 s of wall time; SG13G2's signoff ran after SKY130's
 for 15 min with its 100 us pump runs. Commit 04ca2f0 runs SG13G2's build and
 signoff beside SKY130's and its pump for 30 us, which reads the same figures
 (doc/attempts_sg13g2.md), and adds the front end's DRC, LVS, extraction and
-LEF, which repeat the multiplier's arrays.
+LEF, which repeat the multiplier's arrays: on two cores its build took 7 min
+(the front end's LEF and extraction some 4 of it) and DRC of the three cells
+2208 s, and SKY130's signoff run 54 min.
 
 DRC did not get faster with the compact floorplan. The first layout's 553 s
 (eight cores) and 717 s (two cores) were timed alone. Most of the deck's time
