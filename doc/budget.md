@@ -16,7 +16,7 @@ HOME, only PATH, PDK_ROOT and a TMPDIR of its own set:
 | 9acf979 | SG13G2's multiplier on the schematic, its signoff run after SKY130's (100 us pump runs) | 38 min 3 s | 63 min 52 s |
 | 55799a9, fecc313 | the comparator laid out, its benches on signoff's extraction, the matching check and the guard-ring fault | 33 min 44 s (55799a9) | 65 min 15 s (fecc313) |
 | 04ca2f0 | the front end laid out whole (its DRC, LVS, extraction and LEF) and the noload bench; SG13G2's signoff beside SKY130's, its pump run 30 us | | 64 min 55 s |
-| 1007579 | the front end's joins from its schematic, the resistor chains merged in its extraction, the wakeup bench outside signoff's run | 58 min 3 s (four cores, 4 to 7) | |
+| 1007579 | the front end's joins from its schematic, the resistor chains merged in its extraction, the wakeup bench outside signoff's run | 58 min 3 s (four cores, 4 to 7) | 74 min 2 s (beside the four-core run) |
 
 Every run passed and ended `SIGNOFF OPEN` on both kits. The runs of 9acf979
 and later were not made on a quiet machine: two CI runs went at once on cores
