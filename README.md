@@ -117,10 +117,13 @@ draws one mismatch sample an instance.
 - `templates/cells/sky130/wake_comp.spice.j2`: the wake-up comparator, a
   native 5 V input pair (nfet_05v0_nvt) with a pfet_01v8_lvt mirror, a PMOS
   gain stage and an output inverter, biased by a beta multiplier with a
-  start-up from VDD alone. WAKE is high while VIN is above VREF. The benches
-  `offset`, `iq` and `wake` (`templates/benches/offset.sp.j2`, `iq.sp.j2`,
-  `wake.sp.j2`, measurements in `comp_measure.j2`) run in signoff on the
-  extraction of its layout, over the three corners and 40 mismatch samples.
+  start-up from VDD alone. WAKE is high while VIN is above VREF once the
+  comparator has started. While VDD ramps, and at slow_cold for some
+  microseconds after, it can rise with VIN below VREF (`wake_quiet`, listed in
+  `signoff/pending`). The benches `offset`, `iq` and `wake`
+  (`templates/benches/offset.sp.j2`, `iq.sp.j2`, `wake.sp.j2`, measurements in
+  `comp_measure.j2`) run in signoff on the extraction of its layout, at the
+  three corners with 40 mismatch samples at each.
   `make model` prints the offset predicted by Pelgrom's law from the drawn pair
   and mirror (`discus_pump/models/offset.py`), as drawn and with the pair cut
   to one eighth, beside the offset row of the last signoff run.

@@ -438,8 +438,14 @@ and the longest delay of any run was 15.0 us (a fast_hot sample), so each
 input of the `wake` bench is held 300 us. The design has no hysteresis by
 intent, and hyst_mv reads the slow ramp's lag of 5 uV/us (ramps of 1 ms read
 6.8 mV). The supply current is judged 50 mV from the trip point. Exactly at
-it the output inverter conducts, and an operating point with VIN = VREF reads
-313 nA (tt), 151 nA (slow_cold) and 636 nA (fast_hot).
+it the output inverter conducts. An operating point with VIN = VREF reads
+313 nA (tt), 151 nA (slow_cold) and 636 nA (fast_hot), and the current peaks
+higher just above VREF. A DC sweep of VIN in 1 uV steps on signoff's
+extraction (VREF 0.8 V, `signoff sim` of a sweep deck on the tree of commit
+6c4f527) reads peaks of 457 nA (tt), 156 nA (slow_cold) and 1319 nA
+(fast_hot), the last 13 uV above VREF, and over 500 nA for some 30 uV at
+fast_hot. The supply-current row, judged with the flag settled, does not see
+that peak.
 
 | corner, 40 samples | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | largest hyst_mv | hyst/2 + \|mean\| + 3 sigma (mV) |
 |---|---|---|---|---|---|
@@ -447,7 +453,7 @@ it the output inverter conducts, and an operating point with VIN = VREF reads
 | slow_cold | -0.07 | 1.99 | 6.02 | 0.93 | 6.5 |
 | fast_hot | -0.01 | 1.97 | 5.92 | 0.61 | 6.2 |
 
-The offset row (tt, 40 samples) is met with 5.95 mV against at most 10, and the
+The offset row is met at every corner, with at most 6.02 mV against at most 10, and the
 budget with the hysteresis stays near a third of the wake rows' 20 mV at every
 corner.
 
@@ -602,18 +608,24 @@ front end alone, on the tree of this section (extracted netlists):
 
 | corner | wake_quiet | wake_rf_below | wake_rf_above | wake_off | VOUT held below, above (V) |
 |---|---|---|---|---|---|
-| tt | not run | | | | ngspice stopped at 43.6 us |
-| slow_cold | not run | | | | ngspice stopped at 43.8 us |
+| tt | fails | | | | ngspice stopped at 43.6 us |
+| slow_cold | fails | | | | ngspice stopped at 43.8 us |
 | fast_hot | 0 | 1 | 1 | 1 | 0.7826, 0.8225 |
 
 - At tt and slow_cold ngspice stops on a time step too small 1.5 us after RF
   and the clamp stop, at the comparator's start-up node x, while the flag
   falls. The first clamp, a switch element, stopped at the same place, and a
   clamp of smooth current did too.
-- At fast_hot WAKE rises to 0.32 V at 1.57 us while VDD ramps (0.78 V then),
-  over the 0.18 V that the row allows, and falls back once the bias starts.
-  The row reads it as a wake while quiet, which is a finding of the start-up,
-  not of the bench.
+- `wake_quiet` fails at every corner. With VOUT at 0 V, WAKE rises while VDD
+  ramps, to full swing at tt (1.80 V at 4.27 us, under 0.1 vdd again by
+  4.48 us) and to 0.32 V at fast_hot (at 1.57 us with 0.78 V on VDD, under
+  0.1 vdd again by 1.86 us).
+  At slow_cold it reaches 0.50 V during the ramp, falls, and rises again after
+  it, to 1.15 V at 8 us and full swing by 8.5 us, and it falls back at 12.5 us
+  with RF on and VOUT held at vwake - dvwake. These figures come from `signoff sim` of
+  the bench cut to 14 us (the quiet phase and 6 us of RF on) on the tree of
+  commit 6c4f527. The row reads the rise as a wake while quiet, which is a
+  finding of the start-up, not of the bench.
 - With RF on, the flag is low at vwake - dvwake and high at vwake + dvwake at
   fast_hot, so the RF on VOUT does not move the trip point past 20 mV there.
 
