@@ -519,9 +519,10 @@ it (`tests/test_layout_comp.py`).
 ### Figures after extraction
 
 signoff extracts the cell with Magic (capacitance only) and runs the comparator's
-benches on it. The figures come from `signoff sim signoff/frontend_sky130.toml
-offset iq wake` (extracted netlists) on this section's tree, with 40 samples at
-tt.
+benches on it. The figures of the first table come from `signoff sim
+signoff/frontend_sky130.toml offset iq wake` (extracted netlists) on this
+section's tree. The mismatch figures come from the whole signoff run in the
+clean-clone CI of commit 517098a, with 40 samples at each corner.
 
 | corner | idd_na, flag low / high | delay_us | correct_above, correct_below |
 |---|---|---|---|
@@ -529,12 +530,16 @@ tt.
 | slow_cold | 151.1 / 109.7 | 9.6 | 1, 1 |
 | fast_hot | 363.5 / 267.8 | 15.3 | 1, 1 |
 
-Over the 40 samples at tt the offset has a mean of +0.23 mV and a sigma of
-1.78 mV, so the offset row reads 5.58 mV against at most 10 (5.95 mV on the
-schematic). The flag is right in all 40 samples of the `wake` bench, whose
-longest delay was 16.5 us against a hold of 300 us. The supply current at
-fast_hot rose from 359.7 to 363.5 nA with the wiring's capacitance and stays
-27 % under the row. Every comparator row is met after extraction, so their
+| corner, 40 samples | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | longest delay_us |
+|---|---|---|---|---|
+| tt | +0.23 | 1.78 | 5.58 | 16.5 |
+| slow_cold | +0.13 | 1.81 | 5.55 | 11.7 |
+| fast_hot | +0.22 | 1.76 | 5.51 | 18.5 |
+
+The offset row reads 5.58 mV against at most 10 (6.02 mV on the schematic).
+The flag is right in all 120 samples of the `wake` bench, whose longest delay
+stays far under its hold of 300 us. The supply current at fast_hot rose from
+359.7 to 363.5 nA with the wiring's capacitance and stays 27 % under the row. Every comparator row is met after extraction, so their
 `/schematic` rows have left `signoff/pending`.
 
 ## The front end laid out whole
@@ -630,5 +635,5 @@ front end alone, on the tree of this section (extracted netlists):
   fast_hot, so the RF on VOUT does not move the trip point past 20 mV there.
 
 The bench, its four rows and the fault stay out of signoff's run until the
-two corners run, and they would add some 30 CPU-minutes to a CI already over
-its budget on two cores (doc/budget.md).
+two corners run, and they would add some 30 CPU-minutes to a CI that holds
+its two-core budget with no margin (doc/budget.md).

@@ -17,13 +17,15 @@ HOME, only PATH, PDK_ROOT and a TMPDIR of its own set:
 | 55799a9, fecc313 | the comparator laid out, its benches on signoff's extraction, the matching check and the guard-ring fault | 33 min 44 s (55799a9) | 65 min 15 s (fecc313) |
 | 04ca2f0 | the front end laid out whole (its DRC, LVS, extraction and LEF) and the noload bench; SG13G2's signoff beside SKY130's, its pump run 30 us | | 64 min 55 s |
 | 1007579 | the front end's joins from its schematic, the resistor chains merged in its extraction, the wakeup bench outside signoff's run | 58 min 3 s (four cores, 4 to 7) | 74 min 2 s (beside the four-core run) |
+| 6c4f527, 517098a | the lock's offset and mismatch rows at each corner (120 offset samples, 120 wake samples, and 120 offset samples in the pair-eighth fault) | 37 min 46 s (517098a, four cores, 2 to 5) | 57 min 17 s (6c4f527, beside the four-core run) |
 
 Every run passed and ended `SIGNOFF OPEN` on both kits. The runs of 9acf979
 and later were not made on a quiet machine: two CI runs went at once on cores
 of their own, and builds, simulations and tests of the next issue ran on the
 remaining cores, so the times are upper bounds of what each commit needs.
-They are still over the 60 minutes on two cores, and the excess is listed in
-`signoff/pending` (`discus:budget:ci-two-cores`).
+The two-core run of 6c4f527 ended 2 min 43 s inside the 60 minutes, and the
+four before it were over by 4 to 14 minutes, so the budget is not held with
+any margin and stays listed in `signoff/pending` (`discus:budget:ci-two-cores`).
 
 The two-core run of fecc313 spent its time so (CPU-minutes, from the run
 folders): the three extracted pump runs of 230 us took 27, the diode short's
@@ -52,8 +54,8 @@ arrays, so its DRC costs as much again.
 | `pump` | merged extraction of `dickson` with the well junctions, 230 us (attempt 1 redrawn) | 3 (one a corner) | 9 (two cores, fecc313) | 27 |
 | `pump`, the diode short's stand-in (`make fault-vout`) | the shorted merged extraction, 230 us at slow_cold, and its layout build | 1 | some 11 | 11 |
 | `pump` on SG13G2 | schematic of `dickson`, 30 us | 3 | 2.5 to 2.8 (cores shared) | 8 |
-| `offset`, `iq`, `wake` | signoff's extraction of `wake_comp`: three corners each, and 40 samples of `offset` and of `wake` at tt | 89 | 0.17 for an offset run | 8.8 (fecc313, two cores) |
-| `offset`, the pair-eighth fault | the cut pair drawn and extracted, 40 samples at tt, with `make netlists layout-comparator` | 40 | 0.17 | 7 |
+| `offset`, `iq`, `wake` | signoff's extraction of `wake_comp`: three corners each, and 40 samples of `offset` and of `wake` at each corner | 246 | 0.19 for an offset run | 26 (6c4f527, two cores) |
+| `offset`, the pair-eighth fault | the cut pair drawn and extracted, 40 samples at each corner, with `make netlists layout-comparator` | 120 | 0.15 | 18 (6c4f527, two cores) |
 | `noload` | merged extraction of `frontend` with the well junctions, 2 us | 3 | under 1 (20 s a simulated us with the twelve resistor segments, 6.5 with them merged) | 2 |
 
 The comparator's bias resistor is twelve xhigh_po segments in series, and each
