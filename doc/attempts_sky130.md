@@ -453,9 +453,9 @@ that peak.
 | slow_cold | -0.07 | 1.99 | 6.02 | 0.93 | 6.5 |
 | fast_hot | -0.01 | 1.97 | 5.92 | 0.61 | 6.2 |
 
-The offset row is met at every corner, with at most 6.02 mV against at most 10, and the
-budget with the hysteresis stays near a third of the wake rows' 20 mV at every
-corner.
+The offset row is met at every corner, with at most 6.02 mV against at most
+10, and the budget with the hysteresis stays near a third of the wake rows'
+20 mV at every corner.
 
 ### The offset by Pelgrom's law, and the pair cut to one eighth
 
@@ -539,8 +539,9 @@ clean-clone CI of commit 517098a, with 40 samples at each corner.
 The offset row reads 5.58 mV against at most 10 (6.02 mV on the schematic).
 The flag is right in all 120 samples of the `wake` bench, whose longest delay
 stays far under its hold of 300 us. The supply current at fast_hot rose from
-359.7 to 363.5 nA with the wiring's capacitance and stays 27 % under the row. Every comparator row is met after extraction, so their
-`/schematic` rows have left `signoff/pending`.
+359.7 to 363.5 nA with the wiring's capacitance and stays 27 % under the row.
+Every comparator row is met after extraction, so their `/schematic` rows have
+left `signoff/pending`.
 
 ## The front end laid out whole
 
@@ -624,13 +625,13 @@ front end alone, on the tree of this section (extracted netlists):
 - `wake_quiet` fails at every corner. With VOUT at 0 V, WAKE rises while VDD
   ramps, to full swing at tt (1.80 V at 4.27 us, under 0.1 vdd again by
   4.48 us) and to 0.32 V at fast_hot (at 1.57 us with 0.78 V on VDD, under
-  0.1 vdd again by 1.86 us).
-  At slow_cold it reaches 0.50 V during the ramp, falls, and rises again after
-  it, to 1.15 V at 8 us and full swing by 8.5 us, and it falls back at 12.5 us
-  with RF on and VOUT held at vwake - dvwake. These figures come from `signoff sim` of
-  the bench cut to 14 us (the quiet phase and 6 us of RF on) on the tree of
-  commit 6c4f527. The row reads the rise as a wake while quiet, which is a
-  finding of the start-up, not of the bench.
+  0.1 vdd again by 1.86 us). At slow_cold it reaches 0.50 V during the ramp,
+  falls, and rises again after it, to 1.15 V at 8 us and full swing by 8.5 us,
+  and it falls back at 12.5 us with RF on and VOUT held at vwake - dvwake.
+  These figures come from `signoff sim` of the bench cut to 14 us (the quiet
+  phase and 6 us of RF on) on the tree of commit 6c4f527. The row reads the
+  rise as a wake while quiet, which is a finding of the start-up, not of the
+  bench.
 - With RF on, the flag is low at vwake - dvwake and high at vwake + dvwake at
   fast_hot, so the RF on VOUT does not move the trip point past 20 mV there.
 
