@@ -424,7 +424,8 @@ at tt, on the tree of commit f2f5697 but for a hold of 250 us in the `wake`
 bench (300 us since). The samples at slow_cold and fast_hot come from the same
 command with `--samples 40 --corner CORNER`. The whole signoff runs in the
 clean-clone CI of commit 4487cb1 read the same supply currents and the same
-offset row (5.95 mV), and every wake row met.
+offset at tt (5.95 mV), where the lock then took its samples, and every wake
+row met.
 
 | corner | idd_na, flag low / high | vos_mv | hyst_mv | delay_us | correct_above, correct_below |
 |---|---|---|---|---|---|
